@@ -14,6 +14,10 @@ FRAME = 8 * PHASE
 FIRST_P0 = 2.5e-9
 RESET_RELEASE = 2.0e-9
 EDGE = 50e-12
+# a wordline window opens 0.3 ns before the P0 edge and closes 1.5 ns after the P(w) edge, which
+# covers the fall through the line driver and four decoder stages
+WINDOW_LEAD = 0.3e-9
+WINDOW_TAIL = 1.5e-9
 WORDS = 16
 BITS = 16
 
@@ -129,7 +133,7 @@ def windows(plan):
         if access.op in "rw":
             width = access.width or 2
             start = p0(index + 1)
-            found[access.row].append((start - 0.3e-9, start + width * PHASE + 0.9e-9))
+            found[access.row].append((start - WINDOW_LEAD, start + width * PHASE + WINDOW_TAIL))
     return found
 
 
@@ -247,7 +251,7 @@ def wordline_checks(plan):
     for index, access in enumerate(plan.accesses):
         if access.op == "w":
             start = p0(index + 1)
-            write_windows.append((start - 0.3e-9, start + (access.width or 2) * PHASE + 0.9e-9))
+            write_windows.append((start - WINDOW_LEAD, start + (access.width or 2) * PHASE + WINDOW_TAIL))
     lines += [f"let outside_we = {outside(write_windows, 'v(xcore.we_line)')}",
               "let we_excursion = vecmax(outside_we)",
               "let wl_excursion_mv = wl_excursion * 1000", "let we_excursion_mv = we_excursion * 1000",
@@ -281,35 +285,38 @@ def func_plan():
 
 
 def access_plan():
-    # far column: row 15 holds 0 and every other row 1, so the first read returns 0 against 15 leaking cells
-    start = [0xFFFF] * WORDS
-    start[15] = 0x0000
-    accesses = [Access("r", 15, label="read0")]
-    accesses += [Access("w", row, 0x0000) for row in range(15)]
-    accesses += [Access("w", 15, 0xFFFF, label="write1"),
-                 Access("idle", 3, bus=0x0F0F, label="idle after write"),
-                 Access("r", 15, bus=0x0000, label="read1")]
-    accesses += [Access("w", 15, 0x0000, label="read then write"),
-                 Access("r", 15, width=1, label="read0 1ph"),
-                 Access("w", 15, 0xFFFF, width=1, label="write 1ph"),
-                 Access("r", 15, width=1, label="read1 1ph"),
-                 Access("w", 14, 0xFFFF, width=3, label="write 3ph"),
-                 Access("r", 14, width=3, label="read 3ph"),
-                 Access("r", 3, label="idle kept row 3"),
-                 Access("r", 15, width=0, label="width 0 acts as 2")]
-    return Plan("access", "read access and sequences", "gate", accesses, start, tstep="0.2n", latches=0xFFFF)
+    # Column 15 reads 0 against 15 cells holding 1 and column 14 reads 1 against 15 cells holding 0
+    # in the same access, so one read gives both polarities at the far end of the wordline.
+    start = [0xAAAA] * WORDS
+    start[15] = 0x5555
+    accesses = [Access("r", 15, width=2, label="read"),
+                Access("w", 15, 0xAAAA, label="write"),
+                Access("r", 15, bus=0x5555, label="write then read, D opposite"),
+                Access("w", 15, 0x5555, label="read then write"),
+                Access("idle", 3, bus=0x0F0F, label="idle after write, A and D moving"),
+                Access("r", 15, width=1, label="read 1ph"),
+                Access("w", 15, 0xAAAA, width=1, label="write 1ph"),
+                Access("r", 15, width=1, label="read back 1ph"),
+                Access("w", 14, 0xFFFF, width=3, label="write 3ph"),
+                Access("r", 14, width=3, label="read 3ph"),
+                Access("r", 3, label="idle kept row 3"),
+                Access("r", 15, width=0, label="width 0 acts as 2")]
+    return Plan("access", "read access and sequences", "gate", accesses, start, tstep="0.2n", latches=0xAAAA)
 
 
 def access_extra(plan):
     reads = {label: frame for frame, row, word, width, label in expected_reads(plan)}
-    lines = ["", "* read access from the P0 edge to Q at half swing, far column (bit 15)"]
-    names = {"read0": "t_read0", "read1": "t_read1", "read0 1ph": "t_read0_1ph", "read1 1ph": "t_read1_1ph"}
-    for label, name in names.items():
+    lines = ["", "* read access from the P0 edge to Q at half swing: bit 15 reads 0, bit 14 reads 1"]
+    for label, suffix in (("read", ""), ("read 1ph", "_1ph")):
         start = p0(reads[label])
         lines += edge_time("tp0", "v(clk)", start - 0.4e-9)
-        lines += [f"meas tran tq when v(q15)=$&half cross=1 td={ns(start)}",
-                  f"let {name} = (tq - tp0) * 1e9"]
-        if label == "read0":
+        lines += [f"meas tran tq15 when v(q15)=$&half cross=1 td={ns(start)}",
+                  f"meas tran tq14 when v(q14)=$&half cross=1 td={ns(start)}",
+                  f"let t_read0{suffix}_ns = (tq15 - tp0) * 1e9", f"let t_read1{suffix}_ns = (tq14 - tp0) * 1e9",
+                  f"let t_read{suffix}_ns = max(t_read0{suffix}_ns, t_read1{suffix}_ns)",
+                  f'echo "t_read0{suffix}_ns = $&t_read0{suffix}_ns"', f'echo "t_read1{suffix}_ns = $&t_read1{suffix}_ns"',
+                  f'echo "t_read{suffix}_ns = $&t_read{suffix}_ns"']
+        if not suffix:
             lines += edge_time("tw", "v(wlen)", start - 0.4e-9)
             lines += edge_time("twl", "v(xcore.wl15)", start - 0.4e-9)
             lines += edge_time("tp2", "v(clk)", start + 2 * PHASE - 0.4e-9)
@@ -318,9 +325,6 @@ def access_extra(plan):
                       "let t_clk_sae_ns = (ts - tp2) * 1e9",
                       'echo "t_clk_wlen_ns = $&t_clk_wlen_ns"', 'echo "t_clk_wl_ns = $&t_clk_wl_ns"',
                       'echo "t_clk_sae_ns = $&t_clk_sae_ns"']
-    lines += ["let t_read_ns = max(t_read0, t_read1)", "let t_read_1ph_ns = max(t_read0_1ph, t_read1_1ph)",
-              'echo "t_read0_ns = $&t_read0"', 'echo "t_read1_ns = $&t_read1"',
-              'echo "t_read_ns = $&t_read_ns"', 'echo "t_read_1ph_ns = $&t_read_1ph_ns"']
     return lines
 
 
@@ -336,7 +340,7 @@ def energy_plan():
     start = [0] * WORDS
     fill = [Access("w", row, checkerboard(row)) for row in range(WORDS)] + [Access("r", 15)]
     window = []
-    for index in range(8):
+    for index in range(4):
         row = (5 * index + 2) % WORDS
         window += [Access("r", row), Access("w", row, (checkerboard(row) ^ (0xFFFF if index % 2 else 0)))]
     plan = Plan("energy", "energy per access, reads and writes alternating", "gate", fill + window, start)

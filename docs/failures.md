@@ -8,3 +8,8 @@ Each entry is a failure met while the macro was built, with its cause and the fi
 | A scratch core bench drew about 2 mA of static current (27 pJ per access) | the kit's cells list their output first (`sg13g2_buf_2 X A VDD VSS`, `sg13g2_inv_1 Y A VDD VSS`); the bench wired input and output the other way round | the deck writer follows the kit's port order |
 | The operating point of the 256-cell array failed ("timestep too small" on the first time point) | 256 bistable cells and 16 SR latches give the solver no preferred state | every macro deck starts cells and latches from `.ic` |
 | A 60 ns core transient took 5 minutes | a 10 ps print step also capped the time step at 10 ps for 1,900 PSP devices | the macro decks use a 0.1 to 0.5 ns print step and let the truncation error set the step |
+| The function bench timed out after 40 minutes at tt | every clock edge of the co-simulated sequencer is an XSPICE event; ngspice cuts the time step and drops trtol to 1 at each, and the sparse solver refactors 3,000 nodes each step | KLU solver and `xtrtol=7` (the analog default) for the co-simulated decks: 2.25 frames went from 138 s to 79 s; the access bench reads both polarities in one access, one column each, which cut it from 28 to 13 frames |
+| The access bench reported a 537 mV wordline excursion | the check also covered the operating point and reset, before the sequencer had set its outputs | the excursion check starts at the first P0 edge; a wordline window runs from 0.3 ns before its P0 edge to 1.5 ns after its P(w) edge |
+| The first sequencer drew 1.565 pJ per frame | synthesized next-state logic with an xnor2 and an inverter, decode cells with internal inverters, and an SAE enable that toggled at every edge | phase flip-flops whose Q_N supplies the complements, next state in three a22oi cells, SAE enable taken from the window terms: 1.478 pJ per frame at tt (gate-level run of the sequencer alone) |
+| The request registers stayed unknown in Icarus while RST_N was low from time 0 | a behavioural asynchronous reset waits for a falling edge that never comes | kit dfrbpq_1 flip-flops, whose reset acts on the level |
+| The co-simulated sequencer gave SAE the same delay as WLEN | d_cosim has one output delay, so a read got about 0.3 ns more bitline split than the gate-level sequencer gives | d_cosim delay 40 ps and a 350 ps XSPICE delay on PCH_B, WLEN and WE, matching the gate-level netlist at tt |
