@@ -159,6 +159,10 @@ def deck(plan):
         ".csparam vtop={vdd}",
         "",
     ]
+    if plan.sequencer == "gate":
+        # The kit's clock gate (lgcp) leaves one node of a stack on off transistors alone in each
+        # clock state; at ss_cold KLU finds no operating point with it, the Sparse solver does.
+        lines += [".option sparse", ""]
 
     # supply
     if plan.droop:
