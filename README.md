@@ -59,7 +59,61 @@ use a 50% clock.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one run of `.ci/run` on a clean clone of this release (25 December
+2026): `signoff run signoff/gombit.toml`, which ran every bench at every corner the specification
+names and ended SIGNOFF OPEN, with every open item listed in signoff/pending. Every figure is from
+the **schematic** with the estimated wire loads of gombit_core; nothing is extracted yet, although
+the specification judges read_access, read_access_1ph and dnm_pulse on the extracted column. read_snm
+is the mean minus 3 sigma over 30 fixed-seed mismatch samples at each corner; the other rows are one
+run per corner. The last four rows are the project's own.
+
+| row | figure | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|---|---|
+| func_tt | func.bit_errors | ≤ 0 bits | 0 |  |  |  |  |
+| func | func.bit_errors | ≤ 0 bits | 0 | 0 | 0 | 0 | 0 |
+| read_access | access.t_read_ns | ≤ 4 ns | 3.071 | 3.485 | 2.903 | 3.253 | 3.228 |
+| droop_hold | droop.bit_errors | ≤ 0 bits | 0 | 0 | 0 | 0 | 0 |
+| dnm_pulse | dnm.i_crit_ua | ≥ 8 uA | 38.28 | 23.29 | 53.52 | 33.2 | 23.44 |
+| read_snm | snm.read_snm_mv | ≥ 30 mV | 273.5 | 279.1 | 243.1 | 291.8 | 216.3 |
+| standby | standby.i_standby_ua | ≤ 2 uA |  |  | 1.165 |  |  |
+| energy | energy.e_access_pj | ≤ 3 pJ | 2.5 |  |  |  |  |
+| read_access_1ph (stretch) | access.t_read_1ph_ns | ≤ 2.5 ns | 1.824 | 2.229 | 1.654 | 1.999 | 1.98 |
+| write_margin (stretch) | wm.v_write_mv | ≥ 200 mV | 388.6 | 285.6 | 493.7 | 249.6 | 402.6 |
+| func_decode | func.wrong_rows | ≤ 0 rows | 0 | 0 | 0 | 0 | 0 |
+| access_data | access.bit_errors | ≤ 0 bits | 0 | 0 | 0 | 0 | 0 |
+| access_wl_glitch | access.wl_excursion_mv | ≤ 100 mV | 10.61 | 7.723 | 15.87 | 10.66 | 9.121 |
+| access_we_glitch | access.we_excursion_mv | ≤ 100 mV | 14.58 | 10.86 | 20.35 | 11.28 | 13.9 |
+
+Energy per access at tt (energy bench, eight accesses alternating read and write, gate-level
+sequencer): 2.50 pJ, of which the sequencer takes 1.51 pJ and the array, decoder, drivers and output
+buffers 0.99 pJ. The sequencer is the Yosys netlist without clock buffers; the routed netlist with
+its clock buffers is later work (see signoff/pending). Clock to WLEN, clock to wordline and clock to
+SAE at tt are 0.45, 0.68 and 0.23 ns, and at ss_cold 0.71, 1.10 and 0.38 ns (access bench).
+
+Open, and listed in signoff/pending: the model, the logic bench, the reset test, the flow, the drawn
+column and its extraction, the planted faults, the datasheet, the crossings and the cell sizing sweep.
+
+### Bench run times
+
+Wall time of each run in the same CI run, eight ngspice runs at a time on eight cores, set-up of
+about 40 s included. One access frame took about 20 s on the co-simulated sequencer (func at tt:
+65 frames in 1318 s) and about 35 s on the gate-level one (access at tt: 13 frames in 475 s); each
+bench's time-out (`minutes` in signoff/gombit.toml) is at least 1.8 times the longest run seen of
+it, here or in the single runs while designing (standby at ff_hot once took 1391 s with five other runs
+beside it).
+
+| bench | frames | tt | ss_cold | ff_hot | sf_cold | fs_hot | minutes |
+|---|---|---|---|---|---|---|---|
+| func | 65 | 1318 s | 1354 s | 1412 s | 1238 s | 1261 s | 60 |
+| access | 13 | 475 s | 1008 s | 512 s | 758 s | 444 s | 30 |
+| droop | 18 | 387 s | 384 s | 384 s | 335 s | 339 s | 30 |
+| energy | 26 | 786 s | | | | | 45 |
+| standby | 18, then 40 ns | | | 589 s | | | 60 |
+| snm, 30 samples a corner | | all five corners in 24 s | | | | | 5 |
+| dnm | | all five corners in 36 s | | | | | 20 |
+| wm | | all five corners in 1 s | | | | | 5 |
+
+The whole of `.ci/run` took 2178 s (36 minutes) on this machine.
 
 ## Tools
 
