@@ -19,5 +19,5 @@ would show it is not built yet, and the case stands on the pending list.
 | DR-10 | Cell sizing against pulse and write targets | medium | pull-up at minimum, access 0.3 um, pull-down 0.5 um | snm, dnm and wm at every corner; the joint sweep at fs_hot and sf_cold is later work | first cut measured; sweep later work |
 | DR-11 | WLW=3 left precharge exactly its sizing window | medium | precharge restores a full-swing line within two phases at ss_cold | access bench reads and writes at WLW 1 and 3 | built |
 | DR-12 | Synthesis undoes a hazard-free decode | high | WLEN and WE decoded by kit cells instantiated in the RTL with keep attributes, one input of one gate changing at each edge | access bench prints wl_excursion_mv and we_excursion_mv (rows access_wl_glitch, access_we_glitch) | built |
-| R2-1 | Checkerboard data cannot show that the decoder selects 16 separate rows: with A3 wired to A2, aliased addresses hold the same checkerboard word | high | droop presets every row to its own word (its address and the complement) and reads all 16 back; func counts wordlines that rise outside their own accesses | droop.bit_errors; func.wrong_rows (row func_decode) | built |
+| R2-1 | Checkerboard data cannot show that the decoder selects 16 separate rows: with A3 wired to A2, aliased addresses hold the same checkerboard word | high | droop presets every row to its own word (its address and the complement) and reads all 16 back; func counts wordlines that rise outside their own accesses | droop.bit_errors; func.wrong_rows (row func_decode). A copy of the project with A3's address buffer on pin A2 gave droop.bit_errors = 36 and wrong_rows = 8 at tt (one development run of `signoff sim`; it is not a planted fault of CI) | built |
 | R2-2 | The energy budget has no room for the clock buffers that the routed netlist adds | medium | clock buffers and clock wiring get their own line in the budget once the flow exists | energy bench on the routed netlist | later work (the flow), on the pending list |
