@@ -113,7 +113,7 @@ beside it).
 | dnm | | all five corners in 36 s | | | | | 20 |
 | wm | | all five corners in 1 s | | | | | 5 |
 
-The whole of `.ci/run` took 2178 s (36 minutes) on this machine.
+The whole of `.ci/run` took 2178 s (36 minutes) on this machine, and 2321 s in a second run on a clean clone that gave the same figures.
 
 ## Tools
 
