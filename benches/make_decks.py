@@ -126,14 +126,18 @@ def expected_reads(plan):
     return reads
 
 
+def window(index, access):
+    """The wordline window of the access in frame index + 1, with its rise and fall allowance (WLW 0 acts as 2)."""
+    start = p0(index + 1)
+    return start - WINDOW_LEAD, start + (access.width or 2) * PHASE + WINDOW_TAIL
+
+
 def windows(plan):
-    """Per row, the wordline windows with their rise and fall allowance."""
+    """Per row, the wordline windows of its accesses."""
     found = {row: [] for row in range(WORDS)}
     for index, access in enumerate(plan.accesses):
         if access.op in "rw":
-            width = access.width or 2
-            start = p0(index + 1)
-            found[access.row].append((start - WINDOW_LEAD, start + width * PHASE + WINDOW_TAIL))
+            found[access.row].append(window(index, access))
     return found
 
 
@@ -251,11 +255,7 @@ def wordline_checks(plan):
         lines += [f"let outside_wl = {outside(rows[row], f'v(xcore.wl{row})')}",
                   "let wl_excursion = max(wl_excursion, vecmax(outside_wl))",
                   "let wrong_rows = wrong_rows + (vecmax(outside_wl) gt half)"]
-    write_windows = []
-    for index, access in enumerate(plan.accesses):
-        if access.op == "w":
-            start = p0(index + 1)
-            write_windows.append((start - WINDOW_LEAD, start + (access.width or 2) * PHASE + WINDOW_TAIL))
+    write_windows = [window(index, access) for index, access in enumerate(plan.accesses) if access.op == "w"]
     lines += [f"let outside_we = {outside(write_windows, 'v(xcore.we_line)')}",
               "let we_excursion = vecmax(outside_we)",
               "let wl_excursion_mv = wl_excursion * 1000", "let we_excursion_mv = we_excursion * 1000",
