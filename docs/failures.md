@@ -15,3 +15,4 @@ Each entry is a failure met while the macro was built, with its cause and the fi
 | The co-simulated sequencer gave SAE the same delay as WLEN | d_cosim has one output delay, so a read got about 0.3 ns more bitline split than the gate-level sequencer gives | d_cosim delay 40 ps and a 350 ps XSPICE delay on PCH_B, WLEN and WE, matching the gate-level netlist at tt |
 | The access bench found no operating point at ss_cold ("timestep too small" after gmin and source stepping) | the kit's clock gate (sg13g2_lgcp_1) leaves one node of a transistor stack connected only to off devices in each clock state; at ss and -40 C its leakage is too small for KLU's pivoting, while the sequencer alone converged without the clock gates and with the Sparse solver | the decks with the gate-level sequencer (access, energy, standby) select the Sparse solver with `.option sparse`; the co-simulated decks keep KLU |
 | The access bench at ss_cold reported a 259 mV wordline excursion | not a glitch: the tail of the intended wordline fall. At ss_cold CLK to WLEN takes 0.74 ns and WLEN to the wordline below 0.1 V another 0.71 ns, so the wordline was still at 0.26 V when its window closed 1.5 ns after the P(w) edge; the slow edge came from the 0.3u pull-ups of the predecode NAND3 and row NAND2, the 0.3u pull-down of the predecode inverter and the 0.5u pull-down of the wordline driver | decoder gates widened (nand3 0.8u/0.5u, inv 0.5u/0.8u, nand2 0.7u/0.5u, wldrv 1.0u/1.5u): WLEN to the wordline below 0.1 V went from 0.71 to 0.56 ns at ss_cold and the launch stayed at 0.47 ns, in a development run of the row decoder alone with 16 loaded rows |
+| The standby bench at ff_hot timed out after 30 minutes | with KLU the gate-level deck needed source stepping for its operating point after both gmin steppings failed, and its 18 frames and 40 ns tail ran past 30 minutes with five other runs beside it; the same deck with the Sparse solver took 1391 s beside the same load | the Sparse solver for the gate-level decks (as for the ss_cold operating point above) and a 60-minute time-out: 1391 s beside five other runs, 589 s in the CI run |
