@@ -27,10 +27,10 @@ xpch BL BLB PCH_B VDD pch
 * write driver
 xwdrv BL BLB D WE VDD VSS wdrv
 
-* sense: OUTN falls when BL is above BLB (a stored 1)
+* sense: sa_p rises when BL is above BLB (a stored 1)
 xsa BL BLB SAE sa_p sa_n VDD VSS sa
 
 * latch and output
-xsrl sa_n sa_p q_int qb_int VDD VSS srl
+xsrl sa_p sa_n q_int qb_int VDD VSS srl
 xdout q_int Q VDD VSS dout
 .ends
