@@ -10,7 +10,7 @@
 
 CTRL_YOSYS ?= yosys
 CTRL_IVERILOG ?= iverilog
-CTRL_PYTHON ?= $(or $(PYTHON),python3)
+CTRL_PYTHON ?= python3
 CTRL_BUILD := build/ctrl
 CTRL_CELLS = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CTRL_LIBERTY = $(CTRL_CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
