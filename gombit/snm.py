@@ -12,6 +12,7 @@ MIN_POINTS = 20
 FOLLOW_TOLERANCE = 1e-3
 COVER_TOLERANCE = 5e-3
 SIGN_TOLERANCE = 1e-4
+RISE_TOLERANCE = 1e-3
 FILES = {"q": "force_q.txt", "qb": "force_qb.txt"}
 
 
@@ -80,6 +81,15 @@ def butterfly(curve_a, curve_b):
     """
     q_a, qb_a = map(np.asarray, curve_a)
     qb_b, q_b = map(np.asarray, curve_b)
+
+    # check both curves fall, since the rotation assumes it
+    # A rise above the lowest level reached so far, beyond solver noise, is a wrong node or a
+    # cell that is not inverting.
+    for name, response in (("curve A", qb_a), ("curve B", q_b)):
+        rise = response - np.minimum.accumulate(response)
+        if rise.max() > RISE_TOLERANCE:
+            at = int(rise.argmax())
+            raise SnmError(f"{name} rises by {rise[at] * 1e3:.1f} mV at point {at}, so it is no falling transfer curve")
 
     # check both curves span the square
     for name, forced, response in (("curve A", q_a, q_b), ("curve B", qb_b, qb_a)):

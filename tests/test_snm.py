@@ -190,3 +190,26 @@ def test_unforced_node_fails(tmp_path, capsys):
     code, _, error = run(tmp_path, capsys)
     assert code == 1
     assert "node q does not follow the sweep" in error
+
+
+# refuse curves that climb back
+
+def test_rising_case_fails(capsys):
+    code, figures, error = run(CASE.parent / "snm_rising", capsys)
+    assert code == 1 and not figures
+    assert "curve A rises by 20.0 mV" in error
+
+
+@pytest.mark.parametrize("order", ["a", "b"])
+def test_small_rise_fails_either_curve(order):
+    bumped = np.where((SWEEP > 0.8) & (SWEEP < 0.9), 0.005, step(0.5))
+    curves = [(SWEEP, step(0.4)), (SWEEP, bumped)]
+    if order == "b":
+        curves.reverse()
+    with pytest.raises(snm.SnmError, match="rises by 5.0 mV"):
+        snm.butterfly(*curves)
+
+
+def test_solver_noise_passes():
+    wiggle = step(0.5) + np.where(SWEEP > 0.8, np.random.default_rng(2).uniform(0.0, 5e-4, len(SWEEP)), 0.0)
+    assert snm.butterfly((SWEEP, step(0.4)), (SWEEP, wiggle)).read == pytest.approx(0.4, abs=TOLERANCE)
