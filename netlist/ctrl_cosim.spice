@@ -25,27 +25,26 @@ adrive_inverted [precharge_d wordline_d] [precharge_a_b wordline_a_b] ctrl_drive
 
 * Delay the decoded outputs behind SAE with kit buffers
 * In the gate-level netlist WLEN, WE and PCH_B come a flip-flop and two gates
-* after CLK, SAE one clock gate after it. Six buf_1 put CLK to WLEN at the
-* gate-level figure at tt, and being kit cells they follow it across the
-* corners (within 13% at ff_hot, 5% elsewhere; development runs of both views).
+* after CLK, SAE one clock gate after it. Five buf_1 put CLK to WLEN within 4%
+* of the gate-level figure at tt, and being kit cells they follow it across the
+* corners: 444/429 ps at tt, 656/674 at ss_cold, 320/298 at ff_hot, 534/529 at
+* sf_cold and 558/551 at fs_hot (co-simulated/gate-level, the sequencer alone
+* into four line drivers, development runs).
 xprecharge_delay0 precharge_1 precharge_a_b VDD VSS sg13g2_buf_1
 xprecharge_delay1 precharge_2 precharge_1 VDD VSS sg13g2_buf_1
 xprecharge_delay2 precharge_3 precharge_2 VDD VSS sg13g2_buf_1
 xprecharge_delay3 precharge_4 precharge_3 VDD VSS sg13g2_buf_1
-xprecharge_delay4 precharge_5 precharge_4 VDD VSS sg13g2_buf_1
-xprecharge_delay5 precharge_b precharge_5 VDD VSS sg13g2_buf_1
+xprecharge_delay4 precharge_b precharge_4 VDD VSS sg13g2_buf_1
 xwordline_delay0 wordline_1 wordline_a_b VDD VSS sg13g2_buf_1
 xwordline_delay1 wordline_2 wordline_1 VDD VSS sg13g2_buf_1
 xwordline_delay2 wordline_3 wordline_2 VDD VSS sg13g2_buf_1
 xwordline_delay3 wordline_4 wordline_3 VDD VSS sg13g2_buf_1
-xwordline_delay4 wordline_5 wordline_4 VDD VSS sg13g2_buf_1
-xwordline_delay5 wordline_b wordline_5 VDD VSS sg13g2_buf_1
+xwordline_delay4 wordline_b wordline_4 VDD VSS sg13g2_buf_1
 xwrite_delay0 write_1 write_enable_a VDD VSS sg13g2_buf_1
 xwrite_delay1 write_2 write_1 VDD VSS sg13g2_buf_1
 xwrite_delay2 write_3 write_2 VDD VSS sg13g2_buf_1
 xwrite_delay3 write_4 write_3 VDD VSS sg13g2_buf_1
-xwrite_delay4 write_5 write_4 VDD VSS sg13g2_buf_1
-xwrite_delay5 write_enable write_5 VDD VSS sg13g2_buf_1
+xwrite_delay4 write_enable write_4 VDD VSS sg13g2_buf_1
 
 * Drive the pins from the gate-level output cells
 * Spare inputs are tied so each cell passes one signal: nor2b with B_N high,
