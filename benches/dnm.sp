@@ -32,11 +32,9 @@ xdriver13 row_b wl13 vdd 0 wldrv
 xdriver14 row_b wl14 vdd 0 wldrv
 xdriver15 row_b wl15 vdd 0 wldrv
 
-* load the column with its wires
+* the drawn column, its output into one kit-cell input and wire
 xcol bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_b we sae d q vdd 0 col16
-cbl bl 0 5f $ Metal2 over 16 cell pitches
-cblb blb 0 5f
-cq q 0 10f $ one kit-cell input and wire
+cq q 0 10f
 
 * drain the high node of cell 5
 * The pulse is 3 ns wide at half height with 100 ps edges.

@@ -1,11 +1,12 @@
 """Gombit macro testbench writer
 
-Types out the macro-level decks (func, access, droop, energy, standby) into build/benches/.
+Types out the macro-level decks (func, access, droop, energy, standby, clockstop) beside this file.
 Every deck drives the pins through kit buffers from PWL sources behind 100 ohm, loads each Q
 with 10 fF and a kit inverter, and checks data in its own .control section.
 """
 
 import argparse
+import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -20,11 +21,17 @@ WINDOW_LEAD = 0.3e-9
 WINDOW_TAIL = 1.5e-9
 WORDS = 16
 BITS = 16
+RAIL_SHARE = 0.1
+
+# The column is drawn, so its inner nets carry the extracted netlist's flat names (x1/n becomes
+# x1_n); the macro decks reach them through gombit_core, where signoff does not rewrite probes.
+COLUMN_EXTRACTED = True
 
 SEQUENCERS = {
     "cosim": ("netlist/ctrl_cosim.spice", "gombit_ctrl_cosim"),
     "gate": ("build/ctrl/gombit_ctrl.spice", "gombit_ctrl"),
 }
+DECKS = ("func", "access", "droop", "energy", "standby", "clockstop")
 
 
 @dataclass
@@ -45,17 +52,35 @@ class Plan:
     accesses: list
     contents: list
     tstep: str = "0.5n"
+    tmax: str = ""
     separate_drivers: bool = True
     tail: float = 0.0
     stop_clock: bool = False
+    pause: tuple = ()
     droop: tuple = ()
     latches: int = 0
+    clock_pins: bool = False
     extra: list = field(default_factory=list)
     extra_saves: list = field(default_factory=list)
 
+    @property
+    def frames(self):
+        """Frame 0 follows reset; access k runs in frame k + 1."""
+        return len(self.accesses) + 1
 
-def p0(frame):
-    return FIRST_P0 + frame * FRAME
+    def edge(self, index):
+        """Time of rising CLK edge index; edge 8 f opens P0 of frame f, and a pause delays the later edges."""
+        time = FIRST_P0 + index * PHASE
+        if self.pause and index >= 8 * self.pause[0]:
+            time += self.pause[1]
+        return time
+
+    def p0(self, frame):
+        return self.edge(8 * frame)
+
+    def change(self, frame):
+        """Inputs for a frame move in P4 of the frame before, ahead of the P7 edge that samples them."""
+        return self.edge(8 * frame - 4) + PHASE / 2
 
 
 def ns(seconds):
@@ -78,6 +103,15 @@ def width_pins(width):
     return {1: (0, 1), 2: (1, 0), 3: (1, 1), 0: (0, 0)}[width]
 
 
+def cell_node(column, row, side):
+    joint = "_" if COLUMN_EXTRACTED else "."
+    return f"xcore.xcol{column}.xcell{row}{joint}{side}"
+
+
+def latch_node(column, side):
+    return f"xcore.xcol{column}.{side}"
+
+
 def step_wave(levels, times):
     """PWL points for a logic level that changes at the given times."""
     points = [(0.0, levels[0])]
@@ -92,10 +126,8 @@ def pwl(points):
 
 
 def input_waves(plan):
-    """Pin levels for every frame. Frame 0 follows reset; access k runs in frame k + 1."""
-    frames = len(plan.accesses) + 1
-    change = [p0(frame) - 3.5 * PHASE for frame in range(1, frames)]
-    pins = {}
+    """Pin levels for every frame, each set in P4 of the frame before its own."""
+    change = [plan.change(frame) for frame in range(1, plan.frames)]
     last_data = 0
     per_frame = {name: [0] for name in ["cen", "wen", "wlw1", "wlw0", *[f"a{i}" for i in range(4)], *[f"d{i}" for i in range(BITS)]]}
     per_frame["wlw1"], per_frame["wlw0"] = [1], [0]
@@ -110,13 +142,23 @@ def input_waves(plan):
         levels |= {f"d{i}": bit(last_data, i) for i in range(BITS)}
         for name, level in levels.items():
             per_frame[name].append(level)
-    for name, levels in per_frame.items():
-        pins[name] = step_wave(levels, change)
-    return pins
+    return {name: step_wave(levels, change) for name, levels in per_frame.items()}
+
+
+def clock_wave(plan):
+    """A free-running pulse, or PWL edges where the clock pauses or stops."""
+    if not (plan.stop_clock or plan.pause):
+        return f"pulse(0 {{vdd}} {ns(FIRST_P0 - PHASE - EDGE / 2)} {ns(EDGE)} {ns(EDGE)} {ns(PHASE / 2 - EDGE)} {ns(PHASE)})"
+    edges = [(0.0, 0)]
+    last = 8 * plan.frames if plan.stop_clock else 8 * plan.frames + 8 * int(plan.tail / FRAME + 1)
+    for index in range(last):
+        rise = plan.edge(index)
+        edges += [(rise - EDGE / 2, 0), (rise + EDGE / 2, 1), (rise + PHASE / 2 - EDGE / 2, 1), (rise + PHASE / 2 + EDGE / 2, 0)]
+    return pwl(edges)
 
 
 def expected_reads(plan):
-    """(frame, row, word, width) of every read, from the starting contents and the writes."""
+    """(frame, row, word, width, label) of every read, from the starting contents and the writes."""
     memory, reads = list(plan.contents), []
     for index, access in enumerate(plan.accesses):
         if access.op == "w":
@@ -126,9 +168,9 @@ def expected_reads(plan):
     return reads
 
 
-def window(index, access):
+def window(plan, index, access):
     """The wordline window of the access in frame index + 1, with its rise and fall allowance (WLW 0 acts as 2)."""
-    start = p0(index + 1)
+    start = plan.p0(index + 1)
     return start - WINDOW_LEAD, start + (access.width or 2) * PHASE + WINDOW_TAIL
 
 
@@ -137,7 +179,7 @@ def windows(plan):
     found = {row: [] for row in range(WORDS)}
     for index, access in enumerate(plan.accesses):
         if access.op in "rw":
-            found[access.row].append(window(index, access))
+            found[access.row].append(window(plan, index, access))
     return found
 
 
@@ -147,10 +189,21 @@ def outside(windows_of_row, signal):
     return f"{signal} * (time gt {ns(FIRST_P0)}){mask}"
 
 
+def starting_nodes(plan):
+    """(node, level) of every cell and latch node that .ic sets."""
+    nodes = []
+    for column in range(BITS):
+        for row in range(WORDS):
+            value = bit(plan.contents[row], column)
+            nodes += [(cell_node(column, row, "q"), value), (cell_node(column, row, "qb"), 1 - value)]
+        high = bit(plan.latches, column)
+        nodes += [(latch_node(column, "q_int"), high), (latch_node(column, "qb_int"), 1 - high)]
+    return nodes
+
+
 def deck(plan):
     include, subckt = SEQUENCERS[plan.sequencer]
-    frames = len(plan.accesses) + 1
-    stop = p0(frames) + plan.tail
+    stop = plan.p0(plan.frames) + plan.tail
     driver_supply = "vdd_drv" if plan.separate_drivers else "vdd"
     lines = [
         f"Gombit {plan.title}",
@@ -164,9 +217,10 @@ def deck(plan):
         "",
     ]
     if plan.sequencer == "gate":
-        # The kit's clock gate (lgcp) leaves one node of a stack on off transistors alone in each
-        # clock state; at ss_cold KLU finds no operating point with it, the Sparse solver does.
-        lines += [".option sparse", ""]
+        # The kit's latches leave stack nodes between off transistors; at -40 C their leakage is too
+        # small for an operating point (KLU fails, Sparse took 14 minutes of source stepping). A
+        # 1 Tohm shunt on every node, 1 pA at 1 V and about 10 nA over the macro, gives them a path.
+        lines += [".option rshunt=1e12", ""]
 
     # supply
     if plan.droop:
@@ -182,17 +236,12 @@ def deck(plan):
     lines += ["vseq vdd vdd_seq 0", ""]
 
     # clock
-    if plan.stop_clock:
-        edges = [(0.0, 0)]
-        for n in range(1, 8 * frames + 1):
-            rise = FIRST_P0 + (n - 1) * PHASE
-            edges += [(rise - EDGE / 2, 0), (rise + EDGE / 2, 1), (rise + PHASE / 2 - EDGE / 2, 1), (rise + PHASE / 2 + EDGE / 2, 0)]
-        clock = pwl(edges)
-    else:
-        clock = f"pulse(0 {{vdd}} {ns(FIRST_P0 - PHASE - EDGE / 2)} {ns(EDGE)} {ns(EDGE)} {ns(PHASE / 2 - EDGE)} {ns(PHASE)})"
-    lines += ["* clock and reset through kit buffers", f"vclk clk_src 0 {clock}", "rclk clk_src clk_in 100",
-              f"xclk clk clk_in {driver_supply} 0 sg13g2_buf_4",
-              f"vrst rst_src 0 {pwl([(0.0, 0), (RESET_RELEASE, 0), (RESET_RELEASE + EDGE, 1)])}", "rrst rst_src rst_in 100",
+    clock_pin = "clk_pin" if plan.clock_pins else "clk"
+    lines += ["* clock and reset through kit buffers", f"vclk clk_src 0 {clock_wave(plan)}", "rclk clk_src clk_in 100",
+              f"xclk {clock_pin} clk_in {driver_supply} 0 sg13g2_buf_4"]
+    if plan.clock_pins:
+        lines += ["* the charge the sequencer's CLK pins draw from the clock driver", "vclkpin clk_pin clk 0"]
+    lines += [f"vrst rst_src 0 {pwl([(0.0, 0), (RESET_RELEASE, 0), (RESET_RELEASE + EDGE, 1)])}", "rrst rst_src rst_in 100",
               f"xrst rst_n rst_in {driver_supply} 0 sg13g2_buf_2", ""]
 
     # pins
@@ -215,19 +264,20 @@ def deck(plan):
 
     # starting state
     lines += ["* starting contents and latches"]
-    for column in range(BITS):
-        for row in range(WORDS):
-            value = bit(plan.contents[row], column)
-            lines.append(f".ic v(xcore.xcol{column}.xcell{row}.q)={'{vdd}' if value else 0} "
-                         f"v(xcore.xcol{column}.xcell{row}.qb)={0 if value else '{vdd}'}")
-        high = bit(plan.latches, column)
-        lines.append(f".ic v(xcore.xcol{column}.q_int)={'{vdd}' if high else 0} v(xcore.xcol{column}.qb_int)={0 if high else '{vdd}'}")
+    nodes = starting_nodes(plan)
+    for first, second in zip(nodes[::2], nodes[1::2]):
+        lines.append(f".ic v({first[0]})={'{vdd}' if first[1] else 0} v({second[0]})={'{vdd}' if second[1] else 0}")
     lines += [""]
 
     saved = ["v(clk)", "v(wlen)", "v(sae)", "v(we)", "v(pch_b)", "v(xcore.we_line)", "v(xcore.sae_line)",
              *[f"v(q{i})" for i in range(BITS)], *[f"v(xcore.wl{row})" for row in range(WORDS)], "i(vvdd)", "i(vseq)"]
-    saved += plan.extra_saves
-    lines += [f".save {' '.join(saved)}", f".tran {plan.tstep} {ns(stop)}", "", ".control", "run", "let half = vtop / 2"]
+    saved += [f"v({node})" for node, _ in nodes]
+    saved += [saved_node for saved_node in plan.extra_saves if saved_node not in saved]
+    if plan.clock_pins:
+        saved.append("i(vclkpin)")
+    tran = f".tran {plan.tstep} {ns(stop)}" + (f" 0 {plan.tmax}" if plan.tmax else "")
+    lines += [f".save {' '.join(saved)}", tran, "", ".control", "run", "let half = vtop / 2"]
+    lines += start_checks(nodes)
     lines += data_checks(plan)
     lines += wordline_checks(plan)
     lines += plan.extra
@@ -235,15 +285,27 @@ def deck(plan):
     return "\n".join(lines) + "\n"
 
 
+def start_checks(nodes):
+    """Count the .ic nodes found at their level at the first time point, since ngspice ignores .ic on
+    a missing node."""
+    lines = ["", "* every .ic node found at its level", "let ic_found = 0"]
+    for node, level in nodes:
+        lines += ["let icv = -1", f"let icv = v({node})[0]",
+                  f"let ic_found = ic_found + (abs(icv - {level} * vtop) lt {RAIL_SHARE} * vtop)"]
+    lines += ['echo "ic_nodes = $&ic_found"', f"let ic_missing = {len(nodes)} - ic_found"]
+    return lines
+
+
 def data_checks(plan):
     """Count bits of Q that differ from the expected word late in each read's frame."""
     lines = ["", "* compare Q with the expected word in P7 of every read", "let bit_errors = 0"]
     for frame, row, word, width, label in expected_reads(plan):
-        at = ns(p0(frame) + 7.5 * PHASE)
+        at = ns(plan.p0(frame) + 7.5 * PHASE)
         for i in range(BITS):
             test = "lt" if bit(word, i) else "gt"
             lines += [f"meas tran qv find v(q{i}) at={at}", f"let bit_errors = bit_errors + (qv {test} half)"]
-    lines += ['echo "bit_errors = $&bit_errors"']
+    lines += ["if ic_missing = 0", '  echo "bit_errors = $&bit_errors"', "else",
+              '  echo "$&ic_missing .ic nodes missing: no data figure"', "end"]
     return lines
 
 
@@ -255,7 +317,7 @@ def wordline_checks(plan):
         lines += [f"let outside_wl = {outside(rows[row], f'v(xcore.wl{row})')}",
                   "let wl_excursion = max(wl_excursion, vecmax(outside_wl))",
                   "let wrong_rows = wrong_rows + (vecmax(outside_wl) gt half)"]
-    write_windows = [window(index, access) for index, access in enumerate(plan.accesses) if access.op == "w"]
+    write_windows = [window(plan, index, access) for index, access in enumerate(plan.accesses) if access.op == "w"]
     lines += [f"let outside_we = {outside(write_windows, 'v(xcore.we_line)')}",
               "let we_excursion = vecmax(outside_we)",
               "let wl_excursion_mv = wl_excursion * 1000", "let we_excursion_mv = we_excursion * 1000",
@@ -268,15 +330,19 @@ def edge_time(name, signal, after, edge="rise"):
     return [f"meas tran {name} when {signal}=$&half {edge}=1 td={ns(after)}"]
 
 
-def node_checks(at):
-    """Count cell and latch nodes that are not within 10% of a rail."""
-    lines = ["", "* every cell and latch node near a rail", "let undefined_nodes = 0"]
-    nodes = [f"xcore.xcol{c}.xcell{r}.{side}" for c in range(BITS) for r in range(WORDS) for side in ("q", "qb")]
-    nodes += [f"xcore.xcol{c}.{side}" for c in range(BITS) for side in ("q_int", "qb_int")]
+def rail_checks(at, bitlines=False):
+    """Count cell, latch and (optionally) bitline nodes found, and those not within 10% of a rail."""
+    nodes = [cell_node(c, r, side) for c in range(BITS) for r in range(WORDS) for side in ("q", "qb")]
+    nodes += [latch_node(c, side) for c in range(BITS) for side in ("q_int", "qb_int")]
+    if bitlines:
+        nodes += [f"xcore.{line}{c}" for c in range(BITS) for line in ("bl", "blb")]
+    lines = ["", "* every cell and latch node near a rail", "let rail_found = 0", "let undefined_nodes = 0"]
     for node in nodes:
-        lines += [f"meas tran nv find v({node}) at={ns(at)}",
-                  "let undefined_nodes = undefined_nodes + (nv gt 0.1 * vtop) * (nv lt 0.9 * vtop)"]
-    lines += ['echo "undefined_nodes = $&undefined_nodes"']
+        lines += ["let nv = -1", f"meas tran nv find v({node}) at={ns(at)}",
+                  "let rail_found = rail_found + (nv ge 0)",
+                  f"let undefined_nodes = undefined_nodes + (nv gt {RAIL_SHARE} * vtop) * (nv lt {1 - RAIL_SHARE} * vtop)"]
+    lines += ['echo "rail_nodes = $&rail_found"', 'echo "undefined_nodes = $&undefined_nodes"',
+              f"let settled = (rail_found = {len(nodes)}) * (undefined_nodes = 0) * (ic_missing = 0)"]
     return lines, nodes
 
 
@@ -285,7 +351,12 @@ def func_plan():
     second = [word ^ 0xFFFF for word in first]
     accesses = [Access("w", row, first[row]) for row in range(WORDS)] + [Access("r", row) for row in range(WORDS)]
     accesses += [Access("w", row, second[row]) for row in range(WORDS)] + [Access("r", row) for row in range(WORDS)]
-    return Plan("func", "function: checkerboard and inverse, all rows", "cosim", accesses, second, separate_drivers=False)
+    plan = Plan("func", "function: checkerboard and inverse, all rows", "cosim", accesses, second, separate_drivers=False)
+    # clock to WLEN of the co-simulated view, for the gate-level figure of the access bench
+    plan.extra = ["", "* clock to WLEN of the first access"] + edge_time("tp0", "v(clk)", plan.p0(1) - 0.4e-9)
+    plan.extra += edge_time("tw", "v(wlen)", plan.p0(1) - 0.4e-9)
+    plan.extra += ["let t_clk_wlen_ns = (tw - tp0) * 1e9", 'echo "t_clk_wlen_ns = $&t_clk_wlen_ns"']
+    return plan
 
 
 def access_plan():
@@ -293,26 +364,29 @@ def access_plan():
     # in the same access, so one read gives both polarities at the far end of the wordline.
     start = [0xAAAA] * WORDS
     start[15] = 0x5555
+    # The one-phase write follows a read and is read back by the one-phase read, whose Q crosses
+    # from the read before, so one frame serves each sequence.
     accesses = [Access("r", 15, width=2, label="read"),
                 Access("w", 15, 0xAAAA, label="write"),
                 Access("r", 15, bus=0x5555, label="write then read, D opposite"),
-                Access("w", 15, 0x5555, label="read then write"),
+                Access("w", 15, 0x5555, width=1, label="read then write, one phase"),
                 Access("idle", 3, bus=0x0F0F, label="idle after write, A and D moving"),
                 Access("r", 15, width=1, label="read 1ph"),
-                Access("w", 15, 0xAAAA, width=1, label="write 1ph"),
-                Access("r", 15, width=1, label="read back 1ph"),
                 Access("w", 14, 0xFFFF, width=3, label="write 3ph"),
                 Access("r", 14, width=3, label="read 3ph"),
                 Access("r", 3, label="idle kept row 3"),
                 Access("r", 15, width=0, label="width 0 acts as 2")]
-    return Plan("access", "read access and sequences", "gate", accesses, start, tstep="0.2n", latches=0xAAAA)
+    plan = Plan("access", "read access and sequences", "gate", accesses, start, tstep="0.2n", latches=0xAAAA)
+    plan.extra_saves = [f"v(xcore.{line}{column})" for column in (14, 15) for line in ("bl", "blb")]
+    plan.extra = access_extra(plan)
+    return plan
 
 
 def access_extra(plan):
     reads = {label: frame for frame, row, word, width, label in expected_reads(plan)}
     lines = ["", "* read access from the P0 edge to Q at half swing: bit 15 reads 0, bit 14 reads 1"]
     for label, suffix in (("read", ""), ("read 1ph", "_1ph")):
-        start = p0(reads[label])
+        start = plan.p0(reads[label])
         lines += edge_time("tp0", "v(clk)", start - 0.4e-9)
         lines += [f"meas tran tq15 when v(q15)=$&half cross=1 td={ns(start)}",
                   f"meas tran tq14 when v(q14)=$&half cross=1 td={ns(start)}",
@@ -320,15 +394,25 @@ def access_extra(plan):
                   f"let t_read{suffix}_ns = max(t_read0{suffix}_ns, t_read1{suffix}_ns)",
                   f'echo "t_read0{suffix}_ns = $&t_read0{suffix}_ns"', f'echo "t_read1{suffix}_ns = $&t_read1{suffix}_ns"',
                   f'echo "t_read{suffix}_ns = $&t_read{suffix}_ns"']
+
+        # bitline split where SAE crosses half swing at the far columns
+        width = 1 if suffix else 2
+        lines += edge_time("tsense", "v(xcore.sae_line)", start + width * PHASE - 0.4e-9)
+        for column in (14, 15):
+            lines += [f"meas tran bl{column} find v(xcore.bl{column}) at=$&tsense",
+                      f"meas tran blb{column} find v(xcore.blb{column}) at=$&tsense"]
+        lines += [f"let split_wlw{width}_mv = min(bl14 - blb14, blb15 - bl15) * 1000",
+                  f'echo "split_wlw{width}_mv = $&split_wlw{width}_mv"']
         if not suffix:
             lines += edge_time("tw", "v(wlen)", start - 0.4e-9)
             lines += edge_time("twl", "v(xcore.wl15)", start - 0.4e-9)
             lines += edge_time("tp2", "v(clk)", start + 2 * PHASE - 0.4e-9)
             lines += edge_time("ts", "v(xcore.sae_line)", start + 2 * PHASE - 0.4e-9)
+            lines += edge_time("twlf", "v(xcore.wl15)", start + 2 * PHASE - 0.4e-9, "fall")
             lines += ["let t_clk_wlen_ns = (tw - tp0) * 1e9", "let t_clk_wl_ns = (twl - tp0) * 1e9",
-                      "let t_clk_sae_ns = (ts - tp2) * 1e9",
+                      "let t_clk_sae_ns = (ts - tp2) * 1e9", "let t_clk_wl_fall_ns = (twlf - tp2) * 1e9",
                       'echo "t_clk_wlen_ns = $&t_clk_wlen_ns"', 'echo "t_clk_wl_ns = $&t_clk_wl_ns"',
-                      'echo "t_clk_sae_ns = $&t_clk_sae_ns"']
+                      'echo "t_clk_sae_ns = $&t_clk_sae_ns"', 'echo "t_clk_wl_fall_ns = $&t_clk_wl_fall_ns"']
     return lines
 
 
@@ -336,73 +420,100 @@ def droop_plan():
     start = [distinct_word(row) for row in range(WORDS)]
     accesses = [Access("r", 9, label="read during droop")] + [Access("r", row) for row in range(WORDS)]
     plan = Plan("droop", "supply droop during another row's read", "cosim", accesses, start, separate_drivers=False)
-    plan.droop = (p0(1), 0.15, 1.9e-9)
+    plan.droop = (plan.p0(1), 0.15, 1.9e-9)
     return plan
 
 
 def energy_plan():
-    start = [0] * WORDS
-    fill = [Access("w", row, checkerboard(row)) for row in range(WORDS)] + [Access("r", 15)]
-    window = []
+    start = [checkerboard(row) for row in range(WORDS)]
+    accesses = [Access("r", 15)]
     for index in range(4):
         row = (5 * index + 2) % WORDS
-        window += [Access("r", row), Access("w", row, (checkerboard(row) ^ (0xFFFF if index % 2 else 0)))]
-    plan = Plan("energy", "energy per access, reads and writes alternating", "gate", fill + window, start)
-    first, count = len(fill) + 1, len(window)
-    begin, end = p0(first) - 3.5 * PHASE, p0(first + count) - 3.5 * PHASE
-    checks, nodes = node_checks(begin)
+        accesses += [Access("r", row), Access("w", row, (checkerboard(row) ^ (0xFFFF if index % 2 else 0)))]
+    plan = Plan("energy", "energy per access, reads and writes alternating", "gate", accesses, start,
+                latches=checkerboard(15), clock_pins=True)
+    first, count = 2, len(accesses) - 1
+    begin, end = plan.change(first), plan.change(first + count)
+    checks, nodes = rail_checks(begin)
     plan.extra_saves = [f"v({node})" for node in nodes]
     plan.extra = checks + [
-        "", f"* VDD charge over {count} accesses, the sequencer's share apart",
+        "", f"* VDD charge over {count} accesses, with the sequencer's share and the clock pins apart",
         f"meas tran charge integ i(vvdd) from={ns(begin)} to={ns(end)}",
         f"meas tran charge_seq integ i(vseq) from={ns(begin)} to={ns(end)}",
-        f"let e_total_pj = -charge * vtop / {count} * 1e12",
+        "let clock_in = i(vclkpin) * (i(vclkpin) gt 0)",
+        f"meas tran charge_clock integ clock_in from={ns(begin)} to={ns(end)}",
+        f"let e_supply_pj = -charge * vtop / {count} * 1e12",
         f"let e_seq_pj = charge_seq * vtop / {count} * 1e12",
-        "let e_array_pj = e_total_pj - e_seq_pj",
-        "if undefined_nodes = 0",
+        f"let e_clock_pins_pj = charge_clock * vtop / {count} * 1e12",
+        "let e_array_pj = e_supply_pj - e_seq_pj",
+        "let e_total_pj = e_supply_pj + e_clock_pins_pj",
+        "if settled",
         '  echo "e_access_pj = $&e_total_pj"',
         "else",
-        '  echo "not every node is near a rail: no energy figure"',
+        '  echo "not every node is found near a rail: no energy figure"',
         "end",
-        'echo "e_seq_pj = $&e_seq_pj"', 'echo "e_array_pj = $&e_array_pj"']
+        'echo "e_seq_pj = $&e_seq_pj"', 'echo "e_clock_pins_pj = $&e_clock_pins_pj"', 'echo "e_array_pj = $&e_array_pj"']
     return plan
 
 
 def standby_plan():
-    start = [0] * WORDS
-    accesses = [Access("w", row, checkerboard(row)) for row in range(WORDS)] + [Access("r", 15)]
-    plan = Plan("standby", "standby current, clock stopped", "gate", accesses, start, tail=40e-9, stop_clock=True)
-    settle = p0(len(accesses) + 1) + 20e-9
-    checks, nodes = node_checks(settle)
+    start = [checkerboard(row) for row in range(WORDS)]
+    accesses = [Access("r", 15), Access("idle", 15)]
+    plan = Plan("standby", "standby current, clock stopped", "gate", accesses, start, latches=checkerboard(15),
+                tail=40e-9, stop_clock=True)
+    settle = plan.p0(plan.frames) + 20e-9
+    checks, nodes = rail_checks(settle, bitlines=True)
     plan.extra_saves = [f"v({node})" for node in nodes]
     plan.extra = checks + [
         "", "* VDD current averaged over 20 ns with the clock stopped",
         f"meas tran i_vdd avg i(vvdd) from={ns(settle)} to={ns(settle + 20e-9)}",
         "let i_standby = -i_vdd * 1e6",
-        "if undefined_nodes = 0",
+        "if settled",
         '  echo "i_standby_ua = $&i_standby"',
         "else",
-        '  echo "not every node is near a rail: no standby figure"',
+        '  echo "not every node is found near a rail: no standby figure"',
         "end"]
     return plan
 
 
+def clockstop_plan():
+    # The clock stops for 2 us after the P7 edge that sampled the idle request, the state the pins
+    # table allows, then every row is read back.
+    start = [distinct_word(row) for row in range(WORDS)]
+    accesses = [Access("r", 9), Access("idle", 9)] + [Access("r", row) for row in range(WORDS)]
+    plan = Plan("clockstop", "clock stopped for 2 us, every row read back", "cosim", accesses, start,
+                separate_drivers=False, pause=(2, 2e-6), tmax="2n")
+    return plan
+
+
 def plans():
-    access = access_plan()
-    access.extra = access_extra(access)
-    return [func_plan(), access, droop_plan(), energy_plan(), standby_plan()]
+    return [func_plan(), access_plan(), droop_plan(), energy_plan(), standby_plan(), clockstop_plan()]
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("folder", type=Path, help="where the decks go")
+    parser.add_argument("--check", action="store_true", help="compare with the decks in the folder instead of writing")
     arguments = parser.parse_args()
     arguments.folder.mkdir(parents=True, exist_ok=True)
+    stale = []
     for plan in plans():
         path = arguments.folder / f"{plan.name}.sp"
-        path.write_text(deck(plan))
+        text = deck(plan)
+        if arguments.check:
+            if not path.is_file() or path.read_text() != text:
+                stale.append(path)
+            continue
+        path.write_text(text)
         print(f"wrote {path}")
+    if stale:
+        print(f"make_decks: {', '.join(map(str, stale))} differ from what the generator writes; run make decks",
+              file=sys.stderr)
+        return 1
+    if arguments.check:
+        print("make_decks: committed decks match the generator")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

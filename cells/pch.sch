@@ -24,9 +24,9 @@ C {iopin.sym} -300 0 0 0 {name=p1 lab=BL sim_pinnumber=1}
 C {iopin.sym} -300 30 0 0 {name=p2 lab=BLB sim_pinnumber=2}
 C {ipin.sym} -300 60 0 0 {name=p3 lab=PCH_B sim_pinnumber=3}
 C {iopin.sym} -300 90 0 0 {name=p4 lab=VDD sim_pinnumber=4}
-C {cells/sym/lvpmos.sym} 0 0 0 0 {name=P1 model=sg13_lv_pmos spiceprefix=X w=0.3u l=0.13u ng=1 m=1 as=0 ad=0 ps=0 pd=0}
-C {cells/sym/lvpmos.sym} 520 0 0 0 {name=P2 model=sg13_lv_pmos spiceprefix=X w=0.3u l=0.13u ng=1 m=1 as=0 ad=0 ps=0 pd=0}
-C {cells/sym/lvpmos.sym} 260 0 0 0 {name=EQ model=sg13_lv_pmos spiceprefix=X w=0.3u l=0.13u ng=1 m=1 as=0 ad=0 ps=0 pd=0}
+C {cells/sym/lvpmos.sym} 0 0 0 0 {name=P1 model=sg13_lv_pmos spiceprefix=X w=0.2u l=0.13u ng=1 m=1 as=0 ad=0 ps=0 pd=0}
+C {cells/sym/lvpmos.sym} 520 0 0 0 {name=P2 model=sg13_lv_pmos spiceprefix=X w=0.2u l=0.13u ng=1 m=1 as=0 ad=0 ps=0 pd=0}
+C {cells/sym/lvpmos.sym} 260 0 0 0 {name=EQ model=sg13_lv_pmos spiceprefix=X w=0.2u l=0.13u ng=1 m=1 as=0 ad=0 ps=0 pd=0}
 C {lab_pin.sym} 20 -50 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} 20 50 0 1 {name=l2 lab=BL}
 C {lab_pin.sym} 50 0 0 1 {name=l3 lab=VDD}

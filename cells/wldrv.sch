@@ -20,8 +20,8 @@ C {ipin.sym} -300 0 0 0 {name=p1 lab=A sim_pinnumber=1}
 C {opin.sym} -300 30 0 0 {name=p2 lab=Y sim_pinnumber=2}
 C {iopin.sym} -300 60 0 0 {name=p3 lab=VDD sim_pinnumber=3}
 C {iopin.sym} -300 90 0 0 {name=p4 lab=VSS sim_pinnumber=4}
-C {cells/sym/lvnmos.sym} 0 160 0 0 {name=N model=sg13_lv_nmos spiceprefix=X w=1.0u l=0.13u ng=1 m=1 as=0 ad=0 ps=0 pd=0}
-C {cells/sym/lvpmos.sym} 0 0 0 0 {name=P model=sg13_lv_pmos spiceprefix=X w=1.5u l=0.13u ng=1 m=1 as=0 ad=0 ps=0 pd=0}
+C {cells/sym/lvnmos.sym} 0 160 0 0 {name=N model=sg13_lv_nmos spiceprefix=X w=1.5u l=0.13u ng=1 m=1 as=0 ad=0 ps=0 pd=0}
+C {cells/sym/lvpmos.sym} 0 0 0 0 {name=P model=sg13_lv_pmos spiceprefix=X w=2.5u l=0.13u ng=1 m=1 as=0 ad=0 ps=0 pd=0}
 C {lab_pin.sym} 20 110 0 1 {name=l1 lab=Y}
 C {lab_pin.sym} 20 210 0 1 {name=l2 lab=VSS}
 C {lab_pin.sym} 50 160 0 1 {name=l3 lab=VSS}
