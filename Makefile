@@ -1,30 +1,51 @@
 # Gombit build
 
-PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+VENV := build/venv
+PYTHON := $(CURDIR)/$(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG := signoff/gombit.toml
-BENCH ?= func
+BENCH ?= access
 CORNER ?= tt
 
-.PHONY: all decks test signoff sim clean
+.PHONY: all venv decks decks-check layout rules test signoff sim crossings clean
 
-all: netlists ctrl decks
+all: netlists ctrl decks-check layout build/netlist/col16_full.spice
 
 include mk/cells.mk
 include mk/ctrl.mk
 
-# Type out the macro-level decks
-DECKS := $(addprefix build/benches/,func.sp access.sp droop.sp energy.sp standby.sp)
-decks: $(DECKS)
-$(DECKS) &: benches/make_decks.py
-	$(PYTHON) benches/make_decks.py build/benches
+# Python environment with the packages the project imports
+venv: $(VENV)/ready
+$(VENV)/ready: requirements.txt
+	@python3 -c "import venv, ensurepip" 2>/dev/null || { apt-get update -qq && apt-get install -y -qq python3-venv; }
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
 
-# Unit tests of the measurement code
-test:
+# Type out the macro decks, which are committed beside their generator
+decks: venv
+	$(PYTHON) benches/make_decks.py benches
+
+# Fail when a committed deck differs from what the generator writes
+decks-check: venv
+	$(PYTHON) benches/make_decks.py --check benches
+
+# Draw the column
+layout: build/layout/col16.gds
+build/layout/col16.gds: $(wildcard layout/*.py) | venv
+	@mkdir -p build/layout
+	$(PYTHON) layout/col16.py $@
+
+# Unit tests of the measurement code and the rule script
+test: venv
 	$(PYTHON) -m pytest -q tests
 
-# Every row at every corner
+# Every configuration, every row at every corner
 signoff: all
-	signoff run $(CONFIG)
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 # One bench at one corner while designing
 sim: all
@@ -32,3 +53,20 @@ sim: all
 
 clean:
 	rm -rf build
+
+# The column's schematic with its leaves, for LVS of the drawn column
+COLUMN_LEAVES := $(addprefix build/netlist/,bitcell.spice pch.spice wdrv.spice sa.spice srl.spice dout.spice)
+build/netlist/col16_full.spice: netlist/col16.spice $(COLUMN_LEAVES)
+	cat $^ > $@
+
+# The project's own LU.b and wide-metal measurement on the drawn column
+rules: build/layout/col16.gds | venv
+	$(PYTHON) -m layout.rules $< --top col16
+
+# Each block's shortest bench at the crossings outside the five corners (outside CI)
+crossings: all
+	python3 scripts/crossings.py
+
+# The column's layout plot
+doc/col16_layout.png: build/layout/col16.gds doc/plot_layout.py | venv
+	$(PYTHON) doc/plot_layout.py $< $@

@@ -1,23 +1,192 @@
-# Design review
+Design review
+=============
 
-The plan was reviewed before any circuit existed, and a second reading of the plan against the
-specification added two cases (R2-1, R2-2). Each finding below is covered by a bench, a test or a
-run, and its status is the state of the project in this commit. "Later work" means the part that
-would show it is not built yet, and the case stands on the pending list.
+The plan was reviewed before any circuit existed (DR-1 to DR-12), a second reading of the plan
+against the specification added R2-1 and R2-2, and the first landing was reviewed by its netlists,
+decks and short simulations of one column or one block (DR-13 to DR-23). Each finding below names
+the bench, test or run that covers it, and its status is the state of the project in this commit.
+"Later work" means the part that would show it is not built yet, and it stands on the pending list
+(signoff/pending).
 
-| id | failing case | severity | fix | covered by | status |
-|---|---|---|---|---|---|
-| DR-1 | Request registers loaded at the P0 edge glitch WE, WLEN and PCH_B in a read after a write | high | CEN, WEN and WLW registered at the P7 edge through a clock gate that opens every frame; PCH_B released in P7 only with a request | access bench on the gate-level sequencer: write-read with D opposite, write-idle with A and D moving, read-write, WLW 1, 3 and 0 (access.bit_errors, row access_data) | built, see the results table in the README |
-| DR-2 | Energy per access over 3 pJ with a reset synchronizer and clock buffers on the free clock | high | three Gray-code flip-flops on the free clock, no synchronizer, no clock buffer, two clock gates | energy bench prints e_seq_pj and e_array_pj apart | built, see the results table |
-| DR-3 | Sequencer steps budgeted shorter than one kit flip-flop | high | SAE from CLK through one clock gate; every step budgeted from the slow Liberty | access bench prints t_clk_wlen_ns, t_clk_sae_ns and t_clk_wl_ns | built for the Yosys netlist; the routed netlist with clock buffers is later work |
-| DR-4 | Slow and hot (ss, 1.08 V, 85 C) is in no corner | medium | crossings outside CI | crossings make target | later work, on the pending list |
-| DR-5 | Back-to-back accesses could not meet the input window | high | A and D stable from before the P7 edge to the end of the window, free in P(w+1) to P6 | every macro bench moves A and D in P4 only; the model's X on a broken window is later work | benches built; model later work |
-| DR-6 | Critical-pulse bisection passes silently at the top of its range | high | q high and qb low checked before the pulse; bracket must hold low and flip high; flip judged from the settled state | tests/test_dnm.py (known answer, reversed sign, never flips, already low, undecided) | built |
-| DR-7 | Standby and energy start from undefined latches | high | every row written and a read last before the window | standby and energy print their figure only with undefined_nodes = 0 | built |
-| DR-8 | func may exceed the 30-minute time-out | medium | one access timed first; minutes set from it; droop from .ic | bench times in the README | built |
-| DR-9 | The model had no source for the sequencer's delay | medium | gate-level sequencer bench inside the model's command | model_agreement | later work (the model), on the pending list |
-| DR-10 | Cell sizing against pulse and write targets | medium | pull-up at minimum, access 0.3 um, pull-down 0.5 um | snm, dnm and wm at every corner; the joint sweep at fs_hot and sf_cold is later work | first cut measured; sweep later work |
-| DR-11 | WLW=3 left precharge exactly its sizing window | medium | precharge restores a full-swing line within two phases at ss_cold | access bench reads and writes at WLW 1 and 3 | built |
-| DR-12 | Synthesis undoes a hazard-free decode | high | WLEN and WE decoded by kit cells instantiated in the RTL with keep attributes, one input of one gate changing at each edge | access bench prints wl_excursion_mv and we_excursion_mv (rows access_wl_glitch, access_we_glitch) | built |
-| R2-1 | Checkerboard data cannot show that the decoder selects 16 separate rows: with A3 wired to A2, aliased addresses hold the same checkerboard word | high | droop presets every row to its own word (its address and the complement) and reads all 16 back; func counts wordlines that rise outside their own accesses | droop.bit_errors; func.wrong_rows (row func_decode). A copy of the project with A3's address buffer on pin A2 gave droop.bit_errors = 36 and wrong_rows = 8 at tt (one development run of `signoff sim`; it is not a planted fault of CI) | built |
-| R2-2 | The energy budget has no room for the clock buffers that the routed netlist adds | medium | clock buffers and clock wiring get their own line in the budget once the flow exists | energy bench on the routed netlist | later work (the flow), on the pending list |
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 7 26 25 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - DR-1
+     - Request registers loaded at the P0 edge glitch WE, WLEN and PCH_B in a read after a write
+     - high
+     - CEN, WEN and WLW are registered at the P7 edge; PCH_B is released in P7 only with a request
+     - access bench on the gate-level sequencer: write-read with D opposite, write-idle with A and D
+       moving, read-write, WLW 1, 3 and 0 (row access_data)
+     - built
+   * - DR-2
+     - Energy per access over 3 pJ with a reset synchronizer and clock buffers on the free clock
+     - high
+     - no synchronizer and no clock buffer; since DR-16 two flip-flops and one clock gate on the free
+       clock (see DR-16)
+     - energy bench prints e_seq_pj, e_clock_pins_pj and e_array_pj apart
+     - built
+   * - DR-3
+     - Sequencer steps budgeted shorter than one kit flip-flop
+     - high
+     - SAE from CLK through one clock gate; every step budgeted from the slow Liberty
+     - access bench prints t_clk_wlen_ns, t_clk_wl_ns, t_clk_sae_ns and t_clk_wl_fall_ns
+     - built for the Yosys netlist; the routed netlist with clock buffers is later work
+   * - DR-4
+     - Slow and hot (ss, 1.08 V, 85 C) is in no corner
+     - medium
+     - crossings outside CI
+     - ``make crossings``, its record in doc/crossings.md
+     - run, see doc/crossings.md
+   * - DR-5
+     - Back-to-back accesses could not meet the input window
+     - high
+     - A and D stable from before the P7 edge to the end of the window, free in P(w+1) to P6
+     - every macro bench moves A and D in P4; the model's X on a broken window is later work
+     - benches built; model later work
+   * - DR-6
+     - Critical-pulse bisection passes silently at the top of its range
+     - high
+     - q high and qb low checked before the pulse; the bracket must hold low and flip high; a flip
+       is judged from the settled state
+     - tests/test_dnm.py (known answer, reversed sign, never flips, already low, undecided)
+     - built
+   * - DR-7
+     - Standby and energy start from undefined latches
+     - high
+     - cells and latches start from .ic; a read and (standby) an idle frame come before the window
+     - standby and energy print their figure only when every node is found near a rail
+     - built
+   * - DR-8
+     - func may exceed the 30-minute time-out
+     - medium
+     - one access timed first; minutes set from it; droop, energy and standby from .ic
+     - bench times in the README
+     - built
+   * - DR-9
+     - The model had no source for the sequencer's delay
+     - medium
+     - gate-level sequencer bench inside the model's command
+     - model_agreement
+     - later work (the model)
+   * - DR-10
+     - Cell sizing against pulse and write targets
+     - medium
+     - pull-up at minimum, access 0.3 um, pull-down 0.5 um
+     - snm, dnm and wm at every corner; the joint sweep at fs_hot and sf_cold is later work
+     - first cut measured; sweep later work
+   * - DR-11
+     - WLW=3 left precharge exactly its sizing window
+     - medium
+     - precharge restores a full-swing line within two phases at ss_cold
+     - access bench reads and writes at WLW 1 and 3 (row access_data)
+     - built
+   * - DR-12
+     - Synthesis undoes a hazard-free decode
+     - high
+     - WLEN, WE and PCH_B decoded by kit cells instantiated in the RTL with keep attributes, one input
+       of one gate changing at each edge
+     - access bench prints wl_excursion_mv and we_excursion_mv (rows access_wl_glitch,
+       access_we_glitch)
+     - built
+   * - R2-1
+     - Checkerboard data cannot show that the decoder selects 16 separate rows
+     - high
+     - droop presets every row to its own word and reads all 16 back; func counts wordlines that rise
+       outside their own accesses
+     - droop.bit_errors; func.wrong_rows (row func_decode)
+     - built
+   * - R2-2
+     - The energy budget has no room for the clock buffers that the routed netlist adds
+     - medium
+     - clock buffers and clock wiring get their own line in the energy split once the flow exists
+     - energy bench on the routed netlist
+     - later work (the flow)
+   * - DR-13
+     - A clock stopped after a P7 edge with a request latched leaves the bitlines floating, and the
+       next access overwrites the cell
+     - high
+     - the README's pins table allows CLK to stop only after a P7 edge that sampled CEN low. A
+       release at P0 was not cheap: with the phase code of DR-16 the half bit moves one clock-to-Q
+       after x, and a P0 release would turn precharge on for that time at the sense edge of a
+       three-phase read; precharge is released in P7 once the request has loaded
+     - clockstop bench: 2 us stop at ff_hot after an idle P7 edge, then every row read back (row
+       clock_stop_hold)
+     - built
+   * - DR-14
+     - The standby figure was taken with the bitlines floating
+     - high
+     - standby ends with an idle frame; BL and BLB of every column join the rail check
+     - standby bench (rail_nodes counts 576 nodes)
+     - built
+   * - DR-15
+     - The sense amplifier's offset is about four times its sizing note, and the SR latch adds
+       hysteresis
+     - high
+     - latch pairs at L = 0.3 um, outputs buffered by equal low-threshold inverters into a NOR SR
+       latch; the sizing note states the measured offset
+     - sa bench, 30 seeds at every corner, both step directions (row sense_offset); the access
+       bench prints split_wlw1_mv and split_wlw2_mv
+     - built
+   * - DR-16
+     - The sequencer's clock-pin charge was not counted in the energy
+     - high
+     - the energy bench counts the CLK pins' charge as its own line; the sequencer was rebuilt with
+       two flip-flops and one clock gate on the free clock (a two-bit Gray count and a half-frame
+       bit clocked by it), request registers loaded by the half bit's fall
+     - energy bench (e_clock_pins_pj); attempts and splits in doc/failures.md
+     - built
+   * - DR-17
+     - The bitline wire load is underestimated
+     - medium
+     - the drawn column's extraction replaces every estimate in the column
+     - energy and the one-phase access on the extracted column
+     - built
+   * - DR-18
+     - Probes into the column break once it is drawn
+     - high
+     - the deck writer names the extracted nets (xcell5_q); the nets it probes carry labels
+     - every .ic is checked at time 0 (ic_nodes) and every rail check counts its nodes (rail_nodes);
+       a missing node withholds the bench's figure
+     - built
+   * - DR-19
+     - The co-simulated sequencer's decode delay is a tt figure at every corner
+     - medium
+     - the fixed XSPICE delay was replaced by five kit buf_1 cells, whose delay follows the corner as
+       the gate-level path does: within 7% of the gate-level CLK to WLEN at every corner (development
+       runs of the sequencer alone into four line drivers)
+     - func prints t_clk_wlen_ns of the co-simulated view beside the access bench's gate-level
+       figure at each corner (README)
+     - built
+   * - DR-20
+     - CI takes 36 minutes, and its CPU time would not fit a smaller machine
+     - high
+     - energy and standby start from .ic (10 and 3 frames, were 26 and 18); the sa bench ramps in 6
+       mV steps
+     - the README records each bench's time, CI's wall time and the summed CPU time
+     - built
+   * - DR-21
+     - Bench time-outs at 1.8 times the unloaded run fail CI on a busy machine
+     - medium
+     - every bench's time-out is at least three times its unloaded run
+     - the README's bench table gives each unloaded time beside its time-out
+     - built
+   * - DR-22
+     - The README's read SNM figures were mean plus 3 sigma, not the judged mean minus 3 sigma
+     - medium
+     - scripts/results_table.py types the README's results table out of signoff's values.csv,
+       taking the judged side of each 3-sigma pair
+     - tests/test_results_table.py; CI prints the table after each configuration
+     - built
+   * - DR-23
+     - Sense enable fires before the far wordline is down
+     - low
+     - none to the circuit; the datasheet gives both times at each corner and the model carries both
+     - the access bench prints t_clk_sae_ns and t_clk_wl_fall_ns
+     - figures built; the datasheet is later work

@@ -1,0 +1,115 @@
+#!/usr/bin/env python3
+"""Results table from signoff's values.csv."""
+
+import argparse
+import csv
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+BEGIN = "<!-- results table: typed out by scripts/results_table.py -->"
+END = "<!-- end of results table -->"
+
+
+class TableError(ValueError):
+    pass
+
+
+def read_rows(config):
+    """Spec rows of a configuration and the files it includes, in order: name -> row."""
+    rows, seen, corners = {}, set(), []
+    pending = [Path(config)]
+    while pending:
+        path = pending.pop(0)
+        if path in seen:
+            continue
+        seen.add(path)
+        if not path.is_file():
+            raise TableError(f"{path}: no such configuration")
+        data = tomllib.loads(path.read_text())
+        if "include" in data:
+            pending.append(Path(data["include"]))
+        corners += [corner["name"] for corner in data.get("corner", [])]
+        for row in data.get("spec", []):
+            rows[row["name"]] = row
+    return rows, corners
+
+
+def read_values(path):
+    """(row, corner) -> list of (value, netlist) from a values.csv."""
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"{path}: no such values file")
+    values = {}
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value", "unit", "netlist"} <= set(reader.fieldnames):
+            raise TableError(f"{path}: not a values.csv (columns {reader.fieldnames})")
+        for number, record in enumerate(reader, 2):
+            corner = record["where"].split(",")[0].strip()
+            try:
+                value = float(record["value"])
+            except (TypeError, ValueError):
+                raise TableError(f"{path}:{number}: value '{record['value']}' is not a number") from None
+            values.setdefault((record["row"], corner), []).append((value, record["netlist"]))
+    if not values:
+        raise TableError(f"{path}: no values")
+    return values
+
+
+def judged(row, found):
+    """The value the row is judged on: the lowest for a min row, the highest for a max row."""
+    numbers = [value for value, _ in found]
+    return min(numbers) if "min" in row else max(numbers)
+
+
+def number(value):
+    return f"{value:.4g}"
+
+
+def table(rows, corners, values):
+    lines = ["| row | limit | " + " | ".join(corners) + " | from |", "|---|---|" + "---|" * len(corners) + "---|"]
+    for name, row in rows.items():
+        cells, sources = [], set()
+        for corner in corners:
+            found = values.get((name, corner))
+            if found:
+                cells.append(number(judged(row, found)))
+                sources |= {netlist for _, netlist in found}
+            else:
+                cells.append("")
+        if not sources:
+            continue
+        limit = f"≥ {number(row['min'])}" if "min" in row else f"≤ {number(row['max'])}"
+        label = f"{name} (stretch)" if row.get("stretch") else name
+        if row.get("samples") and row.get("statistic") == "3sigma":
+            label += ", mean " + ("- " if "min" in row else "+ ") + "3 sigma"
+        lines.append(f"| {label} | {limit} {row.get('unit', '')} | " + " | ".join(cells) + f" | {', '.join(sorted(sources))} |")
+    return "\n".join(lines)
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("config", help="signoff configuration, such as signoff/gombit.toml")
+    parser.add_argument("values", help="spec/values.csv of a signoff run of that configuration")
+    parser.add_argument("--readme", type=Path, help="replace the table between the markers in this file")
+    options = parser.parse_args(arguments)
+    try:
+        rows, corners = read_rows(options.config)
+        text = table(rows, corners, read_values(options.values))
+        if options.readme:
+            old = options.readme.read_text()
+            pattern = re.compile(re.escape(BEGIN) + r".*?" + re.escape(END), re.S)
+            if not pattern.search(old):
+                raise TableError(f"{options.readme}: no results table markers")
+            options.readme.write_text(pattern.sub(lambda _: f"{BEGIN}\n{text}\n{END}", old))
+    except (TableError, tomllib.TOMLDecodeError, KeyError, OSError) as error:
+        print(f"results_table: {error}", file=sys.stderr)
+        return 1
+    print(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

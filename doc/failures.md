@@ -16,3 +16,7 @@ Each entry is a failure met while the macro was built, with its cause and the fi
 | The access bench found no operating point at ss_cold ("timestep too small" after gmin and source stepping) | the kit's clock gate (sg13g2_lgcp_1) leaves one node of a transistor stack connected only to off devices in each clock state; at ss and -40 C its leakage is too small for KLU's pivoting, while the sequencer alone converged without the clock gates and with the Sparse solver | the decks with the gate-level sequencer (access, energy, standby) select the Sparse solver with `.option sparse`; the co-simulated decks keep KLU |
 | The access bench at ss_cold reported a 259 mV wordline excursion | not a glitch: the tail of the intended wordline fall. At ss_cold CLK to WLEN takes 0.74 ns and WLEN to the wordline below 0.1 V another 0.71 ns, so the wordline was still at 0.26 V when its window closed 1.5 ns after the P(w) edge; the slow edge came from the 0.3u pull-ups of the predecode NAND3 and row NAND2, the 0.3u pull-down of the predecode inverter and the 0.5u pull-down of the wordline driver | decoder gates widened (nand3 0.8u/0.5u, inv 0.5u/0.8u, nand2 0.7u/0.5u, wldrv 1.0u/1.5u): WLEN to the wordline below 0.1 V went from 0.71 to 0.56 ns at ss_cold and the launch stayed at 0.47 ns, in a development run of the row decoder alone with 16 loaded rows |
 | The standby bench at ff_hot timed out after 30 minutes | with KLU the gate-level deck needed source stepping for its operating point after both gmin steppings failed, and its 18 frames and 40 ns tail ran past 30 minutes with five other runs beside it; the same deck with the Sparse solver took 1391 s beside the same load | the Sparse solver for the gate-level decks (as for the ss_cold operating point above) and a 60-minute time-out: 1391 s beside five other runs, 589 s in the CI run |
+| The sense amplifier's offset bench gave a sigma of 24.6 mV at tt, and one of 30 samples stopped with "timestep too small" | at ngspice's default reltol the regeneration of a near-balanced StrongARM is decided by solver error: a sample that the kit's mismatch leaves nearly balanced came out at -1.7 mV against 2.3 mV at reltol 1e-4, and the default tolerance both widened the spread and stalled one decision | the sa deck sets reltol 1e-4, which gave a sigma of 13.5 mV at tt on the same seeds, the same thresholds at a 5 times finer print step, and no stalled run |
+| Without any mismatch, the offset bench found the clearing threshold at +25.7 mV at ff_hot, the setting one at +2.2 mV | the buffers after the latch nodes switched at mid-rail; at ff_hot both latch nodes dip together before one recovers, so both buffers fired and the NOR SR latch was set and cleared in the same decision | buffers with N 0.3u and P 0.15u switch low enough that only the losing node crosses: +2.2 and +1.8 mV at ff_hot without mismatch |
+| signoff refused the rule script as a bench of signoff/col16.toml: "the command of bench rules never read $SIGNOFF_NETLIST" | signoff takes a command bench's figures as a simulation of the extracted netlist; LU.b and the wide-metal spaces are measured on the GDS, which has no netlist to read | the rows stay in col16.toml and on the pending list with a 'tool:' reason; CI runs `make rules` on the same GDS as the stand-in, which fails on any violation |
+| The first substrate tie of the drawing primitives failed pSD.k (0.249 um2 against 0.25) | its pSD enclosure was rounded to the grid before it was rounded up | the size is rounded up with math.ceil on grid units |
