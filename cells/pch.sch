@@ -7,7 +7,7 @@ V {}
 S {}
 E {}
 T {Bitline precharge and equalizer} -300 -240 0 0 0.5 0.5 {}
-T {restores a full-swing 25 fF line in under a phase at ss_cold} -100 112 0 0 0.3 0.3 {layer=11}
+T {0.2u each keeps PCH_B light; a three-phase read after a write, with P4 to P6 to restore, reads clean at ss_cold (access bench, extracted column)} -100 112 0 0 0.3 0.3 {layer=11}
 N 20 -30 20 -50 {lab=VDD}
 N 20 30 20 50 {lab=BL}
 N 20 0 50 0 {lab=VDD}

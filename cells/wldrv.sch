@@ -7,7 +7,7 @@ V {}
 S {}
 E {}
 T {Wordline driver} -300 -240 0 0 0.5 0.5 {}
-T {P 1.5u lifts the wordline of 16 cells and 8 fF of wire; N 1.0u, with the wider decoder gates, ends the wordline 0.15 ns sooner at ss_cold (schematic, development run of the decoder alone)} -100 -112 0 0 0.3 0.3 {layer=11}
+T {P 2.5u, N 1.5u for a wordline across 16 extracted columns (cells and Metal3, about 52 fF): 1.5u/1.0u left 84 mV on the far wordline after its window at ss_cold, 2.5u/1.5u leaves 18 mV and lifts the one-phase split there from 206 to 339 mV (access and column benches, extracted column)} -100 -112 0 0 0.3 0.3 {layer=11}
 N 20 130 20 110 {lab=Y}
 N 20 190 20 210 {lab=VSS}
 N 20 160 50 160 {lab=VSS}

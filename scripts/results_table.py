@@ -8,8 +8,11 @@ import sys
 import tomllib
 from pathlib import Path
 
-BEGIN = "<!-- results table: typed out by scripts/results_table.py -->"
 END = "<!-- end of results table -->"
+
+
+def begin(config):
+    return f"<!-- results of {config}: typed out by scripts/results_table.py -->"
 
 
 class TableError(ValueError):
@@ -100,10 +103,11 @@ def main(arguments=None):
         text = table(rows, corners, read_values(options.values))
         if options.readme:
             old = options.readme.read_text()
-            pattern = re.compile(re.escape(BEGIN) + r".*?" + re.escape(END), re.S)
+            start = begin(options.config)
+            pattern = re.compile(re.escape(start) + r".*?" + re.escape(END), re.S)
             if not pattern.search(old):
-                raise TableError(f"{options.readme}: no results table markers")
-            options.readme.write_text(pattern.sub(lambda _: f"{BEGIN}\n{text}\n{END}", old))
+                raise TableError(f"{options.readme}: no results table markers for {options.config}")
+            options.readme.write_text(pattern.sub(lambda _: f"{start}\n{text}\n{END}", old))
     except (TableError, tomllib.TOMLDecodeError, KeyError, OSError) as error:
         print(f"results_table: {error}", file=sys.stderr)
         return 1

@@ -75,7 +75,7 @@ def test_corners_and_source(config, capsys):
 
 def test_readme_between_markers(config, tmp_path, capsys):
     readme = tmp_path / "README.md"
-    readme.write_text(f"before\n{results_table.BEGIN}\nold\n{results_table.END}\nafter\n")
+    readme.write_text(f"before\n{results_table.begin(config)}\nold\n{results_table.END}\nafter\n")
     assert results_table.main([str(config), str(CASE / "values.csv"), "--readme", str(readme)]) == 0
     text = readme.read_text()
     assert "old" not in text and text.startswith("before\n") and text.endswith("after\n")

@@ -20,3 +20,23 @@ Each entry is a failure met while the macro was built, with its cause and the fi
 | Without any mismatch, the offset bench found the clearing threshold at +25.7 mV at ff_hot, the setting one at +2.2 mV | the buffers after the latch nodes switched at mid-rail; at ff_hot both latch nodes dip together before one recovers, so both buffers fired and the NOR SR latch was set and cleared in the same decision | buffers with N 0.3u and P 0.15u switch low enough that only the losing node crosses: +2.2 and +1.8 mV at ff_hot without mismatch |
 | signoff refused the rule script as a bench of signoff/col16.toml: "the command of bench rules never read $SIGNOFF_NETLIST" | signoff takes a command bench's figures as a simulation of the extracted netlist; LU.b and the wide-metal spaces are measured on the GDS, which has no netlist to read | the rows stay in col16.toml and on the pending list with a 'tool:' reason; CI runs `make rules` on the same GDS as the stand-in, which fails on any violation |
 | The first substrate tie of the drawing primitives failed pSD.k (0.249 um2 against 0.25) | its pSD enclosure was rounded to the grid before it was rounded up | the size is rounded up with math.ceil on grid units |
+| The macro's wordline stayed 84 mV up after its window closed at ss_cold once the column was extracted (access_wl_glitch, limit 100 mV) | the drawn column puts about 52 fF on each wordline across 16 columns (cells and Metal3), where the estimate had 28 fF, so the 1.0u pull-down of the wordline driver ended it late | wordline driver at N 1.5u, P 2.5u: 18 mV at ss_cold (access bench, extracted column), and the one-phase split there rose from 206 to 339 mV |
+| The access bench at ss_cold took 1719 s, 14 minutes of it in the operating point | the kit's latches leave stack nodes between off transistors, whose leakage at -40 C is too small for Newton: KLU failed, Sparse passed only by source stepping; a start from .ic without an operating point (uic) kicked the cells through the supply's step (a node set to 0 came up at 0.51 V) | `.option rshunt=1e12` in the gate-level decks (1 pA at 1 V a node, about 10 nA over the macro): the operating point converges by gmin stepping with KLU, and the access bench at ss_cold took 353 s |
+
+## Energy per access
+
+The target is 2.55 pJ at tt, counted whole: VDD, the charge the sequencer's CLK pins draw from the
+clock driver, and the extracted column. Each attempt below was run with the energy bench at tt.
+
+| attempt | change | sequencer | clock pins | array | whole |
+|---|---|---|---|---|---|
+| landed design, counted whole | three Gray-code flip-flops and two clock gates on CLK; schematic column with estimated wires | 1.504 | 0.308 | 0.99 | 2.80 (sequencer alone 1.504 and 0.308, a development run of the gate-level sequencer into four line drivers) |
+| 1 | two flip-flops (a two-bit Gray count) and one clock gate on CLK; the half-frame bit clocked by the count and the request registers by its fall, so no clock gate loads them | 1.267 | 0.180 | 1.156 | 2.602 |
+| 2 | sense amplifier input pair 1.5u and latch 0.6u/0.3u (was 2u and 1u/0.5u), precharge 0.2u (was 0.3u), column wires trimmed (bitlines 11.6 to 8.9 fF, SAE 3.7 to 2.6 fF a column) | 1.265 | 0.180 | 1.198 | 2.644, on the extracted column: columns 0.837, decoder 0.14, line drivers 0.22 (PCH_B 0.066, WLEN 0.025, SAE 0.075, WE 0.056) |
+| 3 | the sense clock gate clocked through an and2 in read frames only | 1.288 | 0.135 | | -0.017 against attempt 1's sequencer (sequencer alone); not taken, since it adds a gate between CLK and SAE for 0.6% |
+| 4 | line drivers at 0.3u/0.6u and 1u/2u (were 0.5u/1u and 1.5u/3u) | 1.260 | 0.180 | 1.214 | 2.654 against 2.665; not taken: read access at ss_cold rose from 3.77 to 3.88 ns |
+
+The design as landed measures 2.665 pJ (attempt 2 with the wider wordline driver of the failure
+above). What remains is set by the architecture: the two flip-flops on CLK draw 0.33 pJ each a
+frame, a read empties one bitline a column (about 17 fF, 0.39 pJ an access for 16 columns), and the
+bench's reads turn every Q over (0.18 pJ). The 3 pJ row of the specification holds.
