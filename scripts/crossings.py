@@ -7,6 +7,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from results_table import read_rows
+
 # crossing: (corner it starts from, what --at changes)
 CROSSINGS = {
     "ss, 85 C, 1.08 V": ("ss_cold", "temp=85"),
@@ -42,8 +44,8 @@ def run_block(block):
         print(f"crossings: {block} at {crossing}: exit {done.returncode}", flush=True)
 
 
-def table_rows(out):
-    """Rows of signoff's spec/table.md in a run folder: (row, worst, unit, status)."""
+def table_rows(out, names):
+    """Rows of signoff's spec/table.md in a run folder: (row, worst, unit, status), rows named as in names."""
     path = out / "spec" / "table.md"
     if not path.is_file():
         return [("(no table)", "", "", f"the run left no {path}; see {out / 'sim.log'}")]
@@ -52,16 +54,26 @@ def table_rows(out):
         cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
         if len(cells) >= 8:
             about, limit, worst, unit, status = cells[0], cells[1], cells[2], cells[3], cells[7]
-            rows.append((about, f"{worst} ({limit})", unit, status))
+            rows.append((names.get(about, about), f"{worst} ({limit})", unit, status))
     return rows
 
 
 def report():
-    lines = ["| block | crossing | row | figure (limit) | unit | status |", "|---|---|---|---|---|---|"]
-    for block in BENCHES:
+    lines = ["# Crossings", "",
+             "Typed out by scripts/crossings.py (`make crossings`) from signoff's spec/table.md of each run; the",
+             "runs are `signoff sim` of each block's shortest bench at the corner named, with --at moving its",
+             "temperature or supply. Figures are worst cases over the run's samples, on the netlists each bench",
+             "uses (the extracted column where it is drawn).", "",
+             "| block | crossing | row | figure (limit) | unit | status |", "|---|---|---|---|---|---|"]
+    misses = []
+    for block, (config, _) in BENCHES.items():
+        names = {row.get("about", name): name for name, row in read_rows(config)[0].items()}
         for crossing in CROSSINGS:
-            for about, figure, unit, status in table_rows(folder(block, crossing)):
+            for about, figure, unit, status in table_rows(folder(block, crossing), names):
                 lines.append(f"| {block} | {crossing} | {about} | {figure} | {unit} | {status} |")
+                if "missed" in status or "(no table)" in about:
+                    misses.append(f"- {block} at {crossing}: {about} {figure} {unit}, {status}")
+    lines += ["", "Rows missed at a crossing:", ""] + (misses or ["- none"])
     return "\n".join(lines)
 
 
@@ -69,7 +81,7 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", type=int, default=4, help="blocks run at once")
     parser.add_argument("--report-only", action="store_true", help="type out the table from earlier runs")
-    parser.add_argument("--table", type=Path, default=Path("build/crossings/table.md"))
+    parser.add_argument("--table", type=Path, default=Path("doc/crossings.md"))
     options = parser.parse_args(arguments)
     if not options.report_only:
         with ThreadPoolExecutor(options.jobs) as pool:
