@@ -10,7 +10,7 @@ CONFIG := signoff/gombit.toml
 BENCH ?= access
 CORNER ?= tt
 
-.PHONY: all venv decks decks-check layout rules test signoff sim crossings clean
+.PHONY: all venv decks decks-check layout rules test signoff sim crossings readme clean
 
 all: netlists ctrl decks-check layout build/netlist/col16_full.spice
 
@@ -70,3 +70,14 @@ crossings: all
 # The column's layout plot
 doc/col16_layout.png: build/layout/col16.gds doc/plot_layout.py | venv
 	$(PYTHON) doc/plot_layout.py $< $@
+
+# The README's tables, from the logs of a signoff run of both configurations
+SIGNOFF_RUNS ?= build/signoff
+readme:
+	python3 scripts/results_table.py signoff/gombit.toml $(SIGNOFF_RUNS)/gombit/spec/values.csv --readme README.md
+	python3 scripts/results_table.py signoff/col16.toml $(SIGNOFF_RUNS)/col16/spec/values.csv --readme README.md
+	python3 scripts/bench_figures.py $(SIGNOFF_RUNS)/gombit/spec energy e_access_pj e_seq_pj e_clock_pins_pj e_array_pj --readme README.md
+	python3 scripts/bench_figures.py $(SIGNOFF_RUNS)/gombit/spec standby i_standby_ua --readme README.md
+	python3 scripts/bench_figures.py $(SIGNOFF_RUNS)/gombit/spec access t_clk_wlen_ns t_clk_wl_ns t_clk_sae_ns t_clk_wl_fall_ns split_wlw2_mv split_wlw1_mv --readme README.md
+	python3 scripts/bench_figures.py $(SIGNOFF_RUNS)/gombit/spec func t_clk_wlen_ns --readme README.md
+	python3 scripts/bench_figures.py $(SIGNOFF_RUNS)/gombit/spec func access droop energy standby clockstop --seconds --readme README.md

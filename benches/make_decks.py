@@ -216,6 +216,11 @@ def deck(plan):
         ".csparam vtop={vdd}",
         "",
     ]
+    if plan.sequencer == "cosim":
+        # Gear's step collapsed to 6e-22 s in a read of the droop bench at tt (ngspice: "timestep too
+        # small, cause unrecorded"); the trapezoidal rule runs it through, at the same tolerances and
+        # in fewer steps. These benches count bits; the timed and energy benches keep gear.
+        lines += [".option method=trap", ""]
     if plan.sequencer == "gate":
         # The kit's latches leave stack nodes between off transistors; at -40 C their leakage is too
         # small for an operating point (KLU fails, Sparse took 14 minutes of source stepping). A

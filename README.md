@@ -92,7 +92,44 @@ The column (signoff/col16.toml):
 <!-- results of signoff/col16.toml: typed out by scripts/results_table.py -->
 <!-- end of results table -->
 
-RUN_NOTES
+Energy per access at tt, in pJ (energy bench: a read to start, then eight accesses alternating read
+and write with every Q turning over, gate-level sequencer, extracted column). e_access_pj counts VDD
+and the charge the sequencer's CLK pins draw from the clock driver; e_seq_pj is the sequencer's own
+supply, e_clock_pins_pj its CLK pins, e_array_pj the rest of VDD (columns, decoder, line drivers):
+
+<!-- figures of energy: typed out by scripts/bench_figures.py -->
+<!-- end of figures -->
+
+The 3 pJ row holds; the project's 2.55 pJ margin does not, after the attempts recorded in
+doc/failures.md. Standby current at ff_hot, 1.32 V, 85 C, clock stopped after an idle frame, with
+every cell, latch and bitline at a rail, in uA:
+
+<!-- figures of standby: typed out by scripts/bench_figures.py -->
+<!-- end of figures -->
+
+The access bench's steps, in ns from the CLK edge (t_clk_wl_ns at the far column; t_clk_wl_fall_ns
+from the P2 edge, SAE being the high half of that phase), and the smallest bitline split at SAE of
+the two far columns, in mV, for the two-phase and the one-phase read:
+
+<!-- figures of access: typed out by scripts/bench_figures.py -->
+<!-- end of figures -->
+
+The co-simulated sequencer of the function bench gives CLK to WLEN in ns (compare t_clk_wlen_ns
+above):
+
+<!-- figures of func: typed out by scripts/bench_figures.py -->
+<!-- end of figures -->
+
+### Bench run times
+
+Wall time of each run in the same CI run, up to eight ngspice runs at a time on eight cores,
+from its deck's writing to its log's last line (`make readme` types this out). Each bench's time-out
+(`minutes` in signoff/gombit.toml) is at least three times its run seen alone while designing.
+
+<!-- figures of times: typed out by scripts/bench_figures.py -->
+<!-- end of figures -->
+
+CI_TIMES
 
 ## Tools
 

@@ -22,6 +22,7 @@ Each entry is a failure met while the macro was built, with its cause and the fi
 | The first substrate tie of the drawing primitives failed pSD.k (0.249 um2 against 0.25) | its pSD enclosure was rounded to the grid before it was rounded up | the size is rounded up with math.ceil on grid units |
 | The macro's wordline stayed 84 mV up after its window closed at ss_cold once the column was extracted (access_wl_glitch, limit 100 mV) | the drawn column puts about 52 fF on each wordline across 16 columns (cells and Metal3), where the estimate had 28 fF, so the 1.0u pull-down of the wordline driver ended it late | wordline driver at N 1.5u, P 2.5u: 18 mV at ss_cold (access bench, extracted column), and the one-phase split there rose from 206 to 339 mV |
 | The access bench at ss_cold took 1719 s, 14 minutes of it in the operating point | the kit's latches leave stack nodes between off transistors, whose leakage at -40 C is too small for Newton: KLU failed, Sparse passed only by source stepping; a start from .ic without an operating point (uic) kicked the cells through the supply's step (a node set to 0 came up at 0.51 V) | `.option rshunt=1e12` in the gate-level decks (1 pA at 1 V a node, about 10 nA over the macro): the operating point converges by gmin stepping with KLU, and the access bench at ss_cold took 353 s |
+| The droop bench at tt stopped at 103.6 ns in the CI run ("timestep too small; timestep = 6.25e-22: cause unrecorded"), in the read of row 8, every other corner passing | gear's step collapsed at one point of the co-simulated frame; the same deck with reltol 1e-4 ran through with 2.5 times the time points | the co-simulated benches (func, droop, clockstop), whose figures count bits, use the trapezoidal rule at the same tolerances: droop at tt ran through with 0 errors. The timed and energy benches keep gear, since trap moved the access bench's figures by up to 20 ps and its excursions by 10 mV |
 
 ## Energy per access
 
