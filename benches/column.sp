@@ -40,6 +40,7 @@ xctrl clk rst_n high low low high pch_b wlen sae we vdd 0 gombit_ctrl
 xdpch pch_b pchb_line vdd 0 drv
 xdwlen wlen wlen_line vdd 0 drv
 xdsae sae sae_line vdd 0 drv
+xdsae2 sae sae_line vdd 0 drv
 xdwe we we_line vdd 0 drv
 xrow a0 high high high wlen_line
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 rowdec

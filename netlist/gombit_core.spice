@@ -9,7 +9,11 @@
 * line drivers
 xdpch PCH_B pchb_line VDD VSS drv
 xdwlen WLEN wlen_line VDD VSS drv
+* SAE: two drivers in parallel; with one, the line's 20-80% rise took 192 ps at ss_cold and the
+* slow edge slowed the sense amplifier's decision, so the one-phase read missed 2.5 ns; with two
+* the edge takes 135 ps and the read 2.43 ns (development runs of the access bench at ss_cold)
 xdsae SAE sae_line VDD VSS drv
+xdsae2 SAE sae_line VDD VSS drv
 xdwe WE we_line VDD VSS drv
 
 * predecoder feed

@@ -22,7 +22,7 @@ built yet; signoff/pending lists them.
  CLK 800 MHz -+
  RST_N, CEN --+  gombit_ctrl (SystemVerilog, sg13g2_stdcell)      +-- col16 x 16, drawn -----------------+
  WEN, WLW[1:0]+  phase code on two flip-flops --> PCH_B, WLEN,   | pch: two precharge PMOS, equalizer   |
-                 SAE (clock gate), WE; drv on each line -->      | 16 x bitcell on BL/BLB               |
+                 SAE (clock gate), WE; drv on each, two on SAE -->| 16 x bitcell on BL/BLB               |
  D[15:0] ---------------------------------------------------->    | wdrv: NMOS pull-downs, keepers       |
                                                                   | sa: StrongARM, buffered outputs      |
  Q[15:0] <------------------------------- dout <-- srl (NOR SR latch) <-- sa outputs                 |

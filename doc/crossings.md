@@ -19,28 +19,28 @@ uses (the extracted column where it is drawn).
 | sense amplifier | ss, 85 C, 1.08 V | sense_offset | 47.737 (at most 100) | mV | met on the schematic |
 | sense amplifier | ff, 85 C, 1.08 V | sense_offset | 53.511 (at most 100) | mV | met on the schematic |
 | sense amplifier | ff, -40 C, 1.32 V | sense_offset | 54.294 (at most 100) | mV | met on the schematic |
-| column, one-phase read | ss, 85 C, 1.08 V | column_split | 426.21 (at least 150) | mV | met |
+| column, one-phase read | ss, 85 C, 1.08 V | column_split | 483.88 (at least 150) | mV | met |
 | column, one-phase read | ss, 85 C, 1.08 V | column_read | 0 (at most 0) | errors | met |
-| column, one-phase read | ff, 85 C, 1.08 V | column_split | 1061.5 (at least 150) | mV | met |
+| column, one-phase read | ff, 85 C, 1.08 V | column_split | 1051.4 (at least 150) | mV | met |
 | column, one-phase read | ff, 85 C, 1.08 V | column_read | 0 (at most 0) | errors | met |
-| column, one-phase read | ff, -40 C, 1.32 V | column_split | 1305.3 (at least 150) | mV | met |
+| column, one-phase read | ff, -40 C, 1.32 V | column_split | 1281.7 (at least 150) | mV | met |
 | column, one-phase read | ff, -40 C, 1.32 V | column_read | 0 (at most 0) | errors | met |
-| macro: sequencer, decoder, drivers, column | ss, 85 C, 1.08 V | read_access | 3.7862 (at most 4) | ns | met on the schematic |
-| macro: sequencer, decoder, drivers, column | ss, 85 C, 1.08 V | read_access_1ph | 2.5218 (at most 2.5) | ns | missed on the schematic (stretch) |
+| macro: sequencer, decoder, drivers, column | ss, 85 C, 1.08 V | read_access | 3.6937 (at most 4) | ns | met on the schematic |
+| macro: sequencer, decoder, drivers, column | ss, 85 C, 1.08 V | read_access_1ph | 2.4362 (at most 2.5) | ns | met on the schematic (stretch) |
 | macro: sequencer, decoder, drivers, column | ss, 85 C, 1.08 V | access_data | 0 (at most 0) | bits | met on the schematic |
-| macro: sequencer, decoder, drivers, column | ss, 85 C, 1.08 V | access_wl_glitch | 7.2793 (at most 100) | mV | met on the schematic |
-| macro: sequencer, decoder, drivers, column | ss, 85 C, 1.08 V | access_we_glitch | 18.48 (at most 100) | mV | met on the schematic |
-| macro: sequencer, decoder, drivers, column | ff, 85 C, 1.08 V | read_access | 3.2646 (at most 4) | ns | met on the schematic |
-| macro: sequencer, decoder, drivers, column | ff, 85 C, 1.08 V | read_access_1ph | 2.014 (at most 2.5) | ns | met on the schematic (stretch) |
+| macro: sequencer, decoder, drivers, column | ss, 85 C, 1.08 V | access_wl_glitch | 7.2795 (at most 100) | mV | met on the schematic |
+| macro: sequencer, decoder, drivers, column | ss, 85 C, 1.08 V | access_we_glitch | 18.486 (at most 100) | mV | met on the schematic |
+| macro: sequencer, decoder, drivers, column | ff, 85 C, 1.08 V | read_access | 3.2243 (at most 4) | ns | met on the schematic |
+| macro: sequencer, decoder, drivers, column | ff, 85 C, 1.08 V | read_access_1ph | 1.9728 (at most 2.5) | ns | met on the schematic (stretch) |
 | macro: sequencer, decoder, drivers, column | ff, 85 C, 1.08 V | access_data | 0 (at most 0) | bits | met on the schematic |
-| macro: sequencer, decoder, drivers, column | ff, 85 C, 1.08 V | access_wl_glitch | 11.348 (at most 100) | mV | met on the schematic |
-| macro: sequencer, decoder, drivers, column | ff, 85 C, 1.08 V | access_we_glitch | 19.63 (at most 100) | mV | met on the schematic |
-| macro: sequencer, decoder, drivers, column | ff, -40 C, 1.32 V | read_access | 2.9971 (at most 4) | ns | met on the schematic |
-| macro: sequencer, decoder, drivers, column | ff, -40 C, 1.32 V | read_access_1ph | 1.7461 (at most 2.5) | ns | met on the schematic (stretch) |
+| macro: sequencer, decoder, drivers, column | ff, 85 C, 1.08 V | access_wl_glitch | 11.339 (at most 100) | mV | met on the schematic |
+| macro: sequencer, decoder, drivers, column | ff, 85 C, 1.08 V | access_we_glitch | 19.613 (at most 100) | mV | met on the schematic |
+| macro: sequencer, decoder, drivers, column | ff, -40 C, 1.32 V | read_access | 2.9659 (at most 4) | ns | met on the schematic |
+| macro: sequencer, decoder, drivers, column | ff, -40 C, 1.32 V | read_access_1ph | 1.7162 (at most 2.5) | ns | met on the schematic (stretch) |
 | macro: sequencer, decoder, drivers, column | ff, -40 C, 1.32 V | access_data | 0 (at most 0) | bits | met on the schematic |
-| macro: sequencer, decoder, drivers, column | ff, -40 C, 1.32 V | access_wl_glitch | 13.546 (at most 100) | mV | met on the schematic |
-| macro: sequencer, decoder, drivers, column | ff, -40 C, 1.32 V | access_we_glitch | 27.149 (at most 100) | mV | met on the schematic |
+| macro: sequencer, decoder, drivers, column | ff, -40 C, 1.32 V | access_wl_glitch | 13.517 (at most 100) | mV | met on the schematic |
+| macro: sequencer, decoder, drivers, column | ff, -40 C, 1.32 V | access_we_glitch | 27.13 (at most 100) | mV | met on the schematic |
 
 Rows missed at a crossing:
 
-- macro: sequencer, decoder, drivers, column at ss, 85 C, 1.08 V: read_access_1ph 2.5218 (at most 2.5) ns, missed on the schematic (stretch)
+- none

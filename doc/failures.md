@@ -23,6 +23,7 @@ Each entry is a failure met while the macro was built, with its cause and the fi
 | The macro's wordline stayed 84 mV up after its window closed at ss_cold once the column was extracted (access_wl_glitch, limit 100 mV) | the drawn column puts about 52 fF on each wordline across 16 columns (cells and Metal3), where the estimate had 28 fF, so the 1.0u pull-down of the wordline driver ended it late | wordline driver at N 1.5u, P 2.5u: 18 mV at ss_cold (access bench, extracted column), and the one-phase split there rose from 206 to 339 mV |
 | The access bench at ss_cold took 1719 s, 14 minutes of it in the operating point | the kit's latches leave stack nodes between off transistors, whose leakage at -40 C is too small for Newton: KLU failed, Sparse passed only by source stepping; a start from .ic without an operating point (uic) kicked the cells through the supply's step (a node set to 0 came up at 0.51 V) | `.option rshunt=1e12` in the gate-level decks (1 pA at 1 V a node, about 10 nA over the macro): the operating point converges by gmin stepping with KLU, and the access bench at ss_cold took 353 s |
 | The droop bench at tt stopped at 103.6 ns in the CI run ("timestep too small; timestep = 6.25e-22: cause unrecorded"), in the read of row 8, every other corner passing | gear's step collapsed at one point of the co-simulated frame; the same deck with reltol 1e-4 ran through with 2.5 times the time points | the co-simulated benches (func, droop, clockstop), whose figures count bits, use the trapezoidal rule at the same tolerances: droop at tt ran through with 0 errors. The timed and energy benches keep gear, since trap moved the access bench's figures by up to 20 ps and its excursions by 10 mV |
+| The one-phase read took 2.511 ns at ss_cold in the CI run on the extracted column (read_access_1ph, stretch row at 2.5 ns), and 2.52 ns at ss, 85 C, 1.08 V in the crossings run | from SAE at half supply to Q took 0.86 ns at ss_cold; the SAE line across 16 columns rose in 192 ps (20-80%) from its one driver, and the slow edge stretched the sense amplifier's decision (SAE to its latch node at half supply 0.21 ns). Development runs of the access bench at ss_cold with the extracted netlist edited: sense buffers doubled 2.495 ns, latch pull-ups 1.0u 2.455 ns, both 2.435 ns, output buffer 1.7x 2.481 ns, a second SAE driver 2.433 ns, a third 2.436 ns | a second line driver in parallel on SAE (gombit_core, and the column bench as in the macro), which leaves the drawn column as it is: the line rises in 135 ps, the one-phase read takes 2.424 ns and the two-phase read 3.680 ns at ss_cold (signoff sim of the access bench) |
 
 ## Energy per access
 
@@ -37,7 +38,9 @@ clock driver, and the extracted column. Each attempt below was run with the ener
 | 3 | the sense clock gate clocked through an and2 in read frames only | 1.288 | 0.135 | | -0.017 against attempt 1's sequencer (sequencer alone); not taken, since it adds a gate between CLK and SAE for 0.6% |
 | 4 | line drivers at 0.3u/0.6u and 1u/2u (were 0.5u/1u and 1.5u/3u) | 1.260 | 0.180 | 1.214 | 2.654 against 2.665; not taken: read access at ss_cold rose from 3.77 to 3.88 ns |
 
-The design as landed measures 2.665 pJ (attempt 2 with the wider wordline driver of the failure
-above). What remains is set by the architecture: the two flip-flops on CLK draw 0.33 pJ each a
+The design measures 2.680 pJ at tt in a signoff sim of the energy bench (sequencer 1.267, clock
+pins 0.180, array 1.233): attempt 2 with the wider wordline driver of the failure above (2.665 pJ
+in the CI run before it) and the second SAE driver that the one-phase read at ss_cold needs
+(0.015 pJ). What remains is set by the architecture: the two flip-flops on CLK draw 0.33 pJ each a
 frame, a read empties one bitline a column (about 17 fF, 0.39 pJ an access for 16 columns), and the
 bench's reads turn every Q over (0.18 pJ). The 3 pJ row of the specification holds.
