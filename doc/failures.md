@@ -24,6 +24,7 @@ Each entry is a failure met while the macro was built, with its cause and the fi
 | The access bench at ss_cold took 1719 s, 14 minutes of it in the operating point | the kit's latches leave stack nodes between off transistors, whose leakage at -40 C is too small for Newton: KLU failed, Sparse passed only by source stepping; a start from .ic without an operating point (uic) kicked the cells through the supply's step (a node set to 0 came up at 0.51 V) | `.option rshunt=1e12` in the gate-level decks (1 pA at 1 V a node, about 10 nA over the macro): the operating point converges by gmin stepping with KLU, and the access bench at ss_cold took 353 s |
 | The droop bench at tt stopped at 103.6 ns in the CI run ("timestep too small; timestep = 6.25e-22: cause unrecorded"), in the read of row 8, every other corner passing | gear's step collapsed at one point of the co-simulated frame; the same deck with reltol 1e-4 ran through with 2.5 times the time points | the co-simulated benches (func, droop, clockstop), whose figures count bits, use the trapezoidal rule at the same tolerances: droop at tt ran through with 0 errors. The timed and energy benches keep gear, since trap moved the access bench's figures by up to 20 ps and its excursions by 10 mV |
 | The one-phase read took 2.511 ns at ss_cold in the CI run on the extracted column (read_access_1ph, stretch row at 2.5 ns), and 2.52 ns at ss, 85 C, 1.08 V in the crossings run | from SAE at half supply to Q took 0.86 ns at ss_cold; the SAE line across 16 columns rose in 192 ps (20-80%) from its one driver, and the slow edge stretched the sense amplifier's decision (SAE to its latch node at half supply 0.21 ns). Development runs of the access bench at ss_cold with the extracted netlist edited: sense buffers doubled 2.495 ns, latch pull-ups 1.0u 2.455 ns, both 2.435 ns, output buffer 1.7x 2.481 ns, a second SAE driver 2.433 ns, a third 2.436 ns | a second line driver in parallel on SAE (gombit_core, and the column bench as in the macro), which leaves the drawn column as it is: the line rises in 135 ps, the one-phase read takes 2.424 ns and the two-phase read 3.680 ns at ss_cold (signoff sim of the access bench) |
+| The sense_offset row was judged at tt alone in the CI runs, where the specification asks for every corner | signoff runs a row with mismatch samples at the typical corner unless the row lists its corners, and the row listed none | the row lists the five corners; signoff sim of the sa bench gave 38.4 mV at ss_cold and 38.4 mV at sf_cold (mean + 3 sigma, 30 samples) before the CI run |
 
 ## Energy per access
 
