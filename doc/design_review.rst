@@ -167,15 +167,19 @@ the bench, test or run that covers it, and its status is the state of the projec
    * - DR-20
      - CI takes 36 minutes, and its CPU time would not fit a smaller machine
      - high
-     - energy and standby start from .ic (10 and 3 frames, were 26 and 18); the sa bench ramps in 6
-       mV steps
-     - the README records each bench's time, CI's wall time and the summed CPU time
-     - built
+     - energy and standby start from .ic (10 and 3 frames, were 26 and 18); the access bench keeps 11
+       frames; the sa bench ramps in 6 mV steps; the longest benches start first. A function-bench
+       frame was measured with ngspice's rusage: 19.0 s alone, 91% of it loading the PSP devices
+     - the README records each bench's time, CI's wall time, the summed CPU time and the frame's
+       rusage
+     - built; both aims missed: the CI run of commit 88d0870 took 35 min 37 s and 3.7 CPU-hours
+       (13,450 s), the function bench 7,332 s of it; two cores need at least 112 minutes
    * - DR-21
      - Bench time-outs at 1.8 times the unloaded run fail CI on a busy machine
      - medium
      - every bench's time-out is at least three times its unloaded run
-     - the README's bench table gives each unloaded time beside its time-out
+     - the README's bench table gives each bench's time in the CI run; the function bench, the
+       longest, comes to about 1,270 s alone (the measured frame cost) against its 75 minutes
      - built
    * - DR-22
      - The README's read SNM figures were mean plus 3 sigma, not the judged mean minus 3 sigma

@@ -73,7 +73,8 @@ with dummies at both ends; wordlines and the control lines cross on Metal3.
 
 ## Results
 
-All figures below come from one run of `.ci/run` on a clean clone of this release: `signoff run` on
+All figures below come from one run of `.ci/run` on a clean clone of commit 88d0870 (the
+commits after it change documents only): `signoff run` on
 signoff/gombit.toml and signoff/col16.toml, which ran every bench at every corner the specification
 names. The tables are typed out of signoff's spec/values.csv by scripts/results_table.py; "from"
 says whether a row ran on the extracted column or only on schematics. read_access, read_access_1ph,
@@ -85,11 +86,34 @@ and 3 sigma over 30 fixed-seed mismatch samples.
 The macro (signoff/gombit.toml):
 
 <!-- results of signoff/gombit.toml: typed out by scripts/results_table.py -->
+| row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | from |
+|---|---|---|---|---|---|---|---|
+| func_decode | ≤ 0 rows | 0 | 0 | 0 | 0 | 0 | schematic |
+| access_data | ≤ 0 bits | 0 | 0 | 0 | 0 | 0 | schematic |
+| access_wl_glitch | ≤ 100 mV | 9.861 | 17.68 | 14.39 | 9.507 | 7.821 | schematic |
+| access_we_glitch | ≤ 100 mV | 22.07 | 17.99 | 26.77 | 21.49 | 18.87 | schematic |
+| sense_offset, mean + 3 sigma | ≤ 100 mV | 51.12 | 38.39 | 65.31 | 38.43 | 51.57 | schematic |
+| clock_stop_hold | ≤ 0 bits |  |  | 0 |  |  | schematic |
+| energy_margin | ≤ 2.55 pJ | 2.68 |  |  |  |  | schematic |
+| func_tt | ≤ 0 bits | 0 |  |  |  |  | schematic |
+| func | ≤ 0 bits | 0 | 0 | 0 | 0 | 0 | schematic |
+| read_access | ≤ 4 ns | 3.223 | 3.68 | 3.012 | 3.402 | 3.448 | schematic |
+| droop_hold | ≤ 0 bits | 0 | 0 | 0 | 0 | 0 | schematic |
+| dnm_pulse | ≥ 8 uA | 38.28 | 23.29 | 53.52 | 33.2 | 23.49 | schematic |
+| read_snm, mean - 3 sigma | ≥ 30 mV | 213.3 | 214.7 | 190 | 225 | 173.1 | schematic |
+| standby | ≤ 2 uA |  |  | 1.338 |  |  | schematic |
+| energy | ≤ 3 pJ | 2.68 |  |  |  |  | schematic |
+| read_access_1ph (stretch) | ≤ 2.5 ns | 1.968 | 2.424 | 1.763 | 2.142 | 2.196 | schematic |
+| write_margin (stretch) | ≥ 200 mV | 388.6 | 285.6 | 493.7 | 249.6 | 402.6 | schematic |
 <!-- end of results table -->
 
 The column (signoff/col16.toml):
 
 <!-- results of signoff/col16.toml: typed out by scripts/results_table.py -->
+| row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | from |
+|---|---|---|---|---|---|---|---|
+| column_split | ≥ 150 mV | 1177 | 398.9 | 1287 | 954.9 | 978.8 | layout |
+| column_read | ≤ 0 errors | 0 | 0 | 0 | 0 | 0 | layout |
 <!-- end of results table -->
 
 Energy per access at tt, in pJ (energy bench: a read to start, then eight accesses alternating read
@@ -98,6 +122,12 @@ and the charge the sequencer's CLK pins draw from the clock driver; e_seq_pj is 
 supply, e_clock_pins_pj its CLK pins, e_array_pj the rest of VDD (columns, decoder, line drivers):
 
 <!-- figures of energy: typed out by scripts/bench_figures.py -->
+| figure | tt |
+|---|---|
+| energy.e_access_pj | 2.68 |
+| energy.e_seq_pj | 1.267 |
+| energy.e_clock_pins_pj | 0.1804 |
+| energy.e_array_pj | 1.233 |
 <!-- end of figures -->
 
 The 3 pJ row holds; the project's 2.55 pJ margin does not, after the attempts recorded in
@@ -105,6 +135,9 @@ doc/failures.md. Standby current at ff_hot, 1.32 V, 85 C, clock stopped after an
 every cell, latch and bitline at a rail, in uA:
 
 <!-- figures of standby: typed out by scripts/bench_figures.py -->
+| figure | ff_hot |
+|---|---|
+| standby.i_standby_ua | 1.338 |
 <!-- end of figures -->
 
 The access bench's steps, in ns from the CLK edge (t_clk_wl_ns at the far column; t_clk_wl_fall_ns
@@ -112,24 +145,60 @@ from the P2 edge, SAE being the high half of that phase), and the smallest bitli
 the two far columns, in mV, for the two-phase and the one-phase read:
 
 <!-- figures of access: typed out by scripts/bench_figures.py -->
+| figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| access.t_clk_wlen_ns | 0.4898 | 0.7697 | 0.3403 | 0.5861 | 0.6298 |
+| access.t_clk_wl_ns | 0.7935 | 1.275 | 0.5504 | 0.9876 | 1.031 |
+| access.t_clk_sae_ns | 0.2224 | 0.3531 | 0.1623 | 0.2827 | 0.2875 |
+| access.t_clk_wl_fall_ns | 0.6642 | 1.072 | 0.4777 | 0.8479 | 0.8526 |
+| access.split_wlw2_mv | 1193 | 1002 | 1310 | 1061 | 1070 |
+| access.split_wlw1_mv | 1188 | 583 | 1306 | 1023 | 1021 |
 <!-- end of figures -->
 
 The co-simulated sequencer of the function bench gives CLK to WLEN in ns (compare t_clk_wlen_ns
 above):
 
 <!-- figures of func: typed out by scripts/bench_figures.py -->
+| figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| func.t_clk_wlen_ns | 0.5222 | 0.7685 | 0.3771 | 0.6027 | 0.666 |
 <!-- end of figures -->
 
 ### Bench run times
 
 Wall time of each run in the same CI run, up to eight ngspice runs at a time on eight cores,
 from its deck's writing to its log's last line (`make readme` types this out). Each bench's time-out
-(`minutes` in signoff/gombit.toml) is at least three times its run seen alone while designing.
+(`minutes` in signoff/gombit.toml) is at least three times its run alone: func, the longest, comes
+to about 1,270 s alone at tt (the frame cost below times its 65 frames, with its set-up) against
+75 minutes, and its CI runs took 1.1 to 1.2 times that.
 
 <!-- figures of times: typed out by scripts/bench_figures.py -->
+| bench | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| func | 1494 s | 1470 s | 1534 s | 1457 s | 1377 s |
+| access | 367 s | 326 s | 393 s | 476 s | 344 s |
+| droop | 453 s | 417 s | 417 s | 408 s | 404 s |
+| energy | 305 s |  |  |  |  |
+| standby |  |  | 135 s |  |  |
+| clockstop |  |  | 449 s |  |  |
 <!-- end of figures -->
 
-CI_TIMES
+That CI run took 35 min 37 s of wall time on eight cores (2,137 s by `.ci/run`'s own count) and
+13,450 s of CPU time in all (13,406 s user and 44 s system, from `/usr/bin/time -v`), or 3.7
+CPU-hours. Both miss their aims of 30 minutes and 3 CPU-hours. On two cores the same work needs at
+least 6,725 s, 112 minutes, inside CI's 120 but with little to spare. Of the 13,175 s that the
+macro's runs took, the function bench took 7,332 s over five corners (56%), the droop bench 2,100 s
+and the access bench 1,906 s.
+
+Where a macro frame's time goes, from ngspice's `rusage all` on the function bench's deck at tt
+(CI run of commit 7aa579d) cut to two and to three frames and run alone: one 10 ns frame takes 19.0 s,
+in 292 accepted and 26 rejected time points and 1,334 Newton iterations; 17.3 s of it (91%) is
+loading the PSP devices, 0.84 s factoring, 0.20 s solving and 0.34 s truncation error. Each run
+also spends 7.6 s reading and expanding its netlist and 30 s in its operating point. The time is
+the device count (9,203 equations) times the time points that the clock and data edges need;
+factoring and solving are 5% of it, and looser tolerances are not taken. The frames are those
+the figures need: 64 accesses for the checkerboard and its inverse in every row (func), a read
+during the droop and one of each of 16 rows (droop), 11 access sequences (access).
 
 ## Tools
 
