@@ -22,9 +22,10 @@ def read_log(path, names):
     """name -> value of the last 'name = number' line of each name in a run log."""
     if not path.is_file():
         raise FigureError(f"{path}: no such run log")
+    text = path.read_text(errors="replace")
     found = {}
     for name in names:
-        matches = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)\s*$", path.read_text(errors="replace"))
+        matches = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)\s*$", text)
         if not matches:
             raise FigureError(f"{path}: no line '{name} = number'")
         try:
