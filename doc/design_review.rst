@@ -173,7 +173,8 @@ the bench, test or run that covers it, and its status is the state of the projec
      - the README records each bench's time, CI's wall time, the summed CPU time and the frame's
        rusage
      - built; both aims missed: the CI run of commit 88d0870 took 35 min 37 s and 3.7 CPU-hours
-       (13,450 s), the function bench 7,332 s of it; two cores need at least 112 minutes
+       (13,450 s), the function bench 7,332 s of it; two cores need at least 112 minutes; a run
+       of commit 302e86d took 31 min 35 s and 3.3 CPU-hours
    * - DR-21
      - Bench time-outs at 1.8 times the unloaded run fail CI on a busy machine
      - medium
