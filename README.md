@@ -73,15 +73,15 @@ with dummies at both ends; wordlines and the control lines cross on Metal3.
 
 ## Results
 
-All figures below come from one run of `.ci/run` on a clean clone of commit 88d0870 (the
-commits after it change documents only): `signoff run` on
+All figures below come from one run of `.ci/run` on a clean clone of commit 88d0870 (the commits
+after it change documents, comments and the README's table script, not the design): `signoff run` on
 signoff/gombit.toml and signoff/col16.toml, which ran every bench at every corner the specification
 names. The tables are typed out of signoff's spec/values.csv by scripts/results_table.py; "from"
 says whether a row ran on the extracted column or only on schematics. read_access, read_access_1ph,
 dnm_pulse and every macro bench run on the extracted column, with the decoder, line drivers and
-sequencer as schematics; read_snm, write_margin and sense_offset run on the schematic cell and
-sense amplifier, as the specification asks. read_snm and sense_offset give the judged side of mean
-and 3 sigma over 30 fixed-seed mismatch samples.
+sequencer as schematics; read_snm, write_margin and sense_offset run on the schematic cell and sense
+amplifier, as the specification asks. read_snm and sense_offset give the judged side of mean and 3
+sigma over 30 fixed-seed mismatch samples.
 
 The macro (signoff/gombit.toml):
 
@@ -184,12 +184,12 @@ to about 1,270 s alone at tt (the frame cost below times its 65 frames, with its
 <!-- end of figures -->
 
 That CI run took 35 min 37 s of wall time on eight cores (2,137 s by `.ci/run`'s own count) and
-13,450 s of CPU time in all (13,406 s user and 44 s system, from `/usr/bin/time -v`), or 3.7
-CPU-hours. A later run on a clean clone of commit 302e86d, with the same figures, took 31 min
-35 s and 11,752 s (3.3 CPU-hours). Both miss their aims of 30 minutes and 3 CPU-hours. On two cores the same work needs at
-least 6,725 s, 112 minutes, inside CI's 120 but with little to spare. Of the 13,175 s that the
-macro's runs took, the function bench took 7,332 s over five corners (56%), the droop bench 2,100 s
-and the access bench 1,906 s.
+13,450 s of CPU time in all (13,406 s user and 44 s system, from `/usr/bin/time -v`), or 3.7 CPU-
+hours. A later run on a clean clone of commit 302e86d, with the same figures, took 31 min 35 s and
+11,752 s (3.3 CPU-hours). Both miss their aims of 30 minutes and 3 CPU-hours. On two cores the same
+work needs at least 6,725 s, 112 minutes, inside CI's 120 but with little to spare. Of the 13,175 s
+that the macro's runs took, the function bench took 7,332 s over five corners (56%), the droop bench
+2,100 s and the access bench 1,906 s.
 
 Where a macro frame's time goes, from ngspice's `rusage all` on the function bench's deck at tt
 (CI run of commit 7aa579d) cut to two and to three frames and run alone: one 10 ns frame takes 19.0 s,
