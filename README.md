@@ -184,12 +184,12 @@ to about 1,270 s alone at tt (the frame cost below times its 65 frames, with its
 <!-- end of figures -->
 
 That CI run took 35 min 37 s of wall time on eight cores (2,137 s by `.ci/run`'s own count) and
-13,450 s of CPU time in all (13,406 s user and 44 s system, from `/usr/bin/time -v`), or 3.7 CPU-
-hours. A later run on a clean clone of commit 302e86d, with the same figures, took 31 min 35 s and
-11,752 s (3.3 CPU-hours). Both miss their aims of 30 minutes and 3 CPU-hours. On two cores the same
-work needs at least 6,725 s, 112 minutes, inside CI's 120 but with little to spare. Of the 13,175 s
-that the macro's runs took, the function bench took 7,332 s over five corners (56%), the droop bench
-2,100 s and the access bench 1,906 s.
+13,450 s of CPU time in all (13,406 s user and 44 s system, from `/usr/bin/time -v`), or 3.7
+CPU-hours. A later run on a clean clone of commit 302e86d, with the same figures, took 31 min 35 s
+and 11,752 s (3.3 CPU-hours). Both miss their aims of 30 minutes and 3 CPU-hours. On two cores the
+same work needs at least 6,725 s, 112 minutes, inside CI's 120 but with little to spare. Of the
+13,175 s that the macro's runs took, the function bench took 7,332 s over five corners (56%), the
+droop bench 2,100 s and the access bench 1,906 s.
 
 Where a macro frame's time goes, from ngspice's `rusage all` on the function bench's deck at tt
 (CI run of commit 7aa579d) cut to two and to three frames and run alone: one 10 ns frame takes 19.0 s,
