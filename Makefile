@@ -12,10 +12,13 @@ CORNER ?= tt
 
 .PHONY: all venv decks decks-check layout rules test signoff sim crossings readme clean
 
-all: netlists ctrl decks-check layout build/netlist/col16_full.spice
+all: netlists ctrl model decks-check layout build/netlist/col16_full.spice
 
 include mk/cells.mk
 include mk/ctrl.mk
+include mk/model.mk
+include mk/sizing.mk
+include mk/plots.mk
 
 # Python environment with the packages the project imports
 venv: $(VENV)/ready

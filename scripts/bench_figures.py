@@ -35,6 +35,12 @@ def read_log(path, names):
     return found
 
 
+def run_log(folder):
+    """A deck's run.log, or a command bench's command.log."""
+    deck = folder / "run.log"
+    return deck if deck.is_file() or not (folder / "command.log").is_file() else folder / "command.log"
+
+
 def seconds(spec, benches):
     """Wall seconds of each bench's runs, from the run folder's deck to its log's last write."""
     lines = ["| bench | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
@@ -57,7 +63,7 @@ def table(spec, bench, names):
     corners = [corner for corner in CORNERS if (folder / corner).is_dir()]
     if not corners:
         raise FigureError(f"{folder}: no corner folder")
-    values = {corner: read_log(folder / corner / "run.log", names) for corner in corners}
+    values = {corner: read_log(run_log(folder / corner), names) for corner in corners}
     lines = ["| figure | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
     for name in names:
         lines.append(f"| {bench}.{name} | " + " | ".join(f"{values[corner][name]:.4g}" for corner in corners) + " |")

@@ -67,6 +67,18 @@ def judged(row, found):
     return min(numbers) if "min" in row else max(numbers)
 
 
+# Rows whose bench is no transistor run say what they ran on; the model's blocks ran on the netlists
+# signoff names.
+OWN_SOURCES = {"model": "model", "logic": "RTL", "reset": "RTL", "flow": "routed sequencer"}
+
+
+def source(row, netlists):
+    bench = row.get("figure", "").split(".")[0]
+    if bench == "model":
+        return f"model, blocks on {', '.join(sorted(netlists))}"
+    return OWN_SOURCES.get(bench, ", ".join(sorted(netlists)))
+
+
 def number(value):
     return f"{value:.4g}"
 
@@ -88,7 +100,7 @@ def table(rows, corners, values):
         label = f"{name} (stretch)" if row.get("stretch") else name
         if row.get("samples") and row.get("statistic") == "3sigma":
             label += ", mean " + ("- " if "min" in row else "+ ") + "3 sigma"
-        lines.append(f"| {label} | {limit} {row.get('unit', '')} | " + " | ".join(cells) + f" | {', '.join(sorted(sources))} |")
+        lines.append(f"| {label} | {limit} {row.get('unit', '')} | " + " | ".join(cells) + f" | {source(row, sources)} |")
     return "\n".join(lines)
 
 

@@ -80,3 +80,12 @@ def test_seconds_from_timestamps(tmp_path, capsys):
     assert "dnm: no run" in capsys.readouterr().err
     assert bench_figures.main([str(spec), "access", "--seconds", "access"]) == 0
     assert "| access | 125 s |  |  |  | 40 s |" in capsys.readouterr().out
+
+
+# a command bench writes command.log
+
+def test_command_log(tmp_path, capsys):
+    (tmp_path / "model" / "tt").mkdir(parents=True)
+    (tmp_path / "model" / "tt" / "command.log").write_text("model: periphery block\nt_read_ns = 3.22\n")
+    assert bench_figures.main([str(tmp_path), "model", "t_read_ns"]) == 0
+    assert rows(capsys.readouterr().out)["model.t_read_ns"] == ["3.22"]

@@ -110,3 +110,12 @@ def test_readme_without_markers_fails(config, tmp_path, capsys):
     readme.write_text("no table here\n")
     assert results_table.main([str(config), str(CASE / "values.csv"), "--readme", str(readme)]) == 1
     assert readme.read_text() == "no table here\n"
+
+
+# the model's and the logic's rows name what they ran on
+
+def test_sources_of_model_and_logic_rows():
+    assert results_table.source({"figure": "model.t_read_ns"}, {"layout", "schematic"}) == "model, blocks on layout, schematic"
+    assert results_table.source({"figure": "logic.failures"}, {"schematic"}) == "RTL"
+    assert results_table.source({"figure": "flow.setup_slack_slow_ns"}, {"schematic"}) == "routed sequencer"
+    assert results_table.source({"figure": "access.t_read_ns"}, {"schematic", "layout"}) == "layout, schematic"

@@ -1,0 +1,400 @@
+// Gombit macro model
+`timescale 1ns / 1ps
+
+module gombit_model (
+    input  logic        CLK,
+    input  logic        RST_N,
+    input  logic        CEN,
+    input  logic        WEN,
+    input  logic [1:0]  WLW,
+    input  logic [3:0]  A,
+    input  logic [15:0] D,
+    output logic [15:0] Q
+);
+
+    logic pch_b;
+    logic wlen;
+    logic sae;
+    logic we;
+
+    gombit_ctrl ctrl (
+        .CLK(CLK), .RST_N(RST_N), .CEN(CEN), .WEN(WEN), .WLW(WLW),
+        .PCH_B(pch_b), .WLEN(wlen), .SAE(sae), .WE(we)
+    );
+
+    gombit_core_model core (
+        .CLK(CLK), .PCH_B(pch_b), .WLEN(wlen), .SAE(sae), .WE(we),
+        .A(A), .D(D), .Q(Q)
+    );
+
+endmodule
+
+
+// Array, bitlines, sense amplifiers and output latches
+module gombit_core_model (
+    input  logic        CLK,
+    input  logic        PCH_B,
+    input  logic        WLEN,
+    input  logic        SAE,
+    input  logic        WE,
+    input  logic [3:0]  A,
+    input  logic [15:0] D,
+    output logic [15:0] Q
+);
+
+    // Typical defaults (tt, 1.2 V, 25 C), each overridden by the plusarg of its name
+    // Times are in ns from the causing CLK edge at 50%. The wordline, sense enable,
+    // offset and margin defaults are the transistor benches' figures at tt. The
+    // Q delays put the model's read access at the access bench's 3.223 ns, with
+    // the 0.095 ns between falling and rising Q that a tt run of that bench showed.
+    // Cell current over bitline capacitance gives the full 1.2 V split that the
+    // access bench measures at SAE. t_pch_ns, t_we_ns and the sense delay table
+    // are estimates, since no bench prints them yet.
+    real vdd          = 1.2;
+    real t_wl_rise_ns = 0.7935;
+    real t_wl_fall_ns = 0.6642;
+    real t_sae_ns     = 0.2224;
+    real t_pch_ns     = 0.50;
+    real t_we_ns      = 0.55;
+    real i_cell_ua    = 45.0;
+    real c_bl_ff      = 25.0;
+    real offset_mv    = 51.12;
+    real sa_split0_mv = 50.0;
+    real sa_split1_mv = 150.0;
+    real sa_split2_mv = 400.0;
+    real sa_split3_mv = 1200.0;
+    real sa_delay0_ns = 0.30;
+    real sa_delay1_ns = 0.18;
+    real sa_delay2_ns = 0.13;
+    real sa_delay3_ns = 0.10;
+    real t_q_rise_ns  = 0.4006;
+    real t_q_fall_ns  = 0.3059;
+    real snm_mv       = 213.3;
+    real wm_mv        = 388.6;
+    real i_crit_ua    = 38.28;
+
+    // Filter width of the control lines, see below
+    localparam real settle_ns = 0.001;
+
+    // Read a real plusarg, stopping on one that does not parse
+    task automatic take(input string name, inout real value);
+        string text;
+        string rest;
+        real parsed;
+        int fields;
+        if ($value$plusargs({name, "=%s"}, text)) begin
+            fields = $sscanf(text, "%f%s", parsed, rest);
+            if (fields != 1) begin
+                $display("ERROR: gombit_model: +%s=%s is not a number", name, text);
+                $fatal(1, "gombit_model: unparsable plusarg %s", name);
+            end
+            value = parsed;
+        end else if ($test$plusargs(name)) begin
+            $display("ERROR: gombit_model: +%s has no value", name);
+            $fatal(1, "gombit_model: plusarg %s without a value", name);
+        end
+    endtask
+
+    task automatic require(input bit condition, input string what);
+        if (!condition) begin
+            $display("ERROR: gombit_model: %s", what);
+            $fatal(1, "gombit_model: parameter out of range");
+        end
+    endtask
+
+    initial begin
+        take("vdd", vdd);
+        take("t_wl_rise_ns", t_wl_rise_ns);
+        take("t_wl_fall_ns", t_wl_fall_ns);
+        take("t_sae_ns", t_sae_ns);
+        take("t_pch_ns", t_pch_ns);
+        take("t_we_ns", t_we_ns);
+        take("i_cell_ua", i_cell_ua);
+        take("c_bl_ff", c_bl_ff);
+        take("offset_mv", offset_mv);
+        take("sa_split0_mv", sa_split0_mv);
+        take("sa_split1_mv", sa_split1_mv);
+        take("sa_split2_mv", sa_split2_mv);
+        take("sa_split3_mv", sa_split3_mv);
+        take("sa_delay0_ns", sa_delay0_ns);
+        take("sa_delay1_ns", sa_delay1_ns);
+        take("sa_delay2_ns", sa_delay2_ns);
+        take("sa_delay3_ns", sa_delay3_ns);
+        take("t_q_rise_ns", t_q_rise_ns);
+        take("t_q_fall_ns", t_q_fall_ns);
+        take("snm_mv", snm_mv);
+        take("wm_mv", wm_mv);
+        take("i_crit_ua", i_crit_ua);
+
+        require(vdd > 0.0, "vdd must be positive");
+        require(c_bl_ff > 0.0, "c_bl_ff must be positive");
+        require(i_cell_ua >= 0.0, "i_cell_ua must not be negative");
+        require(t_wl_rise_ns >= settle_ns && t_wl_fall_ns >= settle_ns && t_sae_ns >= settle_ns
+                && t_pch_ns >= settle_ns && t_we_ns >= settle_ns,
+                "clock-to-line delays must be at least 1 ps");
+        require(t_q_rise_ns >= 0.0 && t_q_fall_ns >= 0.0, "latch and output delays must not be negative");
+        require(sa_split0_mv < sa_split1_mv && sa_split1_mv < sa_split2_mv && sa_split2_mv < sa_split3_mv,
+                "sense splits must ascend");
+        require(sa_delay0_ns >= 0.0 && sa_delay1_ns >= 0.0 && sa_delay2_ns >= 0.0 && sa_delay3_ns >= 0.0,
+                "sense delays must not be negative");
+    end
+
+    // Access, bitline and sense state
+    bit          window_open = 1'b0;
+    bit          window_broken = 1'b0;
+    bit          access_write = 1'b0;
+    logic [15:0] window_rows = '0;
+    int          wl_row = -1;
+    real         split_v = 0.0;
+    real         split_t = 0.0;
+    bit          split_growing = 1'b0;
+    logic [15:0] line_data = 'x;
+    real         split_at_sense_mv = 0.0;
+    real         sense_wait_ns = 0.0;
+    logic [15:0] sensed = 'x;
+    int          sense_count = 0;
+    event        sense_done;
+
+    // Array and its start state
+    logic [15:0] array [16];
+
+    task automatic set_row(input int row, input logic [15:0] value);
+        array[row] = value;
+    endtask
+
+    task automatic set_q(input logic [15:0] value);
+        sense_count++;
+        Q = value;
+    endtask
+
+    // Drain the high node of one cell with a current pulse
+    task automatic pulse(input int row, input int bit_index, input real amplitude_ua, input real width_ns);
+        #(width_ns);
+        if (amplitude_ua >= i_crit_ua && width_ns >= 3.0)
+            array[row][bit_index] = ~array[row][bit_index];
+    endtask
+
+    // Filter zero-width decode pulses
+    // The kit's cell models carry no delay in Icarus, so a decode hazard that the
+    // gates would swallow (PCH_B passing P7 at the P3 edge) is a zero-width pulse
+    // here. Each line is filtered over 1 ps and its delays shortened by as much.
+    wire pch_b_line;
+    wire wlen_line;
+    wire sae_line;
+    wire we_line;
+    assign #(settle_ns) pch_b_line = PCH_B;
+    assign #(settle_ns) wlen_line = WLEN;
+    assign #(settle_ns) sae_line = SAE;
+    assign #(settle_ns) we_line = WE;
+
+    // Carry the control lines to the far column
+    logic wl_far = 1'b0;
+    logic pch_on = 1'b1;
+    logic sae_far = 1'b0;
+    logic we_far = 1'b0;
+    real  t_wl_far_rise = 0.0;
+
+    always @(pch_b_line) pch_on <= #(t_pch_ns - settle_ns) (pch_b_line !== 1'b1);
+    always @(sae_line)   sae_far <= #(t_sae_ns - settle_ns) (sae_line === 1'b1);
+    always @(we_line)    we_far <= #(t_we_ns - settle_ns) (we_line === 1'b1);
+
+    // The wordline rises slower than it falls; a fall is never scheduled before its rise.
+    always @(wlen_line) begin
+        if (wlen_line === 1'b1) begin
+            t_wl_far_rise = $realtime + t_wl_rise_ns - settle_ns;
+            wl_far <= #(t_wl_rise_ns - settle_ns) 1'b1;
+        end else if (t_wl_far_rise > $realtime + t_wl_fall_ns - settle_ns) begin
+            wl_far <= #(t_wl_far_rise - $realtime) 1'b0;
+        end else begin
+            wl_far <= #(t_wl_fall_ns - settle_ns) 1'b0;
+        end
+    end
+
+    // Track CLK edges and address changes for the input window
+    real         t_clk_edge = -1.0;
+    real         t_clk_previous = -1.0;
+    real         t_input_change = -1.0;
+    logic [15:0] rows_since_edge = '0;
+    logic [15:0] rows_since_previous = '0;
+    logic [3:0]  address_before = 'x;
+
+    function automatic logic [15:0] row_mask(input logic [3:0] address);
+        if ($isunknown(address))
+            return 16'hffff;
+        return 16'h0001 << address;
+    endfunction
+
+    // The clock-stop limit is two phases of the last interval between edges
+    real t_phase = 1.25;
+    int  clk_edges = 0;
+    int  clk_watch = 0;
+    bit  stop_seen = 1'b0;
+
+    always @(posedge CLK) begin
+        if (t_clk_edge >= 0.0 && !stop_seen)
+            t_phase = $realtime - t_clk_edge;
+        t_clk_previous = t_clk_edge;
+        t_clk_edge = $realtime;
+        rows_since_previous = rows_since_edge;
+        rows_since_edge = row_mask(A);
+        stop_seen = 1'b0;
+        clk_edges++;
+        clk_watch <= #(2.0 * t_phase) clk_edges;
+    end
+
+    always @(A or D) begin
+        t_input_change = $realtime;
+        rows_since_edge |= row_mask(A);
+        rows_since_previous |= row_mask(A);
+        if ($realtime == t_clk_edge) begin
+            rows_since_edge |= row_mask(address_before);
+            rows_since_previous |= row_mask(address_before);
+        end
+        address_before = A;
+        if (window_open) begin
+            window_rows |= row_mask(A);
+            break_window();
+        end
+    end
+
+    // Mark the rows an access touched, and a read's Q, unknown
+    task automatic break_window();
+        window_broken = 1'b1;
+        for (int row = 0; row < 16; row++)
+            if (window_rows[row])
+                array[row] = 'x;
+        line_data = 'x;
+        if (!access_write) begin
+            sense_count++;
+            Q = 'x;
+        end
+    endtask
+
+    // Open the input window at the P0 edge, back to the P7 edge that sampled the request
+    always @(posedge wlen_line) begin
+        window_open = 1'b1;
+        window_broken = 1'b0;
+        access_write = (WE === 1'b1);
+        window_rows = rows_since_previous;
+        if (t_input_change >= t_clk_previous)
+            break_window();
+    end
+
+    // Close it when the far wordline and WE are both down
+    always @(negedge wl_far or negedge we_far) begin
+        if (wl_far !== 1'b1 && we_far !== 1'b1 && window_open) begin
+            if (window_broken)
+                break_window();
+            window_open = 1'b0;
+        end
+    end
+
+    // Bitline split: grows at i_cell / c_bl while the wordline is up and precharge is off
+    function automatic real split_now();
+        real split;
+        split = split_v;
+        if (split_growing)
+            split += i_cell_ua * ($realtime - split_t) / c_bl_ff;
+        return split > vdd ? vdd : split;
+    endfunction
+
+    task automatic update_bitlines();
+        split_v = split_now();
+        split_t = $realtime;
+        split_growing = 1'b0;
+        if (pch_on === 1'b1) begin
+            split_v = 0.0;
+        end else if (we_far === 1'b1) begin
+            split_v = vdd;
+            line_data = D;
+        end else if (wl_far === 1'b1) begin
+            split_growing = 1'b1;
+        end
+    endtask
+
+    always @(pch_on or we_far or wl_far) update_bitlines();
+
+    // Write the row while the wordline and WE are both up
+    task automatic write_cells();
+        if (wl_far === 1'b1 && we_far === 1'b1) begin
+            if (wl_row < 0) begin
+                for (int row = 0; row < 16; row++)
+                    array[row] = 'x;
+            end else if (window_broken || wm_mv <= 0.0) begin
+                array[wl_row] = 'x;
+            end else begin
+                array[wl_row] = D;
+            end
+        end
+    endtask
+
+    always @(we_far or D) write_cells();
+
+    // Select the row as the wordline reaches the far column
+    always @(posedge wl_far) begin
+        wl_row = $isunknown(A) ? -1 : int'(A);
+        window_rows |= row_mask(A);
+        if (wl_row < 0 || window_broken) begin
+            line_data = 'x;
+        end else if (we_far !== 1'b1) begin
+            line_data = array[wl_row];
+            if (!access_write && snm_mv <= 0.0) begin
+                array[wl_row] = 'x;
+                line_data = 'x;
+            end
+        end
+        if (window_broken)
+            break_window();
+        write_cells();
+    end
+
+    always @(negedge wl_far) wl_row = -1;
+
+    // Sense delay against split, interpolated in the four-point table
+    function automatic real sense_delay(input real split_mv);
+        if (split_mv <= sa_split0_mv) return sa_delay0_ns;
+        if (split_mv <= sa_split1_mv)
+            return sa_delay0_ns + (sa_delay1_ns - sa_delay0_ns) * (split_mv - sa_split0_mv) / (sa_split1_mv - sa_split0_mv);
+        if (split_mv <= sa_split2_mv)
+            return sa_delay1_ns + (sa_delay2_ns - sa_delay1_ns) * (split_mv - sa_split1_mv) / (sa_split2_mv - sa_split1_mv);
+        if (split_mv <= sa_split3_mv)
+            return sa_delay2_ns + (sa_delay3_ns - sa_delay2_ns) * (split_mv - sa_split2_mv) / (sa_split3_mv - sa_split2_mv);
+        return sa_delay3_ns;
+    endfunction
+
+    // Sense at the far sense amplifier; below the offset its output is unknown
+    always @(posedge sae_far) begin
+        split_at_sense_mv = 1000.0 * split_now();
+        sense_wait_ns = sense_delay(split_at_sense_mv);
+        sensed = split_at_sense_mv > offset_mv ? line_data : 'x;
+        sense_count++;
+        ->sense_done;
+    end
+
+    // SR latch and output buffer move each Q bit after the sense amplifier
+    for (genvar b = 0; b < 16; b++) begin : q_bits
+        int tag = 0;
+        always @(sense_done)
+            tag <= #(sense_wait_ns + (sensed[b] === 1'b1 ? t_q_rise_ns :
+                                      sensed[b] === 1'b0 ? t_q_fall_ns :
+                                      (t_q_rise_ns < t_q_fall_ns ? t_q_rise_ns : t_q_fall_ns))) sense_count;
+        always @(tag)
+            if (tag == sense_count)
+                Q[b] = sensed[b];
+    end
+
+    // Lose the accessed row and Q when the clock stops inside an access
+    always @(clk_watch) begin
+        if (clk_watch == clk_edges && !stop_seen
+            && (wl_far === 1'b1 || WLEN === 1'b1 || PCH_B === 1'b1)) begin
+            stop_seen = 1'b1;
+            if (wl_row >= 0)
+                window_rows |= 16'h0001 << wl_row;
+            window_rows |= row_mask(A);
+            break_window();
+            sense_count++;
+            Q = 'x;
+        end
+    end
+
+endmodule
