@@ -12,10 +12,11 @@ CORNER ?= tt
 
 .PHONY: all venv decks decks-check layout rules test signoff sim crossings readme clean
 
-all: netlists ctrl model decks-check layout build/netlist/col16_full.spice
+all: netlists ctrl flow model decks-check layout build/netlist/col16_full.spice
 
 include mk/cells.mk
 include mk/ctrl.mk
+include mk/flow.mk
 include mk/model.mk
 include mk/sizing.mk
 include mk/plots.mk
@@ -76,11 +77,19 @@ doc/col16_layout.png: build/layout/col16.gds doc/plot_layout.py | venv
 
 # The README's tables, from the logs of a signoff run of both configurations
 SIGNOFF_RUNS ?= build/signoff
+MODEL_FIGURES := t_read_ns t_read_tran_ns access_err_pct t_wl_rise_ns t_sae_ns i_cell_ua c_bl_ff sa_delay0_ns sa_split0_mv t_q_rise_ns t_q_fall_ns
 readme:
 	python3 scripts/results_table.py signoff/gombit.toml $(SIGNOFF_RUNS)/gombit/spec/values.csv --readme README.md
 	python3 scripts/results_table.py signoff/col16.toml $(SIGNOFF_RUNS)/col16/spec/values.csv --readme README.md
-	python3 scripts/bench_figures.py $(SIGNOFF_RUNS)/gombit/spec energy e_access_pj e_seq_pj e_clock_pins_pj e_array_pj --readme README.md
+	python3 scripts/bench_figures.py $(SIGNOFF_RUNS)/gombit/spec energy e_access_pj e_seq_pj e_clock_tree_pj e_clock_pins_pj e_clock_wire_pj e_array_pj --readme README.md
 	python3 scripts/bench_figures.py $(SIGNOFF_RUNS)/gombit/spec standby i_standby_ua --readme README.md
 	python3 scripts/bench_figures.py $(SIGNOFF_RUNS)/gombit/spec access t_clk_wlen_ns t_clk_wl_ns t_clk_sae_ns t_clk_wl_fall_ns split_wlw2_mv split_wlw1_mv --readme README.md
 	python3 scripts/bench_figures.py $(SIGNOFF_RUNS)/gombit/spec func t_clk_wlen_ns --readme README.md
-	python3 scripts/bench_figures.py $(SIGNOFF_RUNS)/gombit/spec func access droop energy standby clockstop --seconds --readme README.md
+	python3 scripts/bench_figures.py $(SIGNOFF_RUNS)/gombit/spec model $(MODEL_FIGURES) --readme README.md
+	python3 scripts/bench_figures.py $(SIGNOFF_RUNS)/gombit/spec func access droop energy standby clockstop model --seconds --readme README.md
+	python3 scripts/results_table.py signoff/gombit.toml $(SIGNOFF_RUNS)/gombit/spec/values.csv --readme doc/datasheet.md
+	python3 scripts/results_table.py signoff/col16.toml $(SIGNOFF_RUNS)/col16/spec/values.csv --readme doc/datasheet.md
+	python3 scripts/bench_figures.py $(SIGNOFF_RUNS)/gombit/spec access t_clk_wlen_ns t_clk_wl_ns t_clk_sae_ns t_clk_wl_fall_ns split_wlw2_mv split_wlw1_mv --readme doc/datasheet.md
+	python3 scripts/bench_figures.py $(SIGNOFF_RUNS)/gombit/spec model $(MODEL_FIGURES) --readme doc/datasheet.md
+	python3 scripts/bench_figures.py $(SIGNOFF_RUNS)/gombit/spec energy e_access_pj e_seq_pj e_clock_tree_pj e_clock_pins_pj e_clock_wire_pj e_array_pj --readme doc/datasheet.md
+	python3 scripts/bench_figures.py $(SIGNOFF_RUNS)/gombit/spec standby i_standby_ua --readme doc/datasheet.md

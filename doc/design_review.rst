@@ -36,8 +36,10 @@ the bench, test or run that covers it, and its status is the state of the projec
      - Sequencer steps budgeted shorter than one kit flip-flop
      - high
      - SAE from CLK through one clock gate; every step budgeted from the slow Liberty
-     - access bench prints t_clk_wlen_ns, t_clk_wl_ns, t_clk_sae_ns and t_clk_wl_fall_ns
-     - built for the Yosys netlist; the routed netlist with clock buffers is later work
+     - access bench prints t_clk_wlen_ns, t_clk_wl_ns, t_clk_sae_ns and t_clk_wl_fall_ns; the flow's
+       slack rows (flow_setup_slow and the others) at the slow and fast Liberty with a 5% derate
+     - built; the access bench runs the synthesized netlist, since the routed one failed its
+       operating point at ss_cold (signoff/pending, routed_benches)
    * - DR-4
      - Slow and hot (ss, 1.08 V, 85 C) is in no corner
      - medium
@@ -48,8 +50,9 @@ the bench, test or run that covers it, and its status is the state of the projec
      - Back-to-back accesses could not meet the input window
      - high
      - A and D stable from before the P7 edge to the end of the window, free in P(w+1) to P6
-     - every macro bench moves A and D in P4; the model's X on a broken window is later work
-     - benches built; model later work
+     - every macro bench moves A and D in P4; the logic bench breaks the window and counts a
+       failure unless the model shows X (row logic_bench)
+     - built
    * - DR-6
      - Critical-pulse bisection passes silently at the top of its range
      - high
@@ -73,14 +76,16 @@ the bench, test or run that covers it, and its status is the state of the projec
      - The model had no source for the sequencer's delay
      - medium
      - gate-level sequencer bench inside the model's command
-     - model_agreement
-     - later work (the model)
+     - model_agreement and model_read_access at every corner; the model bench prints t_wl_rise_ns,
+       t_wl_fall_ns, t_sae_ns, t_pch_ns and t_we_ns
+     - built
    * - DR-10
      - Cell sizing against pulse and write targets
      - medium
      - pull-up at minimum, access 0.3 um, pull-down 0.5 um
-     - snm, dnm and wm at every corner; the joint sweep at fs_hot and sf_cold is later work
-     - first cut measured; sweep later work
+     - snm, dnm and wm at every corner; the cell sizing sweep (``make sizing``, doc/sizing.md)
+     - run: the write margin binds, read SNM and the pulse do not; the cell stays, 0.4 mV under the
+       250 mV write aim
    * - DR-11
      - WLW=3 left precharge exactly its sizing window
      - medium
@@ -105,9 +110,10 @@ the bench, test or run that covers it, and its status is the state of the projec
    * - R2-2
      - The energy budget has no room for the clock buffers that the routed netlist adds
      - medium
-     - clock buffers and clock wiring get their own line in the energy split once the flow exists
-     - energy bench on the routed netlist
-     - later work (the flow)
+     - clock buffers and clock wiring get their own line in the energy split once the flow exists;
+       the flow's tree buffers on CLK are removed after the tree is built, so the tree line is empty
+     - energy bench on the routed netlist prints e_clock_tree_pj and e_clock_wire_pj
+     - built
    * - DR-13
      - A clock stopped after a P7 edge with a request latched leaves the bitlines floating, and the
        next access overwrites the cell
@@ -193,5 +199,6 @@ the bench, test or run that covers it, and its status is the state of the projec
      - Sense enable fires before the far wordline is down
      - low
      - none to the circuit; the datasheet gives both times at each corner and the model carries both
-     - the access bench prints t_clk_sae_ns and t_clk_wl_fall_ns
-     - figures built; the datasheet is later work
+     - the access bench prints t_clk_sae_ns and t_clk_wl_fall_ns; the datasheet's timing table gives
+       both at each corner
+     - built

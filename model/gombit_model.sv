@@ -42,34 +42,30 @@ module gombit_core_model (
     output logic [15:0] Q
 );
 
-    // Typical defaults (tt, 1.2 V, 25 C), each overridden by the plusarg of its name
-    // Times are in ns from the causing CLK edge at 50%. The wordline, sense enable,
-    // offset and margin defaults are the transistor benches' figures at tt. The
-    // Q delays put the model's read access at the access bench's 3.223 ns, with
-    // the 0.095 ns between falling and rising Q that a tt run of that bench showed.
-    // Cell current over bitline capacitance gives the full 1.2 V split that the
-    // access bench measures at SAE. t_pch_ns, t_we_ns and the sense delay table
-    // are estimates, since no bench prints them yet.
+    // Typical defaults, each overridden by the plusarg of its name
+    // Times are in ns from the causing CLK edge at 50%. The values are the model
+    // bench's (gombit/model.py) from a development run at tt, 1.2 V, 27 C; the
+    // offset is the sense amplifier bench's mean + 3 sigma at tt.
     real vdd          = 1.2;
-    real t_wl_rise_ns = 0.7935;
-    real t_wl_fall_ns = 0.6642;
-    real t_sae_ns     = 0.2224;
-    real t_pch_ns     = 0.50;
-    real t_we_ns      = 0.55;
-    real i_cell_ua    = 45.0;
-    real c_bl_ff      = 25.0;
+    real t_wl_rise_ns = 0.8415;
+    real t_wl_fall_ns = 0.7520;
+    real t_sae_ns     = 0.2418;
+    real t_pch_ns     = 0.9263;
+    real t_we_ns      = 0.7232;
+    real i_cell_ua    = 55.15;
+    real c_bl_ff      = 14.42;
     real offset_mv    = 51.12;
-    real sa_split0_mv = 50.0;
-    real sa_split1_mv = 150.0;
-    real sa_split2_mv = 400.0;
-    real sa_split3_mv = 1200.0;
-    real sa_delay0_ns = 0.30;
-    real sa_delay1_ns = 0.18;
-    real sa_delay2_ns = 0.13;
-    real sa_delay3_ns = 0.10;
-    real t_q_rise_ns  = 0.4006;
-    real t_q_fall_ns  = 0.3059;
-    real snm_mv       = 213.3;
+    real sa_split0_mv = 155.9;
+    real sa_split1_mv = 342.8;
+    real sa_split2_mv = 920.1;
+    real sa_split3_mv = 1198.8;
+    real sa_delay0_ns = 0.2113;
+    real sa_delay1_ns = 0.2061;
+    real sa_delay2_ns = 0.2025;
+    real sa_delay3_ns = 0.2030;
+    real t_q_rise_ns  = 0.2910;
+    real t_q_fall_ns  = 0.1921;
+    real snm_mv       = 254.0;
     real wm_mv        = 388.6;
     real i_crit_ua    = 38.28;
 

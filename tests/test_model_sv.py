@@ -63,10 +63,11 @@ def test_read_known_answer(images, rise, fall):
     assert values["errors"] == 0
 
 
-def test_read_defaults_match_access_bench(images):
+def test_read_defaults(images):
+    # P2 edge 2.5 ns + SAE 0.2418 + sense at full split 0.2030 + Q rise 0.2910
     values = figures(run(images[0]))
-    assert values["t_read_ns"] == pytest.approx(3.223, abs=0.005)
-    assert values["t_read_1ph_ns"] == pytest.approx(1.968, abs=0.01)
+    assert values["t_read_ns"] == pytest.approx(3.2358, abs=0.002)
+    assert values["t_read_1ph_ns"] == pytest.approx(1.9858, abs=0.002)
     assert values["split_mv"] == pytest.approx(1200.0, abs=1.0)
     assert values["errors"] == 0
 

@@ -1,0 +1,62 @@
+# Sequencer in the kit's stock OpenROAD flow
+#
+# Read by flow/run.sh through $(FLOW_HOME)/Makefile. Paths count from the
+# project root, which run.sh passes as PROJECT.
+
+export DESIGN_NAME = gombit_ctrl
+export PLATFORM = ihp-sg13g2
+
+export VERILOG_FILES = $(PROJECT)/rtl/gombit_ctrl.sv
+
+# Place and route the project's own synthesis (mk/ctrl.mk), the netlist the
+# other gate-level views come from. The flow's own synthesis mapped the free
+# logic into other cells (a nand4_1 among them), and with them the macro
+# benches' operating point at ss_cold failed after gmin and source stepping.
+export SYNTH_NETLIST_FILES = $(PROJECT)/build/ctrl/gombit_ctrl_syn.v
+export SDC_FILE = $(PROJECT)/flow/gombit_ctrl.sdc
+
+# Repair at the slow and the fast Liberty corner; the typ view serves synthesis
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+export HOLD_SLACK_MARGIN = 0.05
+export SETUP_SLACK_MARGIN = 0.05
+
+# Keep the instantiated kit cells, the hazard-free decode among them: the
+# netlist carries no attributes, so dont_touch is set on the same instances
+# before the floorplan
+export PRE_FLOORPLAN_TCL = $(PROJECT)/flow/keep.tcl
+
+# Repair with buf_2 and larger: with the kit's buf_1 in the routed netlist, the
+# macro benches' operating point failed at ss_cold and the standby run at
+# ff_hot slowed from 89 s to 40 minutes
+export DONT_USE_CELLS = sg13g2_buf_1
+
+# Ports: the kept cells drive the outputs, the bench's buffers the inputs
+export DONT_BUFFER_PORTS = 1
+
+# Floorplan: a few dozen cells, no ring around them
+export CORE_UTILIZATION = 40
+export CORE_MARGIN = 2
+export PLACE_DENSITY = 0.65
+export PDN_TCL = $(PROJECT)/flow/pdn.tcl
+
+# Tracks on the cells' grid, and a lighter layer adjustment
+export MAKE_TRACKS = $(PROJECT)/flow/make_tracks.tcl
+export FASTROUTE_TCL = $(PROJECT)/flow/fastroute.tcl
+
+# Clock tree on CLK alone
+# The derived clocks x_b and half_b reach one and four pins straight from
+# their registers; the tree builder crashes on x_b, which is data too. The
+# clock pins are freed for the builder (flow/cts_pre.tcl); afterwards
+# flow/cts_post.tcl takes its buffers out of CLK again, keeps the cells and
+# repairs timing with the SDC read afresh.
+export CTS_ARGS = -clk_nets CLK -buf_list {sg13g2_buf_2} -root_buf sg13g2_buf_2 \
+  -distance_between_buffers 100 -no_insertion_delay -dont_use_dummy_load \
+  -apply_ndr none
+export PRE_CTS_TCL = $(PROJECT)/flow/cts_pre.tcl
+export POST_CTS_TCL = $(PROJECT)/flow/cts_post.tcl
+export SKIP_CTS_REPAIR_TIMING = 1
+
+# Fill without decap cells
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

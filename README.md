@@ -10,9 +10,11 @@ of 6T SRAM Bit Cell", sections II and III), and against a supply droop.
 
 Every block exists as transistors, and the bit column is drawn: a KLayout script draws its 16
 cells, precharge, write driver, sense amplifier, latch and output buffer, the kit's DRC and LVS pass
-on it, and its extraction takes the schematic's place in all 16 columns of every macro bench. The
-timed model, the sequencer's own bench and reset test, the OpenROAD flow and the datasheet are not
-built yet; signoff/pending lists them.
+on it, and its extraction takes the schematic's place in all 16 columns of every macro bench. A
+real-number, timed SystemVerilog model of the macro takes its parameters from block runs at each
+corner and is checked against a transistor read; the sequencer has its own Icarus bench around the
+model and a reset test, and goes through the kit's stock OpenROAD flow. The user guide is
+doc/datasheet.md.
 
 ## Block diagram
 
@@ -117,9 +119,11 @@ The column (signoff/col16.toml):
 <!-- end of results table -->
 
 Energy per access at tt, in pJ (energy bench: a read to start, then eight accesses alternating read
-and write with every Q turning over, gate-level sequencer, extracted column). e_access_pj counts VDD
-and the charge the sequencer's CLK pins draw from the clock driver; e_seq_pj is the sequencer's own
-supply, e_clock_pins_pj its CLK pins, e_array_pj the rest of VDD (columns, decoder, line drivers):
+and write with every Q turning over, the routed sequencer with its wire capacitance, extracted
+column). e_access_pj counts VDD and the charge the sequencer's CLK pins draw from the clock driver.
+The split adds up to it: e_seq_pj is the sequencer's cells, e_clock_tree_pj the clock buffers that
+the flow's tree leaves (none), e_clock_pins_pj the CLK pins, e_clock_wire_pj the routed clock
+wiring, and e_array_pj the rest of VDD (columns, decoder, line drivers):
 
 <!-- figures of energy: typed out by scripts/bench_figures.py -->
 | figure | tt |
@@ -163,6 +167,26 @@ above):
 |---|---|---|---|---|---|
 | func.t_clk_wlen_ns | 0.5222 | 0.7685 | 0.3771 | 0.6027 | 0.666 |
 <!-- end of figures -->
+
+### Model, logic and flow
+
+The model bench (gombit/model.py) measures the timed model's parameters at each corner from three
+block runs on the netlists signoff simulates: the sequencer, line drivers and decoder into 16
+columns' loads (the clock-to-line steps), the drawn column alone (bitline capacitance, cell current,
+sense delay against split, latch and output buffer), and the cell benches (read SNM, write margin and
+critical pulse). It then runs the model's read bench in Icarus with those parameters and a two-frame
+transistor read of the far row on the whole macro, and prints the model's error against it. The
+parameters and both read times, in ns, uA, fF and mV:
+
+<!-- figures of model: typed out by scripts/bench_figures.py -->
+<!-- end of figures -->
+
+The logic bench (model/gombit_logic_tb.sv) runs the sequencer's RTL around the model through every
+address, six data patterns and every wordline width, back to back at 100 MHz, with a broken input
+window that must show X and a reset in mid-frame; the reset test starts from an all-X state. The
+flow (flow/run.sh) places and routes the project's own synthesis in the kit's stock OpenROAD flow at
+800 MHz with slow and fast Liberty and a 5% derate; its rows are in the table above. The long model
+record (doc/model_record.md) and the cell sizing sweep (doc/sizing.md) ran outside CI.
 
 ### Bench run times
 
@@ -208,9 +232,10 @@ during the droop and one of each of 16 rows (droop), 11 access sequences (access
 | `signoff` | the sign-off command: `signoff run signoff/gombit.toml` and `signoff run signoff/col16.toml` run every bench at every corner, the column's DRC, LVS and extraction and the planted faults, and judge each row. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every miss is listed in signoff/pending |
 | ngspice 45 with d_cosim and Icarus (ivlng) | every transistor run, with the sequencer co-simulated in the function, droop and clock-stop benches |
 | xschem | netlists the leaf cells in cells/ with the kit's xschemrc |
-| Yosys, Icarus Verilog | synthesize the sequencer into sg13g2_stdcell and compile it for d_cosim |
+| Yosys, Icarus Verilog | synthesize the sequencer into sg13g2_stdcell, compile it for d_cosim, and run the timed model, its logic bench and the reset test |
+| OpenROAD with the flow scripts in $FLOW_HOME (default /opt/orfs/flow) | the kit's stock flow for the sequencer: placement, clock tree, routing, antenna check and timing at the slow and fast Liberty corners |
 | KLayout (Python module), Magic, Netgen | draw the column; signoff runs the kit's DRC, Magic's extraction and Netgen's LVS on it |
-| Python 3 with numpy, pytest and klayout | measurement code in gombit/, the rule script in layout/, and their tests, in build/venv |
+| Python 3 with numpy, pytest, klayout and matplotlib | measurement code in gombit/, the rule script in layout/, the plot and sweep scripts, and their tests, in build/venv |
 | IHP SG13G2 PDK under $PDK_ROOT (default /opt/pdk) | device models, standard cells, rule deck, layer map |
 
 ## Commands
@@ -233,6 +258,12 @@ targets:
 | `make rules` | the project's own LU.b and wide-metal measurement on the drawn column |
 | `make signoff` | `signoff run` on every configuration, as CI does |
 | `make crossings` | each block's shortest bench at the crossings outside the five corners (outside CI); see doc/crossings.md |
+| `make flow` | the sequencer through the stock OpenROAD flow into build/flow, and its routed netlist as kit-cell SPICE |
+| `make logic`, `make reset` | the sequencer's Icarus bench around the timed model, and its reset test |
+| `make model-record` | every address, every 16-bit pattern and every wordline width through the timed model (outside CI, about 7 minutes on two cores); see doc/model_record.md |
+| `make sizing` | the cell sizing sweep of read SNM, critical pulse, write margin and read current (outside CI, about 11 minutes on two cores); see doc/sizing.md |
+| `make plots SIGNOFF_RUNS=...` | the datasheet's plots, from their own runs and from a signoff run's output (outside CI) |
+| `make readme SIGNOFF_RUNS=...` | the README's and the datasheet's tables, from a signoff run's output |
 | `make doc/col16_layout.png` | the layout plot above |
 
 `.ci/run` does all of this on a fresh clone: it builds, runs `make rules` and `make test`, runs
@@ -246,10 +277,12 @@ signoff/pending.
 | cells/ | leaf cells as xschem schematics, and the two device symbols that carry junction areas |
 | netlist/ | SPICE above the leaves: col16, rowdec, gombit_core and the sequencer's co-simulation view |
 | rtl/ | the sequencer gombit_ctrl |
+| model/ | the timed model gombit_model, its read bench, logic bench, reset test, record bench and the record's writer |
+| flow/ | the OpenROAD flow's configuration, SDC and scripts, and flow/run.sh that runs it and prints its figures |
 | layout/ | the column's KLayout script (col16.py with its block modules) and the rule script (rules.py) |
-| scripts/ | sequencer synthesis and its SPICE writer, the results table, the crossings |
+| scripts/ | sequencer synthesis and its SPICE writer, the flow's figures, the results and figure tables, the crossings, the sizing sweep and the datasheet plots |
 | benches/ | the decks; make_decks.py types out the macro decks beside it (func, access, droop, energy, standby, clockstop) |
-| gombit/ | SNM extraction and critical-pulse bisection |
+| gombit/ | SNM extraction, critical-pulse bisection, and the model bench that measures the model's parameters and checks it against a transistor read |
 | tests/ | pytest tests; tests/cases holds the project's own inputs, tests/faults the planted faults |
 | signoff/ | the two configurations, the locked limits copy and the pending list |
-| doc/ | design review table, design failures, crossings record, layout plot |
+| doc/ | the datasheet and its plots, design review table, design failures, crossings record, sizing sweep and model record |

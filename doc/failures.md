@@ -25,6 +25,22 @@ Each entry is a failure met while the macro was built, with its cause and the fi
 | The droop bench at tt stopped at 103.6 ns in the CI run ("timestep too small; timestep = 6.25e-22: cause unrecorded"), in the read of row 8, every other corner passing | gear's step collapsed at one point of the co-simulated frame; the same deck with reltol 1e-4 ran through with 2.5 times the time points | the co-simulated benches (func, droop, clockstop), whose figures count bits, use the trapezoidal rule at the same tolerances: droop at tt ran through with 0 errors. The timed and energy benches keep gear, since trap moved the access bench's figures by up to 20 ps and its excursions by 10 mV |
 | The one-phase read took 2.511 ns at ss_cold in the CI run on the extracted column (read_access_1ph, stretch row at 2.5 ns), and 2.52 ns at ss, 85 C, 1.08 V in the crossings run | from SAE at half supply to Q took 0.86 ns at ss_cold; the SAE line across 16 columns rose in 192 ps (20-80%) from its one driver, and the slow edge stretched the sense amplifier's decision (SAE to its latch node at half supply 0.21 ns). Development runs of the access bench at ss_cold with the extracted netlist edited: sense buffers doubled 2.495 ns, latch pull-ups 1.0u 2.455 ns, both 2.435 ns, output buffer 1.7x 2.481 ns, a second SAE driver 2.433 ns, a third 2.436 ns | a second line driver in parallel on SAE (gombit_core, and the column bench as in the macro), which leaves the drawn column as it is: the line rises in 135 ps, the one-phase read takes 2.424 ns and the two-phase read 3.680 ns at ss_cold (signoff sim of the access bench) |
 | The sense_offset row was judged at tt alone in the CI runs, where the specification asks for every corner | signoff runs a row with mismatch samples at the typical corner unless the row lists its corners, and the row listed none | the row lists the five corners; signoff sim of the sa bench gave 38.4 mV at ss_cold and 38.4 mV at sf_cold (mean + 3 sigma, 30 samples) before the CI run |
+| The timed model's read testbench stopped with "Q did not move" on its third read | the testbench presented the next address just after the P7 edge that had sampled the request, which breaks the input window, and the model put X on the row and on Q as the pins table says | the testbench presents each access in P4 of the frame before |
+| A write in the model could leave every row unknown (found on reading the code, seen in no run) | the write and the row selection were separate processes woken by the far wordline's rise, and Icarus runs such processes in no fixed order | the wordline's rise selects the row and then calls the write |
+| The model bench's bitline capacitance came out at 15.3 fF from a bitline driven 87 mV below ground | a 10 uA probe pulse for 2 ns took 20 fC from a line of about 15 fF, so the drop was not linear | a 2 uA probe, a drop of about 0.27 V |
+| The model bench's first sense table at tt had two points at the same 1.2 V split | SAE delays of 0.4 to 1.6 ns after the wordline let the drawn column's 15 fF bitline empty | SAE delays of 0.08, 0.15, 0.3 and 0.8 ns, splits of 0.16 to 1.2 V at tt |
+| The first circuit fault for the model, the line driver's output PMOS at 0.3 or 1 um instead of 3 um, stopped the transistor read at ss_cold instead of slowing it | SAE is the CLK-high half of its phase, so a slower SAE edge shortens its pulse at the far sense amplifiers until the read fails; a crash is no catch | the fault moved to the read path after the sense amplifier: the output buffer's PMOS at 0.1 um gives 5.49 ns at ss_cold and still reads (0.15 um gave 3.90 ns, a 0.3 um buffer length 3.81 ns, a 0.5 um length shorted Q to VSS in the drawn column) |
+| The model's read testbench stopped with "Q did not move" on the slow fault above | it timed each read for 5 ns after P0 only | each read is timed up to the next P0 edge while the next access's inputs are set beside it |
+| ORFS stopped at link_design with "Error: stoi" | OpenROAD's Verilog reader takes the `dont_touch` attribute as an integer and stops at the RTL's "true" | the flow places the project's own synthesis, written without attributes; flow/keep.tcl sets dont_touch on the 16 kit cells in OpenROAD |
+| The stock power grid failed with PDN-0185 | its TopMetal1 straps need a wider core than 43 um | flow/pdn.tcl: Metal1 rails and TopMetal1 stripes at a 20 um pitch, no ring |
+| global_connect skipped the dont_touch cells (ODB-0383), leaving their supplies unconnected | global_connect does not touch dont_touch instances | flow/keep.tcl connects the supplies before setting dont_touch |
+| The tree builder stopped with ODB-0370, and then crashed (signal 11) on x_b | it cannot reconnect the clock pin of a dont_touch flip-flop; x_b is a divider's own output and also data to y_flop | flow/cts_pre.tcl frees the clocked cells and flow/cts_post.tcl keeps them again; the tree is built on CLK alone |
+| repair_timing after the tree stopped with ODB-0445 | a known problem with the default non-default rule | the tree is built with `-apply_ndr none` |
+| The tree added 3 buffers, upsized to buf_16, in front of the three CLK pins: 0.24 ns of CLK latency at the slow corner, a -0.21 ns setup miss on WE and clock energy every cycle | the builder always inserts a root and a second level | flow/cts_post.tcl removes them, as the plan keeps the free clock unbuffered (DR-2) |
+| The first SDC gave -0.97 ns of setup slack | the half bit and the request registers were checked over one phase into decode terms that are off when they move (x = y = 0 at P3 and P7) | two-phase multicycle paths with their reasons in the SDC; the release of PCH_B stays one phase |
+| `remove_buffers` given one string of names reported "not found" and then removed all 8 buffers in the design | it takes the names as separate arguments | `remove_buffers {*}$names` |
+| With the routed sequencer the macro benches' operating point failed at ss_cold after gmin and source stepping, took source stepping at the other corners, and the standby run at ff_hot took 40 minutes instead of 89 s | the operating point with the kit's latches and transistor stacks is ill-conditioned at -40 C, and small changes to the sequencer's netlist tip KLU over. In development runs at ss_cold the synthesized netlist converged at once in the access deck, while the routed netlist needed stepping with its repair buffers and without its wire capacitors, and equally without the buffers and with the capacitors; the flow's own synthesis (a nand4_1 among its cells) failed in the model's periphery block. Starting from `.ic` with `uic` was tried and dropped, since it left the cells at VDD unset. `.option itl1=1000`, `rshunt=1e11`, node sets on the phase flip-flops and a reordered netlist did not help | the flow places the project's own synthesis (SYNTH_NETLIST_FILES) and repairs with buf_2 and larger; the energy bench, which runs at tt only and converges there, takes the routed netlist; the access, standby and model benches keep the synthesized netlist, and signoff/pending lists the routed netlist in them |
+| The chosen cell (PD 0.5, AX 0.3, PU 0.15 um) writes at 249.6 mV at sf_cold, 0.4 mV under the project's 250 mV aim; the 200 mV stretch row holds | pull-up ratio 0.5 at cell ratio 1.67; the kit's narrow-width effect makes a 0.2 um pull-up barely stronger than a 0.15 um one (28.8 against 28.4 uA at fs_hot), and in the cell sizing sweep it writes more easily (265.6 mV) | not changed: every row holds, and a 0.2 um pull-up or a 0.35 um access device (cell sizing sweep) would need the drawn column redrawn and extracted again |
 
 ## Energy per access
 

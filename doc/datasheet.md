@@ -1,0 +1,204 @@
+# Gombit datasheet
+
+Gombit is a 16-word by 16-bit single-port 6T SRAM macro for IHP SG13G2, built from sg13_lv devices
+at 1.2 V. It is meant as the scratchpad beside a processor core's register file. A read or a write
+takes one 10 ns access, counted in eight 1.25 ns phases of an 800 MHz clock, and a read returns its
+data within 4.0 ns of the access's start at every corner on the extracted column. The cell is
+sized against read static noise margin, against the critical amplitude of a 3 ns current pulse that
+drains its high node (the dynamic noise margin of "Static and Dynamic Stability Criteria of 6T SRAM
+Bit Cell", sections II and III), and against a 150 mV supply droop, so that it keeps its data while
+the logic around it switches.
+
+Every figure in this datasheet names the run that made it and says whether it comes from the timed
+model, from schematics or from the drawn and extracted column.
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| VDD | 1.08 | 1.2 | 1.32 | V |
+| temperature | -40 | 27 | 85 | C |
+| CLK frequency | | 800 | 800 | MHz |
+| access rate | | 100 | 100 | MHz |
+| CLK duty cycle | | 50 | | % |
+
+SAE is the CLK-high half of its phase, so the clock's duty cycle sets the sense window. Every bench
+runs a 50% clock and no other duty cycle was run. At ss_cold the sense amplifier takes 0.33 to
+0.46 ns of the 0.625 ns high half (model bench, development run), and a slower SAE line driver
+stopped the read there altogether (doc/failures.md), so a clock whose high half is shorter than
+0.625 ns is not covered. The five corners of every table are tt (1.2 V, 27 C), ss_cold (1.08 V,
+-40 C), ff_hot (1.32 V, 85 C), sf_cold (1.08 V, -40 C) and fs_hot (1.08 V, 85 C).
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| CLK | in | 800 MHz phase clock; each rising edge opens a phase |
+| RST_N | in | asynchronous reset, active low; the first CLK edge after release opens P0 |
+| CEN | in | access request, active high, sampled at the edge that opens P7 of the frame before the access |
+| WEN | in | 1 for a write, 0 for a read, sampled with CEN |
+| WLW[1:0] | in | wordline width in phases: 1, 2 or 3; 0 acts as 2; sampled with CEN |
+| A[3:0] | in | row address |
+| D[15:0] | in | write data |
+| Q[15:0] | out | read data, held until the next read's sense |
+| VDD, VSS | supply | one supply for the array, the periphery and the sequencer |
+
+Drive each input from a kit cell or an equivalent source, and load each Q with no more than 10 fF and
+one kit-cell input, which is what the benches do. While RST_N is low no access starts and precharge
+holds the bitlines at VDD.
+
+### Input window
+
+A and D must be stable from before the P7 edge that samples CEN to the end of the wordline and write
+window, the edge that opens P(w), where w is the wordline width. They may change in phases P(w+1) to
+P6, so back-to-back accesses at 100 MHz meet the window. The timed model sets Q and the accessed rows
+to X when the window is broken.
+
+### Stopping the clock
+
+You may stop CLK, for any length of time, only after a P7 edge that sampled CEN low. Precharge then
+holds both bitlines of every column at VDD, and the next rising edge opens P0 of a new frame. A clock
+stopped anywhere else can leave the bitlines floating with a wordline about to open, and leakage at
+85 C empties a floating bitline in microseconds, so the accessed cell can be overwritten when the
+clock resumes. The clock-stop bench stops CLK for 2 us in the allowed state at ff_hot and reads
+every row back without error (row clock_stop_hold below). The timed model sets the accessed row and
+Q to X when the clock stops inside an access.
+
+## Access timing
+
+Times are counted from the CLK edge that opens P0, where the wordline is launched. The request is
+sampled one phase earlier, so the read access from the sampling edge is 1.25 ns longer than the
+figures below.
+
+| WLW | wordline enable | SAE (reads) | WE (writes) | precharge off |
+|---|---|---|---|---|
+| 1 | P0 | CLK-high half of P1 | P0 | P7 to P1 |
+| 2 | P0 to P1 | CLK-high half of P2 | P0 to P1 | P7 to P2 |
+| 3 | P0 to P2 | CLK-high half of P3 | P0 to P2 | P7 to P3 |
+
+SAE fires at the edge that ends the wordline window, through one clock gate, while the far wordline
+falls through the decode path and the wordline driver. SAE therefore reaches the far sense amplifier
+before the far wordline is down, and the bitline split is then still growing. The access bench
+measures both times at each corner (steps in ns from the CLK edge: clock to WLEN, clock to the far
+wordline's rise, clock to SAE at the sense amplifiers, and clock to the far wordline's fall; then the
+smallest bitline split at SAE of the two far columns, in mV):
+
+<!-- figures of access: typed out by scripts/bench_figures.py -->
+<!-- end of figures -->
+
+## Results
+
+Every table in this datasheet that is marked as typed out comes from one run of the project's CI
+(`.ci/run` on a clean clone of commit RUN_COMMIT), in which `signoff run` judged each row at every
+corner the specification names; `make readme SIGNOFF_RUNS=...` types the tables out of that run's
+output. "layout" means that the row ran on the drawn column's extraction in all 16 columns, with the
+decoder, line drivers and sequencer as schematics (the sequencer as its synthesized netlist, and in
+the energy bench as the routed netlist with its wire capacitance). "schematic" marks the rows on
+the schematic cell and sense amplifier, as the specification asks. "model" rows give the timed
+model's read access, and its error against a transistor read at the same corner. read_snm and
+sense_offset give the judged side of mean and 3 sigma over 30 fixed-seed mismatch samples. The
+logic and flow rows run once, at the typical corner's place in the table.
+
+<!-- results of signoff/gombit.toml: typed out by scripts/results_table.py -->
+<!-- end of results table -->
+
+The drawn column on its own (signoff/col16.toml): the bitline split at SAE and a write-read check on
+the extracted netlist.
+
+<!-- results of signoff/col16.toml: typed out by scripts/results_table.py -->
+<!-- end of results table -->
+
+![Read access and critical pulse at each corner](read_access_corners.png)
+
+## The timed model
+
+model/gombit_model.sv is a real-number, timed SystemVerilog model of the macro around the
+sequencer's own RTL. The far wordline rises t_wl_rise after the P0 edge. The bitline split grows as
+I_cell x t / C_BL until SAE reaches the sense amplifier t_sae after its edge. The sense amplifier
+resolves after a delay interpolated in split from a four-point table if the split exceeds its
+offset (otherwise its output is X), and Q moves t_q_rise or t_q_fall later. The model holds the
+cell's margins too: read SNM, write margin and the critical pulse.
+
+The model bench (gombit/model.py) measures every parameter at the corner, from block runs on the
+same netlists signoff simulates: the synthesized sequencer, line drivers and decoder into the load
+of 16 columns (each column's precharge, write driver, sense amplifier, one cell on the far row, and
+the drawn column's wire capacitance on each line); the drawn column alone, for bitline capacitance, cell current, sense delay against split,
+and the latch and output buffer; and the cell benches for the margins. The same bench then reads
+the far row on the whole macro in transistors and prints the model's error against it. Parameters
+at each corner:
+
+<!-- figures of model: typed out by scripts/bench_figures.py -->
+<!-- end of figures -->
+
+## Energy and standby
+
+Energy per access at tt, reads and writes alternating with every Q turning over, two-phase
+wordline, in pJ. e_access_pj is the whole: the VDD charge and the charge the sequencer's CLK pins
+draw from the clock driver. The split gives the sequencer's cells, its clock tree and the clock
+wiring, the clock pins, and the array with its periphery (columns, decoder and line drivers).
+
+<!-- figures of energy: typed out by scripts/bench_figures.py -->
+<!-- end of figures -->
+
+Standby current at ff_hot (1.32 V, 85 C), clock stopped after an idle frame, every cell, latch and
+bitline at a rail, in uA:
+
+<!-- figures of standby: typed out by scripts/bench_figures.py -->
+<!-- end of figures -->
+
+With the clock running and no access, the sequencer's two free-running flip-flops and clock gate
+draw current on every edge; that idle figure was not measured.
+
+## Area
+
+The drawn column is 5.20 um wide and 39.0 um tall between its rail centres, 202.8 um2 or 12.7 um2 a
+bit; signoff reports its bounding box, with the well and rail overhang shared with a neighbour, as
+225.5 um2. The bitcell is 5.20 by 1.18 um (6.1 um2), drawn under the kit's ordinary logic rules.
+Sixteen columns make an array of about 3,600 um2; the decoder, line drivers and sequencer are not
+drawn, so the macro's area is not known.
+
+![The drawn column, cells at the top, then precharge, write driver, sense amplifier, latch and output buffer](col16_layout.png)
+
+## Cell sizing
+
+The cell has a 0.5 um pull-down, a 0.3 um access device and a 0.15 um pull-up, all at the kit's
+0.13 um length: a cell ratio (PD/AX) of 1.67 and a pull-up ratio (PU/AX) of 0.5. The cell sizing
+sweep (`make sizing`, recorded in doc/sizing.md, run of 2026-12-26 on schematic cells with the
+drawn column's bitline and wordline wires) measured read SNM and the critical pulse at fs_hot, and
+the write margin and read current at sf_cold, for 45 cells: pull-down 0.4 to 0.6 um, access 0.2 to
+0.4 um and pull-up 0.15 to 0.3 um.
+
+| cell (PD / AX / PU, um) | read SNM, mean - 3 sigma | critical pulse | write margin | read current |
+|---|---|---|---|---|
+| 0.5 / 0.3 / 0.15 (chosen) | 173.1 mV | 23.49 uA | 249.6 mV | 47.7 uA |
+| 0.4 / 0.3 / 0.15 | 147.4 mV | 23.34 uA | 260.6 mV | 43.0 uA |
+| 0.6 / 0.3 / 0.15 | 194.4 mV | 23.63 uA | 240.6 mV | 51.3 uA |
+| 0.5 / 0.25 / 0.15 | 177.8 mV | 23.49 uA | 226.6 mV | 43.8 uA |
+| 0.5 / 0.35 / 0.15 | 169.3 mV | 23.49 uA | 271.6 mV | 51.6 uA |
+| 0.5 / 0.3 / 0.2 | 171.9 mV | 23.83 uA | 265.6 mV | 47.7 uA |
+| 0.5 / 0.3 / 0.3 | 180.6 mV | 32.47 uA | 234.6 mV | 47.7 uA |
+
+The sizes were chosen for these reasons:
+
+- Read SNM and the critical pulse never bind on this grid. The lowest read SNM is 135 mV against
+  the 30 mV row, and the lowest critical pulse is 23.3 uA against the 8 uA row.
+- The write margin binds everywhere. A wider pull-down buys read SNM and read current but costs
+  write margin, so the pull-down stays at 0.5 um, where read SNM keeps more than five times its row.
+- The access device sets the read current, which sets the bitline split and the read energy, and
+  the write margin. At 0.3 um the pull-up ratio is 0.5 and the write margin 249.6 mV, which meets
+  the 200 mV stretch row and falls 0.4 mV short of the project's 250 mV aim.
+- The pull-up stays at the kit's minimum. In this kit a 0.2 um PMOS is barely stronger than a
+  0.15 um one (28.8 against 28.4 uA at fs_hot, a narrow-width effect), so it wrote more easily in
+  the sweep (265.6 mV) for 1.2 mV of read SNM. Only a 0.3 um pull-up raises the critical pulse
+  (to 32.5 uA), and it costs 15 mV of write margin that the cell does not have to spare.
+- A 0.35 um access device or a 0.2 um pull-up would meet the 250 mV aim. Neither was taken: the
+  cell is drawn and extracted at its present size, and every row holds with it.
+
+## What was not measured
+
+- The decoder, line drivers and the macro's floor plan are not drawn, so their wires are estimates
+  and the macro's area is unknown.
+- The clock's duty cycle was held at 50%; no bench varied it.
+- The idle current with the clock running was not measured.
+- Noise: ngspice's devices are silent in transient, so no bench includes device noise.
+- The 64-row bank with a column multiplexer and replica-bitline timing is later work.
