@@ -27,14 +27,12 @@ RAIL_SHARE = 0.1
 # x1_n); the macro decks reach them through gombit_core, where signoff does not rewrite probes.
 COLUMN_EXTRACTED = True
 
-# The energy bench takes the OpenROAD flow's routed netlist with its wire capacitance (mk/flow.mk).
-# The access and standby benches keep the synthesized netlist: with the routed one the operating
-# point at ss_cold failed after gmin and source stepping, and the standby run at ff_hot took
-# 40 minutes instead of 89 s (doc/failures.md).
+# The gate-level benches take the synthesized netlist, not the OpenROAD flow's routed one: with the
+# routed netlist the operating point at ss_cold failed after gmin and source stepping, the standby
+# run at ff_hot took 40 minutes instead of 89 s and the energy run at tt over 27 (doc/failures.md).
 SEQUENCERS = {
     "cosim": ("netlist/ctrl_cosim.spice", "gombit_ctrl_cosim"),
     "gate": ("build/ctrl/gombit_ctrl.spice", "gombit_ctrl"),
-    "routed": ("build/flow/gombit_ctrl.spice", "gombit_ctrl"),
 }
 DECKS = ("func", "access", "droop", "energy", "standby", "clockstop")
 
@@ -226,7 +224,7 @@ def deck(plan):
         # small, cause unrecorded"); the trapezoidal rule runs it through, at the same tolerances and
         # in fewer steps. These benches count bits; the timed and energy benches keep gear.
         lines += [".option method=trap", ""]
-    if plan.sequencer in ("gate", "routed"):
+    if plan.sequencer == "gate":
         # The kit's latches leave stack nodes between off transistors; at -40 C their leakage is too
         # small for an operating point (KLU fails, Sparse took 14 minutes of source stepping). A
         # 1 Tohm shunt on every node, 1 pA at 1 V and about 10 nA over the macro, gives them a path.
@@ -440,44 +438,29 @@ def energy_plan():
     for index in range(4):
         row = (5 * index + 2) % WORDS
         accesses += [Access("r", row), Access("w", row, (checkerboard(row) ^ (0xFFFF if index % 2 else 0)))]
-    plan = Plan("energy", "energy per access, reads and writes alternating", "routed", accesses, start,
+    plan = Plan("energy", "energy per access, reads and writes alternating", "gate", accesses, start,
                 latches=checkerboard(15), clock_pins=True)
     first, count = 2, len(accesses) - 1
     begin, end = plan.change(first), plan.change(first + count)
     checks, nodes = rail_checks(begin)
-    # The routed sequencer runs its clock tree cells from vclktree and returns the free clock's wiring
-    # capacitance through vclkwire (CLK) and vtreewire (the tree's nets), 0 V sources inside it.
-    tree, root_wire, tree_wire = (f"i(v.xctrl.{name})" for name in ("vclktree", "vclkwire", "vtreewire"))
-    plan.extra_saves = [f"v({node})" for node in nodes] + [tree, root_wire, tree_wire]
-    window = f"from={ns(begin)} to={ns(end)}"
+    plan.extra_saves = [f"v({node})" for node in nodes]
     plan.extra = checks + [
-        "", f"* VDD charge over {count} accesses; the split adds up to the whole: sequencer cells, clock tree,",
-        "* clock pins, clock wiring and array. Charge into the wiring counts from its own return.",
-        f"meas tran charge integ i(vvdd) {window}",
-        f"meas tran charge_seq integ i(vseq) {window}",
-        f"meas tran charge_tree integ {tree} {window}",
+        "", f"* VDD charge over {count} accesses, with the sequencer's share and the clock pins apart",
+        f"meas tran charge integ i(vvdd) from={ns(begin)} to={ns(end)}",
+        f"meas tran charge_seq integ i(vseq) from={ns(begin)} to={ns(end)}",
         "let clock_in = i(vclkpin) * (i(vclkpin) gt 0)",
-        f"meas tran charge_clock integ clock_in {window}",
-        f"let root_wire_in = {root_wire} * ({root_wire} gt 0)",
-        f"meas tran charge_root_wire integ root_wire_in {window}",
-        f"let tree_wire_in = {tree_wire} * ({tree_wire} gt 0)",
-        f"meas tran charge_tree_wire integ tree_wire_in {window}",
-        f"let per_access = vtop / {count} * 1e12",
-        "let e_supply_pj = -charge * per_access",
-        "let e_seq_pj = (charge_seq - charge_tree) * per_access",
-        "let e_clock_tree_pj = (charge_tree - charge_tree_wire) * per_access",
-        "let e_clock_pins_pj = (charge_clock - charge_root_wire) * per_access",
-        "let e_clock_wire_pj = (charge_root_wire + charge_tree_wire) * per_access",
-        "let e_array_pj = e_supply_pj - charge_seq * per_access",
-        "let e_total_pj = e_supply_pj + charge_clock * per_access",
+        f"meas tran charge_clock integ clock_in from={ns(begin)} to={ns(end)}",
+        f"let e_supply_pj = -charge * vtop / {count} * 1e12",
+        f"let e_seq_pj = charge_seq * vtop / {count} * 1e12",
+        f"let e_clock_pins_pj = charge_clock * vtop / {count} * 1e12",
+        "let e_array_pj = e_supply_pj - e_seq_pj",
+        "let e_total_pj = e_supply_pj + e_clock_pins_pj",
         "if settled",
         '  echo "e_access_pj = $&e_total_pj"',
         "else",
         '  echo "not every node is found near a rail: no energy figure"',
         "end",
-        'echo "e_seq_pj = $&e_seq_pj"', 'echo "e_clock_tree_pj = $&e_clock_tree_pj"',
-        'echo "e_clock_pins_pj = $&e_clock_pins_pj"', 'echo "e_clock_wire_pj = $&e_clock_wire_pj"',
-        'echo "e_array_pj = $&e_array_pj"']
+        'echo "e_seq_pj = $&e_seq_pj"', 'echo "e_clock_pins_pj = $&e_clock_pins_pj"', 'echo "e_array_pj = $&e_array_pj"']
     return plan
 
 

@@ -112,8 +112,10 @@ the bench, test or run that covers it, and its status is the state of the projec
      - medium
      - clock buffers and clock wiring get their own line in the energy split once the flow exists;
        the flow's tree buffers on CLK are removed after the tree is built, so the tree line is empty
-     - energy bench on the routed netlist prints e_clock_tree_pj and e_clock_wire_pj
-     - built
+     - energy bench on the routed netlist
+     - the flow is built and leaves no clock tree on CLK; the energy bench keeps the synthesized
+       netlist, since the routed one ran past 27 minutes at tt (signoff/pending, routed_benches);
+       2.828 pJ with 0.06 pJ of clock wiring in a development run
    * - DR-13
      - A clock stopped after a P7 edge with a request latched leaves the bitlines floating, and the
        next access overwrites the cell

@@ -119,11 +119,12 @@ The column (signoff/col16.toml):
 <!-- end of results table -->
 
 Energy per access at tt, in pJ (energy bench: a read to start, then eight accesses alternating read
-and write with every Q turning over, the routed sequencer with its wire capacitance, extracted
-column). e_access_pj counts VDD and the charge the sequencer's CLK pins draw from the clock driver.
-The split adds up to it: e_seq_pj is the sequencer's cells, e_clock_tree_pj the clock buffers that
-the flow's tree leaves (none), e_clock_pins_pj the CLK pins, e_clock_wire_pj the routed clock
-wiring, and e_array_pj the rest of VDD (columns, decoder, line drivers):
+and write with every Q turning over, gate-level sequencer, extracted column). e_access_pj counts VDD
+and the charge the sequencer's CLK pins draw from the clock driver; e_seq_pj is the sequencer's own
+supply, e_clock_pins_pj its CLK pins, e_array_pj the rest of VDD (columns, decoder, line drivers).
+The gate-level benches take the synthesized netlist, not the routed one (signoff/pending), so the
+clock wiring has no line of its own; the routed netlist drew 2.828 pJ in a development run at tt,
+0.06 pJ of it in the clock wiring and none in a clock tree, since the flow leaves CLK unbuffered:
 
 <!-- figures of energy: typed out by scripts/bench_figures.py -->
 | figure | tt |

@@ -92,8 +92,8 @@ Every table in this datasheet that is marked as typed out comes from one run of 
 (`.ci/run` on a clean clone of commit RUN_COMMIT), in which `signoff run` judged each row at every
 corner the specification names; `make readme SIGNOFF_RUNS=...` types the tables out of that run's
 output. "layout" means that the row ran on the drawn column's extraction in all 16 columns, with the
-decoder, line drivers and sequencer as schematics (the sequencer as its synthesized netlist, and in
-the energy bench as the routed netlist with its wire capacitance). "schematic" marks the rows on
+decoder, line drivers and sequencer as schematics (the sequencer as its synthesized netlist; the
+flow's routed netlist runs in no bench yet, see Energy and standby). "schematic" marks the rows on
 the schematic cell and sense amplifier, as the specification asks. "model" rows give the timed
 model's read access, and its error against a transistor read at the same corner. read_snm and
 sense_offset give the judged side of mean and 3 sigma over 30 fixed-seed mismatch samples. The
@@ -134,8 +134,10 @@ at each corner:
 
 Energy per access at tt, reads and writes alternating with every Q turning over, two-phase
 wordline, in pJ. e_access_pj is the whole: the VDD charge and the charge the sequencer's CLK pins
-draw from the clock driver. The split gives the sequencer's cells, its clock tree and the clock
-wiring, the clock pins, and the array with its periphery (columns, decoder and line drivers).
+draw from the clock driver. The split gives the sequencer's cells, its CLK pins, and the array with
+its periphery (columns, decoder and line drivers). The bench runs the synthesized sequencer; with
+the routed one, in a development run at tt, the macro drew 2.828 pJ, of which 0.06 pJ went into the
+clock wiring and none into a clock tree, since the flow leaves CLK unbuffered.
 
 <!-- figures of energy: typed out by scripts/bench_figures.py -->
 <!-- end of figures -->
