@@ -180,9 +180,9 @@ the bench, test or run that covers it, and its status is the state of the projec
        frame was measured with ngspice's rusage: 19.0 s alone, 91% of it loading the PSP devices
      - the README records each bench's time, CI's wall time, the summed CPU time and the frame's
        rusage
-     - built; both aims missed: the CI run of commit 88d0870 took 35 min 37 s and 3.7 CPU-hours
-       (13,450 s), the function bench 7,332 s of it; two cores need at least 112 minutes; a run
-       of commit 302e86d took 31 min 35 s and 3.3 CPU-hours
+     - built; both aims missed: the CI run of commit a04ec46 took 42 min 20 s and 4.1 CPU-hours
+       (14,712 s), the function bench 6,897 s of it; two cores would need at least 123 minutes,
+       more than CI's 120
    * - DR-21
      - Bench time-outs at 1.8 times the unloaded run fail CI on a busy machine
      - medium

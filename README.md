@@ -75,10 +75,10 @@ with dummies at both ends; wordlines and the control lines cross on Metal3.
 
 ## Results
 
-All figures below come from one run of `.ci/run` on a clean clone of commit 88d0870 (the commits
-after it change documents, comments and the README's table script, not the design): `signoff run` on
-signoff/gombit.toml and signoff/col16.toml, which ran every bench at every corner the specification
-names. The tables are typed out of signoff's spec/values.csv by scripts/results_table.py; "from"
+All figures below come from one run of `.ci/run` on a clean clone of commit a04ec46 (the commit
+after it types out these tables, the datasheet's tables and plots, and changes no design file):
+`signoff run` on signoff/gombit.toml and signoff/col16.toml, which ran every bench at every corner
+the specification names. The tables are typed out of signoff's spec/values.csv by scripts/results_table.py; "from"
 says whether a row ran on the extracted column or only on schematics. read_access, read_access_1ph,
 dnm_pulse and every macro bench run on the extracted column, with the decoder, line drivers and
 sequencer as schematics; read_snm, write_margin and sense_offset run on the schematic cell and sense
@@ -97,6 +97,7 @@ The macro (signoff/gombit.toml):
 | sense_offset, mean + 3 sigma | ≤ 100 mV | 51.12 | 38.39 | 65.31 | 38.43 | 51.57 | schematic |
 | clock_stop_hold | ≤ 0 bits |  |  | 0 |  |  | schematic |
 | energy_margin | ≤ 2.55 pJ | 2.68 |  |  |  |  | schematic |
+| model_read_access | ≤ 4 ns | 3.223 | 3.68 | 3.017 | 3.403 | 3.45 | model, blocks on schematic |
 | func_tt | ≤ 0 bits | 0 |  |  |  |  | schematic |
 | func | ≤ 0 bits | 0 | 0 | 0 | 0 | 0 | schematic |
 | read_access | ≤ 4 ns | 3.223 | 3.68 | 3.012 | 3.402 | 3.448 | schematic |
@@ -105,8 +106,17 @@ The macro (signoff/gombit.toml):
 | read_snm, mean - 3 sigma | ≥ 30 mV | 213.3 | 214.7 | 190 | 225 | 173.1 | schematic |
 | standby | ≤ 2 uA |  |  | 1.338 |  |  | schematic |
 | energy | ≤ 3 pJ | 2.68 |  |  |  |  | schematic |
+| model_agreement | ≤ 10 % | 0.0149 | 0.001359 | 0.173 | 0.02939 | 0.05075 | model, blocks on schematic |
 | read_access_1ph (stretch) | ≤ 2.5 ns | 1.968 | 2.424 | 1.763 | 2.142 | 2.196 | schematic |
 | write_margin (stretch) | ≥ 200 mV | 388.6 | 285.6 | 493.7 | 249.6 | 402.6 | schematic |
+| logic_bench | ≤ 0 checks | 0 |  |  |  |  | RTL |
+| logic_reset | ≤ 0 outputs | 0 |  |  |  |  | RTL |
+| flow_drc | ≤ 0 violations | 0 |  |  |  |  | routed sequencer |
+| flow_antenna | ≤ 0 violations | 0 |  |  |  |  | routed sequencer |
+| flow_setup_slow | ≥ 0 ns | 0.0195 |  |  |  |  | routed sequencer |
+| flow_hold_slow | ≥ 0 ns | 0.1561 |  |  |  |  | routed sequencer |
+| flow_setup_fast | ≥ 0 ns | 0.3158 |  |  |  |  | routed sequencer |
+| flow_hold_fast | ≥ 0 ns | 0.0672 |  |  |  |  | routed sequencer |
 <!-- end of results table -->
 
 The column (signoff/col16.toml):
@@ -180,6 +190,19 @@ transistor read of the far row on the whole macro, and prints the model's error 
 parameters and both read times, in ns, uA, fF and mV:
 
 <!-- figures of model: typed out by scripts/bench_figures.py -->
+| figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| model.t_read_ns | 3.223 | 3.68 | 3.017 | 3.403 | 3.45 |
+| model.t_read_tran_ns | 3.223 | 3.68 | 3.012 | 3.402 | 3.448 |
+| model.access_err_pct | 0.0149 | 0.001359 | 0.173 | 0.02939 | 0.05075 |
+| model.t_wl_rise_ns | 0.7975 | 1.28 | 0.553 | 0.9937 | 1.037 |
+| model.t_sae_ns | 0.2302 | 0.3634 | 0.1692 | 0.2906 | 0.2975 |
+| model.i_cell_ua | 56 | 38.78 | 71.66 | 43.69 | 41.09 |
+| model.c_bl_ff | 14.42 | 14.52 | 14.33 | 14.48 | 14.48 |
+| model.sa_delay0_ns | 0.2107 | 0.367 | 0.1536 | 0.299 | 0.2803 |
+| model.sa_split0_mv | 162.1 | 39.22 | 304.4 | 67.42 | 104.7 |
+| model.t_q_rise_ns | 0.2911 | 0.4838 | 0.2002 | 0.3575 | 0.3816 |
+| model.t_q_fall_ns | 0.1921 | 0.3144 | 0.1372 | 0.2523 | 0.2406 |
 <!-- end of figures -->
 
 The logic bench (model/gombit_logic_tb.sv) runs the sequencer's RTL around the model through every
@@ -200,21 +223,21 @@ to about 1,270 s alone at tt (the frame cost below times its 65 frames, with its
 <!-- figures of times: typed out by scripts/bench_figures.py -->
 | bench | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| func | 1494 s | 1470 s | 1534 s | 1457 s | 1377 s |
-| access | 367 s | 326 s | 393 s | 476 s | 344 s |
-| droop | 453 s | 417 s | 417 s | 408 s | 404 s |
-| energy | 305 s |  |  |  |  |
-| standby |  |  | 135 s |  |  |
-| clockstop |  |  | 449 s |  |  |
+| func | 1379 s | 1395 s | 1443 s | 1395 s | 1285 s |
+| access | 347 s | 299 s | 371 s | 448 s | 303 s |
+| droop | 427 s | 422 s | 423 s | 412 s | 383 s |
+| energy | 311 s |  |  |  |  |
+| standby |  |  | 128 s |  |  |
+| clockstop |  |  | 473 s |  |  |
+| model | 154 s | 158 s | 185 s | 296 s | 157 s |
 <!-- end of figures -->
 
-That CI run took 35 min 37 s of wall time on eight cores (2,137 s by `.ci/run`'s own count) and
-13,450 s of CPU time in all (13,406 s user and 44 s system, from `/usr/bin/time -v`), or 3.7
-CPU-hours. A later run on a clean clone of commit 302e86d, with the same figures, took 31 min 35 s
-and 11,752 s (3.3 CPU-hours). Both miss their aims of 30 minutes and 3 CPU-hours. On two cores the
-same work needs at least 6,725 s, 112 minutes, inside CI's 120 but with little to spare. Of the
-13,175 s that the macro's runs took, the function bench took 7,332 s over five corners (56%), the
-droop bench 2,100 s and the access bench 1,906 s.
+That CI run took 42 min 20 s of wall time on eight cores (2,540 s by `.ci/run`'s own count) and
+14,712 s of CPU time in all (14,634 s user and 78 s system, from `/usr/bin/time -v`), or 4.1
+CPU-hours. It misses both aims, 30 minutes and 3 CPU-hours, and on two cores the same work would
+need at least 7,356 s, 123 minutes, more than the 120 that CI is given. The function bench took
+6,897 s over five corners, the droop bench 2,067 s, the access bench 1,768 s and the model bench
+950 s; the planted faults took 286 s of wall time after the rows.
 
 Where a macro frame's time goes, from ngspice's `rusage all` on the function bench's deck at tt
 (CI run of commit 7aa579d) cut to two and to three frames and run alone: one 10 ns frame takes 19.0 s,

@@ -84,12 +84,22 @@ wordline's rise, clock to SAE at the sense amplifiers, and clock to the far word
 smallest bitline split at SAE of the two far columns, in mV):
 
 <!-- figures of access: typed out by scripts/bench_figures.py -->
+| figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| access.t_clk_wlen_ns | 0.4898 | 0.7697 | 0.3403 | 0.5861 | 0.6298 |
+| access.t_clk_wl_ns | 0.7935 | 1.275 | 0.5504 | 0.9876 | 1.031 |
+| access.t_clk_sae_ns | 0.2224 | 0.3531 | 0.1623 | 0.2827 | 0.2875 |
+| access.t_clk_wl_fall_ns | 0.6642 | 1.072 | 0.4777 | 0.8479 | 0.8526 |
+| access.split_wlw2_mv | 1193 | 1002 | 1310 | 1061 | 1070 |
+| access.split_wlw1_mv | 1188 | 583 | 1306 | 1023 | 1021 |
 <!-- end of figures -->
+
+![A read of the far row at tt: CLK, the far wordline, SAE, the far column's bitlines and Q](read_waveform.png)
 
 ## Results
 
 Every table in this datasheet that is marked as typed out comes from one run of the project's CI
-(`.ci/run` on a clean clone of commit RUN_COMMIT), in which `signoff run` judged each row at every
+(`.ci/run` on a clean clone of commit a04ec46), in which `signoff run` judged each row at every
 corner the specification names; `make readme SIGNOFF_RUNS=...` types the tables out of that run's
 output. "layout" means that the row ran on the drawn column's extraction in all 16 columns, with the
 decoder, line drivers and sequencer as schematics (the sequencer as its synthesized netlist; the
@@ -100,12 +110,45 @@ sense_offset give the judged side of mean and 3 sigma over 30 fixed-seed mismatc
 logic and flow rows run once, at the typical corner's place in the table.
 
 <!-- results of signoff/gombit.toml: typed out by scripts/results_table.py -->
+| row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | from |
+|---|---|---|---|---|---|---|---|
+| func_decode | ≤ 0 rows | 0 | 0 | 0 | 0 | 0 | schematic |
+| access_data | ≤ 0 bits | 0 | 0 | 0 | 0 | 0 | schematic |
+| access_wl_glitch | ≤ 100 mV | 9.861 | 17.68 | 14.39 | 9.507 | 7.821 | schematic |
+| access_we_glitch | ≤ 100 mV | 22.07 | 17.99 | 26.77 | 21.49 | 18.87 | schematic |
+| sense_offset, mean + 3 sigma | ≤ 100 mV | 51.12 | 38.39 | 65.31 | 38.43 | 51.57 | schematic |
+| clock_stop_hold | ≤ 0 bits |  |  | 0 |  |  | schematic |
+| energy_margin | ≤ 2.55 pJ | 2.68 |  |  |  |  | schematic |
+| model_read_access | ≤ 4 ns | 3.223 | 3.68 | 3.017 | 3.403 | 3.45 | model, blocks on schematic |
+| func_tt | ≤ 0 bits | 0 |  |  |  |  | schematic |
+| func | ≤ 0 bits | 0 | 0 | 0 | 0 | 0 | schematic |
+| read_access | ≤ 4 ns | 3.223 | 3.68 | 3.012 | 3.402 | 3.448 | schematic |
+| droop_hold | ≤ 0 bits | 0 | 0 | 0 | 0 | 0 | schematic |
+| dnm_pulse | ≥ 8 uA | 38.28 | 23.29 | 53.52 | 33.2 | 23.49 | schematic |
+| read_snm, mean - 3 sigma | ≥ 30 mV | 213.3 | 214.7 | 190 | 225 | 173.1 | schematic |
+| standby | ≤ 2 uA |  |  | 1.338 |  |  | schematic |
+| energy | ≤ 3 pJ | 2.68 |  |  |  |  | schematic |
+| model_agreement | ≤ 10 % | 0.0149 | 0.001359 | 0.173 | 0.02939 | 0.05075 | model, blocks on schematic |
+| read_access_1ph (stretch) | ≤ 2.5 ns | 1.968 | 2.424 | 1.763 | 2.142 | 2.196 | schematic |
+| write_margin (stretch) | ≥ 200 mV | 388.6 | 285.6 | 493.7 | 249.6 | 402.6 | schematic |
+| logic_bench | ≤ 0 checks | 0 |  |  |  |  | RTL |
+| logic_reset | ≤ 0 outputs | 0 |  |  |  |  | RTL |
+| flow_drc | ≤ 0 violations | 0 |  |  |  |  | routed sequencer |
+| flow_antenna | ≤ 0 violations | 0 |  |  |  |  | routed sequencer |
+| flow_setup_slow | ≥ 0 ns | 0.0195 |  |  |  |  | routed sequencer |
+| flow_hold_slow | ≥ 0 ns | 0.1561 |  |  |  |  | routed sequencer |
+| flow_setup_fast | ≥ 0 ns | 0.3158 |  |  |  |  | routed sequencer |
+| flow_hold_fast | ≥ 0 ns | 0.0672 |  |  |  |  | routed sequencer |
 <!-- end of results table -->
 
 The drawn column on its own (signoff/col16.toml): the bitline split at SAE and a write-read check on
 the extracted netlist.
 
 <!-- results of signoff/col16.toml: typed out by scripts/results_table.py -->
+| row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | from |
+|---|---|---|---|---|---|---|---|
+| column_split | ≥ 150 mV | 1177 | 398.9 | 1287 | 954.9 | 978.8 | layout |
+| column_read | ≤ 0 errors | 0 | 0 | 0 | 0 | 0 | layout |
 <!-- end of results table -->
 
 ![Read access and critical pulse at each corner](read_access_corners.png)
@@ -128,6 +171,19 @@ the far row on the whole macro in transistors and prints the model's error again
 at each corner:
 
 <!-- figures of model: typed out by scripts/bench_figures.py -->
+| figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| model.t_read_ns | 3.223 | 3.68 | 3.017 | 3.403 | 3.45 |
+| model.t_read_tran_ns | 3.223 | 3.68 | 3.012 | 3.402 | 3.448 |
+| model.access_err_pct | 0.0149 | 0.001359 | 0.173 | 0.02939 | 0.05075 |
+| model.t_wl_rise_ns | 0.7975 | 1.28 | 0.553 | 0.9937 | 1.037 |
+| model.t_sae_ns | 0.2302 | 0.3634 | 0.1692 | 0.2906 | 0.2975 |
+| model.i_cell_ua | 56 | 38.78 | 71.66 | 43.69 | 41.09 |
+| model.c_bl_ff | 14.42 | 14.52 | 14.33 | 14.48 | 14.48 |
+| model.sa_delay0_ns | 0.2107 | 0.367 | 0.1536 | 0.299 | 0.2803 |
+| model.sa_split0_mv | 162.1 | 39.22 | 304.4 | 67.42 | 104.7 |
+| model.t_q_rise_ns | 0.2911 | 0.4838 | 0.2002 | 0.3575 | 0.3816 |
+| model.t_q_fall_ns | 0.1921 | 0.3144 | 0.1372 | 0.2523 | 0.2406 |
 <!-- end of figures -->
 
 ## Energy and standby
@@ -140,12 +196,21 @@ the routed one, in a development run at tt, the macro drew 2.828 pJ, of which 0.
 clock wiring and none into a clock tree, since the flow leaves CLK unbuffered.
 
 <!-- figures of energy: typed out by scripts/bench_figures.py -->
+| figure | tt |
+|---|---|
+| energy.e_access_pj | 2.68 |
+| energy.e_seq_pj | 1.267 |
+| energy.e_clock_pins_pj | 0.1804 |
+| energy.e_array_pj | 1.233 |
 <!-- end of figures -->
 
 Standby current at ff_hot (1.32 V, 85 C), clock stopped after an idle frame, every cell, latch and
 bitline at a rail, in uA:
 
 <!-- figures of standby: typed out by scripts/bench_figures.py -->
+| figure | ff_hot |
+|---|---|
+| standby.i_standby_ua | 1.338 |
 <!-- end of figures -->
 
 With the clock running and no access, the sequencer's two free-running flip-flops and clock gate
@@ -196,11 +261,17 @@ The sizes were chosen for these reasons:
 - A 0.35 um access device or a 0.2 um pull-up would meet the 250 mV aim. Neither was taken: the
   cell is drawn and extracted at its present size, and every row holds with it.
 
+![Read SNM butterfly of the chosen cell at fs_hot, the worst corner for read SNM](snm_butterfly.png)
+
 ## What was not measured
 
 - The decoder, line drivers and the macro's floor plan are not drawn, so their wires are estimates
   and the macro's area is unknown.
 - The clock's duty cycle was held at 50%; no bench varied it.
 - The idle current with the clock running was not measured.
+- The sequencer's routed netlist runs in no transistor bench yet; the benches use its synthesized
+  netlist (signoff/pending).
+- The model resolves against a sense amplifier offset of 100 mV, the project's bound on the
+  sense_offset row, not against each corner's measured offset.
 - Noise: ngspice's devices are silent in transient, so no bench includes device noise.
 - The 64-row bank with a column multiplexer and replica-bitline timing is later work.
