@@ -27,9 +27,10 @@ export SETUP_SLACK_MARGIN = 0.05
 # before the floorplan
 export PRE_FLOORPLAN_TCL = $(PROJECT)/flow/keep.tcl
 
-# Repair with buf_2 and larger: with the kit's buf_1 in the routed netlist, the
-# macro benches' operating point failed at ss_cold and the standby run at
-# ff_hot slowed from 89 s to 40 minutes
+# Repair with buf_2 and larger, the buffers the macro benches already drive
+# their pins with. buf_1 was ruled out while the routed netlist's slow runs
+# were chased; the buf_2 netlist needed source stepping at ss_cold just the
+# same (doc/failures.md)
 export DONT_USE_CELLS = sg13g2_buf_1
 
 # Ports: the kept cells drive the outputs, the bench's buffers the inputs

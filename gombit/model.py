@@ -110,7 +110,8 @@ class Simulator:
             if not path.is_file():
                 raise ModelError(f"{path} not found")
         self.stdcells = cells
-        if not re.search(r"(?im)^\s*\.subckt\s+col16\s", self.netlist.read_text(errors="replace")):
+        self.netlist_text = self.netlist.read_text(errors="replace")
+        if not re.search(r"(?im)^\s*\.subckt\s+col16\s", self.netlist_text):
             raise ModelError(f"{self.netlist} holds no col16")
 
     def includes(self):
@@ -185,8 +186,7 @@ def spice_number(word):
 
 def periphery_run(simulator, vdd):
     """Sequencer, line drivers and decoder into 16 column loads: a read of the far row, then a write."""
-    netlist_text = simulator.netlist.read_text(errors="replace")
-    load, _ = column_load(netlist_text, vdd)
+    load, _ = column_load(simulator.netlist_text, vdd)
     core = (ROOT / "netlist" / "gombit_core.spice").read_text()
     core = re.sub(r"(?im)^(\.subckt\s+)gombit_core\b", r"\1gombit_core_loads", core)
     core = re.sub(r"(?im)^(xcol\d+\s.*\s)col16\s*$", r"\1column_load", core)

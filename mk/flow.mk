@@ -4,8 +4,9 @@
 # rtl/gombit_ctrl.sv through ORFS ($(FLOW_HOME), platform ihp-sg13g2) into
 # build/flow/orfs and prints its figures to build/flow/figures.txt; the routed
 # netlist and its SPEF become build/flow/gombit_ctrl.spice (.subckt
-# gombit_ctrl), the sequencer of the macro's gate-level benches. The flow's
-# own make runs without this one's flags and variables.
+# gombit_ctrl), the same pins as the synthesized view; no macro bench takes it
+# yet (signoff/pending). The flow's own make runs without this one's flags and
+# variables.
 
 FLOW_HOME ?= /opt/orfs/flow
 export FLOW_HOME
