@@ -290,7 +290,7 @@ targets:
 | `make readme SIGNOFF_RUNS=...` | the README's and the datasheet's tables, from a signoff run's output |
 | `make doc/col16_layout.png` | the layout plot above |
 
-`.ci/run` does all of this on a fresh clone: it builds, runs `make rules` and `make test`, runs
+`.ci/run` does all of this on a fresh clone: it builds, runs `make test`, runs
 `signoff run` on each configuration in signoff/, types out each results table and prints
 signoff/pending.
 

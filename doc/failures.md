@@ -18,7 +18,7 @@ Each entry is a failure met while the macro was built, with its cause and the fi
 | The standby bench at ff_hot timed out after 30 minutes | with KLU the gate-level deck needed source stepping for its operating point after both gmin steppings failed, and its 18 frames and 40 ns tail ran past 30 minutes with five other runs beside it; the same deck with the Sparse solver took 1391 s beside the same load | the Sparse solver for the gate-level decks (as for the ss_cold operating point above) and a 60-minute time-out: 1391 s beside five other runs, 589 s in the CI run |
 | The sense amplifier's offset bench gave a sigma of 24.6 mV at tt, and one of 30 samples stopped with "timestep too small" | at ngspice's default reltol the regeneration of a near-balanced StrongARM is decided by solver error: a sample that the kit's mismatch leaves nearly balanced came out at -1.7 mV against 2.3 mV at reltol 1e-4, and the default tolerance both widened the spread and stalled one decision | the sa deck sets reltol 1e-4, which gave a sigma of 13.5 mV at tt on the same seeds, the same thresholds at a 5 times finer print step, and no stalled run |
 | Without any mismatch, the offset bench found the clearing threshold at +25.7 mV at ff_hot, the setting one at +2.2 mV | the buffers after the latch nodes switched at mid-rail; at ff_hot both latch nodes dip together before one recovers, so both buffers fired and the NOR SR latch was set and cleared in the same decision | buffers with N 0.3u and P 0.15u switch low enough that only the losing node crosses: +2.2 and +1.8 mV at ff_hot without mismatch |
-| signoff refused the rule script as a bench of signoff/col16.toml: "the command of bench rules never read $SIGNOFF_NETLIST" | signoff takes a command bench's figures as a simulation of the extracted netlist; LU.b and the wide-metal spaces are measured on the GDS, which has no netlist to read | the rows stay in col16.toml and on the pending list with a 'tool:' reason; CI runs `make rules` on the same GDS as the stand-in, which fails on any violation |
+| signoff refused the rule script as a bench of signoff/col16.toml: "the command of bench rules never read $SIGNOFF_NETLIST" | signoff takes a command bench's figures as a simulation of the extracted netlist; LU.b and the wide-metal spaces are measured on the GDS, which has no netlist to read | the rule script is a command bench of signoff/gombit.toml (kind models) with `no_corners` and no cell, where signoff judges a command bench that reads no netlist, as it does the logic and flow benches; its three rows moved there with it |
 | The first substrate tie of the drawing primitives failed pSD.k (0.249 um2 against 0.25) | its pSD enclosure was rounded to the grid before it was rounded up | the size is rounded up with math.ceil on grid units |
 | The macro's wordline stayed 84 mV up after its window closed at ss_cold once the column was extracted (access_wl_glitch, limit 100 mV) | the drawn column puts about 52 fF on each wordline across 16 columns (cells and Metal3), where the estimate had 28 fF, so the 1.0u pull-down of the wordline driver ended it late | wordline driver at N 1.5u, P 2.5u: 18 mV at ss_cold (access bench, extracted column), and the one-phase split there rose from 206 to 339 mV |
 | The access bench at ss_cold took 1719 s, 14 minutes of it in the operating point | the kit's latches leave stack nodes between off transistors, whose leakage at -40 C is too small for Newton: KLU failed, Sparse passed only by source stepping; a start from .ic without an operating point (uic) kicked the cells through the supply's step (a node set to 0 came up at 0.51 V) | `.option rshunt=1e12` in the gate-level decks (1 pA at 1 V a node, about 10 nA over the macro): the operating point converges by gmin stepping with KLU, and the access bench at ss_cold took 353 s |
