@@ -51,8 +51,26 @@ test: venv
 signoff: all
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
-# One bench at one corner while designing
-sim: all
+# One bench at one corner while designing, after building only what that bench reads
+SIM_COLUMN := netlists layout build/netlist/col16_full.spice
+SIM_NEEDS_func := $(SIM_COLUMN) ctrl decks-check
+SIM_NEEDS_func_inverse := $(SIM_NEEDS_func)
+SIM_NEEDS_droop := $(SIM_NEEDS_func)
+SIM_NEEDS_clockstop := $(SIM_NEEDS_func)
+SIM_NEEDS_access := $(SIM_COLUMN) ctrl flow decks-check
+SIM_NEEDS_energy := $(SIM_NEEDS_access)
+SIM_NEEDS_standby := $(SIM_NEEDS_access)
+SIM_NEEDS_model := $(SIM_COLUMN) ctrl flow model
+SIM_NEEDS_column := $(SIM_COLUMN) ctrl
+SIM_NEEDS_sa := $(SIM_COLUMN)
+SIM_NEEDS_dnm := $(SIM_COLUMN) venv
+SIM_NEEDS_snm := netlists venv
+SIM_NEEDS_wm := netlists
+SIM_NEEDS_logic := venv
+SIM_NEEDS_reset := venv
+SIM_NEEDS_flow := venv
+SIM_NEEDS_rules := layout
+sim: $(or $(SIM_NEEDS_$(BENCH)),all)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 clean:

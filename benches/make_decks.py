@@ -1,7 +1,7 @@
 """Gombit macro testbench writer
 
-Types out the macro-level decks (func, access, droop, energy, standby, clockstop) beside this file.
-Every deck drives the pins through kit buffers from PWL sources behind 100 ohm, loads each Q
+Types out the macro-level decks (func, func_inverse, access, droop, energy, standby, clockstop) beside
+this file. Every deck drives the pins through kit buffers from PWL sources behind 100 ohm, loads each Q
 with 10 fF and a kit inverter, and checks data in its own .control section.
 """
 
@@ -34,7 +34,6 @@ SEQUENCERS = {
     "cosim": ("netlist/ctrl_cosim.spice", "gombit_ctrl_cosim"),
     "gate": ("build/ctrl/gombit_ctrl.spice", "gombit_ctrl"),
 }
-DECKS = ("func", "access", "droop", "energy", "standby", "clockstop")
 
 
 @dataclass
@@ -63,6 +62,7 @@ class Plan:
     droop: tuple = ()
     latches: int = 0
     clock_pins: bool = False
+    hold_at: float = 0.0
     extra: list = field(default_factory=list)
     extra_saves: list = field(default_factory=list)
 
@@ -169,6 +169,15 @@ def expected_reads(plan):
         elif access.op == "r":
             reads.append((index + 1, access.row, memory[access.row], access.width, access.label))
     return reads
+
+
+def final_contents(plan):
+    """The word each row holds after the last access."""
+    memory = list(plan.contents)
+    for access in plan.accesses:
+        if access.op == "w":
+            memory[access.row] = access.data
+    return memory
 
 
 def window(plan, index, access):
@@ -312,8 +321,29 @@ def data_checks(plan):
         for i in range(BITS):
             test = "lt" if bit(word, i) else "gt"
             lines += [f"meas tran qv find v(q{i}) at={at}", f"let bit_errors = bit_errors + (qv {test} half)"]
+    if plan.hold_at:
+        lines += hold_checks(plan)
     lines += ["if ic_missing = 0", '  echo "bit_errors = $&bit_errors"', "else",
               '  echo "$&ic_missing .ic nodes missing: no data figure"', "end"]
+    return lines
+
+
+def hold_checks(plan):
+    """Count cells whose q or qb is not within 10% of the rail their word puts it at, after the event;
+    a node that is not found leaves no data figure."""
+    memory = final_contents(plan)
+    lines = ["", f"* every cell node at its rail at {ns(plan.hold_at)}", "let hold_found = 0", "let hold_errors = 0"]
+    for column in range(BITS):
+        for row in range(WORDS):
+            value = bit(memory[row], column)
+            for side, level in (("q", value), ("qb", 1 - value)):
+                lines += ["let hv = -1", f"meas tran hv find v({cell_node(column, row, side)}) at={ns(plan.hold_at)}",
+                          "let hold_found = hold_found + (hv ge 0)",
+                          f"let hold_errors = hold_errors + (hv ge 0) * (abs(hv - {level} * vtop) gt {RAIL_SHARE} * vtop)"]
+    count = 2 * BITS * WORDS
+    lines += ['echo "hold_nodes = $&hold_found"', 'echo "hold_errors = $&hold_errors"',
+              "let bit_errors = bit_errors + hold_errors",
+              f"let ic_missing = ic_missing + {count} - hold_found"]
     return lines
 
 
@@ -354,12 +384,18 @@ def rail_checks(at, bitlines=False):
     return lines, nodes
 
 
-def func_plan():
-    first = [checkerboard(row) for row in range(WORDS)]
-    second = [word ^ 0xFFFF for word in first]
-    accesses = [Access("w", row, first[row]) for row in range(WORDS)] + [Access("r", row) for row in range(WORDS)]
-    accesses += [Access("w", row, second[row]) for row in range(WORDS)] + [Access("r", row) for row in range(WORDS)]
-    plan = Plan("func", "function: checkerboard and inverse, all rows", "cosim", accesses, second, separate_drivers=False)
+def func_plan(inverse=False):
+    # The checkerboard and its inverse run as two benches of half the length each: the checkerboard
+    # is written over rows that hold the inverse, and the inverse over rows that hold the checkerboard,
+    # so every write turns every bit over, as in one run of both.
+    board = [checkerboard(row) for row in range(WORDS)]
+    inverse_board = [word ^ 0xFFFF for word in board]
+    written, held = (inverse_board, board) if inverse else (board, inverse_board)
+    accesses = [Access("w", row, written[row]) for row in range(WORDS)] + [Access("r", row) for row in range(WORDS)]
+    if inverse:
+        return Plan("func_inverse", "function: inverse checkerboard, all rows", "cosim", accesses, held,
+                    separate_drivers=False)
+    plan = Plan("func", "function: checkerboard, all rows", "cosim", accesses, held, separate_drivers=False)
     # clock to WLEN of the co-simulated view, for the gate-level figure of the access bench
     plan.extra = ["", "* clock to WLEN of the first access"] + edge_time("tp0", "v(clk)", plan.p0(1) - 0.4e-9)
     plan.extra += edge_time("tw", "v(wlen)", plan.p0(1) - 0.4e-9)
@@ -425,10 +461,13 @@ def access_extra(plan):
 
 
 def droop_plan():
+    # Row 9 is read through Q while the supply drops; the cell nodes of every row are then judged in
+    # P7 of the same frame, 5 ns after the supply is back, in place of reading each row back.
     start = [distinct_word(row) for row in range(WORDS)]
-    accesses = [Access("r", 9, label="read during droop")] + [Access("r", row) for row in range(WORDS)]
+    accesses = [Access("r", 9, label="read during droop")]
     plan = Plan("droop", "supply droop during another row's read", "cosim", accesses, start, separate_drivers=False)
     plan.droop = (plan.p0(1), 0.15, 1.9e-9)
+    plan.hold_at = plan.p0(1) + 7.5 * PHASE
     return plan
 
 
@@ -486,16 +525,18 @@ def standby_plan():
 
 def clockstop_plan():
     # The clock stops for 2 us after the P7 edge that sampled the idle request, the state the pins
-    # table allows, then every row is read back.
+    # table allows. The first access after it reads row 0 through Q, the case where floating
+    # bitlines would overwrite the cell, and then every cell node is judged at its rail.
     start = [distinct_word(row) for row in range(WORDS)]
-    accesses = [Access("r", 9), Access("idle", 9)] + [Access("r", row) for row in range(WORDS)]
-    plan = Plan("clockstop", "clock stopped for 2 us, every row read back", "cosim", accesses, start,
+    accesses = [Access("r", 9), Access("idle", 9), Access("r", 0, label="first read after the stop")]
+    plan = Plan("clockstop", "clock stopped for 2 us, then a read and every cell judged", "cosim", accesses, start,
                 separate_drivers=False, pause=(2, 2e-6), tmax="2n")
+    plan.hold_at = plan.p0(plan.frames - 1) + 7.5 * PHASE
     return plan
 
 
 def plans():
-    return [func_plan(), access_plan(), droop_plan(), energy_plan(), standby_plan(), clockstop_plan()]
+    return [func_plan(), func_plan(inverse=True), access_plan(), droop_plan(), energy_plan(), standby_plan(), clockstop_plan()]
 
 
 def main():
