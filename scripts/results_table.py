@@ -21,7 +21,13 @@ class TableError(ValueError):
 
 def read_rows(config):
     """Spec rows of a configuration and the files it includes, in order: name -> row."""
-    rows, seen, corners = {}, set(), []
+    rows, corners, _ = read_config(config)
+    return rows, corners
+
+
+def read_config(config):
+    """Spec rows, corners, and per bench the drawn cells it simulates (name -> set)."""
+    rows, seen, corners, benches, drawn = {}, set(), [], [], set()
     pending = [Path(config)]
     while pending:
         path = pending.pop(0)
@@ -36,7 +42,25 @@ def read_rows(config):
         corners += [corner["name"] for corner in data.get("corner", [])]
         for row in data.get("spec", []):
             rows[row["name"]] = row
-    return rows, corners
+        benches += data.get("bench", [])
+        drawn |= {cell["name"] for cell in data.get("cell", []) if "layout" in cell}
+    return rows, corners, {bench["name"]: drawn_cells(bench, drawn) for bench in benches}
+
+
+def drawn_cells(bench, drawn):
+    """Drawn cells that a bench simulates: named in its cell list, or in its deck or a file the deck
+    includes, one level down."""
+    cells = bench.get("cell", [])
+    found = {name for name in ([cells] if isinstance(cells, str) else cells) if name in drawn}
+    deck = Path(bench.get("deck", ""))
+    if bench.get("deck") and deck.is_file():
+        texts = [deck.read_text()]
+        for match in re.finditer(r"^\.include\s+(\S+)", texts[0], re.M | re.I):
+            included = Path(match.group(1))
+            if included.is_file():
+                texts.append(included.read_text())
+        found |= {name for name in drawn for text in texts if re.search(rf"\b{re.escape(name)}\b", text)}
+    return found
 
 
 def read_values(path):
@@ -72,35 +96,53 @@ def judged(row, found):
 OWN_SOURCES = {"model": "model", "logic": "RTL", "reset": "RTL", "flow": "routed sequencer"}
 
 
-def source(row, netlists):
+def source(row, netlists, drawn=frozenset()):
+    """What a row ran on; where signoff says schematic but the bench simulates a drawn cell, the
+    cell's extraction stood in for it and the rest was schematic."""
     bench = row.get("figure", "").split(".")[0]
+    ran_on = ", ".join(sorted(netlists))
+    if drawn and netlists == {"schematic"}:
+        ran_on = f"extracted {', '.join(sorted(drawn))}, rest schematic"
     if bench == "model":
-        return f"model, blocks on {', '.join(sorted(netlists))}"
-    return OWN_SOURCES.get(bench, ", ".join(sorted(netlists)))
+        return f"model, blocks on {ran_on}"
+    return OWN_SOURCES.get(bench, ran_on)
+
+
+def verdict(row, judged_values):
+    """met or unmet over every corner that ran; a stretch row says so."""
+    low, high = row.get("min"), row.get("max")
+    met = all((low is None or value >= low) and (high is None or value <= high) for value in judged_values)
+    word = "met" if met else "**unmet**"
+    return f"{word}, stretch" if row.get("stretch") else word
 
 
 def number(value):
     return f"{value:.4g}"
 
 
-def table(rows, corners, values):
-    lines = ["| row | limit | " + " | ".join(corners) + " | from |", "|---|---|" + "---|" * len(corners) + "---|"]
+def table(rows, corners, values, drawn=None):
+    drawn = drawn or {}
+    lines = ["| row | limit | " + " | ".join(corners) + " | verdict | from |",
+             "|---|---|" + "---|" * len(corners) + "---|---|"]
     for name, row in rows.items():
-        cells, sources = [], set()
+        cells, sources, judged_values = [], set(), []
         for corner in corners:
             found = values.get((name, corner))
             if found:
-                cells.append(number(judged(row, found)))
+                judged_values.append(judged(row, found))
+                cells.append(number(judged_values[-1]))
                 sources |= {netlist for _, netlist in found}
             else:
                 cells.append("")
         if not sources:
             continue
+        bench = row.get("figure", "").split(".")[0]
         limit = f"≥ {number(row['min'])}" if "min" in row else f"≤ {number(row['max'])}"
         label = f"{name} (stretch)" if row.get("stretch") else name
         if row.get("samples") and row.get("statistic") == "3sigma":
             label += ", mean " + ("- " if "min" in row else "+ ") + "3 sigma"
-        lines.append(f"| {label} | {limit} {row.get('unit', '')} | " + " | ".join(cells) + f" | {source(row, sources)} |")
+        lines.append(f"| {label} | {limit} {row.get('unit', '')} | " + " | ".join(cells)
+                     + f" | {verdict(row, judged_values)} | {source(row, sources, drawn.get(bench, set()))} |")
     return "\n".join(lines)
 
 
@@ -111,8 +153,8 @@ def main(arguments=None):
     parser.add_argument("--readme", type=Path, help="replace the table between the markers in this file")
     options = parser.parse_args(arguments)
     try:
-        rows, corners = read_rows(options.config)
-        text = table(rows, corners, read_values(options.values))
+        rows, corners, drawn = read_config(options.config)
+        text = table(rows, corners, read_values(options.values), drawn)
         if options.readme:
             old = options.readme.read_text()
             start = begin(options.config)

@@ -69,8 +69,8 @@ def test_max_row_takes_higher(config, capsys):
 def test_corners_and_source(config, capsys):
     assert results_table.main([str(config), str(CASE / "values.csv")]) == 0
     text = capsys.readouterr().out
-    assert text.splitlines()[0] == "| row | limit | tt | fs_hot | from |"
-    assert cells(text, "read_access")[2:] == ["3.1", "3.3", "extracted"]
+    assert text.splitlines()[0] == "| row | limit | tt | fs_hot | verdict | from |"
+    assert cells(text, "read_access")[2:] == ["3.1", "3.3", "met", "extracted"]
 
 
 def test_readme_between_markers(config, tmp_path, capsys):
@@ -79,7 +79,7 @@ def test_readme_between_markers(config, tmp_path, capsys):
     assert results_table.main([str(config), str(CASE / "values.csv"), "--readme", str(readme)]) == 0
     text = readme.read_text()
     assert "old" not in text and text.startswith("before\n") and text.endswith("after\n")
-    assert "| read_access | ≤ 4 ns | 3.1 | 3.3 | extracted |" in text
+    assert "| read_access | ≤ 4 ns | 3.1 | 3.3 | met | extracted |" in text
 
 
 # refuse what cannot be read
@@ -119,3 +119,35 @@ def test_sources_of_model_and_logic_rows():
     assert results_table.source({"figure": "logic.failures"}, {"schematic"}) == "RTL"
     assert results_table.source({"figure": "flow.setup_slack_slow_ns"}, {"schematic"}) == "routed sequencer"
     assert results_table.source({"figure": "access.t_read_ns"}, {"schematic", "layout"}) == "layout, schematic"
+
+
+# an unmet row is marked, whichever corner misses and on either side of its limit
+
+@pytest.mark.parametrize("row, values, word", [
+    ({"max": 4.0}, [3.1, 4.2], "**unmet**"),
+    ({"max": 4.0}, [4.2, 3.1], "**unmet**"),
+    ({"max": 4.0}, [3.1, 4.0], "met"),
+    ({"min": 30}, [29.9, 150], "**unmet**"),
+    ({"min": 30}, [150, 29.9], "**unmet**"),
+    ({"min": 30}, [30, 150], "met"),
+    ({"max": 2.5, "stretch": True}, [2.6], "**unmet**, stretch"),
+])
+def test_verdict(row, values, word):
+    assert results_table.verdict(row, values) == word
+
+
+# a bench that simulates a drawn cell says so, from its deck, an included file or its cell list
+
+def test_drawn_cells(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "core.spice").write_text(".subckt core a\nxc a col16\n.ends\n")
+    (tmp_path / "macro.sp").write_text("title\n.include core.spice\nxcore a core\n.end\n")
+    (tmp_path / "cell.sp").write_text("title\nxcell a b bitcell\n.end\n")
+    drawn = {"col16"}
+    assert results_table.drawn_cells({"deck": "macro.sp"}, drawn) == {"col16"}
+    assert results_table.drawn_cells({"deck": "cell.sp"}, drawn) == set()
+    assert results_table.drawn_cells({"command": "x", "cell": ["col16", "wldrv"]}, drawn) == {"col16"}
+    assert results_table.drawn_cells({"command": "x", "cell": "wldrv"}, drawn) == set()
+    assert results_table.source({"figure": "func.bit_errors"}, {"schematic"}, {"col16"}) == \
+        "extracted col16, rest schematic"
+    assert results_table.source({"figure": "snm.read_snm_mv"}, {"schematic"}, set()) == "schematic"
