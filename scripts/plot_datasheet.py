@@ -6,14 +6,15 @@ butterfly  runs benches/snm.sp on the schematic cell at a corner and draws both 
 read       reruns a signoff run folder of the access bench up to the end of its first read, writing
            the traced vectors, and draws them;
 corners    draws read access and critical pulse at each corner from a signoff run's values.csv.
-Every plot names its run in its title lines.
+Every plot names the commit of the run that made its data in its title lines: the butterfly's own run
+at the checkout's commit, and the signoff run given to the other two by --commit.
 """
 
 import argparse
-import datetime
 import os
 import re
 import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -88,7 +89,7 @@ def squares(curve_a, curve_b):
     return found
 
 
-def plot_butterfly(out_png, run, corner_name):
+def plot_butterfly(out_png, run, corner_name, commit):
     entry = sweep.corner(corner_name)
     folder = sweep.prepare(run)
     cells = (ROOT / "build" / "netlist" / "bitcell.spice", ROOT / "build" / "netlist" / "pch.spice")
@@ -115,9 +116,10 @@ def plot_butterfly(out_png, run, corner_name):
     axes.set_ylabel("qb (V)")
     axes.set_aspect("equal")
     axes.legend(loc="upper right", fontsize=8)
-    _title(axes, f"Read SNM butterfly at {corner_name} ({_corner_text(entry)}): {margins.read * 1e3:.1f} mV",
-           "schematic cell, nominal models, wordline on, bitlines precharged",
-           f"run {_relative(folder)}, {_today()}")
+    _title(axes, f"Read SNM butterfly at {corner_name} ({_corner_text(entry)}): {margins.read * 1e3:.1f} mV, "
+           "the nominal curve without mismatch",
+           "schematic cell, wordline on, bitlines precharged; the read_snm row judges mean - 3 sigma of 30 samples",
+           f"benches/snm.sp at commit {commit}")
     _save(plt, figure, out_png)
 
 
@@ -171,7 +173,7 @@ def read_table(path, names):
     return table
 
 
-def plot_read(out_png, access_run, run):
+def plot_read(out_png, access_run, run, commit):
     access_run = Path(access_run)
     for name in ("run.sp", "cells.spice"):
         if not (access_run / name).is_file():
@@ -200,7 +202,8 @@ def plot_read(out_png, access_run, run):
         axes.legend(loc="center left", bbox_to_anchor=(1.0, 0.5), fontsize=7, frameon=False)
     panels[-1].set_xlabel("time (ns); the read's P0 edge at 12.5 ns", fontsize=8)
     _title(panels[0], f"Read of row 15, far column, two-phase wordline, {match[1]}, {match[2]} V, {match[3]} C",
-           f"{column}, gate-level sequencer, {_today()}", f"rerun to {READ_END_NS:g} ns of {access_run}")
+           f"{column}, gate-level sequencer",
+           f"the access bench's deck of the signoff run of commit {commit}, rerun to {READ_END_NS:g} ns")
     _save(plt, figure, out_png)
 
 
@@ -223,7 +226,7 @@ def corner_values(values_csv, row):
     return found
 
 
-def plot_corners(out_png, values_csv):
+def plot_corners(out_png, values_csv, commit):
     values_csv = Path(values_csv)
     access = corner_values(values_csv, "read_access")
     pulse = corner_values(values_csv, "dnm_pulse")
@@ -243,11 +246,9 @@ def plot_corners(out_png, values_csv):
     more = other.get_legend_handles_labels()
     axes.legend(handles[0] + more[0], handles[1] + more[1], loc="upper center", ncol=2, fontsize=7)
     netlists = ", ".join(sorted({netlist for _, netlist in access + pulse}))
-    stamp = datetime.datetime.fromtimestamp(values_csv.stat().st_mtime, datetime.timezone.utc)
     _title(axes, "Read access and critical pulse against corner",
-           f"signoff run of {stamp:%Y-%m-%d %H:%M} UTC; its values.csv names the netlist {netlists}",
-           column_source(values_csv.parent, ("access", "dnm")),
-           f"{values_csv}")
+           f"signoff run of commit {commit}; its values.csv names the netlist {netlists}",
+           column_source(values_csv.parent, ("access", "dnm")))
     _save(plt, figure, out_png)
 
 
@@ -292,13 +293,16 @@ def _corner_text(entry):
     return f"{entry['process']}, {entry['vdd']:g} V, {entry['temp']:g} C"
 
 
-def _relative(path):
-    path = Path(path).absolute()
-    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
-
-
-def _today():
-    return f"{datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d}"
+def checkout_commit():
+    """The checkout's short commit, marked when the tree has changes that are not committed."""
+    def git(*words):
+        return subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
+    try:
+        commit = git("rev-parse", "--short", "HEAD")
+        changed = git("status", "--porcelain", "--untracked-files=no")
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise PlotError(f"no commit to name: {error}") from None
+    return f"{commit} with changes not committed" if changed else commit
 
 
 def main(arguments=None):
@@ -308,22 +312,25 @@ def main(arguments=None):
     butterfly.add_argument("png", type=Path)
     butterfly.add_argument("--corner", default="fs_hot")
     butterfly.add_argument("--run", type=Path, default=ROOT / "build" / "plots" / "snm")
+    butterfly.add_argument("--commit", help="commit to name (default: the checkout's)")
     read = commands.add_parser("read", help="read waveform from an access run folder")
     read.add_argument("png", type=Path)
     read.add_argument("access_run", type=Path, help="signoff run folder of the access bench at one corner")
     read.add_argument("--run", type=Path, default=ROOT / "build" / "plots" / "read")
+    read.add_argument("--commit", required=True, help="commit of the signoff run the folder comes from")
     corners = commands.add_parser("corners", help="read access and critical pulse against corner")
     corners.add_argument("png", type=Path)
     corners.add_argument("values_csv", type=Path, help="spec/values.csv of a signoff run")
+    corners.add_argument("--commit", required=True, help="commit of that signoff run")
     options = parser.parse_args(arguments)
     os.environ["PDK"] = "ihp-sg13g2"
     try:
         if options.command == "butterfly":
-            plot_butterfly(options.png, options.run, options.corner)
+            plot_butterfly(options.png, options.run, options.corner, options.commit or checkout_commit())
         elif options.command == "read":
-            plot_read(options.png, options.access_run, options.run)
+            plot_read(options.png, options.access_run, options.run, options.commit)
         else:
-            plot_corners(options.png, options.values_csv)
+            plot_corners(options.png, options.values_csv, options.commit)
     except (PlotError, sweep.SweepError, snm.SnmError, OSError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
