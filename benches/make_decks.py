@@ -22,6 +22,9 @@ WINDOW_TAIL = 1.5e-9
 WORDS = 16
 BITS = 16
 RAIL_SHARE = 0.1
+# a probe's value before its measure, far from any node voltage: a node at a rail can sit a few
+# microvolts below 0 V
+MISSING = -100
 
 # The column is drawn, so its inner nets carry the extracted netlist's flat names (x1/n becomes
 # x1_n); the macro decks reach them through gombit_core, where signoff does not rewrite probes.
@@ -337,9 +340,9 @@ def hold_checks(plan):
         for row in range(WORDS):
             value = bit(memory[row], column)
             for side, level in (("q", value), ("qb", 1 - value)):
-                lines += ["let hv = -1", f"meas tran hv find v({cell_node(column, row, side)}) at={ns(plan.hold_at)}",
-                          "let hold_found = hold_found + (hv ge 0)",
-                          f"let hold_errors = hold_errors + (hv ge 0) * (abs(hv - {level} * vtop) gt {RAIL_SHARE} * vtop)"]
+                lines += [f"let hv = {MISSING}", f"meas tran hv find v({cell_node(column, row, side)}) at={ns(plan.hold_at)}",
+                          f"let hold_found = hold_found + (hv gt {MISSING / 2})",
+                          f"let hold_errors = hold_errors + (hv gt {MISSING / 2}) * (abs(hv - {level} * vtop) gt {RAIL_SHARE} * vtop)"]
     count = 2 * BITS * WORDS
     lines += ['echo "hold_nodes = $&hold_found"', 'echo "hold_errors = $&hold_errors"',
               "let bit_errors = bit_errors + hold_errors",
@@ -376,8 +379,8 @@ def rail_checks(at, bitlines=False):
         nodes += [f"xcore.{line}{c}" for c in range(BITS) for line in ("bl", "blb")]
     lines = ["", "* every cell and latch node near a rail", "let rail_found = 0", "let undefined_nodes = 0"]
     for node in nodes:
-        lines += ["let nv = -1", f"meas tran nv find v({node}) at={ns(at)}",
-                  "let rail_found = rail_found + (nv ge 0)",
+        lines += [f"let nv = {MISSING}", f"meas tran nv find v({node}) at={ns(at)}",
+                  f"let rail_found = rail_found + (nv gt {MISSING / 2})",
                   f"let undefined_nodes = undefined_nodes + (nv gt {RAIL_SHARE} * vtop) * (nv lt {1 - RAIL_SHARE} * vtop)"]
     lines += ['echo "rail_nodes = $&rail_found"', 'echo "undefined_nodes = $&undefined_nodes"',
               f"let settled = (rail_found = {len(nodes)}) * (undefined_nodes = 0) * (ic_missing = 0)"]

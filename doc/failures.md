@@ -41,6 +41,7 @@ Each entry is a failure met while the macro was built, with its cause and the fi
 | `remove_buffers` given one string of names reported "not found" and then removed all 8 buffers in the design | it takes the names as separate arguments | `remove_buffers {*}$names` |
 | With the routed sequencer the macro benches' operating point failed at ss_cold after gmin and source stepping, took source stepping at the other corners, and the standby run at ff_hot took 40 minutes instead of 89 s | the operating point with the kit's latches and transistor stacks is ill-conditioned at -40 C, and small changes to the sequencer's netlist tip KLU over. In development runs at ss_cold the synthesized netlist converged at once in the access deck, while the routed netlist needed stepping with its repair buffers and without its wire capacitors, and equally without the buffers and with the capacitors; the flow's own synthesis (a nand4_1 among its cells) failed in the model's periphery block. Starting from `.ic` with `uic` was tried and dropped, since it left the cells at VDD unset. `.option itl1=1000`, `rshunt=1e11`, node sets on the phase flip-flops and a reordered netlist did not help | the flow places the project's own synthesis (SYNTH_NETLIST_FILES) and repairs with buf_2 and larger. The energy bench took the routed netlist for one CI run, and its run at tt then went past 27 minutes (about 5 minutes with the synthesized netlist). The access, energy, standby and model benches keep the synthesized netlist, and signoff/pending lists the routed netlist in them |
 | The chosen cell (PD 0.5, AX 0.3, PU 0.15 um) writes at 249.6 mV at sf_cold, 0.4 mV under the project's 250 mV aim; the 200 mV stretch row holds | pull-up ratio 0.5 at cell ratio 1.67; the kit's narrow-width effect makes a 0.2 um pull-up barely stronger than a 0.15 um one (28.8 against 28.4 uA at fs_hot), and in the cell sizing sweep it writes more easily (265.6 mV) | not changed: every row holds, and a 0.2 um pull-up or a 0.35 um access device (cell sizing sweep) would need the drawn column redrawn and extracted again |
+| The droop bench at ss_cold printed no bit_errors figure once it judged the cell nodes: it found 256 of 512 | each probe started at -1 V and a node counted as found when its value was at or above 0 V, but a node held at VSS sits a few microvolts below 0 V at ss_cold | the probes start at -100 V and a node counts as found above -50 V, in the hold checks and in the rail checks of the energy and standby benches |
 
 ## Energy per access
 
