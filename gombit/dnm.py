@@ -14,6 +14,8 @@ COLUMN = ROOT / "netlist" / "col16.spice"
 BODY = ROOT / "benches" / "dnm.sp"
 RAIL_SHARE = 0.1
 LOW_UA, HIGH_UA, STEPS = 0.0, 200.0, 12
+# the bench's pulse: 3 ns at half height from 2 ns, 100 ps edges, levels read 5 ns after it ends
+PULSE_NS, PULSE_START_NS, EDGE_NS, SETTLE_NS = 3.0, 2.0, 0.1, 5.0
 MEASURES = ("q_before", "qb_before", "q_after", "qb_after")
 NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|no such vector|"
                            r"unable to open|undefined parameter|too (few|many) parameters|ic on non-existent node", re.I)
@@ -92,7 +94,26 @@ def measures(text):
     return Levels(**found)
 
 
-def ngspice(folder, header, netlist, corner):
+def pulse_width(body, width_ns):
+    """The bench body with a draining pulse width_ns wide at half height, its edges and the settling
+    time after it kept; each line it changes must be found exactly once."""
+    if width_ns == PULSE_NS:
+        return body
+    if width_ns <= EDGE_NS:
+        raise DnmError(f"a {width_ns} ns pulse is not wider than its {EDGE_NS} ns edges")
+    end = PULSE_START_NS + EDGE_NS + width_ns
+    edits = [(r"(?m)^(idrain .*pulse\(0 \{ipulse\} \S+ \S+ \S+ )2\.9n( 1\))", rf"\g<1>{width_ns - EDGE_NS:.4g}n\g<2>"),
+             (r"(?m)^\.tran 20p 10\.5n$", f".tran 20p {end + SETTLE_NS + 0.4:.4g}n"),
+             (r"(?m)^(\.meas tran q_after find \S+ at=)10\.1n$", rf"\g<1>{end + SETTLE_NS:.4g}n"),
+             (r"(?m)^(\.meas tran qb_after find \S+ at=)10\.1n$", rf"\g<1>{end + SETTLE_NS:.4g}n")]
+    for pattern, replacement in edits:
+        body, count = re.subn(pattern, replacement, body)
+        if count != 1:
+            raise DnmError(f"the critical pulse bench has no single line for {pattern}")
+    return body
+
+
+def ngspice(folder, header, netlist, corner, width_ns=PULSE_NS, prefix="dnm"):
     """A simulate function that writes one deck an amplitude and runs it in folder."""
     if not BODY.is_file():
         raise DnmError(f"{BODY} not found")
@@ -104,11 +125,12 @@ def ngspice(folder, header, netlist, corner):
         body, column = BODY.read_text(), [f'.include "{COLUMN}"']
     else:
         raise DnmError(f"{COLUMN} not found")
+    body = pulse_width(body, width_ns)
     count = itertools.count()
 
     def simulate(amplitude):
-        deck = Path(folder, f"dnm_{next(count):02d}.sp")
-        lines = [f"Gombit critical pulse {amplitude:.4f} uA at {corner}", f'.include "{header}"', f'.include "{netlist}"',
+        deck = Path(folder, f"{prefix}_{next(count):02d}.sp")
+        lines = [f"Gombit critical pulse {amplitude:.4f} uA, {width_ns:g} ns, at {corner}", f'.include "{header}"', f'.include "{netlist}"',
                  *column, f".param ipulse={amplitude:.10g}u", body, ".end"]
         deck.write_text("\n".join(lines) + "\n")
         try:

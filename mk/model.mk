@@ -4,7 +4,9 @@
 # compiled with the kit's cell Verilog as mk/ctrl.mk does, into build/model,
 # and prints its figures as "name = number". A target fails when its bench
 # does not compile, its run fails or its figure is missing; the figure's
-# value is judged by signoff. `make -j2 model-record` runs two widths at once.
+# value is judged by signoff. The model takes every parameter as a plusarg:
+# the logic bench from MODEL_PARAMETERS, the record from the parameter files
+# that model bench runs wrote (MODEL_RUNS, their run folders).
 
 PDK_ROOT ?= /opt/pdk
 MODEL_IVERILOG ?= iverilog
@@ -14,8 +16,9 @@ MODEL_BUILD := build/model
 MODEL_CELLS = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 MODEL_CELL_VERILOG = $(MODEL_CELLS)/sg13g2_stdcell.v $(MODEL_CELLS)/sg13g2_udp.v
 MODEL_SOURCES := model/gombit_model.sv rtl/gombit_ctrl.sv
-MODEL_RECORD_STEPS ?= 65536
-MODEL_RECORD_WIDTHS := 0 1 2 3
+MODEL_RECORD_STEPS ?= 8192
+MODEL_PARAMETERS ?= model/typical.params
+MODEL_RUNS ?=
 
 .PHONY: model logic reset model-record
 
@@ -35,7 +38,8 @@ $(MODEL_BUILD)/%.vvp: model/%.sv $(MODEL_SOURCES) mk/model.mk
 # Run a bench image and require its figure line
 # $(1): image, $(2): log, $(3): figure name
 define model_run
-	@$(MODEL_VVP) -n $(1) > $(2); status=$$?; cat $(2); \
+	@test -f $(MODEL_PARAMETERS) || { echo "model: no $(MODEL_PARAMETERS)" >&2; exit 1; }
+	@$(MODEL_VVP) -n $(1) $$(grep -v '^#' $(MODEL_PARAMETERS)) > $(2); status=$$?; cat $(2); \
 	  test $$status -eq 0 || { echo "model: $(1) exited with $$status" >&2; exit 1; }; \
 	  grep -q '^$(3) = [0-9][0-9]*$$' $(2) || { echo "model: no $(3) figure in $(2)" >&2; exit 1; }
 endef
@@ -48,16 +52,8 @@ logic: $(MODEL_BUILD)/gombit_logic_tb.vvp
 reset: $(MODEL_BUILD)/gombit_reset_tb.vvp
 	$(call model_run,$<,$(MODEL_BUILD)/reset.log,unknown_outputs)
 
-# Long record at the model's defaults, outside CI
-model-record: $(foreach width,$(MODEL_RECORD_WIDTHS),$(MODEL_BUILD)/record_wlw$(width).log) model/record.py
-	$(MODEL_PYTHON) model/record.py $(MODEL_BUILD) doc/model_record.md --steps $(MODEL_RECORD_STEPS)
-
-$(MODEL_BUILD)/record_wlw%.log: $(MODEL_BUILD)/gombit_record_tb.vvp
-	@echo "model-record: WLW $*, $(MODEL_RECORD_STEPS) steps"
-	@rm -f $@
-	@start=$$(date +%s.%N); \
-	  $(MODEL_VVP) -n $< +wlw=$* +steps=$(MODEL_RECORD_STEPS) > $@.part \
-	  || { cat $@.part >&2; echo "model-record: WLW $* run failed" >&2; exit 1; }; \
-	  end=$$(date +%s.%N); \
-	  echo "seconds = $$(echo "$$end - $$start" | bc)" >> $@.part
-	@mv $@.part $@
+# Long record at the parameters of model bench runs, outside CI
+model-record: $(MODEL_BUILD)/gombit_record_tb.vvp model/record.py
+	@test -n "$(MODEL_RUNS)" || { echo "model-record: name the model bench's run folders in MODEL_RUNS" >&2; exit 1; }
+	$(MODEL_PYTHON) model/record.py --image $< --steps $(MODEL_RECORD_STEPS) --jobs 2 \
+	  --runs $(MODEL_RUNS) --out doc/model_record.md

@@ -42,38 +42,40 @@ module gombit_core_model (
     output logic [15:0] Q
 );
 
-    // Typical defaults, each overridden by the plusarg of its name
-    // Times are in ns from the causing CLK edge at 50%. The values are the model
-    // bench's (gombit/model.py) from a development run at tt, 1.2 V, 27 C; the
-    // offset is the sense amplifier bench's mean + 3 sigma at tt.
-    real vdd          = 1.2;
-    real t_wl_rise_ns = 0.8415;
-    real t_wl_fall_ns = 0.7520;
-    real t_sae_ns     = 0.2418;
-    real t_pch_ns     = 0.9263;
-    real t_we_ns      = 0.7232;
-    real i_cell_ua    = 55.15;
-    real c_bl_ff      = 14.42;
-    real offset_mv    = 51.12;
-    real sa_split0_mv = 155.9;
-    real sa_split1_mv = 342.8;
-    real sa_split2_mv = 920.1;
-    real sa_split3_mv = 1198.8;
-    real sa_delay0_ns = 0.2113;
-    real sa_delay1_ns = 0.2061;
-    real sa_delay2_ns = 0.2025;
-    real sa_delay3_ns = 0.2030;
-    real t_q_rise_ns  = 0.2910;
-    real t_q_fall_ns  = 0.1921;
-    real snm_mv       = 254.0;
-    real wm_mv        = 388.6;
-    real i_crit_ua    = 38.28;
+    // Parameters, every one required as a plusarg of its name
+    // Times are in ns from the causing CLK edge at 50%; the model bench measures
+    // each at its corner and passes them all. The split table gives the bitline
+    // split (mV) split_t*_ns after the far wordline's 50% rise; the sense table
+    // gives the sense amplifier's delay against split; the critical pulse is given
+    // at three widths.
+    real vdd;
+    real phase_ns;
+    real t_wl_rise_ns;
+    real t_wl_fall_ns;
+    real t_sae_ns;
+    real t_pch_ns;
+    real t_we_ns;
+    real offset_mv;
+    real split_t_ns [5];
+    real split_mv [5];
+    real sa_split_mv [4];
+    real sa_delay_ns [4];
+    real t_q_rise_ns;
+    real t_q_fall_ns;
+    real snm_mv;
+    real wm_mv;
+    real crit_width_ns [3];
+    real crit_ua [3];
+
+    // Read SNM and write margin below the specification's bounds leave the cell unknown
+    localparam real snm_bound_mv = 30.0;
+    localparam real wm_bound_mv = 200.0;
 
     // Filter width of the control lines, see below
     localparam real settle_ns = 0.001;
 
-    // Read a real plusarg, stopping on one that does not parse
-    task automatic take(input string name, inout real value);
+    // Read a required real plusarg and print the value taken
+    task automatic take(input string name, output real value);
         string text;
         string rest;
         real parsed;
@@ -85,9 +87,13 @@ module gombit_core_model (
                 $fatal(1, "gombit_model: unparsable plusarg %s", name);
             end
             value = parsed;
+            $display("gombit_model parameter %s: %0.9g", name, value);
         end else if ($test$plusargs(name)) begin
             $display("ERROR: gombit_model: +%s has no value", name);
             $fatal(1, "gombit_model: plusarg %s without a value", name);
+        end else begin
+            $display("ERROR: gombit_model: parameter +%s=... missing", name);
+            $fatal(1, "gombit_model: missing plusarg %s", name);
         end
     endtask
 
@@ -100,39 +106,49 @@ module gombit_core_model (
 
     initial begin
         take("vdd", vdd);
+        take("phase_ns", phase_ns);
         take("t_wl_rise_ns", t_wl_rise_ns);
         take("t_wl_fall_ns", t_wl_fall_ns);
         take("t_sae_ns", t_sae_ns);
         take("t_pch_ns", t_pch_ns);
         take("t_we_ns", t_we_ns);
-        take("i_cell_ua", i_cell_ua);
-        take("c_bl_ff", c_bl_ff);
         take("offset_mv", offset_mv);
-        take("sa_split0_mv", sa_split0_mv);
-        take("sa_split1_mv", sa_split1_mv);
-        take("sa_split2_mv", sa_split2_mv);
-        take("sa_split3_mv", sa_split3_mv);
-        take("sa_delay0_ns", sa_delay0_ns);
-        take("sa_delay1_ns", sa_delay1_ns);
-        take("sa_delay2_ns", sa_delay2_ns);
-        take("sa_delay3_ns", sa_delay3_ns);
+        for (int i = 0; i < 5; i++) begin
+            take($sformatf("split_t%0d_ns", i), split_t_ns[i]);
+            take($sformatf("split%0d_mv", i), split_mv[i]);
+        end
+        for (int i = 0; i < 4; i++) begin
+            take($sformatf("sa_split%0d_mv", i), sa_split_mv[i]);
+            take($sformatf("sa_delay%0d_ns", i), sa_delay_ns[i]);
+        end
         take("t_q_rise_ns", t_q_rise_ns);
         take("t_q_fall_ns", t_q_fall_ns);
         take("snm_mv", snm_mv);
         take("wm_mv", wm_mv);
-        take("i_crit_ua", i_crit_ua);
+        for (int i = 0; i < 3; i++) begin
+            take($sformatf("crit_width%0d_ns", i), crit_width_ns[i]);
+            take($sformatf("crit%0d_ua", i), crit_ua[i]);
+        end
 
         require(vdd > 0.0, "vdd must be positive");
-        require(c_bl_ff > 0.0, "c_bl_ff must be positive");
-        require(i_cell_ua >= 0.0, "i_cell_ua must not be negative");
+        require(phase_ns > 0.0, "phase_ns must be positive");
+        require(offset_mv >= 0.0, "offset_mv must not be negative");
         require(t_wl_rise_ns >= settle_ns && t_wl_fall_ns >= settle_ns && t_sae_ns >= settle_ns
                 && t_pch_ns >= settle_ns && t_we_ns >= settle_ns,
                 "clock-to-line delays must be at least 1 ps");
         require(t_q_rise_ns >= 0.0 && t_q_fall_ns >= 0.0, "latch and output delays must not be negative");
-        require(sa_split0_mv < sa_split1_mv && sa_split1_mv < sa_split2_mv && sa_split2_mv < sa_split3_mv,
-                "sense splits must ascend");
-        require(sa_delay0_ns >= 0.0 && sa_delay1_ns >= 0.0 && sa_delay2_ns >= 0.0 && sa_delay3_ns >= 0.0,
-                "sense delays must not be negative");
+        require(split_t_ns[0] > 0.0, "split times must be positive");
+        for (int i = 0; i < 5; i++)
+            require(split_mv[i] >= 0.0, "splits must not be negative");
+        for (int i = 1; i < 5; i++)
+            require(split_t_ns[i] > split_t_ns[i - 1], "split times must ascend");
+        for (int i = 1; i < 4; i++)
+            require(sa_split_mv[i] > sa_split_mv[i - 1], "sense splits must ascend");
+        for (int i = 0; i < 4; i++)
+            require(sa_delay_ns[i] >= 0.0, "sense delays must not be negative");
+        require(crit_width_ns[0] > 0.0 && crit_width_ns[1] > crit_width_ns[0] && crit_width_ns[2] > crit_width_ns[1],
+                "critical pulse widths must be positive and ascend");
+        require(crit_ua[0] > 0.0 && crit_ua[1] > 0.0 && crit_ua[2] > 0.0, "critical currents must be positive");
     end
 
     // Access, bitline and sense state
@@ -143,6 +159,7 @@ module gombit_core_model (
     int          wl_row = -1;
     real         split_v = 0.0;
     real         split_t = 0.0;
+    real         split_up_ns = 0.0;
     bit          split_growing = 1'b0;
     logic [15:0] line_data = 'x;
     real         split_at_sense_mv = 0.0;
@@ -163,10 +180,24 @@ module gombit_core_model (
         Q = value;
     endtask
 
+    // Critical charge of a draining pulse of the given width, in fC
+    // Below the shortest measured width the charge is held, above the longest
+    // the current; between widths the charge is interpolated linearly.
+    function automatic real critical_charge_fc(input real width_ns);
+        if (width_ns <= crit_width_ns[0])
+            return crit_ua[0] * crit_width_ns[0];
+        for (int i = 1; i < 3; i++)
+            if (width_ns <= crit_width_ns[i])
+                return crit_ua[i - 1] * crit_width_ns[i - 1]
+                       + (crit_ua[i] * crit_width_ns[i] - crit_ua[i - 1] * crit_width_ns[i - 1])
+                         * (width_ns - crit_width_ns[i - 1]) / (crit_width_ns[i] - crit_width_ns[i - 1]);
+        return crit_ua[2] * width_ns;
+    endfunction
+
     // Drain the high node of one cell with a current pulse
     task automatic pulse(input int row, input int bit_index, input real amplitude_ua, input real width_ns);
         #(width_ns);
-        if (amplitude_ua >= i_crit_ua && width_ns >= 3.0)
+        if (width_ns > 0.0 && amplitude_ua * width_ns >= critical_charge_fc(width_ns))
             array[row][bit_index] = ~array[row][bit_index];
     endtask
 
@@ -220,8 +251,9 @@ module gombit_core_model (
         return 16'h0001 << address;
     endfunction
 
-    // The clock-stop limit is two phases of the last interval between edges
-    real t_phase = 1.25;
+    // The clock-stop limit is two phases: the last interval between edges, or
+    // phase_ns until two edges are seen
+    real t_phase = 0.0;
     int  clk_edges = 0;
     int  clk_watch = 0;
     bit  stop_seen = 1'b0;
@@ -235,7 +267,7 @@ module gombit_core_model (
         rows_since_edge = row_mask(A);
         stop_seen = 1'b0;
         clk_edges++;
-        clk_watch <= #(2.0 * t_phase) clk_edges;
+        clk_watch <= #(2.0 * (t_phase > 0.0 ? t_phase : phase_ns)) clk_edges;
     end
 
     always @(A or D) begin
@@ -285,21 +317,44 @@ module gombit_core_model (
         end
     end
 
-    // Bitline split: grows at i_cell / c_bl while the wordline is up and precharge is off
+    // Bitline split in V after the wordline has been up for the given time
+    // The column's measured (time, split) pairs, from zero at the wordline's
+    // 50% rise, held at the last pair.
+    function automatic real split_table(input real up_ns);
+        if (up_ns <= 0.0)
+            return 0.0;
+        if (up_ns <= split_t_ns[0])
+            return 1e-3 * split_mv[0] * up_ns / split_t_ns[0];
+        for (int i = 1; i < 5; i++)
+            if (up_ns <= split_t_ns[i])
+                return 1e-3 * (split_mv[i - 1] + (split_mv[i] - split_mv[i - 1])
+                               * (up_ns - split_t_ns[i - 1]) / (split_t_ns[i] - split_t_ns[i - 1]));
+        return 1e-3 * split_mv[4];
+    endfunction
+
+    // Bitline split: follows the table while the wordline is up and precharge is
+    // off, counting only the time the wordline has been up since precharge
     function automatic real split_now();
         real split;
+        real grown;
         split = split_v;
-        if (split_growing)
-            split += i_cell_ua * ($realtime - split_t) / c_bl_ff;
+        if (split_growing) begin
+            grown = split_table(split_up_ns + $realtime - split_t);
+            if (grown > split)
+                split = grown;
+        end
         return split > vdd ? vdd : split;
     endfunction
 
     task automatic update_bitlines();
         split_v = split_now();
+        if (split_growing)
+            split_up_ns += $realtime - split_t;
         split_t = $realtime;
         split_growing = 1'b0;
         if (pch_on === 1'b1) begin
             split_v = 0.0;
+            split_up_ns = 0.0;
         end else if (we_far === 1'b1) begin
             split_v = vdd;
             line_data = D;
@@ -316,7 +371,7 @@ module gombit_core_model (
             if (wl_row < 0) begin
                 for (int row = 0; row < 16; row++)
                     array[row] = 'x;
-            end else if (window_broken || wm_mv <= 0.0) begin
+            end else if (window_broken || wm_mv < wm_bound_mv) begin
                 array[wl_row] = 'x;
             end else begin
                 array[wl_row] = D;
@@ -334,7 +389,7 @@ module gombit_core_model (
             line_data = 'x;
         end else if (we_far !== 1'b1) begin
             line_data = array[wl_row];
-            if (!access_write && snm_mv <= 0.0) begin
+            if (!access_write && snm_mv < snm_bound_mv) begin
                 array[wl_row] = 'x;
                 line_data = 'x;
             end
@@ -347,15 +402,14 @@ module gombit_core_model (
     always @(negedge wl_far) wl_row = -1;
 
     // Sense delay against split, interpolated in the four-point table
-    function automatic real sense_delay(input real split_mv);
-        if (split_mv <= sa_split0_mv) return sa_delay0_ns;
-        if (split_mv <= sa_split1_mv)
-            return sa_delay0_ns + (sa_delay1_ns - sa_delay0_ns) * (split_mv - sa_split0_mv) / (sa_split1_mv - sa_split0_mv);
-        if (split_mv <= sa_split2_mv)
-            return sa_delay1_ns + (sa_delay2_ns - sa_delay1_ns) * (split_mv - sa_split1_mv) / (sa_split2_mv - sa_split1_mv);
-        if (split_mv <= sa_split3_mv)
-            return sa_delay2_ns + (sa_delay3_ns - sa_delay2_ns) * (split_mv - sa_split2_mv) / (sa_split3_mv - sa_split2_mv);
-        return sa_delay3_ns;
+    function automatic real sense_delay(input real split);
+        if (split <= sa_split_mv[0])
+            return sa_delay_ns[0];
+        for (int i = 1; i < 4; i++)
+            if (split <= sa_split_mv[i])
+                return sa_delay_ns[i - 1] + (sa_delay_ns[i] - sa_delay_ns[i - 1])
+                       * (split - sa_split_mv[i - 1]) / (sa_split_mv[i] - sa_split_mv[i - 1]);
+        return sa_delay_ns[3];
     endfunction
 
     // Sense at the far sense amplifier; below the offset its output is unknown

@@ -178,3 +178,26 @@ def test_command_needs_column(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(dnm, "COLUMN", tmp_path / "absent" / "col16.spice")
     assert command(tmp_path, monkeypatch, netlist="* no column here\n") == 1
     assert "col16.spice not found" in capsys.readouterr().err
+
+
+# pulse width of the bench body
+
+def test_pulse_width_rewrites_pulse_and_settling():
+    body = dnm.BODY.read_text()
+    assert dnm.pulse_width(body, 3.0) == body
+    wide = dnm.pulse_width(body, 20.0)
+    assert "pulse(0 {ipulse} 2n 100p 100p 19.9n 1)" in wide
+    assert ".meas tran q_after find v(xcol.xcell5.q) at=27.1n" in wide
+    assert ".meas tran qb_after find v(xcol.xcell5.qb) at=27.1n" in wide
+    assert ".tran 20p 27.5n" in wide
+    short = dnm.pulse_width(body, 0.5)
+    assert "pulse(0 {ipulse} 2n 100p 100p 0.4n 1)" in short
+    assert "at=7.6n" in short
+
+
+def test_pulse_width_garbled_body_fails():
+    body = dnm.BODY.read_text()
+    with pytest.raises(dnm.DnmError):
+        dnm.pulse_width(body.replace("2.9n 1)", "2.9n)"), 0.5)
+    with pytest.raises(dnm.DnmError):
+        dnm.pulse_width(body, 0.05)

@@ -82,17 +82,134 @@ def test_sense_table_bad_reads_fail(reads):
         model.sense_table(reads)
 
 
+# split table
+
+def test_split_table_keeps_the_smaller_split_in_both_orders():
+    reads = [(0.08, 0.081, 180.0), (0.08, 0.079, 162.0), (0.3, 0.30, 930.0), (0.3, 0.31, 950.0)]
+    expected = [(0.079, 162.0), (0.30, 930.0)]
+    assert model.split_table(reads) == expected
+    assert model.split_table(reads[::-1]) == expected
+
+
+def test_split_table_sorts_by_time():
+    table = model.split_table([(0.8, 0.8, 1198.0), (0.15, 0.15, 341.0), (0.08, 0.08, 162.0)])
+    assert [time for time, _ in table] == [0.08, 0.15, 0.8]
+
+
+@pytest.mark.parametrize("reads", [
+    [(0.08, 0.08, -162.0), (0.3, 0.3, 930.0)],
+    [(0.08, -0.08, 162.0), (0.3, 0.3, 930.0)],
+    [(0.08, 0.08, 162.0)],
+    [(0.08, 0.3, 162.0), (0.3, 0.3, 930.0)],
+])
+def test_split_table_bad_reads_fail(reads):
+    with pytest.raises(model.ModelError):
+        model.split_table(reads)
+
+
+# the column's figures at tt: 162, 341 and 930 mV at 80, 150 and 300 ps, where 56 uA into
+# 14.42 fF (I x t / C) would give 311, 583 and 1165 mV
+TT_TABLE = [(0.08, 162.0), (0.15, 341.0), (0.3, 930.0), (0.8, 1198.0)]
+
+
+@pytest.mark.parametrize("time, split", [(0.08, 162.0), (0.15, 341.0), (0.3, 930.0), (0.04, 81.0),
+                                         (0.225, 635.5), (0.0, 0.0), (-0.1, 0.0), (2.0, 1198.0)])
+def test_split_at_known_answers(time, split):
+    assert model.split_at(TT_TABLE, time) == pytest.approx(split)
+
+
+def test_split_at_is_not_i_t_over_c():
+    assert model.split_at(TT_TABLE, 0.15) < 0.7 * 56 * 0.15 / 14.42 * 1e3
+
+
 # agreement
 
-def test_access_error_known_answer():
-    assert model.access_error_pct(3.3, 3.0) == pytest.approx(10.0)
-    assert model.access_error_pct(2.7, 3.0) == pytest.approx(10.0)
+def test_error_known_answer():
+    assert model.error_pct(3.3, 3.0) == pytest.approx(10.0)
+    assert model.error_pct(2.7, 3.0) == pytest.approx(10.0)
+    assert model.error_pct(890.0, 583.0, "split") == pytest.approx(52.66, abs=0.01)
 
 
 @pytest.mark.parametrize("pair", [(0.0, 3.0), (3.0, 0.0), (-3.0, 3.0)])
-def test_access_error_without_a_read_fails(pair):
+def test_error_without_a_read_fails(pair):
     with pytest.raises(model.ModelError):
-        model.access_error_pct(*pair)
+        model.error_pct(*pair)
+
+
+# parameters printed back by the model
+
+PRINTED = "gombit_model parameter vdd: 1.2\ngombit_model parameter t_sae_ns: 0.2302\nt_read_ns = 3.2\n"
+
+
+def test_parameters_equal():
+    printed = model.compare_parameters({"vdd": 1.2, "t_sae_ns": 0.23022}, PRINTED.replace("0.2302\n", "0.23022\n"))
+    assert printed == {"vdd": 1.2, "t_sae_ns": 0.23022}
+
+
+@pytest.mark.parametrize("passed", [
+    {"vdd": 1.2, "t_sae_ns": 0.2418},                  # a stale value
+    {"vdd": 1.2},                                     # one the bench did not pass
+    {"vdd": 1.2, "t_sae_ns": 0.2302, "t_sae": 0.6},   # a misspelt one the model did not take
+    {"vdd": 1.08, "t_sae_ns": 0.2302},
+])
+def test_parameters_different_fail(passed):
+    with pytest.raises(model.ModelError):
+        model.compare_parameters(passed, PRINTED)
+
+
+def test_parameters_garbled_fail():
+    with pytest.raises(model.ModelError):
+        model.compare_parameters({"vdd": 1.2}, "gombit_model parameter vdd: one\n")
+    with pytest.raises(model.ModelError):
+        model.compare_parameters({"vdd": 1.2}, "")
+
+
+# column block stimulus
+
+PERIPHERY_TT = {"t_wl_rise_ns": 0.7975, "t_wl_fall_ns": 0.66896, "t_sae_ns": 0.23022, "wl_edge_ns": 0.12347, "sae_edge_ns": 0.10206}
+
+
+def test_column_wordline_stays_up_through_the_sense():
+    precharge, wordlines, sense = model.column_waves(PERIPHERY_TT, model.column_reads())
+    wl_edge, sae_edge = 0.12347 / 0.6, 0.10206 / 0.6
+
+    # each read: the wordline is fully up before it falls
+    for row, points in wordlines.items():
+        rises = [time for time, level in points[1::4]]
+        falls = [time for time, level in points[3::4]]
+        for rise, fall in zip(rises, falls):
+            assert fall > rise + wl_edge
+    # and its 50% fall lies t_wl_fall - t_sae after SAE's 50% rise, as in the macro
+    fires = [time for time, _ in sense[1::4]]
+    wl15 = wordlines[15]
+    falls15 = [time for time, _ in wl15[3::4]]
+    halves = [fire + sae_edge / 2 for fire in fires]
+    for fall in falls15:
+        gaps = [fall + wl_edge / 2 - half for half in halves]
+        assert min(gap for gap in gaps if gap > 0) == pytest.approx(0.66896 - 0.23022, abs=1e-9)
+
+
+def test_column_slow_wordline_edge_fails_not_reverses():
+    # a wordline edge longer than SAE delay plus (t_wl_fall - t_sae) would need its fall before its rise ends
+    slow = {**PERIPHERY_TT, "wl_edge_ns": 0.6}
+    with pytest.raises(model.ModelError):
+        model.column_waves(slow, model.column_reads())
+
+
+def test_pwl_times_must_rise():
+    assert model.check_pwl([(0.0, 0), (1.0, 1)]) == [(0.0, 0), (1.0, 1)]
+    with pytest.raises(model.ModelError):
+        model.check_pwl([(0.0, 0), (18.72, 1), (18.70, 0)])
+
+
+def test_pwl_warning_is_an_error():
+    assert model.PWL_WARNING.search("Warning : voltage source vwl15 has non-increasing PWL time points.")
+
+
+def test_sense_offset_per_corner():
+    assert model.sense_offset_mv("ss_cold") == pytest.approx(38.39)
+    with pytest.raises(model.ModelError):
+        model.sense_offset_mv("nokit_corner")
 
 
 # column load
