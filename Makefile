@@ -77,7 +77,7 @@ doc/col16_layout.png: build/layout/col16.gds doc/plot_layout.py | venv
 
 # The README's tables, from the logs of a signoff run of both configurations
 SIGNOFF_RUNS ?= build/signoff
-MODEL_FIGURES := t_read_ns t_read_tran_ns access_err_pct t_wl_rise_ns t_sae_ns i_cell_ua c_bl_ff sa_delay0_ns sa_split0_mv t_q_rise_ns t_q_fall_ns
+MODEL_FIGURES := t_read_ns t_read_tran_ns access_err_pct t_pw_q_ns t_pw_q_tran_ns pw_q_err_pct t_pw_q_1ph_ns t_pw_q_1ph_tran_ns pw_q_1ph_err_pct split_1ph_mv split_1ph_tran_mv split_1ph_itc_mv split_1ph_err_pct t_wl_rise_ns t_sae_ns offset_mv i_cell_ua c_bl_ff split0_mv split1_mv sa_delay0_ns t_q_rise_ns t_q_fall_ns crit0_ua crit1_ua crit2_ua
 readme:
 	python3 scripts/results_table.py signoff/gombit.toml $(SIGNOFF_RUNS)/gombit/spec/values.csv --readme README.md
 	python3 scripts/results_table.py signoff/col16.toml $(SIGNOFF_RUNS)/col16/spec/values.csv --readme README.md

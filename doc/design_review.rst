@@ -204,3 +204,50 @@ the bench, test or run that covers it, and its status is the state of the projec
      - the access bench prints t_clk_sae_ns and t_clk_wl_fall_ns; the datasheet's timing table gives
        both at each corner
      - built
+   * - DR-26
+     - The model's 10% agreement on the whole read cannot catch a missing block: at tt 2.5 ns of the
+       3.223 ns read are clock phases that model and transistors share, so the model with its sense
+       delays at zero (6.25%) or its output delay at zero (9.0%) still passes
+     - high
+     - rows on the time from the CLK edge that ends the wordline window to Q, for the two-phase and
+       the one-phase read, each within 10%; the model bench's transistor run reads row 14 with the
+       one-phase wordline after the far row's two-phase read
+     - rows model_pw_q and model_pw_q_1ph at every corner; tests/test_model_sv.py times both reads
+       against a worked answer
+     - built; 0.21% and 0.51% at tt, 0.14% and 0.28% at ss_cold (signoff sim of the model bench)
+   * - DR-27
+     - The model's I x t / C split disagrees with the column: 311 against 162 mV at 80 ps at tt, and
+       about 890 against 583 mV at the one-phase sense at ss_cold
+     - high
+     - the split follows the column's measured (time, split) pairs at five SAE delays
+     - row model_split_1ph (15%) at every corner; tests of split_table and split_at in
+       tests/test_model.py, and of the model's interpolation in tests/test_model_sv.py
+     - built; 2.5% at tt and 6.6% at ss_cold, where I x t / C gives 889 mV against 573 mV
+   * - DR-28
+     - The model bench's column runs take the wordline down before its rise ends for SAE delays of
+       0.08 and 0.15 ns, and the runner ignores ngspice's "non-increasing PWL time points"
+     - medium
+     - the wordline stays up through the sense and falls t_wl_fall - t_sae after SAE, as in the
+       macro; PWL times are checked and the warning fails the run
+     - tests/test_model.py (column stimulus, a too-slow wordline edge fails, the warning's text)
+     - built; at tt the column gives 491 mV at 150 ps where the collapsing wordline gave 341 mV
+   * - DR-29
+     - The model's margins have no effect: 1000 uA for 2.9 ns and 37 uA for 1 us leave the cell as
+       it was, and 1 mV of read SNM or write margin reads and writes perfectly
+     - medium
+     - the critical pulse acts by charge and width from the cell's critical pulse at 0.5, 3 and
+       20 ns; reads and writes go X below the specification's 30 mV and 200 mV
+     - tests/test_model_sv.py (pulses at five widths on both sides of the critical charge, read SNM
+       of 29 and 31 mV, write margin of 199 and 201 mV)
+     - built
+   * - DR-30
+     - Missing model parameters fall back to stale defaults; a misspelt +t_sae=0.6 changes nothing;
+       the phase and the offset are typed in
+     - medium
+     - every parameter is required and printed back, and the model bench compares the printed
+       values with those it passed; phase_ns and offset_mv are parameters, the offset from the
+       sense amplifier bench's figure at the corner
+     - tests/test_model_sv.py (a missing and a misspelt parameter fail) and tests/test_model.py
+       (the comparison fails on a stale, missing or extra value)
+     - built; the offset is the sense amplifier bench's figure from the CI run of commit a04ec46,
+       typed into the model bench, since the bench does not rerun its 30 mismatch samples

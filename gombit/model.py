@@ -465,7 +465,7 @@ def read_plan():
                        f"let split{suffix}_mv = min(vzerob - vzero, vone - voneb) * 1000",
                        f'echo "tran_t_read{suffix}_ns = $&t_read{suffix}_ns"', f'echo "tran_t_pw_q{suffix}_ns = $&t_pw_q{suffix}_ns"',
                        f'echo "tran_split{suffix}_mv = $&split{suffix}_mv"']
-    plan.extra += ["rusage totaltime", "rusage accept"]
+    plan.extra += ["rusage trantime", "rusage accept", "rusage traniter"]
     return plan
 
 

@@ -183,26 +183,47 @@ above):
 
 The model bench (gombit/model.py) measures the timed model's parameters at each corner from three
 block runs on the netlists signoff simulates: the sequencer, line drivers and decoder into 16
-columns' loads (the clock-to-line steps), the drawn column alone (bitline capacitance, cell current,
-sense delay against split, latch and output buffer), and the cell benches (read SNM, write margin and
-critical pulse). It then runs the model's read bench in Icarus with those parameters and a two-frame
-transistor read of the far row on the whole macro, and prints the model's error against it. The
-parameters and both read times, in ns, uA, fF and mV:
+columns' loads (the clock-to-line steps), the drawn column alone (the bitline split and sense delay
+against the time since the wordline's rise, latch and output buffer), and the cell benches (read
+SNM, write margin and the critical pulse at 0.5, 3 and 20 ns). Every parameter is required by the
+model and printed back, and the bench fails if a printed value differs from the one it passed; it
+also writes them to model.params in its run folder. It then runs the model's read bench in Icarus
+and a three-frame transistor read on the whole macro (the far row with the two-phase wordline, row
+14 with the one-phase wordline), and prints the model's errors on the whole read, on the time from
+the edge that ends the wordline window to Q for both reads, and on the one-phase split at SAE. The
+figures below come from `signoff sim signoff/gombit.toml model --corner CORNER` at tt, ss_cold and
+ff_hot (commit d928ce3; doc/datasheet.md lists the parameters), in ns, mV, uA
+and percent:
 
 <!-- figures of model: typed out by scripts/bench_figures.py -->
-| figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
-|---|---|---|---|---|---|
-| model.t_read_ns | 3.223 | 3.68 | 3.017 | 3.403 | 3.45 |
-| model.t_read_tran_ns | 3.223 | 3.68 | 3.012 | 3.402 | 3.448 |
-| model.access_err_pct | 0.0149 | 0.001359 | 0.173 | 0.02939 | 0.05075 |
-| model.t_wl_rise_ns | 0.7975 | 1.28 | 0.553 | 0.9937 | 1.037 |
-| model.t_sae_ns | 0.2302 | 0.3634 | 0.1692 | 0.2906 | 0.2975 |
-| model.i_cell_ua | 56 | 38.78 | 71.66 | 43.69 | 41.09 |
-| model.c_bl_ff | 14.42 | 14.52 | 14.33 | 14.48 | 14.48 |
-| model.sa_delay0_ns | 0.2107 | 0.367 | 0.1536 | 0.299 | 0.2803 |
-| model.sa_split0_mv | 162.1 | 39.22 | 304.4 | 67.42 | 104.7 |
-| model.t_q_rise_ns | 0.2911 | 0.4838 | 0.2002 | 0.3575 | 0.3816 |
-| model.t_q_fall_ns | 0.1921 | 0.3144 | 0.1372 | 0.2523 | 0.2406 |
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| model.t_read_ns | 3.221 | 3.676 | 3.015 |
+| model.t_read_tran_ns | 3.223 | 3.68 | 3.012 |
+| model.access_err_pct | 0.04717 | 0.1073 | 0.1066 |
+| model.t_pw_q_ns | 0.721 | 1.176 | 0.515 |
+| model.t_pw_q_tran_ns | 0.7225 | 1.178 | 0.5117 |
+| model.pw_q_err_pct | 0.2104 | 0.1418 | 0.6429 |
+| model.t_pw_q_1ph_ns | 0.721 | 1.175 | 0.515 |
+| model.t_pw_q_1ph_tran_ns | 0.7173 | 1.172 | 0.5126 |
+| model.pw_q_1ph_err_pct | 0.5102 | 0.2765 | 0.4702 |
+| model.split_1ph_mv | 1158 | 610.9 | 1311 |
+| model.split_1ph_tran_mv | 1187 | 572.9 | 1306 |
+| model.split_1ph_itc_mv | 1200 | 889.1 | 1320 |
+| model.split_1ph_err_pct | 2.479 | 6.638 | 0.3967 |
+| model.t_wl_rise_ns | 0.7975 | 1.28 | 0.553 |
+| model.t_sae_ns | 0.2302 | 0.3634 | 0.1692 |
+| model.offset_mv | 51.12 | 38.39 | 65.31 |
+| model.i_cell_ua | 56 | 38.78 | 71.84 |
+| model.c_bl_ff | 14.42 | 14.52 | 14.33 |
+| model.split0_mv | 162.1 | 39.22 | 381 |
+| model.split1_mv | 490.8 | 190.7 | 808.7 |
+| model.sa_delay0_ns | 0.2005 | 0.3376 | 0.1479 |
+| model.t_q_rise_ns | 0.2905 | 0.4808 | 0.1991 |
+| model.t_q_fall_ns | 0.1899 | 0.3108 | 0.1347 |
+| model.crit0_ua | 39.65 | 26.95 | 54.69 |
+| model.crit1_ua | 38.28 | 23.29 | 53.52 |
+| model.crit2_ua | 38.09 | 23.05 | 53.32 |
 <!-- end of figures -->
 
 The logic bench (model/gombit_logic_tb.sv) runs the sequencer's RTL around the model through every
@@ -284,7 +305,7 @@ targets:
 | `make crossings` | each block's shortest bench at the crossings outside the five corners (outside CI); see doc/crossings.md |
 | `make flow` | the sequencer through the stock OpenROAD flow into build/flow, and its routed netlist as kit-cell SPICE |
 | `make logic`, `make reset` | the sequencer's Icarus bench around the timed model, and its reset test |
-| `make model-record` | every address, every 16-bit pattern and every wordline width through the timed model (outside CI, about 7 minutes on two cores); see doc/model_record.md |
+| `make model-record MODEL_RUNS="..."` | every address, data patterns and every wordline width through the timed model at the parameters of the model bench runs named (their run folders, each with its model.params), 8192 steps a width by default (MODEL_RECORD_STEPS; outside CI); see doc/model_record.md |
 | `make sizing` | the cell sizing sweep of read SNM, critical pulse, write margin and read current (outside CI, about 11 minutes on two cores); see doc/sizing.md |
 | `make plots SIGNOFF_RUNS=...` | the datasheet's plots, from their own runs and from a signoff run's output (outside CI) |
 | `make readme SIGNOFF_RUNS=...` | the README's and the datasheet's tables, from a signoff run's output |

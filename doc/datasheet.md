@@ -156,34 +156,98 @@ the extracted netlist.
 ## The timed model
 
 model/gombit_model.sv is a real-number, timed SystemVerilog model of the macro around the
-sequencer's own RTL. The far wordline rises t_wl_rise after the P0 edge. The bitline split grows as
-I_cell x t / C_BL until SAE reaches the sense amplifier t_sae after its edge. The sense amplifier
+sequencer's own RTL. The far wordline rises t_wl_rise after the P0 edge. While it is up and
+precharge is off, the bitline split follows the column's measured split against the time since the
+wordline's 50% rise: five (time, split) pairs, linear between them, from zero at the rise and held
+after the last pair. SAE reaches the far sense amplifier t_sae after its edge. The sense amplifier
 resolves after a delay interpolated in split from a four-point table if the split exceeds its
-offset (otherwise its output is X), and Q moves t_q_rise or t_q_fall later. The model holds the
-cell's margins too: read SNM, write margin and the critical pulse.
+offset (otherwise its output is X), and Q moves t_q_rise or t_q_fall later.
 
-The model bench (gombit/model.py) measures every parameter at the corner, from block runs on the
-same netlists signoff simulates: the synthesized sequencer, line drivers and decoder into the load
-of 16 columns (each column's precharge, write driver, sense amplifier, one cell on the far row, and
-the drawn column's wire capacitance on each line); the drawn column alone, for bitline capacitance, cell current, sense delay against split,
-and the latch and output buffer; and the cell benches for the margins. The same bench then reads
-the far row on the whole macro in transistors and prints the model's error against it. Parameters
-at each corner:
+The model also holds the cell's margins. A read of a row whose read SNM is below the
+specification's 30 mV, or a write below its 200 mV of write margin, leaves the row and Q unknown.
+A current pulse that drains a cell's high node flips the cell when its charge reaches the critical
+charge at its width, interpolated linearly between the critical pulses measured at 0.5, 3 and 20 ns;
+below 0.5 ns the charge is held and above 20 ns the current. At these widths the cell flips on
+current more than on charge: the critical current at 0.5 ns lies 4% (tt) and 16% (ss_cold) above
+the 3 ns one.
+
+Every parameter is a required plusarg. A missing or unreadable one stops the model with an error
+that names it, and the model prints each value it runs with ("gombit_model parameter NAME: VALUE").
+The parameters are:
+
+| parameter | meaning |
+|---|---|
+| vdd, phase_ns | supply in V, and the clock phase (the clock-stop limit is two phases) |
+| t_wl_rise_ns, t_wl_fall_ns | P0 edge to the far wordline's 50% rise; P(w) edge to its 50% fall |
+| t_sae_ns, t_pch_ns, t_we_ns | CLK edge to SAE, precharge and WE at the far column |
+| offset_mv | sense amplifier offset the split must exceed |
+| split_tN_ns, splitN_mv (N = 0 to 4) | the column's split table |
+| sa_splitN_mv, sa_delayN_ns (N = 0 to 3) | sense delay against split |
+| t_q_rise_ns, t_q_fall_ns | sense amplifier output to Q, through the SR latch and output buffer |
+| snm_mv, wm_mv | read SNM and write margin of the cell |
+| crit_widthN_ns, critN_ua (N = 0 to 2) | critical draining pulse at three widths |
+
+The model bench (gombit/model.py) measures every parameter at the corner from block runs on the
+same netlists that signoff simulates. The synthesized sequencer, line drivers and decoder drive the
+load of 16 columns (each column's precharge, write driver, sense amplifier, one cell on the far row,
+and the drawn column's wire capacitance on each line) and give the clock-to-line steps. The drawn
+column alone gives the split and sense tables from ten reads, one of each polarity with SAE 0.08,
+0.15, 0.3, 0.8 and 2.0 ns after the wordline's 50% rise, the wordline staying up through the sense
+as in the macro, and the latch and output delays; it also measures the bitline capacitance and cell
+current, which the bench prints but the model no longer uses. The cell benches give read SNM, write
+margin and the critical pulse at the three widths. The offset is the sense amplifier bench's figure
+at the corner (mean + 3 sigma over 30 samples in the CI run of commit a04ec46), since the model
+bench does not run those samples again.
+
+The bench writes the parameters to model.params in its run folder, runs the model's read bench with
+them, and fails if the values the model printed differ from those it passed. It then compares the
+model with a transistor read of the whole macro in three frames (after reset, a two-phase read of
+the far row, a one-phase read of row 14, which turns Q over again). Its rows compare the whole read
+(model_agreement), the time from the CLK edge that ends the wordline window to Q for both reads
+(model_pw_q and model_pw_q_1ph, 10%), and the one-phase split at SAE (model_split_1ph, 15%). The
+time after the wordline window is the part of the read that the two views do not share, since the
+first 2.5 ns of the two-phase read are clock phases that both count alike.
+
+The bench took 238 s alone at tt: 38 s for the periphery block, 8 s for the column, 78 s for the
+cell margins (17, 24 and 36 s for the critical pulse at 0.5, 3 and 20 ns) and 112 s for the
+transistor read. The one-phase read's frame costs 23 s of that read (ngspice's rusage on the same
+deck cut to two frames and run alone: 105.5 s against 82.7 s, 995 against 690 accepted time
+points, 5,037 against 3,448 iterations).
+
+The table below gives the bench's figures from `signoff sim signoff/gombit.toml model --corner
+CORNER` at tt, ss_cold and ff_hot (commit d928ce3), blocks on the schematic cells and the drawn
+column's extraction, in ns, mV, uA and percent. split_1ph_itc_mv is the split that I x t / C from
+the measured current and capacitance would give at the one-phase sense.
 
 <!-- figures of model: typed out by scripts/bench_figures.py -->
-| figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
-|---|---|---|---|---|---|
-| model.t_read_ns | 3.223 | 3.68 | 3.017 | 3.403 | 3.45 |
-| model.t_read_tran_ns | 3.223 | 3.68 | 3.012 | 3.402 | 3.448 |
-| model.access_err_pct | 0.0149 | 0.001359 | 0.173 | 0.02939 | 0.05075 |
-| model.t_wl_rise_ns | 0.7975 | 1.28 | 0.553 | 0.9937 | 1.037 |
-| model.t_sae_ns | 0.2302 | 0.3634 | 0.1692 | 0.2906 | 0.2975 |
-| model.i_cell_ua | 56 | 38.78 | 71.66 | 43.69 | 41.09 |
-| model.c_bl_ff | 14.42 | 14.52 | 14.33 | 14.48 | 14.48 |
-| model.sa_delay0_ns | 0.2107 | 0.367 | 0.1536 | 0.299 | 0.2803 |
-| model.sa_split0_mv | 162.1 | 39.22 | 304.4 | 67.42 | 104.7 |
-| model.t_q_rise_ns | 0.2911 | 0.4838 | 0.2002 | 0.3575 | 0.3816 |
-| model.t_q_fall_ns | 0.1921 | 0.3144 | 0.1372 | 0.2523 | 0.2406 |
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| model.t_read_ns | 3.221 | 3.676 | 3.015 |
+| model.t_read_tran_ns | 3.223 | 3.68 | 3.012 |
+| model.access_err_pct | 0.04717 | 0.1073 | 0.1066 |
+| model.t_pw_q_ns | 0.721 | 1.176 | 0.515 |
+| model.t_pw_q_tran_ns | 0.7225 | 1.178 | 0.5117 |
+| model.pw_q_err_pct | 0.2104 | 0.1418 | 0.6429 |
+| model.t_pw_q_1ph_ns | 0.721 | 1.175 | 0.515 |
+| model.t_pw_q_1ph_tran_ns | 0.7173 | 1.172 | 0.5126 |
+| model.pw_q_1ph_err_pct | 0.5102 | 0.2765 | 0.4702 |
+| model.split_1ph_mv | 1158 | 610.9 | 1311 |
+| model.split_1ph_tran_mv | 1187 | 572.9 | 1306 |
+| model.split_1ph_itc_mv | 1200 | 889.1 | 1320 |
+| model.split_1ph_err_pct | 2.479 | 6.638 | 0.3967 |
+| model.t_wl_rise_ns | 0.7975 | 1.28 | 0.553 |
+| model.t_sae_ns | 0.2302 | 0.3634 | 0.1692 |
+| model.offset_mv | 51.12 | 38.39 | 65.31 |
+| model.i_cell_ua | 56 | 38.78 | 71.84 |
+| model.c_bl_ff | 14.42 | 14.52 | 14.33 |
+| model.split0_mv | 162.1 | 39.22 | 381 |
+| model.split1_mv | 490.8 | 190.7 | 808.7 |
+| model.sa_delay0_ns | 0.2005 | 0.3376 | 0.1479 |
+| model.t_q_rise_ns | 0.2905 | 0.4808 | 0.1991 |
+| model.t_q_fall_ns | 0.1899 | 0.3108 | 0.1347 |
+| model.crit0_ua | 39.65 | 26.95 | 54.69 |
+| model.crit1_ua | 38.28 | 23.29 | 53.52 |
+| model.crit2_ua | 38.09 | 23.05 | 53.32 |
 <!-- end of figures -->
 
 ## Energy and standby
@@ -271,7 +335,8 @@ The sizes were chosen for these reasons:
 - The idle current with the clock running was not measured.
 - The sequencer's routed netlist runs in no transistor bench yet; the benches use its synthesized
   netlist (signoff/pending).
-- The model resolves against a sense amplifier offset of 100 mV, the project's bound on the
-  sense_offset row, not against each corner's measured offset.
+- The model resolves against the sense amplifier bench's offset at its corner from the CI run of
+  commit a04ec46, which is judged on the schematic sense amplifier; the drawn sense amplifier's
+  systematic offset is not in it.
 - Noise: ngspice's devices are silent in transient, so no bench includes device noise.
 - The 64-row bank with a column multiplexer and replica-bitline timing is later work.

@@ -31,6 +31,11 @@ Each entry is a failure met while the macro was built, with its cause and the fi
 | The model bench's first sense table at tt had two points at the same 1.2 V split | SAE delays of 0.4 to 1.6 ns after the wordline let the drawn column's 15 fF bitline empty | SAE delays of 0.08, 0.15, 0.3 and 0.8 ns, splits of 0.16 to 1.2 V at tt |
 | The first circuit fault for the model, the line driver's output PMOS at 0.3 or 1 um instead of 3 um, stopped the transistor read at ss_cold instead of slowing it | SAE is the CLK-high half of its phase, so a slower SAE edge shortens its pulse at the far sense amplifiers until the read fails; a crash is no catch | the fault moved to the read path after the sense amplifier: the output buffer's PMOS at 0.1 um gives 5.49 ns at ss_cold and still reads (0.15 um gave 3.90 ns, a 0.3 um buffer length 3.81 ns, a 0.5 um length shorted Q to VSS in the drawn column) |
 | The model's read testbench stopped with "Q did not move" on the slow fault above | it timed each read for 5 ns after P0 only | each read is timed up to the next P0 edge while the next access's inputs are set beside it |
+| The model bench's column runs took the wordline down before its rise had ended for SAE delays of 0.08 and 0.15 ns (ngspice warned "non-increasing PWL time points", which the bench ignored), so the split table's early points came from a collapsing wordline: 341 mV at 150 ps and 930 mV at 300 ps at tt | the wordline's fall was scheduled at the start of SAE's edge, which came less than one wordline edge after the rise began | the wordline falls t_wl_fall - t_sae after SAE's 50% point, as in the macro; the bench checks that every PWL time rises and fails on ngspice's warning. At tt the column gives 162, 491 and 1024 mV at 80, 150 and 300 ps (signoff sim of the model bench at tt, commit d928ce3) |
+| The model's split as I x t / C put 889 mV at the one-phase sense at ss_cold, where the transistor read has 573 mV, and 311 mV at 80 ps at tt where the column has 162 mV | the access device turns on during the wordline's rise, so the bitline does not fall at full cell current from the wordline's 50% point; the current was taken from the slope between 50 and 250 mV below the rail | the model follows the column's measured (time, split) pairs at five SAE delays, linear between them and held after the last: 611 mV against 573 mV at ss_cold (6.6%) and 1158 against 1187 mV at tt (2.5%), rows model_split_1ph |
+| The model's margins acted only at zero or below, and its critical pulse needed a width of 3.0 ns whatever its amplitude, so 1000 uA for 2.9 ns and 37 uA for 1 us both left the cell as it was | the width was typed in as a threshold and the amplitude compared with the 3 ns critical current alone | the critical pulse is measured at 0.5, 3 and 20 ns (39.6, 38.3 and 38.1 uA at tt; 27.0, 23.3 and 23.0 uA at ss_cold) and the model flips a cell when the pulse's charge reaches the critical charge interpolated at its width; reads go X below the specification's 30 mV of read SNM and writes below its 200 mV of write margin |
+| Without its plusargs the model ran at a development run's values (t_sae 0.2418 ns against 0.2302), and a misspelt `+t_sae=0.6` changed nothing | every parameter had a default | every parameter is required and printed back, and the model bench compares the printed values with those it passed; the phase and the sense offset became parameters, the offset from the sense amplifier bench's figure at the corner |
+| The model's one-phase read came out 0.1 ns short (2.125 ns against the 2.225 ns worked by hand) in its known-answer test | the second read's timer started when the first read's checks ended, 0.1 ns after its own P0 edge, so it took that moment as the edge | each read is timed up to its P7 edge, so the next timer waits for its own P0 edge |
 | ORFS stopped at link_design with "Error: stoi" | OpenROAD's Verilog reader takes the `dont_touch` attribute as an integer and stops at the RTL's "true" | the flow places the project's own synthesis, written without attributes; flow/keep.tcl sets dont_touch on the 16 kit cells in OpenROAD |
 | The stock power grid failed with PDN-0185 | its TopMetal1 straps need a wider core than 43 um | flow/pdn.tcl: Metal1 rails and TopMetal1 stripes at a 20 um pitch, no ring |
 | global_connect skipped the dont_touch cells (ODB-0383), leaving their supplies unconnected | global_connect does not touch dont_touch instances | flow/keep.tcl connects the supplies before setting dont_touch |
