@@ -211,6 +211,9 @@ class Simulator:
 def macro_deck(simulator, plan, core_include=None, core_name=None):
     """A deck of make_decks with this run's header, netlist and absolute includes."""
     lines = decks.deck(plan).splitlines()
+    sequencer = f".include {decks.SEQUENCERS[plan.sequencer][0]}"
+    if plan.sequencer == "gate" and sequencer not in lines:
+        raise ModelError(f"the deck of {plan.name} includes no {decks.SEQUENCERS[plan.sequencer][0]}")
     out = [lines[0], *simulator.includes()]
     for line in lines[1:]:
         match = re.match(r"\.include (\S+)$", line)
@@ -218,7 +221,7 @@ def macro_deck(simulator, plan, core_include=None, core_name=None):
             path = match[1]
             if path.endswith("col16.spice"):
                 continue
-            if path == decks.SEQUENCERS[plan.sequencer][0]:
+            if plan.sequencer == "gate" and path == decks.SEQUENCERS[plan.sequencer][0]:
                 path = SEQUENCER_NETLIST
             if core_include and path.endswith("gombit_core.spice"):
                 path = core_include

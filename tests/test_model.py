@@ -230,3 +230,40 @@ def test_column_load_sums_each_line():
     assert wires["PCH_B"] == pytest.approx(0.4e-15)
     assert "cw_SAE SAE VSS 2.6e-15" in text
     assert ".subckt column_load BL BLB WL0" in text
+
+
+# transistor read deck
+
+@pytest.fixture
+def simulator(tmp_path):
+    (tmp_path / "header.spice").write_text("* tt\n")
+    (tmp_path / "netlist.spice").write_text(".subckt col16 BL BLB VDD VSS\n.ends\n")
+    return model.Simulator(tmp_path, tmp_path / "header.spice", tmp_path / "netlist.spice")
+
+
+def test_read_deck_takes_the_named_sequencer_netlist(simulator, monkeypatch):
+    lines = model.macro_deck(simulator, model.read_plan())
+    assert f'.include "{model.ROOT / model.SEQUENCER_NETLIST}"' in lines
+    monkeypatch.setattr(model, "SEQUENCER_NETLIST", "build/flow/gombit_ctrl.spice")
+    lines = model.macro_deck(simulator, model.read_plan())
+    assert f'.include "{model.ROOT / "build/flow/gombit_ctrl.spice"}"' in lines
+    assert not any(line.endswith('build/ctrl/gombit_ctrl.spice"') for line in lines)
+
+
+def test_read_deck_splits_by_polarity():
+    # the far row holds 0x5555: column 15 reads 0 (its BL falls) and column 14 reads 1; row 14 the opposite
+    lines = model.read_plan().extra
+    zeros = [line.split()[4] for line in lines if line.startswith("meas tran vzero find")]
+    ones = [line.split()[4] for line in lines if line.startswith("meas tran vone find")]
+    assert zeros == ["v(xcore.bl15)", "v(xcore.bl14)"]
+    assert ones == ["v(xcore.bl14)", "v(xcore.bl15)"]
+    assert "let split_mv = min(vzerob - vzero, vone - voneb) * 1000" in lines
+    assert "let split_1ph_mv = min(vzerob - vzero, vone - voneb) * 1000" in lines
+
+
+def test_read_plan_widths():
+    plan = model.read_plan()
+    assert [(access.row, access.width) for access in plan.accesses] == [(15, 2), (14, 1)]
+    text = "\n".join(plan.extra)
+    assert f"td={model.decks.ns(plan.p0(1) + 2 * model.PHASE - 0.4e-9)}" in text
+    assert f"td={model.decks.ns(plan.p0(2) + model.PHASE - 0.4e-9)}" in text

@@ -322,7 +322,7 @@ signoff/pending.
 | cells/ | leaf cells as xschem schematics, and the two device symbols that carry junction areas |
 | netlist/ | SPICE above the leaves: col16, rowdec, gombit_core and the sequencer's co-simulation view |
 | rtl/ | the sequencer gombit_ctrl |
-| model/ | the timed model gombit_model, its read bench, logic bench, reset test, record bench and the record's writer |
+| model/ | the timed model gombit_model, its read bench, logic bench, reset test, record bench, the record's runner and the logic bench's parameters (typical.params, from a model bench run at tt) |
 | flow/ | the OpenROAD flow's configuration, SDC and scripts, and flow/run.sh that runs it and prints its figures |
 | layout/ | the column's KLayout script (col16.py with its block modules) and the rule script (rules.py) |
 | scripts/ | sequencer synthesis and its SPICE writer, the flow's figures, the results and figure tables, the crossings, the sizing sweep and the datasheet plots |
