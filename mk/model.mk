@@ -19,6 +19,7 @@ MODEL_SOURCES := model/gombit_model.sv rtl/gombit_ctrl.sv
 MODEL_RECORD_STEPS ?= 8192
 MODEL_PARAMETERS ?= model/typical.params
 MODEL_RUNS ?=
+MODEL_RECORD_ORIGIN ?=
 
 .PHONY: model logic reset model-record
 
@@ -56,4 +57,4 @@ reset: $(MODEL_BUILD)/gombit_reset_tb.vvp
 model-record: $(MODEL_BUILD)/gombit_record_tb.vvp model/record.py
 	@test -n "$(MODEL_RUNS)" || { echo "model-record: name the model bench's run folders in MODEL_RUNS" >&2; exit 1; }
 	$(MODEL_PYTHON) model/record.py --image $< --steps $(MODEL_RECORD_STEPS) --jobs 2 \
-	  --runs $(MODEL_RUNS) --out doc/model_record.md
+	  --runs $(MODEL_RUNS) --out doc/model_record.md --origin "$(MODEL_RECORD_ORIGIN)"

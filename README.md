@@ -305,7 +305,7 @@ targets:
 | `make crossings` | each block's shortest bench at the crossings outside the five corners (outside CI); see doc/crossings.md |
 | `make flow` | the sequencer through the stock OpenROAD flow into build/flow, and its routed netlist as kit-cell SPICE |
 | `make logic`, `make reset` | the sequencer's Icarus bench around the timed model, and its reset test |
-| `make model-record MODEL_RUNS="..."` | every address, data patterns and every wordline width through the timed model at the parameters of the model bench runs named (their run folders, each with its model.params), 8192 steps a width by default (MODEL_RECORD_STEPS; outside CI); see doc/model_record.md |
+| `make model-record MODEL_RUNS="..."` | every address, data patterns and every wordline width through the timed model at the parameters of the model bench runs named (their run folders, each with its model.params), 8192 steps a width by default (MODEL_RECORD_STEPS; outside CI). The committed record ran 65,536 steps at tt, ss_cold and ff_hot in 21.5 minutes on two cores; see doc/model_record.md |
 | `make sizing` | the cell sizing sweep of read SNM, critical pulse, write margin and read current (outside CI, about 11 minutes on two cores); see doc/sizing.md |
 | `make plots SIGNOFF_RUNS=...` | the datasheet's plots, from their own runs and from a signoff run's output (outside CI) |
 | `make readme SIGNOFF_RUNS=...` | the README's and the datasheet's tables, from a signoff run's output |

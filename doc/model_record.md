@@ -3,20 +3,33 @@
 # Model record
 
 The record runs the timed model of the macro (model/gombit_model.sv, the sequencer's RTL around the
-behavioural core) at its default parameters, the typical corner. At each wordline width it takes
-65536 steps; each step writes all 16 rows back to back at 100 MHz, row r with the pattern
-(step + 4099 r) mod 65536, and reads them back. Over 65536 steps every row holds every 16-bit
-pattern once, beside different neighbours. A read fails when Q differs from the written word or is
-unknown.
+behavioural core) at the parameters that the model bench measured at each corner named below, read
+from the parameter file of that bench's run. At each wordline width it takes 65536 steps. Each step
+writes all 16 rows back to back at 100 MHz, row r with the pattern (step + 4099 r) mod 65536, and
+reads them back, so over the record every row holds every 16-bit pattern once, beside
+different neighbours. A read fails when Q differs from the written word or is unknown.
 
-| WLW | accesses | reads | failures | run time |
-|---|---|---|---|---|
-| 0 | 2097152 | 1048576 | 0 | 202 s |
-| 1 | 2097152 | 1048576 | 0 | 209 s |
-| 2 | 2097152 | 1048576 | 0 | 204 s |
-| 3 | 2097152 | 1048576 | 0 | 206 s |
-| all | 8388608 | 4194304 | 0 | 821 s |
+The model's sources are those of commit d928ce3. The parameter files came from `signoff sim signoff/gombit.toml model --corner CORNER` at tt, ss_cold and ff_hot on commit d928ce3, and the record ran with `make model-record MODEL_RUNS="..." MODEL_RECORD_STEPS=65536`.
 
-Run times are the wall time of each width's Icarus run on one core.
+WLW 0 acts as WLW 2 in the sequencer, so its runs are counted apart and not as a fourth width.
+
+| corner | WLW | accesses | reads | failures | run time |
+|---|---|---|---|---|---|
+| tt | 1 | 2097152 | 1048576 | 0 | 227 s |
+| tt | 2 | 2097152 | 1048576 | 0 | 227 s |
+| tt | 3 | 2097152 | 1048576 | 0 | 214 s |
+| tt | 0 (acts as 2) | 2097152 | 1048576 | 0 | 213 s |
+| ss_cold | 1 | 2097152 | 1048576 | 0 | 219 s |
+| ss_cold | 2 | 2097152 | 1048576 | 0 | 224 s |
+| ss_cold | 3 | 2097152 | 1048576 | 0 | 214 s |
+| ss_cold | 0 (acts as 2) | 2097152 | 1048576 | 0 | 214 s |
+| ff_hot | 1 | 2097152 | 1048576 | 0 | 213 s |
+| ff_hot | 2 | 2097152 | 1048576 | 0 | 207 s |
+| ff_hot | 3 | 2097152 | 1048576 | 0 | 204 s |
+| ff_hot | 0 (acts as 2) | 2097152 | 1048576 | 0 | 202 s |
+| all | widths 1 to 3 | 18874368 | 9437184 | 0 | 1948 s |
+| all | WLW 0 | 6291456 | 3145728 | 0 | 629 s |
+
+Run times are the wall time of each Icarus run, two runs at a time on two cores.
 
 No read failed.
