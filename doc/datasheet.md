@@ -215,7 +215,7 @@ deck cut to two frames and run alone: 105.5 s against 82.7 s, 995 against 690 ac
 points, 5,037 against 3,448 iterations).
 
 The table below gives the bench's figures from `signoff sim signoff/gombit.toml model --corner
-CORNER` at tt, ss_cold and ff_hot (commit d928ce3), blocks on the schematic cells and the drawn
+CORNER` at tt, ss_cold and ff_hot (commit d928ce3; a rerun at tt on commit af7a726 gave the same figures), blocks on the schematic cells and the drawn
 column's extraction, in ns, mV, uA and percent. split_1ph_itc_mv is the split that I x t / C from
 the measured current and capacitance would give at the one-phase sense.
 
