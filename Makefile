@@ -10,7 +10,7 @@ CONFIG := signoff/gombit.toml
 BENCH ?= access
 CORNER ?= tt
 
-.PHONY: all venv decks decks-check layout rules test signoff sim crossings readme clean
+.PHONY: all venv decks decks-check layout rules test signoff sim crossings cell-timing readme clean
 
 all: netlists ctrl flow model decks-check layout build/netlist/col16_full.spice
 
@@ -29,12 +29,13 @@ $(VENV)/ready: requirements.txt
 	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
 	@touch $@
 
-# Type out the macro decks, which are committed beside their generator
-decks: venv
+# Type out the macro decks, which are committed beside their generator; the
+# gate-level decks start the routed sequencer's flip-flops, named from its netlist
+decks: venv $(FLOW_BUILD)/gombit_ctrl.spice
 	$(PYTHON) benches/make_decks.py benches
 
 # Fail when a committed deck differs from what the generator writes
-decks-check: venv
+decks-check: venv $(FLOW_BUILD)/gombit_ctrl.spice
 	$(PYTHON) benches/make_decks.py --check benches
 
 # Draw the column
@@ -70,6 +71,13 @@ rules: build/layout/col16.gds | venv
 # Each block's shortest bench at the crossings outside the five corners (outside CI)
 crossings: all
 	python3 scripts/crossings.py
+
+# The sense clock gate against the kit's Liberty at the slow and fast corners, and the line
+# drivers' input capacitance and delay that the sequencer's SDC takes (outside CI; about 10 minutes
+# on one core); see doc/cell_timing.md
+cell-timing: flow build/layout/col16.gds netlists | venv
+	signoff extract signoff/col16.toml col16
+	$(PYTHON) scripts/cell_timing.py
 
 # The column's layout plot
 doc/col16_layout.png: build/layout/col16.gds doc/plot_layout.py | venv

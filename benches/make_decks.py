@@ -6,6 +6,8 @@ with 10 fF and a kit inverter, and checks data in its own .control section.
 """
 
 import argparse
+import os
+import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -27,13 +29,16 @@ RAIL_SHARE = 0.1
 # x1_n); the macro decks reach them through gombit_core, where signoff does not rewrite probes.
 COLUMN_EXTRACTED = True
 
-# The gate-level benches take the synthesized netlist, not the OpenROAD flow's routed one: with the
-# routed netlist the operating point at ss_cold failed after gmin and source stepping, the standby
-# run at ff_hot took 40 minutes instead of 89 s and the energy run at tt over 27 (doc/failures.md).
+# The gate-level benches take the OpenROAD flow's routed netlist, typed out as kit-cell SPICE with
+# its wire capacitance (mk/flow.mk), clock buffers and repair buffers included.
+ROOT = Path(__file__).absolute().parents[1]
 SEQUENCERS = {
     "cosim": ("netlist/ctrl_cosim.spice", "gombit_ctrl_cosim"),
-    "gate": ("build/ctrl/gombit_ctrl.spice", "gombit_ctrl"),
+    "gate": ("build/flow/gombit_ctrl.spice", "gombit_ctrl"),
 }
+CELL_SPICE = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+# the deck's nodes on the sequencer's ports, in their order
+CTRL_NODES = ["clk", "rst_n", "cen", "wen", "wlw1", "wlw0", "pch_b", "wlen", "sae", "we", "vdd_seq", "0"]
 DECKS = ("func", "access", "droop", "energy", "standby", "clockstop")
 
 
@@ -204,6 +209,78 @@ def starting_nodes(plan):
     return nodes
 
 
+class StartError(Exception):
+    pass
+
+
+def kit_cell_pins(path):
+    """Pin names of each kit cell, in the order of its .subckt line."""
+    pins = {}
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise StartError(f"kit cells: {error}") from None
+    for words in (line.split() for line in text.splitlines()):
+        if len(words) > 2 and words[0].lower() == ".subckt":
+            pins[words[1]] = words[2:]
+    if not pins:
+        raise StartError(f"no .subckt lines in {path}")
+    return pins
+
+
+def flop_starts(netlist, cell_pins, top="gombit_ctrl"):
+    """(node, level) of every flip-flop output of the sequencer at its reset value.
+
+    A flip-flop is a kit cell with a CLK pin and a Q or Q_N output; RESET_B clears it, SET_B sets it.
+    One with neither has no reset value to start from, and is an error.
+    """
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise StartError(f"sequencer netlist: {error}") from None
+    body = re.search(rf"(?ims)^\.subckt\s+{top}\s(.*?)$(.*?)^\.ends", text)
+    if not body:
+        raise StartError(f"no .subckt {top} in {netlist}")
+    ports = [port.lower() for port in body[1].split()]
+    starts = []
+    for line in body[2].splitlines():
+        words = line.split()
+        if not words or words[0][0] not in "xX":
+            continue
+        kind = words[-1]
+        if kind not in cell_pins:
+            raise StartError(f"{words[0]}: {kind} is not a kit cell")
+        pins = cell_pins[kind]
+        if len(words) - 2 != len(pins):
+            raise StartError(f"{words[0]}: {len(words) - 2} nodes for the {len(pins)} pins of {kind}")
+        nodes = dict(zip(pins, words[1:-1]))
+        if "CLK" not in nodes or not {"Q", "Q_N"} & set(nodes):
+            continue
+        if "RESET_B" in nodes and "SET_B" not in nodes:
+            level = 0
+        elif "SET_B" in nodes and "RESET_B" not in nodes:
+            level = 1
+        else:
+            raise StartError(f"{words[0]}: {kind} has no single reset pin to start from")
+        for pin, value in (("Q", level), ("Q_N", 1 - level)):
+            if pin in nodes:
+                starts.append((nodes[pin].lower(), value))
+    if not starts:
+        raise StartError(f"no flip-flop in {top} of {netlist}")
+    return ports, starts
+
+
+def sequencer_start(include):
+    """.ic lines that start the gate-level sequencer's flip-flops at their reset values, named from
+    the netlist the deck includes."""
+    cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), CELL_SPICE)
+    ports, starts = flop_starts(ROOT / include, kit_cell_pins(cells))
+    if len(ports) != len(CTRL_NODES):
+        raise StartError(f"{include}: {len(ports)} ports where the deck connects {len(CTRL_NODES)}")
+    outer = dict(zip(ports, CTRL_NODES))
+    return [f".ic v({outer.get(node, 'xctrl.' + node)})={'{vdd}' if level else 0}" for node, level in starts]
+
+
 def deck(plan):
     include, subckt = SEQUENCERS[plan.sequencer]
     stop = plan.p0(plan.frames) + plan.tail
@@ -263,8 +340,13 @@ def deck(plan):
     data_pins = " ".join(f"d{i}" for i in range(BITS))
     out_pins = " ".join(f"q{i}" for i in range(BITS))
     lines += ["* sequencer and core",
-              f"xctrl clk rst_n cen wen wlw1 wlw0 pch_b wlen sae we vdd_seq 0 {subckt}",
+              f"xctrl {' '.join(CTRL_NODES)} {subckt}",
               f"xcore pch_b wlen sae we a0 a1 a2 a3 {data_pins} {out_pins} vdd 0 gombit_core", ""]
+    if plan.sequencer == "gate":
+        # Start the operating point where reset holds the sequencer: RST_N is low through it and every
+        # flip-flop output sits at its reset value. Left free, KLU's operating point at ss_cold
+        # depended on the order of the netlist's lines, and failed for some orders (doc/failures.md).
+        lines += ["* sequencer flip-flops at their reset values", *sequencer_start(include), ""]
     lines += ["* output loads"]
     for i in range(BITS):
         lines += [f"cq{i} q{i} 0 10f", f"xload{i} qload{i} q{i} {driver_supply} 0 sg13g2_inv_1"]
@@ -443,24 +525,40 @@ def energy_plan():
     first, count = 2, len(accesses) - 1
     begin, end = plan.change(first), plan.change(first + count)
     checks, nodes = rail_checks(begin)
-    plan.extra_saves = [f"v({node})" for node in nodes]
+    # The routed sequencer runs its clock tree cells from vclktree and returns the free clock's wiring
+    # capacitance through vclkwire (CLK) and vtreewire (the tree's nets), 0 V sources inside it.
+    tree, root_wire, tree_wire = (f"i(v.xctrl.{name})" for name in ("vclktree", "vclkwire", "vtreewire"))
+    plan.extra_saves = [f"v({node})" for node in nodes] + [tree, root_wire, tree_wire]
+    window = f"from={ns(begin)} to={ns(end)}"
     plan.extra = checks + [
-        "", f"* VDD charge over {count} accesses, with the sequencer's share and the clock pins apart",
-        f"meas tran charge integ i(vvdd) from={ns(begin)} to={ns(end)}",
-        f"meas tran charge_seq integ i(vseq) from={ns(begin)} to={ns(end)}",
+        "", f"* VDD charge over {count} accesses; the split adds up to the whole: sequencer cells, clock tree,",
+        "* clock pins, clock wiring and array. The clock wiring's charge counts from its own return, and",
+        "* comes out of the clock driver's share (CLK) or the tree's supply (the tree's nets).",
+        f"meas tran charge integ i(vvdd) {window}",
+        f"meas tran charge_seq integ i(vseq) {window}",
+        f"meas tran charge_tree integ {tree} {window}",
         "let clock_in = i(vclkpin) * (i(vclkpin) gt 0)",
-        f"meas tran charge_clock integ clock_in from={ns(begin)} to={ns(end)}",
-        f"let e_supply_pj = -charge * vtop / {count} * 1e12",
-        f"let e_seq_pj = charge_seq * vtop / {count} * 1e12",
-        f"let e_clock_pins_pj = charge_clock * vtop / {count} * 1e12",
-        "let e_array_pj = e_supply_pj - e_seq_pj",
-        "let e_total_pj = e_supply_pj + e_clock_pins_pj",
+        f"meas tran charge_clock integ clock_in {window}",
+        f"let root_wire_in = {root_wire} * ({root_wire} gt 0)",
+        f"meas tran charge_root_wire integ root_wire_in {window}",
+        f"let tree_wire_in = {tree_wire} * ({tree_wire} gt 0)",
+        f"meas tran charge_tree_wire integ tree_wire_in {window}",
+        f"let per_access = vtop / {count} * 1e12",
+        "let e_supply_pj = -charge * per_access",
+        "let e_seq_pj = (charge_seq - charge_tree) * per_access",
+        "let e_clock_tree_pj = (charge_tree - charge_tree_wire) * per_access",
+        "let e_clock_pins_pj = (charge_clock - charge_root_wire) * per_access",
+        "let e_clock_wire_pj = (charge_root_wire + charge_tree_wire) * per_access",
+        "let e_array_pj = e_supply_pj - charge_seq * per_access",
+        "let e_total_pj = e_supply_pj + charge_clock * per_access",
         "if settled",
         '  echo "e_access_pj = $&e_total_pj"',
         "else",
         '  echo "not every node is found near a rail: no energy figure"',
         "end",
-        'echo "e_seq_pj = $&e_seq_pj"', 'echo "e_clock_pins_pj = $&e_clock_pins_pj"', 'echo "e_array_pj = $&e_array_pj"']
+        'echo "e_seq_pj = $&e_seq_pj"', 'echo "e_clock_tree_pj = $&e_clock_tree_pj"',
+        'echo "e_clock_pins_pj = $&e_clock_pins_pj"', 'echo "e_clock_wire_pj = $&e_clock_wire_pj"',
+        'echo "e_array_pj = $&e_array_pj"']
     return plan
 
 

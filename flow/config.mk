@@ -8,11 +8,14 @@ export PLATFORM = ihp-sg13g2
 
 export VERILOG_FILES = $(PROJECT)/rtl/gombit_ctrl.sv
 
-# Place and route the project's own synthesis (mk/ctrl.mk), the netlist the
-# other gate-level views come from. The flow's own synthesis mapped the free
-# logic into other cells (a nand4_1 among them), and with them the macro
-# benches' operating point at ss_cold failed after gmin and source stepping.
-export SYNTH_NETLIST_FILES = $(PROJECT)/build/ctrl/gombit_ctrl_syn.v
+# Place and route the project's own synthesis (scripts/ctrl_synth.tcl), which
+# flow/run.sh runs on the RTL in the same run and passes as SYNTH_NETLIST: the
+# flow's own synthesis stops at link_design, as OpenROAD's Verilog reader takes
+# the RTL's dont_touch = "true" for an integer (doc/failures.md).
+ifeq ($(SYNTH_NETLIST),)
+$(error SYNTH_NETLIST is not set: run the flow through flow/run.sh)
+endif
+export SYNTH_NETLIST_FILES = $(SYNTH_NETLIST)
 export SDC_FILE = $(PROJECT)/flow/gombit_ctrl.sdc
 
 # Repair at the slow and the fast Liberty corner; the typ view serves synthesis
@@ -27,10 +30,9 @@ export SETUP_SLACK_MARGIN = 0.05
 # before the floorplan
 export PRE_FLOORPLAN_TCL = $(PROJECT)/flow/keep.tcl
 
-# Repair with buf_2 and larger, the buffers the macro benches already drive
-# their pins with. buf_1 was ruled out while the routed netlist's slow runs
-# were chased; the buf_2 netlist needed source stepping at ss_cold just the
-# same (doc/failures.md)
+# Repair with buf_2 and larger: with buf_1 allowed, repair_timing placed five
+# buf_1 where it places two buf_2 (WLEN and x), each one more cell switching in
+# every frame (a development run, doc/failures.md)
 export DONT_USE_CELLS = sg13g2_buf_1
 
 # Ports: the kept cells drive the outputs, the bench's buffers the inputs

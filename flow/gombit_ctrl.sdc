@@ -31,15 +31,25 @@ set_input_delay -clock frame -min 0 $request_pins
 # RST_N moves at a falling CLK edge
 set_input_delay -clock clk -clock_fall 0 [get_ports RST_N]
 
-# Outputs feed the line drivers, which need each level 0.25 ns before the
-# next edge. PCH_B rises (releases precharge) in P7 and must be high before
-# the wordline rises, 0.6 ns or more after the P0 edge at the slow corner: by
-# 0.25 ns after the edge, a line driver's delay ahead of WLEN. Its falls start
-# precharge after an access, which has until the next release; they are held
-# to the next edge.
-set_output_delay -clock clk -max 0.25 [get_ports {WLEN WE SAE}]
+# Outputs feed the line drivers (cells/drv.sch), whose level must reach its
+# line before the next edge opens the next phase: the budget of SAE and WE is
+# the driver's delay into the line's real load at the slow Liberty condition
+# (ss, 1.08 V, 125 C; make cell-timing, doc/cell_timing.md), the larger of
+# rise and fall, rounded up to 5 ps: SAE on two drivers into 16 sense
+# amplifiers 0.202 ns, WE into 16 write drivers 0.242 ns. WLEN's driver takes
+# 0.149 ns into the row decoder, but its line is the wordline, which the
+# decoder launches from it: the access budget gives WLEN to the wordline at
+# the far column 0.35 ns, so WLEN keeps that much. PCH_B rises (releases
+# precharge) in P7 and its line must be high before the wordline rises, 0.6 ns
+# or more after the P0 edge at the slow corner: its driver takes 0.185 ns, so
+# the pin may rise until 0.41 ns after the edge. Its falls start precharge
+# after an access, which has until the next release; they are held to the
+# next edge.
+set_output_delay -clock clk -max 0.35 [get_ports WLEN]
+set_output_delay -clock clk -max 0.205 [get_ports SAE]
+set_output_delay -clock clk -max 0.245 [get_ports WE]
 set_output_delay -clock clk -fall -max 0 [get_ports PCH_B]
-set_output_delay -clock clk -rise -max -0.25 -add_delay [get_ports PCH_B]
+set_output_delay -clock clk -rise -max -0.41 -add_delay [get_ports PCH_B]
 set_output_delay -clock clk -min 0 [get_ports {PCH_B WLEN WE SAE}]
 
 # The half bit moves at the P3 and P7 edges and the request registers at the
@@ -61,10 +71,12 @@ set_multicycle_path -hold 1 -from $width_regs -to [get_ports PCH_B]
 # 8 CLK edges after the release, so no removal check applies to them.
 set_false_path -hold -from [get_ports RST_N] -to $frame_regs
 
-# Drive and load as the macro's benches do: a kit buffer in, a line driver out
+# Drive and load as the macro's benches do: a kit buffer in, line drivers out,
+# whose input capacitance is 2.83 fF each (make cell-timing); SAE has two
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports CLK]
 set_driving_cell -lib_cell sg13g2_buf_2 -pin X [get_ports {RST_N CEN WEN WLW[0] WLW[1]}]
-set_load 0.005 [all_outputs]
+set_load 0.0029 [get_ports {PCH_B WLEN WE}]
+set_load 0.0057 [get_ports SAE]
 
 # Derate cells and nets by 5%, early and late
 set_timing_derate -early 0.95

@@ -2,8 +2,10 @@
 # Sequencer through the kit's stock OpenROAD flow
 #
 # Usage, from the project root: flow/run.sh [WORK]
-# Runs ORFS ($FLOW_HOME, platform ihp-sg13g2) on rtl/gombit_ctrl.sv with
-# flow/config.mk into WORK (default build/flow/orfs), times the routed layout
+# Synthesizes rtl/gombit_ctrl.sv (scripts/ctrl_synth.tcl) into WORK/syn in the
+# same run, so that no older netlist is ever routed, then runs ORFS
+# ($FLOW_HOME, platform ihp-sg13g2) on that netlist with flow/config.mk into
+# WORK (default build/flow/orfs), times the routed layout
 # at the slow and the fast Liberty corner apart with its extracted parasitics
 # (flow/sta.tcl), checks antennas on the final layout (flow/antenna.tcl) and
 # prints the figures (scripts/flow_figures.py). Wall and CPU time go to
@@ -29,9 +31,17 @@ rm -rf "$work"
 mkdir -p "$work/sta"
 start=$(date +%s.%N)
 
-# Synthesis to the final layout, on two cores
+# Synthesize the RTL in this run
+export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+mkdir -p "$work/syn"
+CTRL_BUILD="$work/syn" yosys -q -l "$work/syn/synth.log" -c scripts/ctrl_synth.tcl > /dev/null 2>&1 \
+  || { tail -n 20 "$work/syn/synth.log" >&2; fail "synthesis failed, see $work/syn/synth.log"; }
+netlist=$work/syn/gombit_ctrl_syn.v
+test "$netlist" -nt rtl/gombit_ctrl.sv || fail "$netlist is not newer than rtl/gombit_ctrl.sv"
+
+# Floorplan to the final layout, on two cores
 if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$project/flow/config.mk" WORK_HOME="$work" \
-    PROJECT="$project" NUM_CORES=2 finish > "$work/flow.log" 2>&1; then
+    PROJECT="$project" SYNTH_NETLIST="$netlist" NUM_CORES=2 finish > "$work/flow.log" 2>&1; then
   tail -n 30 "$work/flow.log" >&2
   fail "the flow failed, see $work/flow.log"
 fi

@@ -2,11 +2,11 @@
 
 # Included by the top Makefile, run from the project root. flow/run.sh takes
 # rtl/gombit_ctrl.sv through ORFS ($(FLOW_HOME), platform ihp-sg13g2) into
-# build/flow/orfs and prints its figures to build/flow/figures.txt; the routed
-# netlist and its SPEF become build/flow/gombit_ctrl.spice (.subckt
-# gombit_ctrl), the same pins as the synthesized view; no macro bench takes it
-# yet (signoff/pending). The flow's own make runs without this one's flags and
-# variables.
+# build/flow/orfs, synthesizing it in the same run, and prints its figures to
+# build/flow/figures.txt; the routed netlist and its SPEF become
+# build/flow/gombit_ctrl.spice (.subckt gombit_ctrl), the same pins as the
+# synthesized view, which the gate-level macro benches include. The flow's own
+# make runs without this one's flags and variables.
 
 FLOW_HOME ?= /opt/orfs/flow
 export FLOW_HOME
@@ -14,7 +14,7 @@ FLOW_PYTHON ?= python3
 FLOW_BUILD := build/flow
 FLOW_RESULTS := $(FLOW_BUILD)/orfs/results/ihp-sg13g2/gombit_ctrl/base
 FLOW_CELL_SPICE = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-FLOW_SOURCES := rtl/gombit_ctrl.sv $(CTRL_BUILD)/gombit_ctrl_syn.v $(wildcard flow/*.mk flow/*.tcl flow/*.sdc flow/*.sh) \
+FLOW_SOURCES := rtl/gombit_ctrl.sv scripts/ctrl_synth.tcl $(wildcard flow/*.mk flow/*.tcl flow/*.sdc flow/*.sh) \
   scripts/flow_figures.py scripts/ctrl_spice.py mk/flow.mk
 
 .PHONY: flow

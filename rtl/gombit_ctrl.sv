@@ -112,11 +112,21 @@ module gombit_ctrl (
     // The enable marks P(w-1); the latch in the gate takes it while CLK is low,
     // so SAE is the CLK-high half of P(w) with one cell between CLK and SAE,
     // and the decode's moves in the CLK-high half never reach SAE.
+    // The enable taps y_b, not y: y already drives the wordline decode, and a
+    // tap there cost a repair buffer on the path to WLEN and WE.
     logic sense_next;
 
     assign sense_next = request & ~write & half_b
-                      & (y & (x ? wide & ~widest : ~wide) | x & y_b & widest);
+                      & (~y_b & (x ? wide & ~widest : ~wide) | x & y_b & widest);
 
+    // The kit marks sg13g2_lgcp_1 dont_use, so no tool picks it on its own; it
+    // is placed here by hand as the kit's clock gate without a scan input: its
+    // latch and and-gate sit in one cell, so the enable cannot reach SAE while
+    // CLK is high whatever the placement, and CLK sees one pin of 4.6 fF where
+    // a permitted latch (dllrq) and an and2 would put two clock pins on it.
+    // Its Liberty arcs that the design relies on, CLK to GCLK and the setup of
+    // GATE, agree with a transistor run of the cell at the slow and the fast
+    // corner (make cell-timing, doc/cell_timing.md).
     (* keep, dont_touch = "true" *)
     sg13g2_lgcp_1 sense_gate (.GCLK(SAE), .CLK(CLK), .GATE(sense_next));
 

@@ -1,0 +1,60 @@
+# Tests of the macro deck writer's sequencer start
+
+from pathlib import Path
+
+import pytest
+
+from benches import make_decks as decks
+
+CASES = Path(__file__).parent / "cases" / "start"
+
+
+def starts(name):
+    return decks.flop_starts(CASES / name, decks.kit_cell_pins(CASES / "cells.spice"))
+
+
+def test_flip_flop_outputs_at_their_reset_values():
+    ports, found = starts("routed.spice")
+    assert ports[0] == "clk" and ports[-1] == "vss" and len(ports) == 12
+    # reset clears Q and sets Q_N; a set pin does the opposite; the clock gate and buffer are no flip-flops
+    assert found == [("x", 0), ("x_b", 1), ("write", 0), ("seen", 1), ("seen_b", 0), ("we", 0)]
+
+
+def test_a_port_driven_by_a_flip_flop_is_started_on_the_deck_node(monkeypatch):
+    monkeypatch.setattr(decks, "ROOT", CASES)
+    monkeypatch.setattr(decks, "CELL_SPICE", "cells.spice")
+    monkeypatch.setenv("PDK_ROOT", str(CASES))
+    lines = decks.sequencer_start("routed.spice")
+    assert ".ic v(xctrl.x)=0" in lines and ".ic v(xctrl.x_b)={vdd}" in lines
+    assert ".ic v(we)=0" in lines and ".ic v(xctrl.seen)={vdd}" in lines
+    assert not any("xctrl.we)" in line for line in lines)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("both_pins.spice", "no single reset pin"),
+    ("short_line.spice", "6 nodes for the 7 pins"),
+    ("no_flops.spice", "no flip-flop"),
+    ("unknown_cell.spice", "not a kit cell"),
+    ("missing.spice", "sequencer netlist"),
+])
+def test_netlists_without_a_clear_start_fail(name, message):
+    with pytest.raises(decks.StartError, match=message):
+        starts(name)
+
+
+def test_missing_kit_cells_fail():
+    with pytest.raises(decks.StartError, match="kit cells"):
+        decks.kit_cell_pins(CASES / "nothing.spice")
+    with pytest.raises(decks.StartError, match="no .subckt"):
+        decks.kit_cell_pins(Path(__file__))
+
+
+def test_gate_level_decks_start_the_flip_flops_and_cosim_decks_do_not(monkeypatch):
+    monkeypatch.setattr(decks, "ROOT", CASES)
+    monkeypatch.setattr(decks, "CELL_SPICE", "cells.spice")
+    monkeypatch.setenv("PDK_ROOT", str(CASES))
+    monkeypatch.setitem(decks.SEQUENCERS, "gate", ("routed.spice", "gombit_ctrl"))
+    for plan in decks.plans():
+        text = decks.deck(plan)
+        started = "* sequencer flip-flops at their reset values" in text
+        assert started == (plan.sequencer == "gate"), plan.name
