@@ -37,6 +37,9 @@ SEQUENCERS = {
     "gate": ("build/flow/gombit_ctrl.spice", "gombit_ctrl"),
 }
 CELL_SPICE = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+# ngspice's transient operating point alone: no Newton, gmin or source stepping, 100 ps steps for
+# 10 ns, supplies on from the start
+OPERATING_POINT = "optran 0 0 0 100p 10n 0"
 # the deck's nodes on the sequencer's ports, in their order
 CTRL_NODES = ["clk", "rst_n", "cen", "wen", "wlw1", "wlw0", "pch_b", "wlen", "sae", "we", "vdd_seq", "0"]
 DECKS = ("func", "access", "droop", "energy", "standby", "clockstop")
@@ -366,7 +369,13 @@ def deck(plan):
     if plan.clock_pins:
         saved.append("i(vclkpin)")
     tran = f".tran {plan.tstep} {ns(stop)}" + (f" 0 {plan.tmax}" if plan.tmax else "")
-    lines += [f".save {' '.join(saved)}", tran, "", ".control", "run", "let half = vtop / 2"]
+    lines += [f".save {' '.join(saved)}", tran, "", ".control"]
+    if plan.sequencer == "gate":
+        # Reach the operating point by a 10 ns transient from that start, with the supplies on and
+        # reset held, skipping the Newton, gmin and source stepping whose success at ss_cold turned
+        # on the order of the sequencer's lines even with the flip-flops started (doc/failures.md)
+        lines += [OPERATING_POINT]
+    lines += ["run", "let half = vtop / 2"]
     lines += start_checks(nodes)
     lines += data_checks(plan)
     lines += wordline_checks(plan)

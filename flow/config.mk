@@ -38,10 +38,14 @@ export DONT_USE_CELLS = sg13g2_buf_1
 # Ports: the kept cells drive the outputs, the bench's buffers the inputs
 export DONT_BUFFER_PORTS = 1
 
-# Floorplan: a few dozen cells, no ring around them
-export CORE_UTILIZATION = 40
+# Floorplan: a few dozen cells at 70% utilization, no ring around them. At
+# 40% the wires' capacitance delayed WLEN's fall by 80 ps at ss_cold against
+# the same cells without wires, and the wordline ended after its window;
+# 70% takes 32 ps of that back and leaves one repair buffer (doc/failures.md).
+# 80% fails global placement (GPL-0301).
+export CORE_UTILIZATION = 70
 export CORE_MARGIN = 2
-export PLACE_DENSITY = 0.65
+export PLACE_DENSITY = 0.85
 export PDN_TCL = $(PROJECT)/flow/pdn.tcl
 
 # Tracks on the cells' grid, and a lighter layer adjustment

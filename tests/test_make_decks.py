@@ -58,3 +58,7 @@ def test_gate_level_decks_start_the_flip_flops_and_cosim_decks_do_not(monkeypatc
         text = decks.deck(plan)
         started = "* sequencer flip-flops at their reset values" in text
         assert started == (plan.sequencer == "gate"), plan.name
+        # the transient operating point comes before the run, in the gate-level decks only
+        control = text[text.index(".control"):].splitlines()
+        assert (control[1] == decks.OPERATING_POINT and control[2] == "run") == (plan.sequencer == "gate"), plan.name
+        assert control.count("run") == 1
