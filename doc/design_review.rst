@@ -38,8 +38,8 @@ the bench, test or run that covers it, and its status is the state of the projec
      - SAE from CLK through one clock gate; every step budgeted from the slow Liberty
      - access bench prints t_clk_wlen_ns, t_clk_wl_ns, t_clk_sae_ns and t_clk_wl_fall_ns; the flow's
        slack rows (flow_setup_slow and the others) at the slow and fast Liberty with a 5% derate
-     - built; the access bench runs the synthesized netlist, since the routed one failed its
-       operating point at ss_cold (signoff/pending, routed_benches)
+     - built; the access bench runs the routed netlist, its operating point reached from the reset
+       state by a transient (doc/failures.md)
    * - DR-4
      - Slow and hot (ss, 1.08 V, 85 C) is in no corner
      - medium
@@ -113,9 +113,9 @@ the bench, test or run that covers it, and its status is the state of the projec
      - clock buffers and clock wiring get their own line in the energy split once the flow exists;
        the flow's tree buffers on CLK are removed after the tree is built, so the tree line is empty
      - energy bench on the routed netlist
-     - the flow is built and leaves no clock tree on CLK; the energy bench keeps the synthesized
-       netlist, since the routed one ran past 27 minutes at tt (signoff/pending, routed_benches);
-       2.828 pJ with 0.06 pJ of clock wiring in a development run
+     - built; the flow leaves no clock tree on CLK, and the energy bench on the routed netlist prints
+       e_clock_tree_pj and e_clock_wire_pj: 2.838 pJ with 0.057 pJ of clock wiring at tt
+       (commit b4e68ba)
    * - DR-13
      - A clock stopped after a P7 edge with a request latched leaves the bitlines floating, and the
        next access overwrites the cell

@@ -202,7 +202,9 @@ def periphery_run(simulator, vdd):
     lead = decks.ns(0.4e-9)
     lines += ["* far wordline, SAE, precharge and WE lines",
               ".save v(clk) v(xcore.wl15) v(xcore.sae_line) v(xcore.pchb_line) v(xcore.we_line)",
-              f".tran {plan.tstep} {decks.ns(plan.p0(3))}", "", ".control", "run", "let half = vtop / 2",
+              f".tran {plan.tstep} {decks.ns(plan.p0(3))}", "", ".control",
+              # the operating point as the gate-level decks reach it, from the reset state
+              decks.OPERATING_POINT, "run", "let half = vtop / 2",
               "let low20 = vtop * 0.2", "let high80 = vtop * 0.8",
               f"meas tran tp7 when v(clk)=$&half rise=1 td={decks.ns(read - PHASE - 0.4e-9)}",
               f"meas tran tp0 when v(clk)=$&half rise=1 td={decks.ns(read - 0.4e-9)}",

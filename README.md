@@ -132,9 +132,12 @@ Energy per access at tt, in pJ (energy bench: a read to start, then eight access
 and write with every Q turning over, gate-level sequencer, extracted column). e_access_pj counts VDD
 and the charge the sequencer's CLK pins draw from the clock driver; e_seq_pj is the sequencer's own
 supply, e_clock_pins_pj its CLK pins, e_array_pj the rest of VDD (columns, decoder, line drivers).
-The gate-level benches take the synthesized netlist, not the routed one (signoff/pending), so the
-clock wiring has no line of its own; the routed netlist drew 2.828 pJ in a development run at tt,
-0.06 pJ of it in the clock wiring and none in a clock tree, since the flow leaves CLK unbuffered:
+The table below comes from the CI run of a04ec46, when the gate-level benches took the synthesized
+netlist. Since commit b4e68ba they take the flow's routed netlist, and the split adds
+e_clock_tree_pj (the clock tree's cells, none today, since the flow leaves CLK unbuffered) and
+e_clock_wire_pj (the routed clock wiring). `signoff sim signoff/gombit.toml energy --corner tt` at
+b4e68ba printed 2.838 pJ: sequencer 1.382, clock tree 0, clock pins 0.166, clock wiring 0.057,
+array 1.233 pJ (doc/failures.md, attempt 5):
 
 <!-- figures of energy: typed out by scripts/bench_figures.py -->
 | figure | tt |
@@ -208,8 +211,14 @@ parameters and both read times, in ns, uA, fF and mV:
 The logic bench (model/gombit_logic_tb.sv) runs the sequencer's RTL around the model through every
 address, six data patterns and every wordline width, back to back at 100 MHz, with a broken input
 window that must show X and a reset in mid-frame; the reset test starts from an all-X state. The
-flow (flow/run.sh) places and routes the project's own synthesis in the kit's stock OpenROAD flow at
-800 MHz with slow and fast Liberty and a 5% derate; its rows are in the table above. The long model
+flow (flow/run.sh) synthesizes the RTL and places and routes that netlist in the kit's stock OpenROAD
+flow at 800 MHz with slow and fast Liberty and a 5% derate; its rows are in the table above. The
+sequencer's outputs are budgeted from the line drivers they feed, and the sense clock gate, a cell the
+kit marks dont_use, is compared with its Liberty on transistors by `make cell-timing`
+(doc/cell_timing.md). The gate-level benches (access, energy, standby and the model's transistor
+read) include the routed netlist, typed out as kit-cell SPICE with its wire capacitance, and reach
+their operating point by a 10 ns transient from the reset state, which converges whatever the order
+of the netlist's lines (doc/failures.md). The long model
 record (doc/model_record.md) and the cell sizing sweep (doc/sizing.md) ran outside CI.
 
 ### Bench run times
@@ -283,6 +292,7 @@ targets:
 | `make signoff` | `signoff run` on every configuration, as CI does |
 | `make crossings` | each block's shortest bench at the crossings outside the five corners (outside CI); see doc/crossings.md |
 | `make flow` | the sequencer through the stock OpenROAD flow into build/flow, and its routed netlist as kit-cell SPICE |
+| `make cell-timing` | the sense clock gate against the kit's Liberty at the slow and fast corners, and the line drivers' input capacitance and delay that the sequencer's SDC takes (outside CI); see doc/cell_timing.md |
 | `make logic`, `make reset` | the sequencer's Icarus bench around the timed model, and its reset test |
 | `make model-record` | every address, every 16-bit pattern and every wordline width through the timed model (outside CI, about 7 minutes on two cores); see doc/model_record.md |
 | `make sizing` | the cell sizing sweep of read SNM, critical pulse, write margin and read current (outside CI, about 11 minutes on two cores); see doc/sizing.md |

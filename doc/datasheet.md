@@ -102,8 +102,9 @@ Every table in this datasheet that is marked as typed out comes from one run of 
 (`.ci/run` on a clean clone of commit a04ec46), in which `signoff run` judged each row at every
 corner the specification names; `make readme SIGNOFF_RUNS=...` types the tables out of that run's
 output. "layout" means that the row ran on the drawn column's extraction in all 16 columns, with the
-decoder, line drivers and sequencer as schematics (the sequencer as its synthesized netlist; the
-flow's routed netlist runs in no bench yet, see Energy and standby). "schematic" marks the rows on
+decoder, line drivers and sequencer as schematics (the sequencer as its synthesized netlist in that
+run; the gate-level benches take the flow's routed netlist since commit b4e68ba, see Energy and
+standby). "schematic" marks the rows on
 the schematic cell and sense amplifier, as the specification asks. "model" rows give the timed
 model's read access, and its error against a transistor read at the same corner. read_snm and
 sense_offset give the judged side of mean and 3 sigma over 30 fixed-seed mismatch samples. The
@@ -191,9 +192,11 @@ at each corner:
 Energy per access at tt, reads and writes alternating with every Q turning over, two-phase
 wordline, in pJ. e_access_pj is the whole: the VDD charge and the charge the sequencer's CLK pins
 draw from the clock driver. The split gives the sequencer's cells, its CLK pins, and the array with
-its periphery (columns, decoder and line drivers). The bench runs the synthesized sequencer; with
-the routed one, in a development run at tt, the macro drew 2.828 pJ, of which 0.06 pJ went into the
-clock wiring and none into a clock tree, since the flow leaves CLK unbuffered.
+its periphery (columns, decoder and line drivers). The table comes from the CI run with the
+synthesized sequencer. On the routed one (`signoff sim signoff/gombit.toml energy --corner tt`,
+commit b4e68ba) the macro draws 2.838 pJ: sequencer 1.382, clock tree 0 (the flow leaves CLK
+unbuffered), CLK pins 0.166, clock wiring 0.057, array 1.233 pJ; the standby current at ff_hot is
+1.363 uA (`signoff sim signoff/gombit.toml standby --corner ff_hot`, same commit).
 
 <!-- figures of energy: typed out by scripts/bench_figures.py -->
 | figure | tt |
@@ -269,8 +272,9 @@ The sizes were chosen for these reasons:
   and the macro's area is unknown.
 - The clock's duty cycle was held at 50%; no bench varied it.
 - The idle current with the clock running was not measured.
-- The sequencer's routed netlist runs in no transistor bench yet; the benches use its synthesized
-  netlist (signoff/pending).
+- The tables come from a CI run with the synthesized sequencer; on the routed one only the
+  development runs named above were made (access at ss_cold, energy at tt, standby at ff_hot, model
+  at ss_cold).
 - The model resolves against a sense amplifier offset of 100 mV, the project's bound on the
   sense_offset row, not against each corner's measured offset.
 - Noise: ngspice's devices are silent in transient, so no bench includes device noise.

@@ -39,13 +39,17 @@ Each entry is a failure met while the macro was built, with its cause and the fi
 | The tree added 3 buffers, upsized to buf_16, in front of the three CLK pins: 0.24 ns of CLK latency at the slow corner, a -0.21 ns setup miss on WE and clock energy every cycle | the builder always inserts a root and a second level | flow/cts_post.tcl removes them, as the plan keeps the free clock unbuffered (DR-2) |
 | The first SDC gave -0.97 ns of setup slack | the half bit and the request registers were checked over one phase into decode terms that are off when they move (x = y = 0 at P3 and P7) | two-phase multicycle paths with their reasons in the SDC; the release of PCH_B stays one phase |
 | `remove_buffers` given one string of names reported "not found" and then removed all 8 buffers in the design | it takes the names as separate arguments | `remove_buffers {*}$names` |
-| With the routed sequencer the macro benches' operating point failed at ss_cold after gmin and source stepping, took source stepping at the other corners, and the standby run at ff_hot took 40 minutes instead of 89 s | the operating point with the kit's latches and transistor stacks is ill-conditioned at -40 C, and small changes to the sequencer's netlist tip KLU over. In development runs at ss_cold the synthesized netlist converged at once in the access deck, while the routed netlist needed stepping with its repair buffers and without its wire capacitors, and equally without the buffers and with the capacitors; the flow's own synthesis (a nand4_1 among its cells) failed in the model's periphery block. Starting from `.ic` with `uic` was tried and dropped, since it left the cells at VDD unset. `.option itl1=1000`, `rshunt=1e11`, node sets on the phase flip-flops and a reordered netlist did not help | the flow places the project's own synthesis (SYNTH_NETLIST_FILES) and repairs with buf_2 and larger. The energy bench took the routed netlist for one CI run, and its run at tt then went past 27 minutes (about 5 minutes with the synthesized netlist). The access, energy, standby and model benches keep the synthesized netlist, and signoff/pending lists the routed netlist in them |
+| With the routed sequencer the macro benches' operating point failed at ss_cold after gmin and source stepping, took source stepping at the other corners, and the standby run at ff_hot took 40 minutes instead of 89 s | not the routed netlist: with the kit's latches and transistor stacks at -40 C, KLU's operating point depends on the order of the netlist's lines (design review DR-31: the synthesized sequencer alone converged in 301 iterations and, with its lines reordered, failed gmin and source stepping), so any change to the netlist could tip it either way. This row first blamed small netlist changes, the repair buffers, buf_1 and the flow's own synthesis; those development runs compared netlists whose lines also came in another order | the gate-level decks define the operating point at its source (next rows): the sequencer is held in reset through it. The flow still places the project's own synthesis, for the reason in the link_design row above, now synthesized in the same run (flow/run.sh) |
+| A shuffled routed netlist (the sequencer's lines in a seeded random order, scripts/shuffle_netlist.py, seed 1) failed the access deck's operating point at ss_cold under KLU although every flip-flop output was started at its reset value by `.ic` and RST_N was low: gmin stepping, source stepping and ngspice's transient fallback all failed in 470 s (development run: the access bench's ss_cold deck as `signoff sim` wrote it at commit e2da8e6, the sequencer's subcircuit shuffled with `python3 scripts/shuffle_netlist.py DECK OUT --seed 1`, the transient cut to 5 ns, run by hand with signoff's start-up file; routed netlist at 40% utilization; the sequencer-alone decks below take the same header, sources and netlist with five line drivers into 80, 20, 50 and 50 fF) | starting the flip-flops does not remove the order dependence, since the nodes that make the matrix ill-conditioned lie elsewhere: ngspice flagged a sense amplifier's latch node (xsa_lp) as singular in the access deck and, in the sequencer alone with five line drivers as loads, RST_N; the stacks inside the kit cells stay free under any `.ic` on nets. In that short deck, with the flip-flops, RST_N and CLK started, seed 1 still failed gmin and source stepping, and with every net of the sequencer started seeds 2 and 3 did | the gate-level decks skip Newton, gmin and source stepping and take ngspice's transient operating point (`optran 0 0 0 100p 10n 0`: 10 ns in 100 ps steps, supplies on) from the reset state, where the capacitors keep every step well conditioned: the sequencer alone converged for the netlist in its own order and for seeds 1 to 10 with the flip-flops at their reset values (2 to 105 s), and the access deck at ss_cold converged in its own order (25 s, 913 iterations for the op and 5 ns) and for seeds 1, 2 and 3 (191, 20 and 86 s), each with the cells and bitlines at their levels. Reset held through that transient sets the flip-flops by itself (the sequencer alone without `.ic` ended in the same state for the same orders); the `.ic` stays, so that the start holds from the first step |
+| With both taps of the sense enable moved to the flip-flops' Q_N outputs (x_b and y_b), PCH_B's fall missed setup by 0.027 ns at the slow corner | x_b also clocks the half bit's flip-flop, so the extra load delayed half_b and with it the request registers that release precharge | only y moved to y_b (as design review DR-31 found); x keeps its tap and one repair buffer |
+| With buf_1 allowed, repair_timing placed five buf_1 in the sequencer where it places two buf_2 (flow/run.sh with DONT_USE_CELLS empty, commit e2da8e6 with its SDC) | a buf_1 fixes less of a path than a buf_2, so repair takes more of them | buf_1 stays dont_use; each buffer is one more cell switching in every frame |
+| The access bench at ss_cold on the routed sequencer printed a wordline excursion of 189.7 mV (row access_wl_glitch, 100 mV), where the synthesized netlist gave 17.7 mV in the CI run; moving WLEN's budget off its repair buffer brought it to 164.9 mV (signoff sim, commits e2da8e6 and its successor's working tree) | the tail of the wordline's intended fall, as in the 259 mV row above: the routed wires' capacitance (x 6.0 fF, y 5.2 fF and others at 40% utilization) delayed WLEN's fall by 80 ps at ss_cold (0.573 against 0.493 ns from the P2 edge, the sequencer alone into its line drivers; the same netlist without its wire capacitors gave 0.493 ns), and a repair buffer between the wordline gate and WLEN had added more | WLEN's budget is the access budget's 0.35 ns from WLEN to the far wordline, so repair leaves WLEN on its gate; the sequencer is placed at 70% utilization instead of 40%, which shortens its wires (WLEN's fall 0.542 ns) and leaves one repair buffer: 39.0 mV at ss_cold, read access 3.662 ns, one-phase read 2.422 ns, every access row met (signoff sim of the access bench at ss_cold, commit b4e68ba, 290 s) |
 | The chosen cell (PD 0.5, AX 0.3, PU 0.15 um) writes at 249.6 mV at sf_cold, 0.4 mV under the project's 250 mV aim; the 200 mV stretch row holds | pull-up ratio 0.5 at cell ratio 1.67; the kit's narrow-width effect makes a 0.2 um pull-up barely stronger than a 0.15 um one (28.8 against 28.4 uA at fs_hot), and in the cell sizing sweep it writes more easily (265.6 mV) | not changed: every row holds, and a 0.2 um pull-up or a 0.35 um access device (cell sizing sweep) would need the drawn column redrawn and extracted again |
 
 ## Energy per access
 
-The target is 2.55 pJ at tt, counted whole: VDD, the charge the sequencer's CLK pins draw from the
-clock driver, and the extracted column. Each attempt below was run with the energy bench at tt.
+The target is 2.55 pJ at tt, counted whole: VDD, the charge the sequencer's CLK pins and the clock
+wiring draw from the clock driver, and the extracted column. Each attempt below was run with the energy bench at tt.
 
 | attempt | change | sequencer | clock pins | array | whole |
 |---|---|---|---|---|---|
@@ -54,10 +58,13 @@ clock driver, and the extracted column. Each attempt below was run with the ener
 | 2 | sense amplifier input pair 1.5u and latch 0.6u/0.3u (was 2u and 1u/0.5u), precharge 0.2u (was 0.3u), column wires trimmed (bitlines 11.6 to 8.9 fF, SAE 3.7 to 2.6 fF a column) | 1.265 | 0.180 | 1.198 | 2.644, on the extracted column: columns 0.837, decoder 0.14, line drivers 0.22 (PCH_B 0.066, WLEN 0.025, SAE 0.075, WE 0.056) |
 | 3 | the sense clock gate clocked through an and2 in read frames only | 1.288 | 0.135 | | -0.017 against attempt 1's sequencer (sequencer alone); not taken, since it adds a gate between CLK and SAE for 0.6% |
 | 4 | line drivers at 0.3u/0.6u and 1u/2u (were 0.5u/1u and 1.5u/3u) | 1.260 | 0.180 | 1.214 | 2.654 against 2.665; not taken: read access at ss_cold rose from 3.77 to 3.88 ns |
+| 5 | the routed sequencer with fewer repair buffers: the sense enable taps y_b instead of y, WLEN keeps the access budget's 0.35 ns so that repair leaves it on its gate, and the cells are placed at 70% utilization instead of 40%, which leaves one repair buffer (on x) where design review DR-31 counted three (0.138 pJ) | 1.382 | 0.166, and 0.057 in the clock wiring | 1.233 | 2.838 on the routed sequencer with every clock line counted (clock tree 0: the flow leaves CLK unbuffered); signoff sim of the energy bench at tt, commit b4e68ba. The routed netlist of DR-31 drew 1.584 pJ in its sequencer; the synthesized netlist 1.267 pJ in the CI run, without wires |
 
-The design measures 2.680 pJ at tt in a signoff sim of the energy bench (sequencer 1.267, clock
-pins 0.180, array 1.233): attempt 2 with the wider wordline driver of the failure above (2.665 pJ
-in the CI run before it) and the second SAE driver that the one-phase read at ss_cold needs
-(0.015 pJ). What remains is set by the architecture: the two flip-flops on CLK draw 0.33 pJ each a
-frame, a read empties one bitline a column (about 17 fF, 0.39 pJ an access for 16 columns), and the
-bench's reads turn every Q over (0.18 pJ). The 3 pJ row of the specification holds.
+The design measures 2.838 pJ at tt on the routed sequencer (attempt 5): the sequencer's cells
+1.382 pJ, its CLK pins 0.166 pJ, the clock wiring 0.057 pJ, no clock tree, and the array with its
+periphery 1.233 pJ. Before the benches took the routed netlist it measured 2.680 pJ with the
+synthesized one (CI run of commit a04ec46), which has no wires and no repair buffers. What remains
+is set by the architecture: the two flip-flops on CLK draw 0.33 pJ each a frame, a read empties one
+bitline a column (about 17 fF, 0.39 pJ an access for 16 columns), and the bench's reads turn every Q
+over (0.18 pJ). The 3 pJ row of the specification holds; the project's 2.55 pJ row is listed as out
+of reach with these attempts (signoff/gombit.toml) and stays on signoff/pending.
