@@ -43,7 +43,7 @@ Each entry is a failure met while the macro was built, with its cause and the fi
 | A shuffled routed netlist (the sequencer's lines in a seeded random order, scripts/shuffle_netlist.py, seed 1) failed the access deck's operating point at ss_cold under KLU although every flip-flop output was started at its reset value by `.ic` and RST_N was low: gmin stepping, source stepping and ngspice's transient fallback all failed in 470 s (development run: the access bench's ss_cold deck as `signoff sim` wrote it at commit e2da8e6, the sequencer's subcircuit shuffled with `python3 scripts/shuffle_netlist.py DECK OUT --seed 1`, the transient cut to 5 ns, run by hand with signoff's start-up file; routed netlist at 40% utilization; the sequencer-alone decks below take the same header, sources and netlist with five line drivers into 80, 20, 50 and 50 fF) | starting the flip-flops does not remove the order dependence, since the nodes that make the matrix ill-conditioned lie elsewhere: ngspice flagged a sense amplifier's latch node (xsa_lp) as singular in the access deck and, in the sequencer alone with five line drivers as loads, RST_N; the stacks inside the kit cells stay free under any `.ic` on nets. In that short deck, with the flip-flops, RST_N and CLK started, seed 1 still failed gmin and source stepping, and with every net of the sequencer started seeds 2 and 3 did | the gate-level decks skip Newton, gmin and source stepping and take ngspice's transient operating point (`optran 0 0 0 100p 10n 0`: 10 ns in 100 ps steps, supplies on) from the reset state, where the capacitors keep every step well conditioned: the sequencer alone converged for the netlist in its own order and for seeds 1 to 10 with the flip-flops at their reset values (2 to 105 s), and the access deck at ss_cold converged in its own order (25 s, 913 iterations for the op and 5 ns) and for seeds 1, 2 and 3 (191, 20 and 86 s), each with the cells and bitlines at their levels. Reset held through that transient sets the flip-flops by itself (the sequencer alone without `.ic` ended in the same state for the same orders); the `.ic` stays, so that the start holds from the first step |
 | With both taps of the sense enable moved to the flip-flops' Q_N outputs (x_b and y_b), PCH_B's fall missed setup by 0.027 ns at the slow corner | x_b also clocks the half bit's flip-flop, so the extra load delayed half_b and with it the request registers that release precharge | only y moved to y_b (as design review DR-31 found); x keeps its tap and one repair buffer |
 | With buf_1 allowed, repair_timing placed five buf_1 in the sequencer where it places two buf_2 (flow/run.sh with DONT_USE_CELLS empty, commit e2da8e6 with its SDC) | a buf_1 fixes less of a path than a buf_2, so repair takes more of them | buf_1 stays dont_use; each buffer is one more cell switching in every frame |
-| The access bench at ss_cold on the routed sequencer printed a wordline excursion of 189.7 mV (row access_wl_glitch, 100 mV), where the synthesized netlist gave 17.7 mV in the CI run; moving WLEN's budget off its repair buffer brought it to 164.9 mV (signoff sim, commits e2da8e6 and its successor's working tree) | the tail of the wordline's intended fall, as in the 259 mV row above: the routed wires' capacitance (x 6.0 fF, y 5.2 fF and others at 40% utilization) delayed WLEN's fall by 80 ps at ss_cold (0.573 against 0.493 ns from the P2 edge, the sequencer alone into its line drivers; the same netlist without its wire capacitors gave 0.493 ns), and a repair buffer between the wordline gate and WLEN had added more | WLEN's budget is the access budget's 0.35 ns from WLEN to the far wordline, so repair leaves WLEN on its gate; the sequencer is placed at 70% utilization instead of 40%, which shortens its wires (WLEN's fall 0.542 ns) and leaves one repair buffer: 39.0 mV at ss_cold, read access 3.662 ns, one-phase read 2.422 ns, every access row met (signoff sim of the access bench at ss_cold, commit b4e68ba, 290 s) |
+| The access bench at ss_cold on the routed sequencer printed a wordline excursion of 189.7 mV (row access_wl_glitch, 100 mV), where the synthesized netlist gave 17.7 mV in the CI run; with WLEN behind a repair buffer (a development tree before commit e2da8e6), and 164.9 mV once WLEN's budget took it off that buffer (commit e2da8e6); signoff sim of the access bench at ss_cold each | the tail of the wordline's intended fall, as in the 259 mV row above: the routed wires' capacitance (x 6.0 fF, y 5.2 fF and others at 40% utilization) delayed WLEN's fall by 80 ps at ss_cold (0.573 against 0.493 ns from the P2 edge, the sequencer alone into its line drivers; the same netlist without its wire capacitors gave 0.493 ns), and a repair buffer between the wordline gate and WLEN had added more | WLEN's budget is the access budget's 0.35 ns from WLEN to the far wordline, so repair leaves WLEN on its gate; the sequencer is placed at 70% utilization instead of 40%, which shortens its wires (WLEN's fall 0.542 ns) and leaves one repair buffer: 39.0 mV at ss_cold, read access 3.662 ns, one-phase read 2.422 ns, every access row met (signoff sim of the access bench at ss_cold, commit b4e68ba, 290 s) |
 | The chosen cell (PD 0.5, AX 0.3, PU 0.15 um) writes at 249.6 mV at sf_cold, 0.4 mV under the project's 250 mV aim; the 200 mV stretch row holds | pull-up ratio 0.5 at cell ratio 1.67; the kit's narrow-width effect makes a 0.2 um pull-up barely stronger than a 0.15 um one (28.8 against 28.4 uA at fs_hot), and in the cell sizing sweep it writes more easily (265.6 mV) | not changed: every row holds, and a 0.2 um pull-up or a 0.35 um access device (cell sizing sweep) would need the drawn column redrawn and extracted again |
 
 ## Energy per access
