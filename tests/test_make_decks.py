@@ -62,3 +62,31 @@ def test_gate_level_decks_start_the_flip_flops_and_cosim_decks_do_not(monkeypatc
         control = text[text.index(".control"):].splitlines()
         assert (control[1] == decks.OPERATING_POINT and control[2] == "run") == (plan.sequencer == "gate"), plan.name
         assert control.count("run") == 1
+
+
+def test_energy_split_adds_up_to_the_whole_and_counts_each_charge_once(monkeypatch):
+    monkeypatch.setattr(decks, "ROOT", CASES)
+    monkeypatch.setattr(decks, "CELL_SPICE", "cells.spice")
+    monkeypatch.setenv("PDK_ROOT", str(CASES))
+    monkeypatch.setitem(decks.SEQUENCERS, "gate", ("routed.spice", "gombit_ctrl"))
+    text = decks.deck(decks.energy_plan())
+    names = ["e_access_pj", "e_seq_pj", "e_clock_tree_pj", "e_clock_pins_pj", "e_clock_wire_pj", "e_array_pj"]
+    for name in names:
+        assert f'echo "{name} = $&' in text
+    # unequal charges: VDD -10 (drawn), sequencer 4 of it with 0.5 in the tree, of which 0.1 into the
+    # tree's wiring; the clock driver 2 into CLK, of which 0.3 into its wiring
+    values = {"vtop": 1.2, "charge": -10.0, "charge_seq": 4.0, "charge_tree": 0.5, "charge_clock": 2.0,
+              "charge_root_wire": 0.3, "charge_tree_wire": 0.1}
+    for line in text.splitlines():
+        if line.startswith("let ") and ("per_access" in line or line.startswith("let e_")):
+            name, expression = line[4:].split(" = ", 1)
+            values[name] = eval(expression.replace(" * 1e12", " * 1"), {}, values)
+    scale = 1.2 / 8
+    assert values["e_total_pj"] == pytest.approx(12.0 * scale)
+    assert values["e_seq_pj"] == pytest.approx(3.5 * scale)
+    assert values["e_clock_tree_pj"] == pytest.approx(0.4 * scale)
+    assert values["e_clock_pins_pj"] == pytest.approx(1.7 * scale)
+    assert values["e_clock_wire_pj"] == pytest.approx(0.4 * scale)
+    assert values["e_array_pj"] == pytest.approx(6.0 * scale)
+    parts = sum(values[name] for name in names[1:])
+    assert parts == pytest.approx(values["e_total_pj"])
