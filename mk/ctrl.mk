@@ -4,7 +4,9 @@
 # becomes two views in build/ctrl: the typ-Liberty gate-level netlist typed
 # out as kit-cell SPICE (gombit_ctrl.spice, .subckt gombit_ctrl) and the
 # Icarus image that netlist/ctrl_cosim.spice loads into d_cosim
-# (gombit_ctrl.vvp). Icarus prints a "sorry" for every ifnone edge path in
+# (gombit_ctrl.vvp). The gate-level macro benches take the flow's routed view
+# (mk/flow.mk) instead of the synthesized SPICE, which stays for comparison
+# without wires. Icarus prints a "sorry" for every ifnone edge path in
 # the kit's cell Verilog; those lines are dropped and any other message is
 # shown.
 

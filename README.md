@@ -217,8 +217,8 @@ sequencer's outputs are budgeted from the line drivers they feed, and the sense 
 kit marks dont_use, is compared with its Liberty on transistors by `make cell-timing`
 (doc/cell_timing.md). The gate-level benches (access, energy, standby and the model's transistor
 read) include the routed netlist, typed out as kit-cell SPICE with its wire capacitance, and reach
-their operating point by a 10 ns transient from the reset state, which converges whatever the order
-of the netlist's lines (doc/failures.md). The long model
+their operating point by a 10 ns transient from the reset state, which converged for every order
+of the netlist's lines tried (doc/failures.md). The long model
 record (doc/model_record.md) and the cell sizing sweep (doc/sizing.md) ran outside CI.
 
 ### Bench run times

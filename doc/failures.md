@@ -39,7 +39,7 @@ Each entry is a failure met while the macro was built, with its cause and the fi
 | The tree added 3 buffers, upsized to buf_16, in front of the three CLK pins: 0.24 ns of CLK latency at the slow corner, a -0.21 ns setup miss on WE and clock energy every cycle | the builder always inserts a root and a second level | flow/cts_post.tcl removes them, as the plan keeps the free clock unbuffered (DR-2) |
 | The first SDC gave -0.97 ns of setup slack | the half bit and the request registers were checked over one phase into decode terms that are off when they move (x = y = 0 at P3 and P7) | two-phase multicycle paths with their reasons in the SDC; the release of PCH_B stays one phase |
 | `remove_buffers` given one string of names reported "not found" and then removed all 8 buffers in the design | it takes the names as separate arguments | `remove_buffers {*}$names` |
-| With the routed sequencer the macro benches' operating point failed at ss_cold after gmin and source stepping, took source stepping at the other corners, and the standby run at ff_hot took 40 minutes instead of 89 s | not the routed netlist: with the kit's latches and transistor stacks at -40 C, KLU's operating point depends on the order of the netlist's lines (design review DR-31: the synthesized sequencer alone converged in 301 iterations and, with its lines reordered, failed gmin and source stepping), so any change to the netlist could tip it either way. This row first blamed small netlist changes, the repair buffers, buf_1 and the flow's own synthesis; those development runs compared netlists whose lines also came in another order | the gate-level decks define the operating point at its source (next rows): the sequencer is held in reset through it. The flow still places the project's own synthesis, for the reason in the link_design row above, now synthesized in the same run (flow/run.sh) |
+| With the routed sequencer the macro benches' operating point failed at ss_cold after gmin and source stepping, took source stepping at the other corners, and the standby run at ff_hot took 40 minutes instead of 89 s | not the routed netlist: with the kit's latches and transistor stacks at -40 C, KLU's operating point depends on the order of the netlist's lines (design review DR-31: the synthesized sequencer alone converged in 301 iterations and, with its lines reordered, failed gmin and source stepping), so any change to the netlist could tip it either way. This row first blamed small netlist changes, the repair buffers, buf_1 and the flow's own synthesis; those development runs compared netlists whose lines also came in another order | the gate-level decks define the operating point at its source (next rows): the sequencer is held in reset through it. On the routed netlist the access bench at ss_cold took 290 s, the standby bench at ff_hot 105 s, the energy bench at tt 297 s and the model bench at ss_cold 175 s, one at a time beside one other run (signoff sim, commit b4e68ba; the model at 9636a73, whose periphery block takes the same start); the CI run's synthesized netlist took 299, 128, 311 and 158 s. The flow still places the project's own synthesis, for the reason in the link_design row above, now synthesized in the same run (flow/run.sh) |
 | A shuffled routed netlist (the sequencer's lines in a seeded random order, scripts/shuffle_netlist.py, seed 1) failed the access deck's operating point at ss_cold under KLU although every flip-flop output was started at its reset value by `.ic` and RST_N was low: gmin stepping, source stepping and ngspice's transient fallback all failed in 470 s (development run: the access bench's ss_cold deck as `signoff sim` wrote it at commit e2da8e6, the sequencer's subcircuit shuffled with `python3 scripts/shuffle_netlist.py DECK OUT --seed 1`, the transient cut to 5 ns, run by hand with signoff's start-up file; routed netlist at 40% utilization; the sequencer-alone decks below take the same header, sources and netlist with five line drivers into 80, 20, 50 and 50 fF) | starting the flip-flops does not remove the order dependence, since the nodes that make the matrix ill-conditioned lie elsewhere: ngspice flagged a sense amplifier's latch node (xsa_lp) as singular in the access deck and, in the sequencer alone with five line drivers as loads, RST_N; the stacks inside the kit cells stay free under any `.ic` on nets. In that short deck, with the flip-flops, RST_N and CLK started, seed 1 still failed gmin and source stepping, and with every net of the sequencer started seeds 2 and 3 did | the gate-level decks skip Newton, gmin and source stepping and take ngspice's transient operating point (`optran 0 0 0 100p 10n 0`: 10 ns in 100 ps steps, supplies on) from the reset state, where the capacitors keep every step well conditioned: the sequencer alone converged for the netlist in its own order and for seeds 1 to 10 with the flip-flops at their reset values (2 to 105 s), and the access deck at ss_cold converged in its own order (25 s, 913 iterations for the op and 5 ns) and for seeds 1, 2 and 3 (191, 20 and 86 s), each with the cells and bitlines at their levels. Reset held through that transient sets the flip-flops by itself (the sequencer alone without `.ic` ended in the same state for the same orders); the `.ic` stays, so that the start holds from the first step |
 | With both taps of the sense enable moved to the flip-flops' Q_N outputs (x_b and y_b), PCH_B's fall missed setup by 0.027 ns at the slow corner | x_b also clocks the half bit's flip-flop, so the extra load delayed half_b and with it the request registers that release precharge | only y moved to y_b (as design review DR-31 found); x keeps its tap and one repair buffer |
 | With buf_1 allowed, repair_timing placed five buf_1 in the sequencer where it places two buf_2 (flow/run.sh with DONT_USE_CELLS empty, commit e2da8e6 with its SDC) | a buf_1 fixes less of a path than a buf_2, so repair takes more of them | buf_1 stays dont_use; each buffer is one more cell switching in every frame |
