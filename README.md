@@ -173,6 +173,20 @@ the two far columns, in mV, for the two-phase and the one-phase read:
 | access.split_wlw1_mv | 1188 | 583 | 1306 | 1023 | 1021 |
 <!-- end of figures -->
 
+The tables above ran on the synthesized sequencer. On the flow's routed one, the access bench ran
+at each corner by `signoff sim signoff/gombit.toml access --corner CORNER`, one run beside one other,
+at commits b4e68ba to 5a3ac3a, whose decks and netlists are the same (development runs, not CI); every
+access row held. Read access and one-phase read in ns, wordline and WE excursions in mV, run time:
+
+| figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| access.t_read_ns | 3.221 | 3.662 | 3.016 | 3.402 | 3.451 |
+| access.t_read_1ph_ns | 1.973 | 2.422 | 1.766 | 2.152 | 2.202 |
+| access.wl_excursion_mv | 9.89 | 39.03 | 14.46 | 9.74 | 7.79 |
+| access.we_excursion_mv | 21.02 | 17.46 | 27.11 | 21.45 | 20.09 |
+| access.bit_errors | 0 | 0 | 0 | 0 | 0 |
+| run time | 380 s | 290 s | 415 s | 359 s | 328 s |
+
 The co-simulated sequencer of the function bench gives CLK to WLEN in ns (compare t_clk_wlen_ns
 above):
 

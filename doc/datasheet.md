@@ -272,9 +272,9 @@ The sizes were chosen for these reasons:
   and the macro's area is unknown.
 - The clock's duty cycle was held at 50%; no bench varied it.
 - The idle current with the clock running was not measured.
-- The tables come from a CI run with the synthesized sequencer; on the routed one only the
-  development runs named above were made (access at ss_cold, energy at tt, standby at ff_hot, model
-  at ss_cold).
+- The tables come from a CI run with the synthesized sequencer; on the routed one only development
+  runs were made: the access bench at every corner (README), energy at tt, standby at ff_hot and
+  the model at ss_cold.
 - The model resolves against a sense amplifier offset of 100 mV, the project's bound on the
   sense_offset row, not against each corner's measured offset.
 - Noise: ngspice's devices are silent in transient, so no bench includes device noise.
