@@ -10,7 +10,7 @@ CONFIG := signoff/gombit.toml
 BENCH ?= access
 CORNER ?= tt
 
-.PHONY: all venv decks decks-check layout rules test signoff sim crossings readme clean
+.PHONY: all venv decks decks-check layout rules test signoff sim crossings cell-timing readme clean
 
 all: netlists ctrl flow model decks-check layout build/netlist/col16_full.spice
 
@@ -29,12 +29,13 @@ $(VENV)/ready: requirements.txt
 	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
 	@touch $@
 
-# Type out the macro decks, which are committed beside their generator
-decks: venv
+# Type out the macro decks, which are committed beside their generator; the
+# gate-level decks start the routed sequencer's flip-flops, named from its netlist
+decks: venv $(FLOW_BUILD)/gombit_ctrl.spice
 	$(PYTHON) benches/make_decks.py benches
 
 # Fail when a committed deck differs from what the generator writes
-decks-check: venv
+decks-check: venv $(FLOW_BUILD)/gombit_ctrl.spice
 	$(PYTHON) benches/make_decks.py --check benches
 
 # Draw the column
@@ -89,6 +90,13 @@ rules: build/layout/col16.gds | venv
 crossings: all
 	python3 scripts/crossings.py
 
+# The sense clock gate against the kit's Liberty at the slow and fast corners, and the line
+# drivers' input capacitance and delay that the sequencer's SDC takes (outside CI; about 10 minutes
+# on one core); see doc/cell_timing.md
+cell-timing: flow build/layout/col16.gds netlists | venv
+	signoff extract signoff/col16.toml col16
+	$(PYTHON) scripts/cell_timing.py
+
 # The column's layout plot
 doc/col16_layout.png: build/layout/col16.gds doc/plot_layout.py | venv
 	$(PYTHON) doc/plot_layout.py $< $@
@@ -99,7 +107,7 @@ MODEL_FIGURES := t_read_ns t_read_tran_ns access_err_pct t_pw_q_ns t_pw_q_tran_n
 readme:
 	python3 scripts/results_table.py signoff/gombit.toml $(SIGNOFF_RUNS)/gombit/spec/values.csv --readme README.md
 	python3 scripts/results_table.py signoff/col16.toml $(SIGNOFF_RUNS)/col16/spec/values.csv --readme README.md
-	python3 scripts/bench_figures.py $(SIGNOFF_RUNS)/gombit/spec energy e_access_pj e_seq_pj e_clock_pins_pj e_array_pj --readme README.md
+	python3 scripts/bench_figures.py $(SIGNOFF_RUNS)/gombit/spec energy e_access_pj e_seq_pj e_clock_tree_pj e_clock_pins_pj e_clock_wire_pj e_array_pj --readme README.md
 	python3 scripts/bench_figures.py $(SIGNOFF_RUNS)/gombit/spec standby i_standby_ua --readme README.md
 	python3 scripts/bench_figures.py $(SIGNOFF_RUNS)/gombit/spec access t_clk_wlen_ns t_clk_wl_ns t_clk_sae_ns t_clk_wl_fall_ns split_wlw2_mv split_wlw1_mv --readme README.md
 	python3 scripts/bench_figures.py $(SIGNOFF_RUNS)/gombit/spec func t_clk_wlen_ns --readme README.md
@@ -109,5 +117,5 @@ readme:
 	python3 scripts/results_table.py signoff/col16.toml $(SIGNOFF_RUNS)/col16/spec/values.csv --readme doc/datasheet.md
 	python3 scripts/bench_figures.py $(SIGNOFF_RUNS)/gombit/spec access t_clk_wlen_ns t_clk_wl_ns t_clk_sae_ns t_clk_wl_fall_ns split_wlw2_mv split_wlw1_mv --readme doc/datasheet.md
 	python3 scripts/bench_figures.py $(SIGNOFF_RUNS)/gombit/spec model $(MODEL_FIGURES) --readme doc/datasheet.md
-	python3 scripts/bench_figures.py $(SIGNOFF_RUNS)/gombit/spec energy e_access_pj e_seq_pj e_clock_pins_pj e_array_pj --readme doc/datasheet.md
+	python3 scripts/bench_figures.py $(SIGNOFF_RUNS)/gombit/spec energy e_access_pj e_seq_pj e_clock_tree_pj e_clock_pins_pj e_clock_wire_pj e_array_pj --readme doc/datasheet.md
 	python3 scripts/bench_figures.py $(SIGNOFF_RUNS)/gombit/spec standby i_standby_ua --readme doc/datasheet.md

@@ -132,9 +132,12 @@ Energy per access at tt, in pJ (energy bench: a read to start, then eight access
 and write with every Q turning over, gate-level sequencer, extracted column). e_access_pj counts VDD
 and the charge the sequencer's CLK pins draw from the clock driver; e_seq_pj is the sequencer's own
 supply, e_clock_pins_pj its CLK pins, e_array_pj the rest of VDD (columns, decoder, line drivers).
-The gate-level benches take the synthesized netlist, not the routed one (signoff/pending), so the
-clock wiring has no line of its own; the routed netlist drew 2.828 pJ in a development run at tt,
-0.06 pJ of it in the clock wiring and none in a clock tree, since the flow leaves CLK unbuffered:
+The table below comes from the CI run of a04ec46, when the gate-level benches took the synthesized
+netlist. Since commit b4e68ba they take the flow's routed netlist, and the split adds
+e_clock_tree_pj (the clock tree's cells, none today, since the flow leaves CLK unbuffered) and
+e_clock_wire_pj (the routed clock wiring). `signoff sim signoff/gombit.toml energy --corner tt` at
+b4e68ba printed 2.838 pJ: sequencer 1.382, clock tree 0, clock pins 0.166, clock wiring 0.057,
+array 1.233 pJ (doc/failures.md, attempt 5):
 
 <!-- figures of energy: typed out by scripts/bench_figures.py -->
 | figure | tt |
@@ -169,6 +172,20 @@ the two far columns, in mV, for the two-phase and the one-phase read:
 | access.split_wlw2_mv | 1193 | 1002 | 1310 | 1061 | 1070 |
 | access.split_wlw1_mv | 1188 | 583 | 1306 | 1023 | 1021 |
 <!-- end of figures -->
+
+The tables above ran on the synthesized sequencer. On the flow's routed one, the access bench ran
+at each corner by `signoff sim signoff/gombit.toml access --corner CORNER`, one run beside one other,
+at commits b4e68ba to 5a3ac3a, whose decks and netlists are the same (development runs, not CI); every
+access row held. Read access and one-phase read in ns, wordline and WE excursions in mV, run time:
+
+| figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| access.t_read_ns | 3.221 | 3.662 | 3.016 | 3.402 | 3.451 |
+| access.t_read_1ph_ns | 1.973 | 2.422 | 1.766 | 2.152 | 2.202 |
+| access.wl_excursion_mv | 9.89 | 39.03 | 14.46 | 9.74 | 7.79 |
+| access.we_excursion_mv | 21.02 | 17.46 | 27.11 | 21.45 | 20.09 |
+| access.bit_errors | 0 | 0 | 0 | 0 | 0 |
+| run time | 380 s | 290 s | 415 s | 359 s | 328 s |
 
 The co-simulated sequencer of the function bench gives CLK to WLEN in ns (compare t_clk_wlen_ns
 above):
@@ -229,8 +246,14 @@ and percent:
 The logic bench (model/gombit_logic_tb.sv) runs the sequencer's RTL around the model through every
 address, six data patterns and every wordline width, back to back at 100 MHz, with a broken input
 window that must show X and a reset in mid-frame; the reset test starts from an all-X state. The
-flow (flow/run.sh) places and routes the project's own synthesis in the kit's stock OpenROAD flow at
-800 MHz with slow and fast Liberty and a 5% derate; its rows are in the table above. The long model
+flow (flow/run.sh) synthesizes the RTL and places and routes that netlist in the kit's stock OpenROAD
+flow at 800 MHz with slow and fast Liberty and a 5% derate; its rows are in the table above. The
+sequencer's outputs are budgeted from the line drivers they feed, and the sense clock gate, a cell the
+kit marks dont_use, is compared with its Liberty on transistors by `make cell-timing`
+(doc/cell_timing.md). The gate-level benches (access, energy, standby and the model's transistor
+read) include the routed netlist, typed out as kit-cell SPICE with its wire capacitance, and reach
+their operating point by a 10 ns transient from the reset state, which converged for every order
+of the netlist's lines tried (doc/failures.md). The long model
 record (doc/model_record.md) and the cell sizing sweep (doc/sizing.md) ran outside CI.
 
 ### Bench run times
@@ -304,6 +327,7 @@ targets:
 | `make signoff` | `signoff run` on every configuration, as CI does |
 | `make crossings` | each block's shortest bench at the crossings outside the five corners (outside CI); see doc/crossings.md |
 | `make flow` | the sequencer through the stock OpenROAD flow into build/flow, and its routed netlist as kit-cell SPICE |
+| `make cell-timing` | the sense clock gate against the kit's Liberty at the slow and fast corners, and the line drivers' input capacitance and delay that the sequencer's SDC takes (outside CI); see doc/cell_timing.md |
 | `make logic`, `make reset` | the sequencer's Icarus bench around the timed model, and its reset test |
 | `make model-record MODEL_RUNS="..."` | every address, data patterns and every wordline width through the timed model at the parameters of the model bench runs named (their run folders, each with its model.params), 8192 steps a width by default (MODEL_RECORD_STEPS; outside CI). The committed record ran 65,536 steps at tt, ss_cold and ff_hot in 21.5 minutes on two cores; see doc/model_record.md |
 | `make sizing` | the cell sizing sweep of read SNM, critical pulse, write margin and read current (outside CI, about 11 minutes on two cores); see doc/sizing.md |
