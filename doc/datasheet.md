@@ -274,7 +274,7 @@ The sizes were chosen for these reasons:
 - The idle current with the clock running was not measured.
 - The tables come from a CI run with the synthesized sequencer; on the routed one only development
   runs were made: the access bench at every corner (README), energy at tt, standby at ff_hot and
-  the model at ss_cold.
+  the model at tt and ss_cold.
 - The model resolves against a sense amplifier offset of 100 mV, the project's bound on the
   sense_offset row, not against each corner's measured offset.
 - Noise: ngspice's devices are silent in transient, so no bench includes device noise.
