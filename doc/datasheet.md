@@ -338,7 +338,7 @@ The sizes were chosen for these reasons:
 - The idle current with the clock running was not measured.
 - The tables come from a CI run with the synthesized sequencer; on the routed one only development
   runs were made: the access bench at every corner (README), energy at tt, standby at ff_hot and
-  the model at ss_cold.
+  the model at tt and ss_cold.
 - The model resolves against the sense amplifier bench's offset at its corner from the CI run of
   commit a04ec46, which is judged on the schematic sense amplifier; the drawn sense amplifier's
   systematic offset is not in it.
