@@ -82,23 +82,26 @@ SA = {
     "bar": 0.995,     # centre of the SAE poly bar under the PMOS row
     "strap": 1.28,    # centre of the Metal1 strap from P1's source to VDD
     "p": 1.67,        # centre of the PMOS row (BP1, R1, P1)
-    "cross_lp": 2.14,  # lp to the gates of N1, P1, BN2
+    "cross_low": 2.14,  # cross-coupling: lp on the left, ln on the right
     "out": 2.36,      # OUTP and OUTN down to Metal2
-    "cross_ln": 2.58,  # ln to the gates of N2, P2, BN1
-    "n": 2.88,        # bottom of the NMOS row (BN1, N1)
-    "vss": 3.55,      # strap from BN1's source to the VSS line
-    "tail": 3.905,    # centre of the SAE poly bar to the tail gates, 0.18 clear of N1's and the pair's gates
-    "sae": 3.82,      # SAE's pad under the tail bar, its stack to the Metal3 line
-    "i": 4.33,        # bottom of the input row (tail, dummy, input pair)
-    "t": 5.30,        # centre of the t bar over the input row
-    "inp": 5.785,     # INP and INN to their gates, where BL and BLB end
-    "top": 6.37,
+    "cross_mid": 2.535,  # lp through the crossover, between ln's two vias
+    "cross_high": 2.93,  # cross-coupling: ln on the left, lp on the right
+    "n": 3.23,        # bottom of the NMOS row (BN1, N1)
+    "vss": 3.9,      # strap from BN1's source to the VSS line
+    "tail": 4.255,    # centre of the SAE poly bar to the tail gates, 0.18 clear of N1's and the pair's gates
+    "sae": 4.17,      # SAE's pad under the tail bar, its stack to the Metal3 line
+    "i": 4.68,        # bottom of the input row (tail, dummy, input pair)
+    "t": 5.65,        # centre of the t bar over the input row
+    "inp": 6.135,     # INP and INN to their gates, where BL and BLB end
+    "top": 6.72,
 }
 SA_NWELL = 2.40
+# poly on lp that balances the crossover (bottom of BN2's pad; width and bottom of N1's gate widening)
+COMP = {"bn2": 2.20, "n1_width": 0.25, "n1_bottom": 2.25}
 # VDD on Metal2: the middle line from the top edge ends Mn.b over SAE's stack, where a bar leads to the
 # two links down to the VDD rail, one in each half (the left one goes on down the column)
 X_LINK = 1.50
-Y_JOG = 4.235
+Y_JOG = 4.585
 
 
 def draw_sa_half(layout):
@@ -140,8 +143,11 @@ def draw_sa_half(layout):
     # x1: from the pair's drain down to N1's source, then on down on Metal2 to R3
     draw.rect(cell, "Metal1", x_x1 - draw.CONT / 2, latch_n["sd"][1].top - 0.01,
               x_x1_n + 0.105, row["sd"][3].bottom + 0.01)
+    # x1's Metal2 line runs down Mn.b from the VDD link, well clear of ln's crossing in the middle
+    x_x1_line = draw.snap(X_LINK + 0.1 + draw.RULES["Mn_b"] + 0.115)
     x_level = latch_n["sd"][1].center().y
-    draw.via(cell, "Via1", x_x1_n, x_level)
+    draw.via(cell, "Via1", x_x1_line, x_level)
+    draw.rect(cell, "Metal1", x_x1_line - 0.105, x_level - 0.145, x_x1_n + 0.105, latch_n["sd"][1].top)
     # BN1 source: up to a strap to the VSS line on the column's edge
     x_bn_source = inverter_n["sd"][1].center().x
     column(cell, x_bn_source, inverter_n["sd"][1].bottom, y["vss"] + 0.105)
@@ -173,18 +179,19 @@ def draw_sa_half(layout):
     column(cell, x_vdd_b, y["strap"] - 0.08, p_row["sd"][3].top)
     draw.via(cell, "Via1", x_x1_n, y["r"])
     draw.around(cell, "Metal1", x_x1_n, y["r"], 0.21, 0.43)
-    draw.rect(cell, "Metal2", x_x1_n - 0.1, y["r"] - 0.145, x_x1_n + 0.1, x_level + 0.145)
+    draw.rect(cell, "Metal2", x_x1_line - 0.1, y["r"] - 0.145, x_x1_n + 0.1, y["r"] + 0.145)
+    draw.rect(cell, "Metal2", x_x1_line - 0.1, y["r"] - 0.145, x_x1_line + 0.1, x_level + 0.145)
 
-    # SAE: poly bars from R1's gate over R3's gate, and from the tail's gate, to the middle, where a
-    # poly line joins them between the halves' activ; a pad on the tail's bar
+    # SAE: poly bars from R1's gate over R3's gate, and from the tail's gate, to the middle, each with
+    # a pad there; no poly joins them through the latch, where the cross-coupling crosses over
     r3_gate = r3["gates"][0]
     draw.rect(cell, "GatPoly", r1_gate.left, y["bar"] - 0.065, MIDDLE, y["bar"] + 0.065)
     draw.rect(cell, "GatPoly", r1_gate.left, y["bar"] - 0.065, r1_gate.right, r1_gate.bottom + 0.01)
     draw.rect(cell, "GatPoly", r3_gate.left, r3_gate.top - 0.01, r3_gate.right, y["bar"] + 0.065)
     draw.rect(cell, "GatPoly", tail.left, y["tail"] - 0.065, MIDDLE, y["tail"] + 0.065)
     draw.rect(cell, "GatPoly", tail.left, y["tail"], tail.right, tail.bottom + 0.01)
-    draw.rect(cell, "GatPoly", MIDDLE - 0.065, y["bar"], MIDDLE, y["tail"])
     draw.around(cell, "GatPoly", MIDDLE, y["sae"], draw.PAD["GatPoly"], draw.PAD["GatPoly"])
+    draw.around(cell, "GatPoly", MIDDLE, y["bar"], draw.PAD["GatPoly"], draw.PAD["GatPoly"])
 
     # Metal2: VSS on the edge, VDD link from the jog down to the rail
     draw.rect(cell, "Metal2", -0.1, 0, 0.1, y["top"])
@@ -193,7 +200,7 @@ def draw_sa_half(layout):
     draw.rect(cell, "Metal2", X_LINK - 0.1, Y_JOG - 0.1, MIDDLE, Y_JOG + 0.1)
     draw.cut(cell, "Via1", X_LINK, RAIL / 2)
 
-    return cell, {"x_ln": x_ln, "x1": x_x1_n, "p1_gate": p1_gate, "bp_gate": bp_gate}
+    return cell, {"x_ln": x_ln, "x1": x_x1_line, "p1_gate": p1_gate, "bp_gate": bp_gate}
 
 
 def draw_sa(layout):
@@ -201,31 +208,64 @@ def draw_sa(layout):
 
     BL (INP) and BLB (INN) come in on Metal2 at x = 0.87 and 4.33 from the top edge and end on
     the pair's gates; VSS is on Metal2 on both edges, VDD in the middle from the top edge down to
-    a link in each half. SAE is on poly in the middle from the PMOS bar to the tail's bar, and
-    on Metal3 across the cell."""
+    a link in each half. SAE is on Metal3 across the cell twice, over the tail's bar and under the
+    PMOS row, each line with a stack to its poly bar in the middle; the two lines join on the edges."""
     half, at = draw_sa_half(layout)
     cell = layout.create_cell("sa")
     place_halves(layout, cell, half)
     y = SA
     height = y["top"]
 
-    # cross-coupling: ln over to N2, P2 and BN1's gates, lp over to N1, P1 and BN2's gates.
-    # The two lines are images of each other but for their heights.
+    # cross-coupling, a mirrored crossover: ln runs on the high track in the left half and on the low
+    # track in the right half, lp the other way round, so each line passes the same rows, gates and
+    # x1 and x2 lines as the other. In the middle both step through the middle track on the same
+    # path, ln in poly under lp in Metal1; only that layer is not mirrored.
     gate = at["p1_gate"].center().x
     inverter = at["bp_gate"]
     # the pad on an inverter's gate keeps 0.18 from R2's gate end and from the output strap
     pad = 0.80
     assert inverter.left < pad - draw.PAD["GatPoly"] / 2 < inverter.right
-    # ln: BN1's gate on the left, N2's gate on the right
-    level = y["cross_ln"]
-    gate_contact(cell, pad, level)
-    draw.contact(cell, mirror(gate), level, "y")
-    draw.rect(cell, "Metal1", pad - draw.CONT / 2, level - HALF_LINE, mirror(gate) + draw.CONT / 2, level + HALF_LINE)
-    # lp: N1's gate on the left, BN2's gate on the right
-    level = y["cross_lp"]
-    gate_contact(cell, mirror(pad), level)
-    draw.contact(cell, gate, level, "y")
-    draw.rect(cell, "Metal1", gate - draw.CONT / 2, level - HALF_LINE, mirror(pad) + draw.CONT / 2, level + HALF_LINE)
+    high, mid, low = y["cross_high"], y["cross_mid"], y["cross_low"]
+    half = draw.RULES["M1_a"] / 2
+    # the steps: ln's poly pads Gat.b clear of N1's and N2's gates
+    step = draw.snap(at["p1_gate"].right + draw.RULES["Gat_b"] + draw.PAD["GatPoly"] / 2)
+
+    def path(name, points, width):
+        for (x1, y1), (x2, y2) in zip(points, points[1:]):
+            draw.rect(cell, name, min(x1, x2) - width, min(y1, y2) - width, max(x1, x2) + width, max(y1, y2) + width)
+
+    # ln: BN1's gate (high), poly down through the middle track, N2's gate (low)
+    gate_contact(cell, pad, high)
+    draw.contact(cell, mirror(gate), low, "y")
+    for x, level in ((step, high), (mirror(step), low)):
+        gate_contact(cell, x, level, "x")
+    path("Metal1", [(pad, high), (step, high)], half)
+    path("GatPoly", [(step, high), (step, mid), (mirror(step), mid), (mirror(step), low)], draw.RULES["Gat_a"] / 2)
+    path("Metal1", [(mirror(step), low), (mirror(gate), low)], half)
+    # lp: N1's gate (low), Metal1 up through the middle track over ln's poly, BN2's gate (high)
+    draw.contact(cell, gate, low, "y")
+    gate_contact(cell, mirror(pad), high)
+    path("Metal1", [(gate, low), (step, low), (step, mid), (mirror(step), mid), (mirror(step), high),
+                    (mirror(pad), high)], half)
+
+    # balance: ln's poly through the crossover couples to the substrate and well under it, so lp gets
+    # as much poly over the field on its own gates (BN2's pad, N1's gate), measured in the extraction
+    bn2 = mirror(inverter.left)
+    draw.rect(cell, "GatPoly", mirror(pad) - draw.PAD["GatPoly"] / 2, COMP["bn2"], bn2, high + draw.PAD["GatPoly"] / 2)
+    n1 = at["p1_gate"]
+    draw.rect(cell, "GatPoly", n1.left - COMP["n1_width"], COMP["n1_bottom"], n1.left, y["n"] - draw.RULES["Gat_d"])
+
+    # SAE to the reset bar: a stack on its pad up to a second Metal3 line, joined to the first on
+    # the column's edges
+    level = y["bar"]
+    draw.cut(cell, "Cont", MIDDLE, level)
+    draw.around(cell, "Metal1", MIDDLE, level, 0.21, 0.43)
+    draw.cut(cell, "Via1", MIDDLE, level)
+    draw.cut(cell, "Via2", MIDDLE, level)
+    draw.around(cell, "Metal2", MIDDLE, level, 0.21, 0.70)
+    draw.rect(cell, "Metal3", 0, level - 0.1, WIDTH, level + 0.1)
+    for x in (0, WIDTH):
+        draw.rect(cell, "Metal3", x - 0.1, level - 0.1, x + 0.1, y["sae"] + 0.1)
 
     # rails with their ties: NWell tie under VDD, substrate tie under VSS
     draw.tie(cell, MIDDLE, RAIL / 2, "n", length=WIDTH, well=False)
