@@ -9,6 +9,7 @@ E {}
 T {Write driver} -300 -560 0 0 0.5 0.5 {}
 T {local inverters of D and WE} -100 -120 0 0 0.3 0.3 {layer=11}
 T {pull-down stacks: 0.5u pairs empty 25 fF in about 0.3 ns} 420 432 0 0 0.3 0.3 {layer=11}
+T {WE device on the bitline side: in a read a D edge meets only an off device there} 420 456 0 0 0.3 0.3 {layer=11}
 T {cross-coupled keepers,} 160 -328 0 0 0.3 0.3 {layer=11}
 T {headed off outside WE} 160 -304 0 0 0.3 0.3 {layer=11}
 N 20 130 20 110 {lab=DB}
@@ -30,19 +31,19 @@ N 240 0 200 0 {lab=WE}
 N 540 130 540 110 {lab=BL}
 N 540 190 540 210 {lab=n1}
 N 540 160 570 160 {lab=VSS}
-N 500 160 460 160 {lab=DB}
+N 500 160 460 160 {lab=WE}
 N 540 290 540 270 {lab=n1}
 N 540 350 540 370 {lab=VSS}
 N 540 320 570 320 {lab=VSS}
-N 500 320 460 320 {lab=WE}
+N 500 320 460 320 {lab=DB}
 N 800 130 800 110 {lab=BLB}
 N 800 190 800 210 {lab=n2}
 N 800 160 830 160 {lab=VSS}
-N 760 160 720 160 {lab=D}
+N 760 160 720 160 {lab=WE}
 N 800 290 800 270 {lab=n2}
 N 800 350 800 370 {lab=VSS}
 N 800 320 830 320 {lab=VSS}
-N 760 320 720 320 {lab=WE}
+N 760 320 720 320 {lab=D}
 N 540 -190 540 -210 {lab=hd}
 N 540 -130 540 -110 {lab=BL}
 N 540 -160 570 -160 {lab=VDD}
@@ -91,19 +92,19 @@ C {lab_pin.sym} 200 0 0 0 {name=l16 lab=WE}
 C {lab_pin.sym} 540 110 0 1 {name=l17 lab=BL}
 C {lab_pin.sym} 540 210 0 1 {name=l18 lab=n1}
 C {lab_pin.sym} 570 160 0 1 {name=l19 lab=VSS}
-C {lab_pin.sym} 460 160 0 0 {name=l20 lab=DB}
+C {lab_pin.sym} 460 160 0 0 {name=l20 lab=WE}
 C {lab_pin.sym} 540 270 0 1 {name=l21 lab=n1}
 C {lab_pin.sym} 540 370 0 1 {name=l22 lab=VSS}
 C {lab_pin.sym} 570 320 0 1 {name=l23 lab=VSS}
-C {lab_pin.sym} 460 320 0 0 {name=l24 lab=WE}
+C {lab_pin.sym} 460 320 0 0 {name=l24 lab=DB}
 C {lab_pin.sym} 800 110 0 1 {name=l25 lab=BLB}
 C {lab_pin.sym} 800 210 0 1 {name=l26 lab=n2}
 C {lab_pin.sym} 830 160 0 1 {name=l27 lab=VSS}
-C {lab_pin.sym} 720 160 0 0 {name=l28 lab=D}
+C {lab_pin.sym} 720 160 0 0 {name=l28 lab=WE}
 C {lab_pin.sym} 800 270 0 1 {name=l29 lab=n2}
 C {lab_pin.sym} 800 370 0 1 {name=l30 lab=VSS}
 C {lab_pin.sym} 830 320 0 1 {name=l31 lab=VSS}
-C {lab_pin.sym} 720 320 0 0 {name=l32 lab=WE}
+C {lab_pin.sym} 720 320 0 0 {name=l32 lab=D}
 C {lab_pin.sym} 540 -210 0 1 {name=l33 lab=hd}
 C {lab_pin.sym} 540 -110 0 1 {name=l34 lab=BL}
 C {lab_pin.sym} 570 -160 0 1 {name=l35 lab=VDD}

@@ -159,7 +159,9 @@ def draw_wdrv(layout):
     x_db = x_inv + 1.29             # DB on Metal1, NMOS to PMOS
     x_web = x_inv + 0.15            # WEB on Metal2, NMOS to PMOS to XPH gate
 
-    # NMOS: BL stack VSS|WE|n1|DB|BL, BLB stack BLB|D|n2|WE|VSS, inverters WEB|WE|VSS|D|DB
+    # NMOS: BL stack VSS|DB|n1|WE|BL, BLB stack BLB|WE|n2|D|VSS, mirror images, the WE device on the
+    # bitline side so that a D edge reaches the floating bitline only through an off device;
+    # inverters WEB|WE|VSS|D|DB
     left = draw.mos(cell, 0.20, ys, 0.5, l, 2, "n", [True, False, True])
     right = draw.mos(cell, WIDTH - 0.20 - 1.12, ys, 0.5, l, 2, "n", [True, False, True])
     n_inv = draw.mos(cell, x_inv, y_n - 0.075, 0.15, l, 2, "n", gate_ext=(0.18, 0))
@@ -175,8 +177,8 @@ def draw_wdrv(layout):
 
     # WE: bar under the NMOS row to the four WE gates, a pad on it with a stack to the Metal3 line, which
     # runs under the DB and WEB lines' ends (flat Metal1 M1.b over the rail, Cnt.e over the tie)
-    draw.rect(cell, "GatPoly", left["gates"][0].left, bar[0], right["gates"][1].right, bar[1])
-    for gate in (left["gates"][0], n_inv["gates"][0], right["gates"][1]):
+    draw.rect(cell, "GatPoly", left["gates"][1].left, bar[0], right["gates"][0].right, bar[1])
+    for gate in (left["gates"][1], n_inv["gates"][0], right["gates"][0]):
         draw.rect(cell, "GatPoly", gate.left, bar[0], gate.right, gate.bottom)
     draw.around(cell, "GatPoly", x_we, y_we, draw.PAD["GatPoly"], draw.PAD["GatPoly"])
     draw.cut(cell, "Cont", x_we, y_we)
@@ -197,22 +199,22 @@ def draw_wdrv(layout):
         draw.rect(cell, "Metal1", min(box.left, x - 0.145), box.bottom, max(box.right, x + 0.145), box.top)
         draw.via(cell, "Via1", x, y_n, cap="x")
 
-    # DB: inverter drains joined on Metal1, strap to the BL stack's gate
-    # (pads sit 0.09 off their gates, clear of the WE gates beside them)
-    gate = left["gates"][1]
-    draw.rect(cell, "GatPoly", gate.left, gate.top, gate.right, y_p)
-    gate_pad(cell, gate.center().x + 0.09, y_p)
-    strap(cell, [(gate.center().x + 0.09, y_p), (x_db, y_p)])
-    draw.rect(cell, "Metal1", x_db - 0.105, y_n, x_db + 0.105, y_3)
-
-    # D: poly from the inverter's gate under DB to a pad, strap to the BLB stack's gate as DB's leaves
-    # the BL stack's, through a stack up to Metal4 between DB and BLB
-    gate = right["gates"][0]
+    # DB: inverter drains joined on Metal1, strap to the BL stack's outer gate
+    # (pads sit 0.09 off their gates, away from the WE gates beside them)
+    gate = left["gates"][0]
     draw.rect(cell, "GatPoly", gate.left, gate.top, gate.right, y_p)
     gate_pad(cell, gate.center().x - 0.09, y_p)
+    strap(cell, [(gate.center().x - 0.09, y_p), (x_db, y_p)])
+    draw.rect(cell, "Metal1", x_db - 0.105, y_n, x_db + 0.105, y_3)
+
+    # D: poly from the inverter's gate under DB to a pad, strap to the BLB stack's outer gate as DB's
+    # goes to the BL stack's, through a stack up to Metal4 between DB and BLB
+    gate = right["gates"][1]
+    draw.rect(cell, "GatPoly", gate.left, gate.top, gate.right, y_p)
+    gate_pad(cell, gate.center().x + 0.09, y_p)
     draw.rect(cell, "GatPoly", n_inv["gates"][1].left, y_d - 0.065, X_D, y_d + 0.065)
     gate_pad(cell, X_D, y_d)
-    strap(cell, [(X_D, y_d), (X_D, y_p), (gate.center().x - 0.09, y_p)])
+    strap(cell, [(X_D, y_d), (X_D, y_p), (gate.center().x + 0.09, y_p)])
     d_pad = draw.stack(cell, X_D, (y_p + y_d) / 2, "Metal1", "Metal4")["Metal4"]
 
     # WEB: inverter drains on Metal2 up to XPH's gate pad
