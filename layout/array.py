@@ -30,9 +30,13 @@ Y_ACCESS = HEIGHT - Y_GATE
 # inner node contacts, and the contacts of the left PMOS column
 Y_NODE = 0.57
 X_PMOS = 1.99
-# bottom strip under row 0: Metal1 rails for the blocks below
-VDD_RAIL = (-0.635, -0.335)
-VSS_RAIL = (-1.115, -0.815)
+# an end row under row 0, mirrored as row 1 is, with its wordline and its q node at VSS: its BLB
+# contact is shared with row 0, so that BL and BLB each have one unshared contact at an end of the
+# array (BL here, BLB over row 15) and 17 access devices
+END_ROW = (-HEIGHT, 0)
+# bottom strip under the end row: Metal1 rails for the blocks below
+VDD_RAIL = (END_ROW[0] - 0.635, END_ROW[0] - 0.335)
+VSS_RAIL = (END_ROW[0] - 1.115, END_ROW[0] - 0.815)
 
 
 def image(x1, y1, x2, y2):
@@ -138,7 +142,7 @@ def draw_bitcell(layout):
 
 
 def draw_array(layout):
-    """Draw 16 rows, row 0 at the bottom, over a strip of Metal1 rails; return (cell, pins).
+    """Draw 16 rows, row 0 at the bottom, over the end row and a strip of Metal1 rails; return (cell, pins).
 
     Rows 1, 3, ... are mirrored so each pair of rows shares the contacts on its edge.
     Each cell's nodes are labelled xcellN_q and xcellN_qb."""
@@ -151,6 +155,14 @@ def draw_array(layout):
         trans = db.DTrans(db.DTrans.M0 if mirror else db.DTrans.R0, db.DVector(0, dy))
         cell.insert(db.DCellInstArray(core.cell_index(), trans))
         label_cell(cell, row * HEIGHT, mirror, f"WL{row}", f"xcell{row}_")
+
+    # end row: mirrored under row 0; its wordline joins the VSS lines on the edges, and a strap ties
+    # its q node to its ground bar, so that qb stays at VDD
+    cell.insert(db.DCellInstArray(core.cell_index(), db.DTrans(db.DTrans.M0, db.DVector(0, END_ROW[1]))))
+    for x in (0, WIDTH):
+        draw.rect(cell, "Metal3", x - 0.145, -Y_WL - 0.1, x + 0.145, -Y_WL + 0.1)
+        draw.cut(cell, "Via2", x, -Y_WL)
+    draw.rect(cell, "Metal1", X_BL - 0.05, -(Y_NODE - 0.13), X_BL + 0.11, -0.08)
 
     # rails under row 0, tied to the supply and ground lines
     bottom = VSS_RAIL[0]

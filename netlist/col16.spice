@@ -21,6 +21,15 @@ xcell13 BL BLB WL13 VDD VSS bitcell
 xcell14 BL BLB WL14 VDD VSS bitcell
 xcell15 BL BLB WL15 VDD VSS bitcell
 
+* end row under row 0, with its wordline and q at VSS: BL and BLB each get one unshared contact at
+* an end of the array and 17 access devices (the layout mirrors the rows in pairs)
+xend_pu1 VSS end_qb VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1 as=0.026p ad=0.051p ps=0.64u pd=0.98u
+xend_pu2 end_qb VSS VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1 as=0.026p ad=0.051p ps=0.64u pd=0.98u
+xend_pd1 VSS end_qb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.085p ad=0.085p ps=0.84u pd=0.84u
+xend_pd2 end_qb VSS VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.085p ad=0.085p ps=0.84u pd=0.84u
+xend_ax1 BL VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.64u pd=0.64u
+xend_ax2 BLB VSS end_qb VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.64u pd=0.64u
+
 * precharge and equalize
 xpch BL BLB PCH_B VDD pch
 
