@@ -154,16 +154,18 @@ def draw_wdrv(layout):
     top = y_vdd + RAIL / 2
     bar = (ys - 0.49, ys - 0.36)    # WE poly bar
     x_inv = X_VDD - 0.72            # inverter strips, WEB|WE|supply|D|DB
-    x_we = 1.59                     # WE stack to Metal3
+    x_we = x_inv + 0.22             # WE stack to Metal3, its pad on the inverter's WE gate, between the VSS straps
+    x_stk = 0.55                    # pull-down stacks, each drain under its bitline
     y_we = RAIL + draw.RULES["M1_b"] + 0.105
     x_db = x_inv + 1.29             # DB on Metal1, NMOS to PMOS
     x_web = x_inv + 0.15            # WEB on Metal2, NMOS to PMOS to XPH gate
 
-    # NMOS: BL stack VSS|DB|n1|WE|BL, BLB stack BLB|WE|n2|D|VSS, mirror images, the WE device on the
-    # bitline side so that a D edge reaches the floating bitline only through an off device;
+    # NMOS: BL stack BL|WE|n1|DB|VSS, BLB stack VSS|D|n2|WE|BLB, mirror images, the WE device on the
+    # bitline side so that a D edge reaches the floating bitline only through an off device, and the
+    # data gates inside the bitlines, so that D and DB reach them without crossing a bitline;
     # inverters WEB|WE|VSS|D|DB
-    left = draw.mos(cell, 0.20, ys, 0.5, l, 2, "n", [True, False, True])
-    right = draw.mos(cell, WIDTH - 0.20 - 1.12, ys, 0.5, l, 2, "n", [True, False, True])
+    left = draw.mos(cell, x_stk, ys, 0.5, l, 2, "n", [True, False, True])
+    right = draw.mos(cell, WIDTH - x_stk - 1.12, ys, 0.5, l, 2, "n", [True, False, True])
     n_inv = draw.mos(cell, x_inv, y_n - 0.075, 0.15, l, 2, "n", gate_ext=(0.18, 0))
     # PMOS: XP1 BL|BLB|hd, inverters, XP2 hd|BL|BLB, XPH hd|WEB|VDD
     xp1 = draw.mos(cell, X_BL - 0.15, y_3 - 0.075, 0.15, l, 1, "p", gate_ext=(0.39, 0.18))
@@ -177,44 +179,46 @@ def draw_wdrv(layout):
 
     # WE: bar under the NMOS row to the four WE gates, a pad on it with a stack to the Metal3 line, which
     # runs under the DB and WEB lines' ends (flat Metal1 M1.b over the rail, Cnt.e over the tie)
-    draw.rect(cell, "GatPoly", left["gates"][1].left, bar[0], right["gates"][0].right, bar[1])
-    for gate in (left["gates"][1], n_inv["gates"][0], right["gates"][0]):
+    draw.rect(cell, "GatPoly", left["gates"][0].left, bar[0], right["gates"][1].right, bar[1])
+    for gate in (left["gates"][0], n_inv["gates"][0], right["gates"][1]):
         draw.rect(cell, "GatPoly", gate.left, bar[0], gate.right, gate.bottom)
     draw.around(cell, "GatPoly", x_we, y_we, draw.PAD["GatPoly"], draw.PAD["GatPoly"])
     draw.cut(cell, "Cont", x_we, y_we)
     draw.around(cell, "Metal1", x_we, y_we, 0.43, 0.21)
     draw.cut(cell, "Via1", x_we, y_we)
-    draw.around(cell, "Metal2", x_we, y_we, draw.PAD["Metal2"], draw.PAD["Metal2"])
+    # a flat Metal2 pad reaching left, Mn.b from the VDD line and under WEB's line
+    draw.rect(cell, "Metal2", x_we - 0.38, y_we - 0.15, x_we + 0.10, y_we + 0.15)
     draw.cut(cell, "Via2", x_we, y_we)
     we = line(cell, y_we)
 
     # VSS: rail over a full-width tie (the sense amplifier's top tie, when stacked), sources down to it
     vss = rail(cell, RAIL / 2, "VSS")
     draw.tie(cell, WIDTH / 2, RAIL / 2, "p", length=WIDTH)
-    for box in (left["sd"][0], right["sd"][2], n_inv["sd"][1]):
+    for box in (left["sd"][2], right["sd"][0], n_inv["sd"][1]):
         strap(cell, [(box.center().x, RAIL / 2), (box.center().x, y_n)])
 
     # bitlines: stack drains over to Via1 on the lines
-    for box, x in ((left["sd"][2], X_BL), (right["sd"][0], X_BLB)):
+    for box, x in ((left["sd"][0], X_BL), (right["sd"][2], X_BLB)):
         draw.rect(cell, "Metal1", min(box.left, x - 0.145), box.bottom, max(box.right, x + 0.145), box.top)
         draw.via(cell, "Via1", x, y_n, cap="x")
 
-    # DB: inverter drains joined on Metal1, strap to the BL stack's outer gate
+    # DB: inverter drains joined on Metal1, strap to the BL stack's inner gate
     # (pads sit 0.09 off their gates, away from the WE gates beside them)
-    gate = left["gates"][0]
-    draw.rect(cell, "GatPoly", gate.left, gate.top, gate.right, y_p)
-    gate_pad(cell, gate.center().x - 0.09, y_p)
-    strap(cell, [(gate.center().x - 0.09, y_p), (x_db, y_p)])
-    draw.rect(cell, "Metal1", x_db - 0.105, y_n, x_db + 0.105, y_3)
-
-    # D: poly from the inverter's gate under DB to a pad, strap to the BLB stack's outer gate as DB's
-    # goes to the BL stack's, through a stack up to Metal4 between DB and BLB
-    gate = right["gates"][1]
+    gate = left["gates"][1]
     draw.rect(cell, "GatPoly", gate.left, gate.top, gate.right, y_p)
     gate_pad(cell, gate.center().x + 0.09, y_p)
-    draw.rect(cell, "GatPoly", n_inv["gates"][1].left, y_d - 0.065, X_D, y_d + 0.065)
-    gate_pad(cell, X_D, y_d)
-    strap(cell, [(X_D, y_d), (X_D, y_p), (gate.center().x + 0.09, y_p)])
+    strap(cell, [(gate.center().x + 0.09, y_p), (x_db, y_p)])
+    draw.rect(cell, "Metal1", x_db - 0.105, y_n, x_db + 0.105, y_3)
+
+    # D: poly from the inverter's gate under DB on to the BLB stack's inner gate, as DB's strap goes
+    # to the BL stack's; a pad on it with a stack up to Metal4 between DB and BLB
+    gate = right["gates"][0]
+    draw.rect(cell, "GatPoly", gate.left, gate.top, gate.right, y_d + 0.065)
+    draw.rect(cell, "GatPoly", n_inv["gates"][1].left, y_d - 0.065, gate.right, y_d + 0.065)
+    pad = gate_pad(cell, X_D, y_d)["GatPoly"]
+    # the pad and the gate joined below the line, leaving no Gat.b notch between them
+    draw.rect(cell, "GatPoly", pad.right - 0.01, pad.bottom, gate.left + 0.01, y_d)
+    strap(cell, [(X_D, y_d), (X_D, y_p)])
     d_pad = draw.stack(cell, X_D, (y_p + y_d) / 2, "Metal1", "Metal4")["Metal4"]
 
     # WEB: inverter drains on Metal2 up to XPH's gate pad
