@@ -65,6 +65,8 @@ class Plan:
     clock_pins: bool = False
     extra: list = field(default_factory=list)
     extra_saves: list = field(default_factory=list)
+    # frames whose D moves at another time than P4 of the frame before, by frame
+    data_times: dict = field(default_factory=dict)
 
     @property
     def frames(self):
@@ -129,8 +131,9 @@ def pwl(points):
 
 
 def input_waves(plan):
-    """Pin levels for every frame, each set in P4 of the frame before its own."""
+    """Pin levels for every frame, each set in P4 of the frame before its own (D where data_times says)."""
     change = [plan.change(frame) for frame in range(1, plan.frames)]
+    data_change = [plan.data_times.get(frame, time) for frame, time in zip(range(1, plan.frames), change)]
     last_data = 0
     per_frame = {name: [0] for name in ["cen", "wen", "wlw1", "wlw0", *[f"a{i}" for i in range(4)], *[f"d{i}" for i in range(BITS)]]}
     per_frame["wlw1"], per_frame["wlw0"] = [1], [0]
@@ -145,7 +148,7 @@ def input_waves(plan):
         levels |= {f"d{i}": bit(last_data, i) for i in range(BITS)}
         for name, level in levels.items():
             per_frame[name].append(level)
-    return {name: step_wave(levels, change) for name, levels in per_frame.items()}
+    return {name: step_wave(levels, data_change if name[0] == "d" else change) for name, levels in per_frame.items()}
 
 
 def clock_wave(plan):
@@ -385,6 +388,11 @@ def access_plan():
                 Access("r", 3, label="idle kept row 3"),
                 Access("r", 15, width=0, label="width 0 acts as 2")]
     plan = Plan("access", "read access and sequences", "gate", accesses, start, tstep="0.2n", latches=0xAAAA)
+    # The next access's D (0xFFFF after 0x0F0F: columns 14 and 15 rise) moves at the earliest edge
+    # the pins table allows during the one-phase read, the falling CLK edge in P1, while SAE is still
+    # high and both bitlines float, so that the write driver's data gates kick them as the sense ends.
+    frame = [access.label for access in accesses].index("read 1ph") + 1
+    plan.data_times = {frame + 1: plan.edge(8 * frame + 1) + PHASE / 2 - EDGE / 2}
     plan.extra_saves = [f"v(xcore.{line}{column})" for column in (14, 15) for line in ("bl", "blb")]
     plan.extra = access_extra(plan)
     return plan
