@@ -390,7 +390,8 @@ def access_plan():
     plan = Plan("access", "read access and sequences", "gate", accesses, start, tstep="0.2n", latches=0xAAAA)
     # The next access's D (0xFFFF after 0x0F0F: columns 14 and 15 rise) moves at the earliest edge
     # the pins table allows during the one-phase read, the falling CLK edge in P1, while SAE is still
-    # high and both bitlines float, so that the write driver's data gates kick them as the sense ends.
+    # high and both bitlines float, so that the D edge couples into them through the write driver
+    # as the sense ends.
     frame = [access.label for access in accesses].index("read 1ph") + 1
     plan.data_times = {frame + 1: plan.edge(8 * frame + 1) + PHASE / 2 - EDGE / 2}
     plan.extra_saves = [f"v(xcore.{line}{column})" for column in (14, 15) for line in ("bl", "blb")]

@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any circuit existed (DR-1 to DR-12), a second reading of the plan
 against the specification added R2-1 and R2-2, and the first landing was reviewed by its netlists,
-decks and short simulations of one column or one block (DR-13 to DR-23). Each finding below names
-the bench, test or run that covers it, and its status is the state of the project in this commit.
+decks and short simulations of one column or one block (DR-13 to DR-23), and the drawn column by
+its extraction (DR-24, DR-25). Each finding below names the bench, test or run that covers it, and
+its status is the state of the project in this commit.
 "Later work" means the part that would show it is not built yet, and it stands on the pending list
 (signoff/pending).
 
@@ -203,4 +204,20 @@ the bench, test or run that covers it, and its status is the state of the projec
      - none to the circuit; the datasheet gives both times at each corner and the model carries both
      - the access bench prints t_clk_sae_ns and t_clk_wl_fall_ns; the datasheet's timing table gives
        both at each corner
+     - built
+   * - DR-24
+     - The drawn sense amplifier has a systematic offset that its schematic does not
+     - high
+     - the latch's cross-coupling lines cross over in the middle, each on both tracks, with lp's poly
+       balancing ln's poly in the crossing; SAE reaches the reset bar without poly through the latch
+     - sa bench on the drawn column through its own BL and BLB ports: sense_systematic without
+       mismatch and sense_offset with 30 seeds, at every corner
+     - built
+   * - DR-25
+     - BL and BLB are not symmetric into the sense amplifier, and a D edge kicks the floating
+       bitlines
+     - high
+     - WE device on the bitline side of both write stacks, data gates inside the bitlines; an end
+       row gives BL and BLB the same end contacts; D held through the CLK-high half of P(w)
+     - access bench moves D at the falling CLK edge in P1 of a one-phase read (row access_data)
      - built

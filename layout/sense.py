@@ -84,10 +84,10 @@ SA = {
     "p": 1.67,        # centre of the PMOS row (BP1, R1, P1)
     "cross_low": 2.14,  # cross-coupling: lp on the left, ln on the right
     "out": 2.36,      # OUTP and OUTN down to Metal2
-    "cross_mid": 2.535,  # lp through the crossover, between ln's two vias
+    "cross_mid": 2.535,  # both lines through the crossover, ln in poly under lp
     "cross_high": 2.93,  # cross-coupling: ln on the left, lp on the right
     "n": 3.23,        # bottom of the NMOS row (BN1, N1)
-    "vss": 3.9,      # strap from BN1's source to the VSS line
+    "vss": 3.90,      # strap from BN1's source to the VSS line
     "tail": 4.255,    # centre of the SAE poly bar to the tail gates, 0.18 clear of N1's and the pair's gates
     "sae": 4.17,      # SAE's pad under the tail bar, its stack to the Metal3 line
     "i": 4.68,        # bottom of the input row (tail, dummy, input pair)
@@ -143,7 +143,7 @@ def draw_sa_half(layout):
     # x1: from the pair's drain down to N1's source, then on down on Metal2 to R3
     draw.rect(cell, "Metal1", x_x1 - draw.CONT / 2, latch_n["sd"][1].top - 0.01,
               x_x1_n + 0.105, row["sd"][3].bottom + 0.01)
-    # x1's Metal2 line runs down Mn.b from the VDD link, well clear of ln's crossing in the middle
+    # x1's Metal2 line runs down Mn.b from the VDD link, clear of the crossover in the middle
     x_x1_line = draw.snap(X_LINK + 0.1 + draw.RULES["Mn_b"] + 0.115)
     x_level = latch_n["sd"][1].center().y
     draw.via(cell, "Via1", x_x1_line, x_level)

@@ -39,7 +39,7 @@ stopped the read there altogether (doc/failures.md), so a clock whose high half 
 | WEN | in | 1 for a write, 0 for a read, sampled with CEN |
 | WLW[1:0] | in | wordline width in phases: 1, 2 or 3; 0 acts as 2; sampled with CEN |
 | A[3:0] | in | row address |
-| D[15:0] | in | write data |
+| D[15:0] | in | write data; held through the CLK-high half of P(w) |
 | Q[15:0] | out | read data, held until the next read's sense |
 | VDD, VSS | supply | one supply for the array, the periphery and the sequencer |
 
@@ -49,10 +49,16 @@ holds the bitlines at VDD.
 
 ### Input window
 
-A and D must be stable from before the P7 edge that samples CEN to the end of the wordline and write
-window, the edge that opens P(w), where w is the wordline width. They may change in phases P(w+1) to
-P6, so back-to-back accesses at 100 MHz meet the window. The timed model sets Q and the accessed rows
-to X when the window is broken.
+A must be stable from before the P7 edge that samples CEN to the end of the wordline and write
+window, the edge that opens P(w), where w is the wordline width, and may change in phases P(w+1) to
+P6. D must be stable from before the P7 edge through the CLK-high half of P(w), in which SAE senses a
+read, and may change from the falling CLK edge in P(w) to P6. An edge on D couples into both
+floating bitlines of its column through the write driver's wiring (0.03 fF to BL and 0.12 fF to BLB
+from D, 0.01 and 0.05 fF from its complement, in the extraction), so it is kept out of the sense
+window. Back-to-back accesses at 100 MHz meet both windows. The access bench moves D at the falling
+CLK edge in P1 of a one-phase read, the earliest this allows, while SAE is still high. The timed
+model sets Q and the accessed rows to X when the window is broken; it checks D against the end of
+the wordline window, not against the falling edge in P(w).
 
 ### Stopping the clock
 
@@ -104,8 +110,11 @@ corner the specification names; `make readme SIGNOFF_RUNS=...` types the tables 
 output. "layout" means that the row ran on the drawn column's extraction in all 16 columns, with the
 decoder, line drivers and sequencer as schematics (the sequencer as its synthesized netlist; the
 flow's routed netlist runs in no bench yet, see Energy and standby). "schematic" marks the rows on
-the schematic cell and sense amplifier, as the specification asks. "model" rows give the timed
-model's read access, and its error against a transistor read at the same corner. read_snm and
+the schematic cell and sense amplifier, as the specification asks; sense_offset ran on the
+schematic sense amplifier in that run, and now runs on the drawn column (its development figures
+and the new sense_systematic row are in the README, "Sense path on the drawn column"). "model"
+rows give the timed model's read access, and its error against a transistor read at the same
+corner. read_snm and
 sense_offset give the judged side of mean and 3 sigma over 30 fixed-seed mismatch samples. The
 logic and flow rows run once, at the typical corner's place in the table.
 
@@ -218,11 +227,12 @@ draw current on every edge; that idle figure was not measured.
 
 ## Area
 
-The drawn column is 5.20 um wide and 39.0 um tall between its rail centres, 202.8 um2 or 12.7 um2 a
+The drawn column is 5.20 um wide and 40.53 um tall between its rail centres, 210.8 um2 or 13.2 um2 a
 bit; signoff reports its bounding box, with the well and rail overhang shared with a neighbour, as
-225.5 um2. The bitcell is 5.20 by 1.18 um (6.1 um2), drawn under the kit's ordinary logic rules.
-Sixteen columns make an array of about 3,600 um2; the decoder, line drivers and sequencer are not
-drawn, so the macro's area is not known.
+234.2 um2. The bitcell is 5.20 by 1.18 um (6.1 um2), drawn under the kit's ordinary logic rules; an
+end row under row 0, its wordline and one node held at VSS, gives BL and BLB the same end contacts.
+Sixteen column frames make an array of about 3,370 um2; the decoder, line drivers and sequencer are
+not drawn, so the macro's area is not known.
 
 ![The drawn column, cells at the top, then precharge, write driver, sense amplifier, latch and output buffer](col16_layout.png)
 

@@ -41,6 +41,12 @@ Each entry is a failure met while the macro was built, with its cause and the fi
 | `remove_buffers` given one string of names reported "not found" and then removed all 8 buffers in the design | it takes the names as separate arguments | `remove_buffers {*}$names` |
 | With the routed sequencer the macro benches' operating point failed at ss_cold after gmin and source stepping, took source stepping at the other corners, and the standby run at ff_hot took 40 minutes instead of 89 s | the operating point with the kit's latches and transistor stacks is ill-conditioned at -40 C, and small changes to the sequencer's netlist tip KLU over. In development runs at ss_cold the synthesized netlist converged at once in the access deck, while the routed netlist needed stepping with its repair buffers and without its wire capacitors, and equally without the buffers and with the capacitors; the flow's own synthesis (a nand4_1 among its cells) failed in the model's periphery block. Starting from `.ic` with `uic` was tried and dropped, since it left the cells at VDD unset. `.option itl1=1000`, `rshunt=1e11`, node sets on the phase flip-flops and a reordered netlist did not help | the flow places the project's own synthesis (SYNTH_NETLIST_FILES) and repairs with buf_2 and larger. The energy bench took the routed netlist for one CI run, and its run at tt then went past 27 minutes (about 5 minutes with the synthesized netlist). The access, energy, standby and model benches keep the synthesized netlist, and signoff/pending lists the routed netlist in them |
 | The chosen cell (PD 0.5, AX 0.3, PU 0.15 um) writes at 249.6 mV at sf_cold, 0.4 mV under the project's 250 mV aim; the 200 mV stretch row holds | pull-up ratio 0.5 at cell ratio 1.67; the kit's narrow-width effect makes a 0.2 um pull-up barely stronger than a 0.15 um one (28.8 against 28.4 uA at fs_hot), and in the cell sizing sweep it writes more easily (265.6 mV) | not changed: every row holds, and a 0.2 um pull-up or a 0.35 um access device (cell sizing sweep) would need the drawn column redrawn and extracted again |
+| The drawn column's sense amplifier tripped at -15.0 mV without mismatch at tt (sa bench on the column's own BL and BLB ports, development run), where its schematic trips at 0.003 mV | the latch's cross-coupling lines ran at two heights, ln beside the NMOS row and lp beside the PMOS row: ln coupled 0.138 fF to x1 and x2 where lp coupled 0.077 fF, and 0.330 fF to VDD where lp coupled 0.494 fF; with every coupling of ln and lp to other nets taken out of the extracted netlist the same run tripped at 0 mV | a crossover in the middle of the latch, each line on the high track in one half and on the low track in the other (the rows below) |
+| The first crossover, ln down through the middle on Metal2 between the x1 and x2 lines, tripped at -9.0 mV at tt | ln coupled 0.33 fF to x1 and x2 against lp's 0.15 fF, and 0.166 against 0.134 fF to SAE over the poly line that joined the two SAE bars through the latch; taking the x couplings out of the extracted netlist moved the trip by +18 mV and taking the SAE couplings out by -15 mV (development runs), so SAE weighs about 450 mV/fF and x1 and x2 about 100 mV/fF | SAE reaches the reset bar from a second Metal3 line joined to the first on the column's edges, with no poly through the latch; both lines step through a middle track on the same path, ln in poly under lp in Metal1; the x1 and x2 lines moved 0.24 um out from the middle: x couplings 0.105 and 0.045 fF on both lines, SAE 0.119 and 0.117 fF |
+| The same-path crossover tripped at +9.0 mV at tt and +14.9 mV at ff_hot | ln's poly over the field coupled 0.034 fF more to VDD and 0.066 fF more to VSS than lp's Metal1 above it; a 0.1 fF capacitor from lp to VSS added to the extracted netlist brought the trip to 0, +2.9 and +3.0 mV at tt, ff_hot and ss_cold | lp carries poly over the field on its own gates (BN2's pad drawn down to 2.20 um, N1's gate 0.25 um wider between the rows): 0.0, 3.0 and 3.0 mV at tt, ff_hot and ss_cold (sense_systematic, signoff sim of the sa bench without mismatch) |
+| BL had 0.115 fF less wiring and 0.09 um2 less junction than BLB (extraction) | the 16 rows are mirrored in pairs, so BLB's contacts at rows 0 and 15 lie on the array's edges, each with one access device, while every BL contact is shared by two | an end row under row 0, its wordline and q at VSS, shares row 0's BLB contact: each line has eight shared contacts and one at an end, 17 access devices and 1.555 um2 of junction; wiring 9.16 against 9.13 fF |
+| A D edge moved the floating bitlines of a column 44 to 55 mV apart (design review) | the data-gated device of each pull-down stack had its drain on the bitline, and D's strap and pad ran under BLB: BLB to D 0.220 fF, BL to D 0.027 fF, BL to DB 0.109 fF | the WE device on the bitline side of both stacks, off in a read; the stacks moved under their bitlines with the data gates inside them, so that neither D nor DB crosses a bitline: BLB to D 0.121 fF, BL to D 0.027 fF, BL to DB 0.014 fF, BLB to DB 0.054 fF; the pins table holds D through the CLK-high half of P(w) |
+| signoff refused the sense_systematic figure at tt, 0.0069 mV, as "not printed in mV" | the middle of the two thresholds, each on a 6 mV grid, lands near zero when the trip point does | the sa bench lists systematic_mv in as_printed |
 
 ## Energy per access
 
