@@ -11,7 +11,7 @@ T {tail: SAE starts the decision} 340 540 0 0 0.3 0.3 {layer=11}
 T {input pair 1.5u/0.2u, side by side with dummies in the layout} -100 400 0 0 0.3 0.3 {layer=11}
 T {latch pairs at L = 0.3u: at 0.13u their mismatch set the offset} 160 -120 0 0 0.3 0.3 {layer=11}
 T {offset mean + 3 sigma 38 to 65 mV over the five corners (sa bench, CI run of commit 88d0870, 30 samples, schematic)} 160 -96 0 0 0.3 0.3 {layer=11}
-T {on the drawn column 65.2 mV at tt and 79.1 mV at ff_hot, trip point without mismatch 3 mV at most (sa bench, signoff sim, commit 10f8cf4)} 160 -72 0 0 0.3 0.3 {layer=11}
+T {on the drawn column 55.3 to 79.1 mV over the five corners, trip point without mismatch 3 mV at most (sa bench, signoff sim, commit 10f8cf4)} 160 -72 0 0 0.3 0.3 {layer=11}
 T {reset high while SAE is low} -100 -136 0 0 0.3 0.3 {layer=11}
 T {buffers N 0.3u, P 0.15u switch low: both latch nodes dip together} 980 -120 0 0 0.3 0.3 {layer=11}
 T {before one recovers, and a mid-rail switch point set and cleared the latch at once (ff_hot)} 980 -96 0 0 0.3 0.3 {layer=11}

@@ -41,12 +41,15 @@ doc/datasheet.md.
 | WEN | in | 1 for a write, 0 for a read, sampled with CEN |
 | WLW[1:0] | in | wordline width in phases: 1, 2 or 3; 0 acts as 2 |
 | A[3:0] | in | row address |
-| D[15:0] | in | write data |
+| D[15:0] | in | write data; held through the CLK-high half of P(w) |
 | Q[15:0] | out | read data, held until the next read's sense |
 | VDD, VSS | supply | one supply for array, periphery and sequencer |
 
-A and D must be stable from before the P7 edge to the end of the wordline window, and may change in
-phases P(w+1) to P6. Back-to-back accesses meet this at 100 MHz.
+A must be stable from before the P7 edge to the end of the wordline window, and may change in
+phases P(w+1) to P6. D must be stable from before the P7 edge through the CLK-high half of P(w), in
+which SAE senses a read, and may change from the falling CLK edge in P(w) to P6: an edge on D reaches
+the floating bitlines of its column through the write driver's wiring. Back-to-back accesses meet
+both at 100 MHz.
 
 ## Access timing
 
@@ -64,12 +67,18 @@ after the P7 edge, which is why the clock may stop only after an idle P7 edge.
 
 ## Layout
 
-The column is 5.20 um wide and 39.0 um tall between its rail centres, 202.8 um2 or 12.7 um2 a bit;
+The column is 5.20 um wide and 40.53 um tall between its rail centres, 210.8 um2 or 13.2 um2 a bit;
 signoff reports its bounding box, with the well and rail overhang shared with a neighbour, as
-225.5 um2. The bitcell is 5.20 by 1.18 um (6.1 um2), drawn under the kit's ordinary logic rules,
+234.2 um2. The bitcell is 5.20 by 1.18 um (6.1 um2), drawn under the kit's ordinary logic rules,
 mirrored in pairs of rows that share their contacts, with substrate and well ties on every row edge.
+An end row under row 0, its wordline and one storage node held at VSS, shares row 0's BLB contact,
+so that BL and BLB each have one unshared contact at an end of the array and 17 access devices.
 BL and BLB run on Metal2 from the cells to the sense amplifier's input pair, which sits side by side
-with dummies at both ends; wordlines and the control lines cross on Metal3.
+with dummies at both ends; wordlines and the control lines cross on Metal3. The sense amplifier and
+the write driver's pull-down stacks are mirror images about the column's middle: the latch's two
+cross-coupling lines change tracks in a crossover in the middle, where ln passes under lp on a short
+poly line and lp carries as much poly over the field on its own gates; each write stack has its WE
+device on the bitline side and its data gate inside the bitlines.
 
 ![The drawn column, cells at the top, then precharge, write driver, sense amplifier, latch and output buffer](doc/col16_layout.png)
 
@@ -81,9 +90,10 @@ after it types out these tables, the datasheet's tables and plots, and changes n
 the specification names. The tables are typed out of signoff's spec/values.csv by scripts/results_table.py; "from"
 says whether a row ran on the extracted column or only on schematics. read_access, read_access_1ph,
 dnm_pulse and every macro bench run on the extracted column, with the decoder, line drivers and
-sequencer as schematics; read_snm, write_margin and sense_offset run on the schematic cell and sense
-amplifier, as the specification asks. read_snm and sense_offset give the judged side of mean and 3
-sigma over 30 fixed-seed mismatch samples.
+sequencer as schematics; read_snm and write_margin run on the schematic cell, as the specification
+asks. In that run sense_offset ran on the schematic sense amplifier; it now runs on the drawn column
+(below the table). read_snm and sense_offset give the judged side of mean and 3 sigma over 30
+fixed-seed mismatch samples.
 
 The macro (signoff/gombit.toml):
 
@@ -178,6 +188,63 @@ above):
 |---|---|---|---|---|---|
 | func.t_clk_wlen_ns | 0.5222 | 0.7685 | 0.3771 | 0.6027 | 0.666 |
 <!-- end of figures -->
+
+### Sense path on the drawn column
+
+The sa bench drives the drawn column's own BL and BLB ports, each through 1 kohm from a source whose
+split steps up by 6 mV a sense cycle from -138 to +138 mV around VDD - 150 mV and back down, with
+the wordlines low, precharge off, WE low and D held; SAE comes from the macro's two line drivers into
+the column and 15 other columns' load, and Q drives 10 fF and a kit inverter. signoff simulates the
+column's extraction, with the line drivers and the load inverter as schematics. sense_systematic
+is the trip point without mismatch, the middle of the two thresholds (within 3 mV of it); this deck
+on the column before this redraw (commit d709065's layout and schematics) gives the first line. Development
+runs, `signoff sim signoff/gombit.toml sa --corner X --samples 0` at commit 10f8cf4, in mV:
+
+| layout | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| commit d709065 | -15.0 | -3.0 | -23.9 | -9.0 | -12.0 |
+| this column | 0.0 | 3.0 | 3.0 | 0.0 | 0.0 |
+
+With the row's 30 fixed-seed samples (`signoff sim signoff/gombit.toml sa --corner X`, same
+commit) sense_offset, mean + 3 sigma of the worse threshold, against the 100 mV row, with the
+trip point's sigma beside it, in mV:
+
+| | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| sense_offset, drawn column | 65.2 | 62.4 | 79.1 | 55.3 | 67.5 |
+| sigma of the trip point | 22.8 | 17.7 | 29.0 | 18.6 | 23.5 |
+| sense_offset, schematic (table above) | 51.1 | 38.4 | 65.3 | 38.4 | 51.6 |
+
+The same deck with the column's schematic (`--schematic`, tt) gives 47.2 mV and a trip-point sigma
+of 16.4 mV, so the drawn column's parasitics, not the new bench, widen the spread by about 40%; the
+cause was not looked into further. One sample takes 23 to 27 s on one core, so the row's 150 runs
+take about 3,700 CPU-seconds in CI, where the schematic bench took about 7 s a run.
+
+The extracted couplings of the sense path, in fF, before and after (commit d709065's column and
+this one, `signoff extract signoff/col16.toml col16`):
+
+| coupling | before | after |
+|---|---|---|
+| ln to x1 and x2, lp to x1 and x2 | 0.138, 0.077 | 0.149, 0.159 |
+| ln to VDD, lp to VDD | 0.330, 0.494 | 0.413, 0.404 |
+| ln to VSS, lp to VSS | 0.313, 0.252 | 0.434, 0.398 |
+| ln to SAE, lp to SAE | 0.145, 0.134 | 0.117, 0.125 |
+| BL, BLB wiring in all | 8.87, 8.98 | 9.16, 9.13 |
+| BL to D, BLB to D | 0.027, 0.220 | 0.027, 0.121 |
+| BL to D's complement, BLB to it | 0.106, 0.074 | 0.014, 0.054 |
+| BL to WE's complement, BLB to it | 0.187, 0.090 | 0.171, 0.090 |
+
+A D edge onto the precharged, floating bitlines of the column alone (a development deck at tt: precharge
+released through a line driver, D through a kit buffer, no wordline) moved them 44 and 55 mV apart
+before and 5.3 and 5.7 mV apart after. The access bench moves D at the falling CLK edge
+in P1 of its one-phase read, while SAE is still high; at tt (`signoff sim signoff/gombit.toml access
+--corner tt`, same commit, 311 s) access_data is 0 bits, read_access 3.244 ns, read_access_1ph
+1.987 ns, access_wl_glitch 9.7 mV and access_we_glitch 16.4 mV, against 3.223 and 1.968 ns in the
+table above: the column grew by 1.53 um (the end row and 0.35 um in the sense amplifier) and SAE
+takes 6.75 fF a column instead of about 5.8 (clock to SAE 0.230 against 0.222 ns). At ss_cold (same
+command, 274 s) access_data is 0 bits, read_access 3.713 ns, read_access_1ph 2.446 ns (2.424 ns in
+the table, against the 2.5 ns stretch row), access_wl_glitch 17.5 mV and access_we_glitch 16.5 mV.
+The other three corners of the access bench were not run here.
 
 ### Model, logic and flow
 
