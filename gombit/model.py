@@ -17,8 +17,8 @@ ROOT = Path(__file__).absolute().parents[1]
 MODEL_SOURCES = [ROOT / "model" / "gombit_model.sv", ROOT / "model" / "gombit_read_tb.sv", ROOT / "rtl" / "gombit_ctrl.sv"]
 MODEL_TOP = "gombit_read_tb"
 STDCELLS = "libs.ref/sg13g2_stdcell"
-# the sequencer's netlist in the periphery block and the transistor read
-SEQUENCER_NETLIST = "build/ctrl/gombit_ctrl.spice"
+# the routed sequencer in the periphery block and the transistor read, as in the macro benches
+SEQUENCER_NETLIST = "build/flow/gombit_ctrl.spice"
 PHASE = decks.PHASE
 FAR_ROW = 15
 # SAE fires this long after the wordline's 50% rise in the column block's reads, one read of each
@@ -32,9 +32,10 @@ PROBE_UA, PROBE_NS = 2.0, 2.0
 CYCLE_NS = 8.0
 # critical pulse widths (ns) with the bisection's bracket (uA) and steps
 PULSE_WIDTHS = ((0.5, 400.0, 11), (3.0, 200.0, 12), (20.0, 200.0, 10))
-# The sense amplifier bench's offset, mean + 3 sigma over its 30 fixed-seed samples, at each corner
-# (signoff run of commit a04ec46). The model bench does not rerun those 30 samples.
-SENSE_OFFSET_MV = {"tt": 51.12, "ss_cold": 38.39, "ff_hot": 65.31, "sf_cold": 38.43, "fs_hot": 51.57}
+# The sense amplifier bench's offset on the drawn column, mean + 3 sigma over its 30 fixed-seed
+# samples, at each corner (signoff sim of the sa bench at commit 10f8cf4). The model bench does not
+# rerun those 30 samples.
+SENSE_OFFSET_MV = {"tt": 65.2, "ss_cold": 62.4, "ff_hot": 79.1, "sf_cold": 55.3, "fs_hot": 67.5}
 NGSPICE_ERROR = dnm.NGSPICE_ERROR
 PWL_WARNING = re.compile(r"non-increasing PWL", re.I)
 PARAMETER_LINE = re.compile(r"^gombit_model parameter (\w+): (\S+)$", re.M)

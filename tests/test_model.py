@@ -244,10 +244,11 @@ def simulator(tmp_path):
 def test_read_deck_takes_the_named_sequencer_netlist(simulator, monkeypatch):
     lines = model.macro_deck(simulator, model.read_plan())
     assert f'.include "{model.ROOT / model.SEQUENCER_NETLIST}"' in lines
-    monkeypatch.setattr(model, "SEQUENCER_NETLIST", "build/flow/gombit_ctrl.spice")
+    assert model.SEQUENCER_NETLIST == "build/flow/gombit_ctrl.spice"
+    monkeypatch.setattr(model, "SEQUENCER_NETLIST", "build/other/gombit_ctrl.spice")
     lines = model.macro_deck(simulator, model.read_plan())
-    assert f'.include "{model.ROOT / "build/flow/gombit_ctrl.spice"}"' in lines
-    assert not any(line.endswith('build/ctrl/gombit_ctrl.spice"') for line in lines)
+    assert f'.include "{model.ROOT / "build/other/gombit_ctrl.spice"}"' in lines
+    assert not any(line.endswith('build/flow/gombit_ctrl.spice"') for line in lines)
 
 
 def test_read_deck_splits_by_polarity():
