@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before any circuit existed (DR-1 to DR-12), a second reading of the plan
 against the specification added R2-1 and R2-2, and the first landing was reviewed by its netlists,
-decks and short simulations of one column or one block (DR-13 to DR-23), and the drawn column by
-its extraction (DR-24, DR-25). Each finding below names the bench, test or run that covers it, and
+decks and short simulations of one column or one block (DR-13 to DR-23), and the landing of the
+drawn column, the timed model and the flow by the same means (DR-24 to DR-36). Each finding below names the bench, test or run that covers it, and
 its status is the state of the project in this commit.
 "Later work" means the part that would show it is not built yet, and it stands on the pending list
 (signoff/pending).
@@ -268,3 +268,54 @@ its status is the state of the project in this commit.
        (the comparison fails on a stale, missing or extra value)
      - built; the offset is the sense amplifier bench's figure from the CI run of commit a04ec46,
        typed into the model bench, since the bench does not rerun its 30 mismatch samples
+   * - DR-31
+     - The routed sequencer's failed operating point at ss_cold was blamed on the routed netlist; it
+       is KLU's dependence on the order of the netlist's lines
+     - high
+     - the gate-level decks skip Newton, gmin and source stepping and take ngspice's transient
+       operating point from the reset state (RST_N low, the flip-flops started at their reset values
+       by .ic); the sense enable taps y_b, WLEN keeps its gate, and the sequencer is placed at 70%
+       utilization, which leaves one repair buffer where there were three
+     - development runs of a shuffled routed netlist at ss_cold under KLU (scripts/shuffle_netlist.py,
+       seeds 1 to 3 on the access deck and 1 to 10 on the sequencer alone, doc/failures.md); the
+       access, energy, standby and model benches on the routed netlist at every corner in CI
+     - built
+   * - DR-32
+     - The flow can route a stale synthesized netlist
+     - medium
+     - flow/run.sh synthesizes the RTL in the same run before it places and routes
+     - the flow bench, which runs flow/run.sh whole
+     - built
+   * - DR-33
+     - The sense gate is sg13g2_lgcp_1, which the kit marks dont_use, with no reason given
+     - low
+     - the RTL states the reason beside the instance; `make cell-timing` compares a transistor run of
+       the cell with its Liberty at the slow and fast corners
+     - doc/cell_timing.md: CLK to GCLK within 1 ps at slow and 2 to 3 ps faster at fast; the rising
+       GATE setup in the Liberty is 32 ps (slow) and 12 ps (fast) shorter than a transistor
+       criterion, which the flow's 0.100 ns slack on that path covers
+     - built
+   * - DR-34
+     - The documents contradicted their own labels: tables said schematic where the extracted column
+       ran, an unmet row was shown unmarked, plots named a machine path and a date, the area counted
+       bounding boxes, and `make sim` ran the whole flow before any bench
+     - medium
+     - the results tables carry a verdict column and name the extracted column where a bench
+       simulates it; plots name the commit of their run; the datasheet's area counts column frames;
+       the datasheet says why two benches give different CLK to SAE steps; `make sim` builds only
+       what its bench reads
+     - tests/test_results_table.py; the README and the datasheet typed out from one CI run
+     - built
+   * - DR-35
+     - The bitcell is 5.20 by 1.18 um, twice the kit's and 1.6 times what logic rules allow
+     - medium
+     - a thin cell with the same devices, and the column redrawn at its pitch
+     - the drawn macro's DRC, LVS and area
+     - open: the drawn macro is later work
+   * - DR-36
+     - A read swings its bitline fully (1.19 V at tt even with the one-phase wordline), 27% of the
+       array's energy
+     - low
+     - none in the phase-timed modes; the replica-bitline self-timed mode takes it
+     - the energy bench's split
+     - open: the self-timed mode is later work

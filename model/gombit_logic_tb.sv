@@ -380,6 +380,18 @@ module gombit_logic_tb;
         read_row(9, 2);
         read_row(11, 2);
 
+        // D may move at the falling CLK edge in P(w) of a read, once SAE has
+        // sensed, but not in a write, whose wordline and WE are still up then
+        read_row(10, 1);
+        plan_move(1, 0.63, 4'd10, 16'hc0de);
+        read_row(4, 2);
+        plan_move(2, 0.63, 4'd4, 16'h0bad);
+        write_row(10, 16'ha5a5, 1);
+        plan_expect_x = 1'b1;
+        plan_x_rows = 16'h0400;
+        plan_move(1, 0.63, 4'd10, 16'h5a5a);
+        read_row(10, 2);
+
         // Legal moves right after the window
         read_row(7, 1);
         plan_move(2, 0.1, 4'd8, 16'hdead);

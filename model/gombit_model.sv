@@ -270,7 +270,18 @@ module gombit_core_model (
         clk_watch <= #(2.0 * (t_phase > 0.0 ? t_phase : phase_ns)) clk_edges;
     end
 
+    // A read has sensed once CLK falls with SAE up at the far sense amplifier;
+    // from then on D may move (the pins table holds it through the CLK-high
+    // half of P(w) in a read), while A and a write's D stay held
+    bit read_sensed = 1'b0;
+
+    always @(negedge CLK)
+        if (window_open && !access_write && sae_far === 1'b1)
+            read_sensed = 1'b1;
+
     always @(A or D) begin
+        bit address_moved;
+        address_moved = (A !== address_before);
         t_input_change = $realtime;
         rows_since_edge |= row_mask(A);
         rows_since_previous |= row_mask(A);
@@ -279,7 +290,7 @@ module gombit_core_model (
             rows_since_previous |= row_mask(address_before);
         end
         address_before = A;
-        if (window_open) begin
+        if (window_open && (address_moved || access_write || !read_sensed)) begin
             window_rows |= row_mask(A);
             break_window();
         end
@@ -302,6 +313,7 @@ module gombit_core_model (
     always @(posedge wlen_line) begin
         window_open = 1'b1;
         window_broken = 1'b0;
+        read_sensed = 1'b0;
         access_write = (WE === 1'b1);
         window_rows = rows_since_previous;
         if (t_input_change >= t_clk_previous)

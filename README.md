@@ -41,15 +41,16 @@ doc/datasheet.md.
 | WEN | in | 1 for a write, 0 for a read, sampled with CEN |
 | WLW[1:0] | in | wordline width in phases: 1, 2 or 3; 0 acts as 2 |
 | A[3:0] | in | row address |
-| D[15:0] | in | write data; held through the CLK-high half of P(w) |
+| D[15:0] | in | write data; held through the CLK-high half of P(w) in a read and through P(w) in a write |
 | Q[15:0] | out | read data, held until the next read's sense |
 | VDD, VSS | supply | one supply for array, periphery and sequencer |
 
 A must be stable from before the P7 edge to the end of the wordline window, and may change in
-phases P(w+1) to P6. D must be stable from before the P7 edge through the CLK-high half of P(w), in
-which SAE senses a read, and may change from the falling CLK edge in P(w) to P6: an edge on D reaches
-the floating bitlines of its column through the write driver's wiring. Back-to-back accesses meet
-both at 100 MHz.
+phases P(w+1) to P6. In a read, D must be stable from before the P7 edge through the CLK-high half
+of P(w), in which SAE senses, and may change from the falling CLK edge in P(w) to P6: an edge on D
+reaches the floating bitlines of its column through the write driver's wiring. In a write, D is held
+as A is, since the wordline and WE are still up after the falling edge in P(w). Back-to-back accesses
+meet both at 100 MHz.
 
 ## Access timing
 

@@ -39,7 +39,7 @@ stopped the read there altogether (doc/failures.md), so a clock whose high half 
 | WEN | in | 1 for a write, 0 for a read, sampled with CEN |
 | WLW[1:0] | in | wordline width in phases: 1, 2 or 3; 0 acts as 2; sampled with CEN |
 | A[3:0] | in | row address |
-| D[15:0] | in | write data; held through the CLK-high half of P(w) |
+| D[15:0] | in | write data; held through the CLK-high half of P(w) in a read and through P(w) in a write |
 | Q[15:0] | out | read data, held until the next read's sense |
 | VDD, VSS | supply | one supply for the array, the periphery and the sequencer |
 
@@ -51,14 +51,18 @@ holds the bitlines at VDD.
 
 A must be stable from before the P7 edge that samples CEN to the end of the wordline and write
 window, the edge that opens P(w), where w is the wordline width, and may change in phases P(w+1) to
-P6. D must be stable from before the P7 edge through the CLK-high half of P(w), in which SAE senses a
-read, and may change from the falling CLK edge in P(w) to P6. An edge on D couples into both
+P6. In a read, D must be stable from before the P7 edge through the CLK-high half of P(w), in which
+SAE senses, and may change from the falling CLK edge in P(w) to P6. In a write, D is held as A is,
+since the far wordline and WE fall 0.7 to 1.1 ns after the P(w) edge, after the falling CLK edge
+at most corners. An edge on D couples into both
 floating bitlines of its column through the write driver's wiring (0.03 fF to BL and 0.12 fF to BLB
 from D, 0.01 and 0.05 fF from its complement, in the extraction), so it is kept out of the sense
 window. Back-to-back accesses at 100 MHz meet both windows. The access bench moves D at the falling
 CLK edge in P1 of a one-phase read, the earliest this allows, while SAE is still high. The timed
-model sets Q and the accessed rows to X when the window is broken; it checks D against the end of
-the wordline window, not against the falling edge in P(w).
+model sets Q and the accessed rows to X when the window is broken: it checks A, and a write's D,
+until the far wordline and WE are down, and a read's D until the falling CLK edge after SAE has
+reached the far sense amplifier. The logic bench moves D at that edge in a one-phase and a two-phase
+read, which must read correctly, and in a one-phase write, which must leave the row unknown.
 
 ### Stopping the clock
 
