@@ -112,7 +112,7 @@ readme:
 	python3 scripts/bench_figures.py $(SIGNOFF_RUNS)/gombit/spec access t_clk_wlen_ns t_clk_wl_ns t_clk_sae_ns t_clk_wl_fall_ns split_wlw2_mv split_wlw1_mv --readme README.md
 	python3 scripts/bench_figures.py $(SIGNOFF_RUNS)/gombit/spec func t_clk_wlen_ns --readme README.md
 	python3 scripts/bench_figures.py $(SIGNOFF_RUNS)/gombit/spec model $(MODEL_FIGURES) --readme README.md
-	python3 scripts/bench_figures.py $(SIGNOFF_RUNS)/gombit/spec func access droop energy standby clockstop model --seconds --readme README.md
+	python3 scripts/bench_figures.py $(SIGNOFF_RUNS)/gombit/spec func func_inverse access droop energy standby clockstop model --seconds --readme README.md
 	python3 scripts/results_table.py signoff/gombit.toml $(SIGNOFF_RUNS)/gombit/spec/values.csv --readme doc/datasheet.md
 	python3 scripts/results_table.py signoff/col16.toml $(SIGNOFF_RUNS)/col16/spec/values.csv --readme doc/datasheet.md
 	python3 scripts/bench_figures.py $(SIGNOFF_RUNS)/gombit/spec access t_clk_wlen_ns t_clk_wl_ns t_clk_sae_ns t_clk_wl_fall_ns split_wlw2_mv split_wlw1_mv --readme doc/datasheet.md
