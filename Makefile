@@ -30,13 +30,16 @@ $(VENV)/ready: requirements.txt
 	@touch $@
 
 # Type out the macro decks, which are committed beside their generator; the
-# gate-level decks start the routed sequencer's flip-flops, named from its netlist
+# gate-level decks start the routed sequencer's flip-flops, named from its netlist;
+# the sense threshold bench from its own writer
 decks: venv $(FLOW_BUILD)/gombit_ctrl.spice
 	$(PYTHON) benches/make_decks.py benches
+	$(PYTHON) -m gombit.sa benches/sa.sp
 
 # Fail when a committed deck differs from what the generator writes
 decks-check: venv $(FLOW_BUILD)/gombit_ctrl.spice
 	$(PYTHON) benches/make_decks.py --check benches
+	$(PYTHON) -m gombit.sa --check benches/sa.sp
 
 # Draw the column
 layout: build/layout/col16.gds

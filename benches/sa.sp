@@ -4,18 +4,68 @@ Gombit sense threshold on the drawn column
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
 
-* the column's own bitlines: the split ramps up by 6 mV a sense cycle from -138 to +138 mV, then
-* back down, around VDD - 150 mV, each line fed through 1 kohm into the column's BL or BLB port
-.param vcm={vdd-0.15}
-vinp inp_src 0 pwl(0 {vcm-0.069} 10n {vcm-0.069} 67.5n {vcm+0.069} 72.5n {vcm+0.069} 130n {vcm-0.069})
+* the column's own bitlines around VDD - 150 mV, each line fed through 1 kohm into the column's BL
+* or BLB port; the split of each trial's decisive sense (-138 mV on the way up, +138 mV on
+* the way down), and 50 ps edges into and out of the trial's slot, whose split the
+* control section sets
+vcm cm 0 {vdd-0.15}
+vinp inp_src cm pwl(0n -0.069
++ 1.15n -0.069 1.2n -0.069 2.65n -0.069 2.7n -0.069
++ 4.15n -0.069 4.2n -0.069 5.65n -0.069 5.7n -0.069
++ 7.15n -0.069 7.2n -0.069 8.65n -0.069 8.7n -0.069
++ 10.15n -0.069 10.2n -0.069 11.65n -0.069 11.7n -0.069
++ 13.15n -0.069 13.2n -0.069 14.65n -0.069 14.7n -0.069
++ 16.15n -0.069 16.2n -0.069 17.65n -0.069 17.7n -0.069
++ 19.15n -0.069 19.2n -0.069 20.65n -0.069 20.7n -0.069
++ 22.15n -0.069 22.2n -0.069 23.65n -0.069 23.7n -0.069
++ 25.15n -0.069 25.2n -0.069 26.65n -0.069 26.7n -0.069
++ 28.15n -0.069 28.2n -0.069 29.65n -0.069 29.7n -0.069
++ 31.15n -0.069 31.2n -0.069 32.65n -0.069 32.7n 0.069
++ 34.15n 0.069 34.2n 0.069 35.65n 0.069 35.7n 0.069
++ 37.15n 0.069 37.2n 0.069 38.65n 0.069 38.7n 0.069
++ 40.15n 0.069 40.2n 0.069 41.65n 0.069 41.7n 0.069
++ 43.15n 0.069 43.2n 0.069 44.65n 0.069 44.7n 0.069
++ 46.15n 0.069 46.2n 0.069 47.65n 0.069 47.7n 0.069
++ 49.15n 0.069 49.2n 0.069 50.65n 0.069 50.7n 0.069
++ 52.15n 0.069 52.2n 0.069 53.65n 0.069 53.7n 0.069
++ 55.15n 0.069 55.2n 0.069 56.65n 0.069 56.7n 0.069
++ 58.15n 0.069 58.2n 0.069 59.65n 0.069 59.7n 0.069
++ 61.15n 0.069 61.2n 0.069 62.65n 0.069 62.7n 0.069
++ 64.15n 0.069 64.2n 0.069 65.65n 0.069 65.7n 0.069)
 rinp inp_src bl 1k
-vinn inn_src 0 pwl(0 {vcm+0.069} 10n {vcm+0.069} 67.5n {vcm-0.069} 72.5n {vcm-0.069} 130n {vcm+0.069})
+vinn inn_src cm pwl(0n 0.069
++ 1.15n 0.069 1.2n 0.069 2.65n 0.069 2.7n 0.069
++ 4.15n 0.069 4.2n 0.069 5.65n 0.069 5.7n 0.069
++ 7.15n 0.069 7.2n 0.069 8.65n 0.069 8.7n 0.069
++ 10.15n 0.069 10.2n 0.069 11.65n 0.069 11.7n 0.069
++ 13.15n 0.069 13.2n 0.069 14.65n 0.069 14.7n 0.069
++ 16.15n 0.069 16.2n 0.069 17.65n 0.069 17.7n 0.069
++ 19.15n 0.069 19.2n 0.069 20.65n 0.069 20.7n 0.069
++ 22.15n 0.069 22.2n 0.069 23.65n 0.069 23.7n 0.069
++ 25.15n 0.069 25.2n 0.069 26.65n 0.069 26.7n 0.069
++ 28.15n 0.069 28.2n 0.069 29.65n 0.069 29.7n 0.069
++ 31.15n 0.069 31.2n 0.069 32.65n 0.069 32.7n -0.069
++ 34.15n -0.069 34.2n -0.069 35.65n -0.069 35.7n -0.069
++ 37.15n -0.069 37.2n -0.069 38.65n -0.069 38.7n -0.069
++ 40.15n -0.069 40.2n -0.069 41.65n -0.069 41.7n -0.069
++ 43.15n -0.069 43.2n -0.069 44.65n -0.069 44.7n -0.069
++ 46.15n -0.069 46.2n -0.069 47.65n -0.069 47.7n -0.069
++ 49.15n -0.069 49.2n -0.069 50.65n -0.069 50.7n -0.069
++ 52.15n -0.069 52.2n -0.069 53.65n -0.069 53.7n -0.069
++ 55.15n -0.069 55.2n -0.069 56.65n -0.069 56.7n -0.069
++ 58.15n -0.069 58.2n -0.069 59.65n -0.069 59.7n -0.069
++ 61.15n -0.069 61.2n -0.069 62.65n -0.069 62.7n -0.069
++ 64.15n -0.069 64.2n -0.069 65.65n -0.069 65.7n -0.069)
 rinn inn_src blb 1k
+
+* the sense clock: the decisive sense and the trial sense of each trial, 1.5 ns apart: SAE high
+* for the CLK-high half of the macro's 1.25 ns phase, low 0.25 ns longer, so that the bitlines
+* settle at the trial's split
+vclk clk_src 0 pulse(0 {vdd} 0.2n 50p 50p 0.575n 1.5n)
+rclk clk_src clk 100
 
 * sense enable: the CLK-high half of each 1.25 ns phase, through the two line drivers in parallel
 * that drive SAE in the macro
-vclk clk_src 0 pulse(0 {vdd} 0.6n 50p 50p 0.575n 1.25n)
-rclk clk_src clk 100
 xdsae clk sae vdd 0 drv
 xdsae2 clk sae vdd 0 drv
 * the other 15 columns on the SAE line: 6.75 fF each, the charge one drawn column's SAE pin takes
@@ -44,36 +94,256 @@ xload qload q vdd 0 sg13g2_inv_1
 
 .csparam vtop={vdd}
 .save v(bl) v(blb) v(sae) v(q)
-.tran 0.1n 132.5n
 
 .control
-run
+* bisection on the split in mV over +-138 mV, 9 halvings after the bracket's two ends
+* (0.54 mV), 22 trials of 3 ns in one 66.2 ns transient; a figure is
+* printed only if every trial sensed in its cycle, the latch started from the decisive sense's
+* level, the bitlines settled at the trial's split and Q ended at a rail
 let half = vtop / 2
-let split = v(bl) - v(blb)
+let rail = 0.1 * vtop
+let failed = 0
+let trial = 0
+let pv = @vinp[pwl]
+* a PWL vector holds time, value, time, value: the negative source keeps the times
+let sign = 1 - 2 * (vector(length(pv)) % 2)
 
-* split at the sense edge that set Q, on the way up
-meas tran t_set when v(q)=$&half rise=1 td=8n
-let td_set = t_set - 1n
-meas tran t_sense_set when v(sae)=$&half rise=1 td=$&td_set
-meas tran split_set find split at=$&t_sense_set
+* the way up: Q low from a decisive sense at -138 mV before each trial;
+* the bracket's low end -138 mV must leave Q, its high end +138 mV must turn it over
+let lo = -138
+let hi = 138
+let q_start = 0
+let q_turned = vtop
+let found = -1e+09
+let step = 0
+repeat 11
+  if failed eq 0
+    * set the split of this trial in its two slots, and pause after its Q is read
+    let x = (step eq 0) * lo + (step eq 1) * hi + (step gt 1) * (lo + hi) / 2
+    let i = 8 * trial + 5
+    let pv[i] = x / 2000
+    let i = 8 * trial + 7
+    let pv[i] = x / 2000
+    let nv = pv * sign
+    alter @vinp[pwl] = pv
+    alter @vinn[pwl] = nv
+    let t_dec = 0.2e-9 + trial * 3.0e-9
+    let t_settled = t_dec + 1.5e-9
+    let t_before = t_dec + 1.45e-9
+    let t_after = t_dec + 2.95e-9
+    let t_pause = t_dec + 2.96e-9
+    delete all
+    stop when time > $&t_pause
+    if trial eq 0
+      tran 0.1n 66.2n 0 0.1n
+      set run_plot = $curplot
+    else
+      setplot $run_plot
+      resume
+    end
 
-* and that cleared it, on the way down
-meas tran t_clear when v(q)=$&half fall=1 td=70n
-let td_clear = t_clear - 1n
-meas tran t_sense_clear when v(sae)=$&half rise=1 td=$&td_clear
-meas tran split_clear find split at=$&t_sense_clear
+    * the trial sense's edge and the split there, the split as its clock starts to rise, and Q
+    * before and after it
+    let t_sense = -1e+09
+    meas tran t_sense when v(sae)=$&half rise=1 td=$&t_settled
+    let split_sense = -1e+09
+    let split = (v(bl) - v(blb)) * 1000
+    meas tran split_sense find split at=$&t_sense
+    let split_settled = -1e+09
+    meas tran split_settled find split at=$&t_settled
+    let q_before = -1e+09
+    meas tran q_before find v(q) at=$&t_before
+    let q_after = -1e+09
+    meas tran q_after find v(q) at=$&t_after
+    setplot const
+    let t_sense = {$run_plot}.t_sense
+    let split_sense = {$run_plot}.split_sense
+    let split_settled = {$run_plot}.split_settled
+    let q_before = {$run_plot}.q_before
+    let q_after = {$run_plot}.q_after
 
-* the worse threshold, and the trip point: each threshold lies up to one 6 mV step past it on its own
-* side, so the middle of the two lies within 3 mV of it
-let threshold_up_mv = split_set * 1000
-let threshold_down_mv = split_clear * 1000
-let offset_mv = max(abs(threshold_up_mv), abs(threshold_down_mv))
-let trip_mv = (threshold_up_mv + threshold_down_mv) / 2
-let systematic_mv = abs(trip_mv)
-echo "threshold_up_mv = $&threshold_up_mv"
-echo "threshold_down_mv = $&threshold_down_mv"
-echo "offset_mv = $&offset_mv"
-echo "trip_mv = $&trip_mv"
-echo "systematic_mv = $&systematic_mv"
+    * judge the trial
+    let sensed = (t_sense gt t_settled) * (t_sense lt t_after) * (split_sense gt -5e+08) * (split_settled gt -5e+08) * (q_before gt -5e+08) * (q_after gt -5e+08)
+    let ready = abs(q_before - q_start) le rail
+    let held = abs(q_after - q_start) le rail
+    let turned = abs(q_after - q_turned) le rail
+    let settled = abs(split_settled - x) le 0.05
+    if sensed eq 0
+      echo "sa: the trial at $&x mV on the way up has no sense edge in its cycle or no Q level"
+      let failed = 1
+    else
+      if ready eq 0
+        echo "sa: before the trial at $&x mV on the way up Q is $&q_before V, not the level $&q_start V of a decisive sense"
+        let failed = 1
+      else
+        if settled eq 0
+          echo "sa: the split is $&split_settled mV as the trial sense at $&x mV starts (unsettled or swapped bitlines)"
+          let failed = 1
+        else
+          if (held + turned) eq 0
+            echo "sa: after the trial at $&x mV on the way up Q is $&q_after V, neither held nor turned over"
+            let failed = 1
+          end
+        end
+      end
+    end
+    if failed eq 0
+      echo "sa: trial on the way up at $&x mV, sensed at $&split_sense mV: Q $&q_before to $&q_after V"
+      if step eq 0
+        if turned eq 1
+          echo "sa: the low end of the bracket, $&x mV, turns Q over on the way up"
+          let failed = 1
+        end
+      end
+      if step eq 1
+        if held eq 1
+          echo "sa: the high end of the bracket, $&x mV, leaves Q on the way up"
+          let failed = 1
+        end
+      end
+      if step gt 0
+        if turned eq 1
+          let hi = x
+          let found = split_sense
+        else
+          let lo = x
+        end
+      end
+    end
+  end
+  let step = step + 1
+  let trial = trial + 1
+end
+let threshold_up_mv = found
+
+* the way down: Q high from a decisive sense at +138 mV before each trial;
+* the bracket's low end +138 mV must leave Q, its high end -138 mV must turn it over
+let lo = 138
+let hi = -138
+let q_start = vtop
+let q_turned = 0
+let found = -1e+09
+let step = 0
+repeat 11
+  if failed eq 0
+    * set the split of this trial in its two slots, and pause after its Q is read
+    let x = (step eq 0) * lo + (step eq 1) * hi + (step gt 1) * (lo + hi) / 2
+    let i = 8 * trial + 5
+    let pv[i] = x / 2000
+    let i = 8 * trial + 7
+    let pv[i] = x / 2000
+    let nv = pv * sign
+    alter @vinp[pwl] = pv
+    alter @vinn[pwl] = nv
+    let t_dec = 0.2e-9 + trial * 3.0e-9
+    let t_settled = t_dec + 1.5e-9
+    let t_before = t_dec + 1.45e-9
+    let t_after = t_dec + 2.95e-9
+    let t_pause = t_dec + 2.96e-9
+    delete all
+    stop when time > $&t_pause
+    if trial eq 0
+      tran 0.1n 66.2n 0 0.1n
+      set run_plot = $curplot
+    else
+      setplot $run_plot
+      resume
+    end
+
+    * the trial sense's edge and the split there, the split as its clock starts to rise, and Q
+    * before and after it
+    let t_sense = -1e+09
+    meas tran t_sense when v(sae)=$&half rise=1 td=$&t_settled
+    let split_sense = -1e+09
+    let split = (v(bl) - v(blb)) * 1000
+    meas tran split_sense find split at=$&t_sense
+    let split_settled = -1e+09
+    meas tran split_settled find split at=$&t_settled
+    let q_before = -1e+09
+    meas tran q_before find v(q) at=$&t_before
+    let q_after = -1e+09
+    meas tran q_after find v(q) at=$&t_after
+    setplot const
+    let t_sense = {$run_plot}.t_sense
+    let split_sense = {$run_plot}.split_sense
+    let split_settled = {$run_plot}.split_settled
+    let q_before = {$run_plot}.q_before
+    let q_after = {$run_plot}.q_after
+
+    * judge the trial
+    let sensed = (t_sense gt t_settled) * (t_sense lt t_after) * (split_sense gt -5e+08) * (split_settled gt -5e+08) * (q_before gt -5e+08) * (q_after gt -5e+08)
+    let ready = abs(q_before - q_start) le rail
+    let held = abs(q_after - q_start) le rail
+    let turned = abs(q_after - q_turned) le rail
+    let settled = abs(split_settled - x) le 0.05
+    if sensed eq 0
+      echo "sa: the trial at $&x mV on the way down has no sense edge in its cycle or no Q level"
+      let failed = 1
+    else
+      if ready eq 0
+        echo "sa: before the trial at $&x mV on the way down Q is $&q_before V, not the level $&q_start V of a decisive sense"
+        let failed = 1
+      else
+        if settled eq 0
+          echo "sa: the split is $&split_settled mV as the trial sense at $&x mV starts (unsettled or swapped bitlines)"
+          let failed = 1
+        else
+          if (held + turned) eq 0
+            echo "sa: after the trial at $&x mV on the way down Q is $&q_after V, neither held nor turned over"
+            let failed = 1
+          end
+        end
+      end
+    end
+    if failed eq 0
+      echo "sa: trial on the way down at $&x mV, sensed at $&split_sense mV: Q $&q_before to $&q_after V"
+      if step eq 0
+        if turned eq 1
+          echo "sa: the low end of the bracket, $&x mV, turns Q over on the way down"
+          let failed = 1
+        end
+      end
+      if step eq 1
+        if held eq 1
+          echo "sa: the high end of the bracket, $&x mV, leaves Q on the way down"
+          let failed = 1
+        end
+      end
+      if step gt 0
+        if turned eq 1
+          let hi = x
+          let found = split_sense
+        else
+          let lo = x
+        end
+      end
+    end
+  end
+  let step = step + 1
+  let trial = trial + 1
+end
+let threshold_down_mv = found
+
+* end the transient
+if failed eq 0
+  delete all
+  setplot $run_plot
+  resume
+  setplot const
+end
+
+* the worse threshold, and the trip point, the middle of the two
+if failed eq 0
+  let offset_mv = max(abs(threshold_up_mv), abs(threshold_down_mv))
+  let trip_mv = (threshold_up_mv + threshold_down_mv) / 2
+  let systematic_mv = abs(trip_mv)
+  echo "threshold_up_mv = $&threshold_up_mv"
+  echo "threshold_down_mv = $&threshold_down_mv"
+  echo "offset_mv = $&offset_mv"
+  echo "trip_mv = $&trip_mv"
+  echo "systematic_mv = $&systematic_mv"
+else
+  echo "sa: no figure"
+end
 .endc
 .end
