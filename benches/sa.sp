@@ -10,58 +10,80 @@ rsupply supply vdd 1
 * control section sets
 vcm cm 0 {vdd-0.15}
 vinp inp_src cm pwl(0n -0.069
-+ 1.15n -0.069 1.2n -0.069 2.65n -0.069 2.7n -0.069
-+ 4.15n -0.069 4.2n -0.069 5.65n -0.069 5.7n -0.069
-+ 7.15n -0.069 7.2n -0.069 8.65n -0.069 8.7n -0.069
-+ 10.15n -0.069 10.2n -0.069 11.65n -0.069 11.7n -0.069
-+ 13.15n -0.069 13.2n -0.069 14.65n -0.069 14.7n -0.069
-+ 16.15n -0.069 16.2n -0.069 17.65n -0.069 17.7n -0.069
-+ 19.15n -0.069 19.2n -0.069 20.65n -0.069 20.7n -0.069
-+ 22.15n -0.069 22.2n -0.069 23.65n -0.069 23.7n -0.069
-+ 25.15n -0.069 25.2n -0.069 26.65n -0.069 26.7n -0.069
-+ 28.15n -0.069 28.2n -0.069 29.65n -0.069 29.7n -0.069
-+ 31.15n -0.069 31.2n -0.069 32.65n -0.069 32.7n 0.069
-+ 34.15n 0.069 34.2n 0.069 35.65n 0.069 35.7n 0.069
-+ 37.15n 0.069 37.2n 0.069 38.65n 0.069 38.7n 0.069
-+ 40.15n 0.069 40.2n 0.069 41.65n 0.069 41.7n 0.069
-+ 43.15n 0.069 43.2n 0.069 44.65n 0.069 44.7n 0.069
-+ 46.15n 0.069 46.2n 0.069 47.65n 0.069 47.7n 0.069
-+ 49.15n 0.069 49.2n 0.069 50.65n 0.069 50.7n 0.069
-+ 52.15n 0.069 52.2n 0.069 53.65n 0.069 53.7n 0.069
-+ 55.15n 0.069 55.2n 0.069 56.65n 0.069 56.7n 0.069
-+ 58.15n 0.069 58.2n 0.069 59.65n 0.069 59.7n 0.069
-+ 61.15n 0.069 61.2n 0.069 62.65n 0.069 62.7n 0.069
-+ 64.15n 0.069 64.2n 0.069 65.65n 0.069 65.7n 0.069)
++ 1.2n -0.069 1.25n -0.069 2.75n -0.069 2.8n -0.069
++ 5.2n -0.069 5.25n -0.069 6.75n -0.069 6.8n -0.069
++ 9.2n -0.069 9.25n -0.069 10.75n -0.069 10.8n -0.069
++ 13.2n -0.069 13.25n -0.069 14.75n -0.069 14.8n -0.069
++ 17.2n -0.069 17.25n -0.069 18.75n -0.069 18.8n -0.069
++ 21.2n -0.069 21.25n -0.069 22.75n -0.069 22.8n -0.069
++ 25.2n -0.069 25.25n -0.069 26.75n -0.069 26.8n -0.069
++ 29.2n -0.069 29.25n -0.069 30.75n -0.069 30.8n -0.069
++ 33.2n -0.069 33.25n -0.069 34.75n -0.069 34.8n -0.069
++ 37.2n -0.069 37.25n -0.069 38.75n -0.069 38.8n -0.069
++ 41.2n -0.069 41.25n -0.069 42.75n -0.069 42.8n 0.069
++ 45.2n 0.069 45.25n 0.069 46.75n 0.069 46.8n 0.069
++ 49.2n 0.069 49.25n 0.069 50.75n 0.069 50.8n 0.069
++ 53.2n 0.069 53.25n 0.069 54.75n 0.069 54.8n 0.069
++ 57.2n 0.069 57.25n 0.069 58.75n 0.069 58.8n 0.069
++ 61.2n 0.069 61.25n 0.069 62.75n 0.069 62.8n 0.069
++ 65.2n 0.069 65.25n 0.069 66.75n 0.069 66.8n 0.069
++ 69.2n 0.069 69.25n 0.069 70.75n 0.069 70.8n 0.069
++ 73.2n 0.069 73.25n 0.069 74.75n 0.069 74.8n 0.069
++ 77.2n 0.069 77.25n 0.069 78.75n 0.069 78.8n 0.069
++ 81.2n 0.069 81.25n 0.069 82.75n 0.069 82.8n 0.069
++ 85.2n 0.069 85.25n 0.069 86.75n 0.069 86.8n 0.069)
 rinp inp_src bl 1k
 vinn inn_src cm pwl(0n 0.069
-+ 1.15n 0.069 1.2n 0.069 2.65n 0.069 2.7n 0.069
-+ 4.15n 0.069 4.2n 0.069 5.65n 0.069 5.7n 0.069
-+ 7.15n 0.069 7.2n 0.069 8.65n 0.069 8.7n 0.069
-+ 10.15n 0.069 10.2n 0.069 11.65n 0.069 11.7n 0.069
-+ 13.15n 0.069 13.2n 0.069 14.65n 0.069 14.7n 0.069
-+ 16.15n 0.069 16.2n 0.069 17.65n 0.069 17.7n 0.069
-+ 19.15n 0.069 19.2n 0.069 20.65n 0.069 20.7n 0.069
-+ 22.15n 0.069 22.2n 0.069 23.65n 0.069 23.7n 0.069
-+ 25.15n 0.069 25.2n 0.069 26.65n 0.069 26.7n 0.069
-+ 28.15n 0.069 28.2n 0.069 29.65n 0.069 29.7n 0.069
-+ 31.15n 0.069 31.2n 0.069 32.65n 0.069 32.7n -0.069
-+ 34.15n -0.069 34.2n -0.069 35.65n -0.069 35.7n -0.069
-+ 37.15n -0.069 37.2n -0.069 38.65n -0.069 38.7n -0.069
-+ 40.15n -0.069 40.2n -0.069 41.65n -0.069 41.7n -0.069
-+ 43.15n -0.069 43.2n -0.069 44.65n -0.069 44.7n -0.069
-+ 46.15n -0.069 46.2n -0.069 47.65n -0.069 47.7n -0.069
-+ 49.15n -0.069 49.2n -0.069 50.65n -0.069 50.7n -0.069
-+ 52.15n -0.069 52.2n -0.069 53.65n -0.069 53.7n -0.069
-+ 55.15n -0.069 55.2n -0.069 56.65n -0.069 56.7n -0.069
-+ 58.15n -0.069 58.2n -0.069 59.65n -0.069 59.7n -0.069
-+ 61.15n -0.069 61.2n -0.069 62.65n -0.069 62.7n -0.069
-+ 64.15n -0.069 64.2n -0.069 65.65n -0.069 65.7n -0.069)
++ 1.2n 0.069 1.25n 0.069 2.75n 0.069 2.8n 0.069
++ 5.2n 0.069 5.25n 0.069 6.75n 0.069 6.8n 0.069
++ 9.2n 0.069 9.25n 0.069 10.75n 0.069 10.8n 0.069
++ 13.2n 0.069 13.25n 0.069 14.75n 0.069 14.8n 0.069
++ 17.2n 0.069 17.25n 0.069 18.75n 0.069 18.8n 0.069
++ 21.2n 0.069 21.25n 0.069 22.75n 0.069 22.8n 0.069
++ 25.2n 0.069 25.25n 0.069 26.75n 0.069 26.8n 0.069
++ 29.2n 0.069 29.25n 0.069 30.75n 0.069 30.8n 0.069
++ 33.2n 0.069 33.25n 0.069 34.75n 0.069 34.8n 0.069
++ 37.2n 0.069 37.25n 0.069 38.75n 0.069 38.8n 0.069
++ 41.2n 0.069 41.25n 0.069 42.75n 0.069 42.8n -0.069
++ 45.2n -0.069 45.25n -0.069 46.75n -0.069 46.8n -0.069
++ 49.2n -0.069 49.25n -0.069 50.75n -0.069 50.8n -0.069
++ 53.2n -0.069 53.25n -0.069 54.75n -0.069 54.8n -0.069
++ 57.2n -0.069 57.25n -0.069 58.75n -0.069 58.8n -0.069
++ 61.2n -0.069 61.25n -0.069 62.75n -0.069 62.8n -0.069
++ 65.2n -0.069 65.25n -0.069 66.75n -0.069 66.8n -0.069
++ 69.2n -0.069 69.25n -0.069 70.75n -0.069 70.8n -0.069
++ 73.2n -0.069 73.25n -0.069 74.75n -0.069 74.8n -0.069
++ 77.2n -0.069 77.25n -0.069 78.75n -0.069 78.8n -0.069
++ 81.2n -0.069 81.25n -0.069 82.75n -0.069 82.8n -0.069
++ 85.2n -0.069 85.25n -0.069 86.75n -0.069 86.8n -0.069)
 rinn inn_src blb 1k
 
-* the sense clock: the decisive sense and the trial sense of each trial, 1.5 ns apart: SAE high
-* for the CLK-high half of the macro's 1.25 ns phase, low 0.25 ns longer, so that the bitlines
-* settle at the trial's split
-vclk clk_src 0 pulse(0 {vdd} 0.2n 50p 50p 0.575n 1.5n)
+* the sense clock: a decisive and a trial pulse each trial, 1.5 ns apart, each the CLK-high half of
+* the macro's 1.25 ns phase with 50 ps edges; the next trial's decisive pulse 2.5 ns after
+* the trial pulse, so that Q has settled
+vclk clk_src 0 pwl(0 0
++ 0.2n 0 0.25n {vdd} 0.825n {vdd} 0.875n 0 1.7n 0 1.75n {vdd} 2.325n {vdd} 2.375n 0
++ 4.2n 0 4.25n {vdd} 4.825n {vdd} 4.875n 0 5.7n 0 5.75n {vdd} 6.325n {vdd} 6.375n 0
++ 8.2n 0 8.25n {vdd} 8.825n {vdd} 8.875n 0 9.7n 0 9.75n {vdd} 10.325n {vdd} 10.375n 0
++ 12.2n 0 12.25n {vdd} 12.825n {vdd} 12.875n 0 13.7n 0 13.75n {vdd} 14.325n {vdd} 14.375n 0
++ 16.2n 0 16.25n {vdd} 16.825n {vdd} 16.875n 0 17.7n 0 17.75n {vdd} 18.325n {vdd} 18.375n 0
++ 20.2n 0 20.25n {vdd} 20.825n {vdd} 20.875n 0 21.7n 0 21.75n {vdd} 22.325n {vdd} 22.375n 0
++ 24.2n 0 24.25n {vdd} 24.825n {vdd} 24.875n 0 25.7n 0 25.75n {vdd} 26.325n {vdd} 26.375n 0
++ 28.2n 0 28.25n {vdd} 28.825n {vdd} 28.875n 0 29.7n 0 29.75n {vdd} 30.325n {vdd} 30.375n 0
++ 32.2n 0 32.25n {vdd} 32.825n {vdd} 32.875n 0 33.7n 0 33.75n {vdd} 34.325n {vdd} 34.375n 0
++ 36.2n 0 36.25n {vdd} 36.825n {vdd} 36.875n 0 37.7n 0 37.75n {vdd} 38.325n {vdd} 38.375n 0
++ 40.2n 0 40.25n {vdd} 40.825n {vdd} 40.875n 0 41.7n 0 41.75n {vdd} 42.325n {vdd} 42.375n 0
++ 44.2n 0 44.25n {vdd} 44.825n {vdd} 44.875n 0 45.7n 0 45.75n {vdd} 46.325n {vdd} 46.375n 0
++ 48.2n 0 48.25n {vdd} 48.825n {vdd} 48.875n 0 49.7n 0 49.75n {vdd} 50.325n {vdd} 50.375n 0
++ 52.2n 0 52.25n {vdd} 52.825n {vdd} 52.875n 0 53.7n 0 53.75n {vdd} 54.325n {vdd} 54.375n 0
++ 56.2n 0 56.25n {vdd} 56.825n {vdd} 56.875n 0 57.7n 0 57.75n {vdd} 58.325n {vdd} 58.375n 0
++ 60.2n 0 60.25n {vdd} 60.825n {vdd} 60.875n 0 61.7n 0 61.75n {vdd} 62.325n {vdd} 62.375n 0
++ 64.2n 0 64.25n {vdd} 64.825n {vdd} 64.875n 0 65.7n 0 65.75n {vdd} 66.325n {vdd} 66.375n 0
++ 68.2n 0 68.25n {vdd} 68.825n {vdd} 68.875n 0 69.7n 0 69.75n {vdd} 70.325n {vdd} 70.375n 0
++ 72.2n 0 72.25n {vdd} 72.825n {vdd} 72.875n 0 73.7n 0 73.75n {vdd} 74.325n {vdd} 74.375n 0
++ 76.2n 0 76.25n {vdd} 76.825n {vdd} 76.875n 0 77.7n 0 77.75n {vdd} 78.325n {vdd} 78.375n 0
++ 80.2n 0 80.25n {vdd} 80.825n {vdd} 80.875n 0 81.7n 0 81.75n {vdd} 82.325n {vdd} 82.375n 0
++ 84.2n 0 84.25n {vdd} 84.825n {vdd} 84.875n 0 85.7n 0 85.75n {vdd} 86.325n {vdd} 86.375n 0)
 rclk clk_src clk 100
 
 * sense enable: the CLK-high half of each 1.25 ns phase, through the two line drivers in parallel
@@ -97,7 +119,7 @@ xload qload q vdd 0 sg13g2_inv_1
 
 .control
 * bisection on the split in mV over +-138 mV, 9 halvings after the bracket's two ends
-* (0.54 mV), 22 trials of 3 ns in one 66.2 ns transient; a figure is
+* (0.54 mV), 22 trials of 4 ns in one 88.2 ns transient; a figure is
 * printed only if every trial sensed in its cycle, the latch started from the decisive sense's
 * level, the bitlines settled at the trial's split and Q ended at a rail
 let half = vtop / 2
@@ -127,15 +149,15 @@ repeat 11
     let nv = pv * sign
     alter @vinp[pwl] = pv
     alter @vinn[pwl] = nv
-    let t_dec = 0.2e-9 + trial * 3.0e-9
+    let t_dec = 0.2e-9 + trial * 4.0e-9
     let t_settled = t_dec + 1.5e-9
     let t_before = t_dec + 1.45e-9
-    let t_after = t_dec + 2.95e-9
-    let t_pause = t_dec + 2.96e-9
+    let t_after = t_dec + 3.95e-9
+    let t_pause = t_dec + 3.96e-9
     delete all
     stop when time > $&t_pause
     if trial eq 0
-      tran 0.1n 66.2n 0 0.1n
+      tran 0.1n 88.2n 0 0.1n
       set run_plot = $curplot
     else
       setplot $run_plot
@@ -235,15 +257,15 @@ repeat 11
     let nv = pv * sign
     alter @vinp[pwl] = pv
     alter @vinn[pwl] = nv
-    let t_dec = 0.2e-9 + trial * 3.0e-9
+    let t_dec = 0.2e-9 + trial * 4.0e-9
     let t_settled = t_dec + 1.5e-9
     let t_before = t_dec + 1.45e-9
-    let t_after = t_dec + 2.95e-9
-    let t_pause = t_dec + 2.96e-9
+    let t_after = t_dec + 3.95e-9
+    let t_pause = t_dec + 3.96e-9
     delete all
     stop when time > $&t_pause
     if trial eq 0
-      tran 0.1n 66.2n 0 0.1n
+      tran 0.1n 88.2n 0 0.1n
       set run_plot = $curplot
     else
       setplot $run_plot

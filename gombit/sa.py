@@ -28,22 +28,24 @@ SETTLE_MV = 0.05
 MISSING = -1e9
 
 # one trial (ns from its decisive sense's clock edge): the split moves to the trial's value once the
-# decisive sense's SAE has fallen, the trial sense's clock rises one cycle later, the split moves back
-# once the trial's SAE has fallen, and Q is read just before the next trial's decisive sense. The
-# cycle is the macro's 1.25 ns phase with 0.25 ns more CLK-low time: the bitlines settle through
-# 1 kohm with a time constant of about 45 ps, and a move of up to 276 mV needs some 0.4 ns after SAE
-# has fallen to come within SETTLE_MV
+# decisive sense's SAE has fallen, the trial sense's clock rises 1.5 ns after the decisive one's, the
+# split moves back once the trial's SAE has fallen, and Q is read 2.45 ns after the trial sense's clock
+# edge, just before the next trial's decisive sense. SAE is high for the CLK-high half of the macro's
+# 1.25 ns phase; the decisive and trial senses stand 0.25 ns further apart than two phases, since the
+# bitlines settle through 1 kohm with a time constant of about 45 ps and a move of up to 276 mV needs
+# some 0.4 ns after SAE has fallen to come within SETTLE_MV. At ss_cold a decision within a millivolt
+# of the threshold ends late in the SAE pulse and Q reaches its rail about 1.7 ns after the clock edge.
 CLOCK_START_NS = 0.2
-CYCLE_NS = 1.5
-TRIAL_NS = 2 * CYCLE_NS
-EDGE_NS = 0.05
 HIGH_NS = 0.575
-MOVE_NS = 0.95
+EDGE_NS = 0.05
+CYCLE_NS = 1.5
+TRIAL_NS = 4.0
+MOVE_NS = 1.0
 MOVE_EDGE_NS = 0.05
-BACK_NS = 2.45
+BACK_NS = 2.55
 BEFORE_NS = 1.45
-AFTER_NS = 2.95
-PAUSE_NS = 2.96
+AFTER_NS = 3.95
+PAUSE_NS = 3.96
 STEP_NS = 0.1
 
 
@@ -95,6 +97,18 @@ def schedule():
 def slots(trial):
     """Indices of a trial's two split values in the source's PWL vector (time, value, time, ...)."""
     return 8 * trial + 5, 8 * trial + 7
+
+
+def clock():
+    """The sense clock: a decisive pulse and a trial pulse a trial, one continuation line a trial."""
+    lines = ["vclk clk_src 0 pwl(0 0"]
+    for trial in range(2 * TRIALS):
+        points = []
+        for rise in (CLOCK_START_NS + trial * TRIAL_NS, CLOCK_START_NS + trial * TRIAL_NS + CYCLE_NS):
+            points += [f"{ns(rise)} 0", f"{ns(rise + EDGE_NS)} {{vdd}}", f"{ns(rise + EDGE_NS + HIGH_NS)} {{vdd}}",
+                       f"{ns(rise + 2 * EDGE_NS + HIGH_NS)} 0"]
+        lines.append("+ " + " ".join(points))
+    return lines[:-1] + [lines[-1] + ")"]
 
 
 def pwl(name, node, sign):
@@ -243,10 +257,10 @@ def deck(sense_path=None, title="Gombit sense threshold on the drawn column"):
              *pwl("vinn", "inn_src", -1),
              "rinn inn_src blb 1k",
              "",
-             f"* the sense clock: the decisive sense and the trial sense of each trial, {CYCLE_NS:g} ns apart: SAE high",
-             f"* for the CLK-high half of the macro's 1.25 ns phase, low {CYCLE_NS - 1.25:g} ns longer, so that the bitlines",
-             "* settle at the trial's split",
-             f"vclk clk_src 0 pulse(0 {{vdd}} {ns(CLOCK_START_NS)} {EDGE_NS * 1000:g}p {EDGE_NS * 1000:g}p {ns(HIGH_NS)} {ns(CYCLE_NS)})",
+             f"* the sense clock: a decisive and a trial pulse each trial, {CYCLE_NS:g} ns apart, each the CLK-high half of",
+             f"* the macro's 1.25 ns phase with {EDGE_NS * 1000:g} ps edges; the next trial's decisive pulse {TRIAL_NS - CYCLE_NS:g} ns after",
+             "* the trial pulse, so that Q has settled",
+             *clock(),
              "rclk clk_src clk 100",
              ""]
     lines += column() if sense_path is None else list(sense_path)

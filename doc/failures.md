@@ -57,6 +57,11 @@ Each entry is a failure met while the macro was built, with its cause and the fi
 | BL had 0.115 fF less wiring and 0.09 um2 less junction than BLB (extraction) | the 16 rows are mirrored in pairs, so BLB's contacts at rows 0 and 15 lie on the array's edges, each with one access device, while every BL contact is shared by two | an end row under row 0, its wordline and q at VSS, shares row 0's BLB contact: each line has eight shared contacts and one at an end, 17 access devices and 1.555 um2 of junction; wiring 9.16 against 9.13 fF |
 | A D edge moved the floating bitlines of a column 44 to 55 mV apart (design review) | the data-gated device of each pull-down stack had its drain on the bitline, and D's strap and pad ran under BLB: BLB to D 0.220 fF, BL to D 0.027 fF, BL to DB 0.109 fF | the WE device on the bitline side of both stacks, off in a read; the stacks moved under their bitlines with the data gates inside them, so that neither D nor DB crosses a bitline: BLB to D 0.121 fF, BL to D 0.027 fF, BL to DB 0.014 fF, BLB to DB 0.054 fF; the pins table holds D through the CLK-high half of P(w) |
 | signoff refused the sense_systematic figure at tt, 0.0069 mV, as "not printed in mV" | the middle of the two thresholds, each on a 6 mV grid, lands near zero when the trip point does | the sa bench lists systematic_mv in as_printed |
+| The first cut of the sense threshold bisection, with the trial sense one 1.25 ns phase after the decisive one and the split moved over 50 ps once the decisive sense's SAE had fallen, stopped at the bracket's high end at tt: the split was 138.064 mV as the trial's clock rose, against the trial's 138 mV and the bench's 0.05 mV check (development run of the sa bench without mismatch) | SAE is low for only about 0.4 ns of a 1.25 ns phase; the bitlines settle through 1 kohm with a time constant of about 45 ps, and the falling SAE kicks both lines up by about 12 mV, so a 276 mV move needs some 0.4 ns to come within 0.05 mV. Read at SAE's half rise instead, the split is already moved by the sense amplifier's own kickback (137.93 mV for 138) | the trial sense's clock rises 1.5 ns after the decisive one's, each pulse the CLK-high half of the macro's 1.25 ns phase; each trial checks the split as its clock starts to rise and prints the split at SAE's half rise, as the ramp did |
+| In a development deck of an RC, a PWL corner that `alter` added to a paused transient was stepped over: a 50 ps edge of 200 mV fell inside one 0.1 ns step and the node overshot by 25 mV | ngspice takes a PWL source's breakpoints from the corner times it has when the transient starts | the sense threshold bench writes the corners of all 22 trials into its bitline sources, and its control section alters only the values in each trial's two slots |
+| With the next trial's decisive sense 1.5 ns after the trial sense, the bisection printed no figure at ss_cold: Q stood at 0.75 to 0.97 V of 1.08 V when read 1.45 ns after the trial's clock edge (all 30 samples and the run without mismatch, development deck) | within a few millivolts of the threshold at ss_cold the sense amplifier's output reaches 0.9 V only as SAE falls, the SR latch turns over after that, and Q reaches its rail about 1.7 ns after the clock edge (7.55 mV, no mismatch) | Q is read 2.45 ns after the trial's clock edge and the next decisive sense follows 0.05 ns later, 4 ns a trial; a Q that is at neither rail still voids the run |
+| The ramp deck's up threshold at ss_cold without mismatch, 15.84 mV, was the split of the sense after the one that set Q: Q crossed half supply at 41.904 ns, 1.09 ns after the setting sense's SAE half rise at 40.81 ns, and the deck took the first SAE rise after Q's crossing less 1 ns, the next sense at 42.064 ns, one 6 mV step higher (signoff sim of the ramp deck at commit 44b748f) | near the threshold at ss_cold Q follows its sense by more than the deck's 1 ns window | the bisection judges each trial's Q at a fixed time after its own sense: 7.55 mV up, -5.93 mV down and a trip point of 0.81 mV at ss_cold, where the ramp printed 15.84, -9.83 and 3.00 mV |
+| Against the ramp on the same 30 samples at tt, the bisection's threshold lay beyond the ramp's figure, on the side a ramp cannot give, by more than its own 0.54 mV resolution in 4 samples: up 22.59 against 21.49 mV (sample 12) and 42.02 against 39.52 mV (sample 24), down 7.03 against 8.49 mV (sample 13) and -4.31 against -3.53 mV (sample 1); two development versions of the bisection, 3 and 4 ns a trial, differed by up to 1.08 mV on the same samples | the sense amplifier remembers its previous senses across a phase. Sample 12 with the ramp's splits held still at each sense set Q at 21.57 mV, as the ramp did; in 0.5 mV steps 1.5 ns apart, each sense just above the last, Q was set at 21.96, cleared at 22.44 and set again at 23.47 mV; after a sense at -138 mV it held at 22.05 and was set at 22.59 mV (development decks on the sample's netlist) | none in the sense amplifier, whose memory moves a threshold by up to about 2.5 mV against the row's 100 mV. The bench keeps the decisive previous sense, which is the state a read meets in the macro, where the previous read's split is about 1 V and Q holds its decision; mean + 3 sigma came to 61.57 mV against the ramp's 65.21 mV at tt |
 
 ## Energy per access
 
