@@ -119,7 +119,8 @@ xload qload q vdd 0 sg13g2_inv_1
 
 .control
 * bisection on the split in mV over +-138 mV, 9 halvings after the bracket's two ends
-* (0.54 mV), 22 trials of 4 ns in one 88.2 ns transient; a figure is
+* (0.54 mV), 22 trials of 4 ns in one 88.2 ns transient from one operating
+* point; the transient pauses after each trial while the next trial's split is set. A figure is
 * printed only if every trial sensed in its cycle, the latch started from the decisive sense's
 * level, the bitlines settled at the trial's split and Q ended at a rail
 let half = vtop / 2
