@@ -31,7 +31,7 @@ MISSING = -1e9
 # decisive sense's SAE has fallen, the trial sense's clock rises 1.5 ns after the decisive one's, the
 # split moves back once the trial's SAE has fallen, and Q is read 2.45 ns after the trial sense's clock
 # edge, just before the next trial's decisive sense. SAE is high for the CLK-high half of the macro's
-# 1.25 ns phase; the decisive and trial senses stand 0.25 ns further apart than two phases, since the
+# 1.25 ns phase; the decisive and trial senses stand 0.25 ns further apart than one phase, since the
 # bitlines settle through 1 kohm with a time constant of about 45 ps and a move of up to 276 mV needs
 # some 0.4 ns after SAE has fallen to come within SETTLE_MV. At ss_cold a decision within a millivolt
 # of the threshold ends late in the SAE pulse and Q reaches its rail about 1.7 ns after the clock edge.
@@ -78,7 +78,8 @@ def ns(value):
 
 
 def decisive_mv(trial):
-    """The split of a trial's decisive sense: below the bracket on the way up, above it on the way down."""
+    """The split of a trial's decisive sense: the bracket's negative end on the way up, its positive end
+    on the way down."""
     return -BRACKET_MV if trial < TRIALS else BRACKET_MV
 
 
