@@ -33,9 +33,9 @@ CYCLE_NS = 8.0
 # critical pulse widths (ns) with the bisection's bracket (uA) and steps
 PULSE_WIDTHS = ((0.5, 400.0, 11), (3.0, 200.0, 12), (20.0, 200.0, 10))
 # The sense amplifier bench's offset on the drawn column, mean + 3 sigma over its 30 fixed-seed
-# samples, at each corner (signoff sim of the sa bench at commit 10f8cf4). The model bench does not
-# rerun those 30 samples.
-SENSE_OFFSET_MV = {"tt": 65.2, "ss_cold": 62.4, "ff_hot": 79.1, "sf_cold": 55.3, "fs_hot": 67.5}
+# samples, at each corner (signoff sim of the sa bench's bisection at commit 7bd042f). The model
+# bench does not rerun those 30 samples.
+SENSE_OFFSET_MV = {"tt": 61.57, "ss_cold": 56.93, "ff_hot": 77.57, "sf_cold": 52.49, "fs_hot": 64.98}
 NGSPICE_ERROR = dnm.NGSPICE_ERROR
 PWL_WARNING = re.compile(r"non-increasing PWL", re.I)
 PARAMETER_LINE = re.compile(r"^gombit_model parameter (\w+): (\S+)$", re.M)
