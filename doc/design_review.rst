@@ -176,20 +176,22 @@ its status is the state of the project in this commit.
    * - DR-20
      - CI takes 36 minutes, and its CPU time would not fit a smaller machine
      - high
-     - energy and standby start from .ic (10 and 3 frames, were 26 and 18); the access bench keeps 11
-       frames; the sa bench ramps in 6 mV steps; the longest benches start first. A function-bench
-       frame was measured with ngspice's rusage: 19.0 s alone, 91% of it loading the PSP devices
+     - energy and standby start from .ic; the droop and clock-stop benches judge every cell node
+       after their event instead of reading 16 rows back; the function bench runs as two halves
+       (func, func_inverse); the offset bench finds its thresholds by bisection; the configurations
+       sign off side by side. A function-bench frame was measured with ngspice's rusage: 19.0 s
+       alone, 91% of it loading the PSP devices
      - the README records each bench's time, CI's wall time, the summed CPU time and the frame's
        rusage
-     - built; both aims missed: the CI run of commit a04ec46 took 42 min 20 s and 4.1 CPU-hours
-       (14,712 s), the function bench 6,897 s of it; two cores would need at least 123 minutes,
-       more than CI's 120
+     - built; both aims missed: the CI run of commit b6572b2 took 42 min 2 s and 4.5 CPU-hours
+       (16,306 s), the function bench's two halves 7,985 s of it; two cores would need at least
+       136 minutes, more than CI's 120
    * - DR-21
      - Bench time-outs at 1.8 times the unloaded run fail CI on a busy machine
      - medium
      - every bench's time-out is at least three times its unloaded run
-     - the README's bench table gives each bench's time in the CI run; the function bench, the
-       longest, comes to about 1,270 s alone (the measured frame cost) against its 75 minutes
+     - the README's bench table gives each bench's time in the CI run; each half of the function
+       bench, the longest, took 687 s alone at tt against its 45 minutes
      - built
    * - DR-22
      - The README's read SNM figures were mean plus 3 sigma, not the judged mean minus 3 sigma
@@ -212,7 +214,8 @@ its status is the state of the project in this commit.
        balancing ln's poly in the crossing; SAE reaches the reset bar without poly through the latch
      - sa bench on the drawn column through its own BL and BLB ports: sense_systematic without
        mismatch and sense_offset with 30 seeds, at every corner
-     - built
+     - built; 0.8 to 3.0 mV without mismatch and 52.5 to 77.6 mV as mean + 3 sigma (CI run of
+       commit b6572b2)
    * - DR-25
      - BL and BLB are not symmetric into the sense amplifier, and a D edge kicks the floating
        bitlines
@@ -231,7 +234,7 @@ its status is the state of the project in this commit.
        one-phase wordline after the far row's two-phase read
      - rows model_pw_q and model_pw_q_1ph at every corner; tests/test_model_sv.py times both reads
        against a worked answer
-     - built; 0.21% and 0.51% at tt, 0.14% and 0.28% at ss_cold (signoff sim of the model bench)
+     - built; at most 0.98% and 0.95% over the five corners (CI run of commit b6572b2)
    * - DR-27
      - The model's I x t / C split disagrees with the column: 311 against 162 mV at 80 ps at tt, and
        about 890 against 583 mV at the one-phase sense at ss_cold
@@ -239,7 +242,8 @@ its status is the state of the project in this commit.
      - the split follows the column's measured (time, split) pairs at five SAE delays
      - row model_split_1ph (15%) at every corner; tests of split_table and split_at in
        tests/test_model.py, and of the model's interpolation in tests/test_model_sv.py
-     - built; 2.5% at tt and 6.6% at ss_cold, where I x t / C gives 889 mV against 573 mV
+     - built; 0.2 to 13.5% over the five corners, the most at sf_cold (CI run of commit b6572b2),
+       where I x t / C gives 1,080 mV against the transistors' 1,026 mV and the table 888 mV
    * - DR-28
      - The model bench's column runs take the wordline down before its rise ends for SAE delays of
        0.08 and 0.15 ns, and the runner ignores ngspice's "non-increasing PWL time points"
@@ -266,8 +270,9 @@ its status is the state of the project in this commit.
        sense amplifier bench's figure at the corner
      - tests/test_model_sv.py (a missing and a misspelt parameter fail) and tests/test_model.py
        (the comparison fails on a stale, missing or extra value)
-     - built; the offset is the sense amplifier bench's figure from the CI run of commit a04ec46,
-       typed into the model bench, since the bench does not rerun its 30 mismatch samples
+     - built; the offset is the sense amplifier bench's figure on the drawn column (signoff sim of
+       the sa bench's bisection at commit 7bd042f), typed into the model bench, since the bench does
+       not rerun its 30 mismatch samples
    * - DR-31
      - The routed sequencer's failed operating point at ss_cold was blamed on the routed netlist; it
        is KLU's dependence on the order of the netlist's lines

@@ -13,8 +13,8 @@ cells, precharge, write driver, sense amplifier, latch and output buffer, the ki
 on it, and its extraction takes the schematic's place in all 16 columns of every macro bench. A
 real-number, timed SystemVerilog model of the macro takes its parameters from block runs at each
 corner and is checked against a transistor read; the sequencer has its own Icarus bench around the
-model and a reset test, and goes through the kit's stock OpenROAD flow. The user guide is
-doc/datasheet.md.
+model and a reset test, and goes through the kit's stock OpenROAD flow, whose routed netlist the
+gate-level benches simulate. The user guide is doc/datasheet.md.
 
 ## Block diagram
 
@@ -85,88 +85,103 @@ device on the bitline side and its data gate inside the bitlines.
 
 ## Results
 
-All figures below come from one run of `.ci/run` on a clean clone of commit a04ec46 (the commit
-after it types out these tables, the datasheet's tables and plots, and changes no design file):
-`signoff run` on signoff/gombit.toml and signoff/col16.toml, which ran every bench at every corner
-the specification names. The tables are typed out of signoff's spec/values.csv by scripts/results_table.py; "from"
-says whether a row ran on the extracted column or only on schematics. read_access, read_access_1ph,
-dnm_pulse and every macro bench run on the extracted column, with the decoder, line drivers and
-sequencer as schematics; read_snm and write_margin run on the schematic cell, as the specification
-asks. In that run sense_offset ran on the schematic sense amplifier; it now runs on the drawn column
-(below the table). read_snm and sense_offset give the judged side of mean and 3 sigma over 30
-fixed-seed mismatch samples.
+All figures below come from one run of `.ci/run` on a clean clone of commit b6572b2 (the commits
+after it type out these tables, the datasheet's tables and plots, give the energy row's attempts
+their record files, and change no circuit, bench or limit): `signoff run` on signoff/gombit.toml
+and signoff/col16.toml, which ran every bench at every corner the specification names. The tables
+are typed out of signoff's spec/values.csv by scripts/results_table.py. "verdict" is met or unmet
+over every corner that ran, and "from" says what the row ran on: "extracted col16, rest schematic"
+is the drawn column's extraction in every column the bench simulates, with the decoder, line
+drivers, sequencer and cell benches' leaves as schematics (the sequencer is the flow's routed
+netlist in the access, energy, standby and model benches, and co-simulated RTL in the others).
+read_snm and write_margin run on the schematic cell, as the specification asks. read_snm and
+sense_offset give the judged side of mean and 3 sigma over 30 fixed-seed mismatch samples.
+
+In that run signoff/col16.toml ended SIGNOFF PASS and signoff/gombit.toml SIGNOFF OPEN: every row
+was met but the project's energy margin (energy_margin, 2.851 against 2.55 pJ, unmet and listed in
+signoff/pending), which signoff also marked as an error, since its out_of_reach entries then named
+the attempts in words rather than their record files (doc/energy_attempts/, since that run).
 
 The macro (signoff/gombit.toml):
 
 <!-- results of signoff/gombit.toml: typed out by scripts/results_table.py -->
-| row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | from |
-|---|---|---|---|---|---|---|---|
-| func_decode | ≤ 0 rows | 0 | 0 | 0 | 0 | 0 | schematic |
-| access_data | ≤ 0 bits | 0 | 0 | 0 | 0 | 0 | schematic |
-| access_wl_glitch | ≤ 100 mV | 9.861 | 17.68 | 14.39 | 9.507 | 7.821 | schematic |
-| access_we_glitch | ≤ 100 mV | 22.07 | 17.99 | 26.77 | 21.49 | 18.87 | schematic |
-| sense_offset, mean + 3 sigma | ≤ 100 mV | 51.12 | 38.39 | 65.31 | 38.43 | 51.57 | schematic |
-| clock_stop_hold | ≤ 0 bits |  |  | 0 |  |  | schematic |
-| energy_margin | ≤ 2.55 pJ | 2.68 |  |  |  |  | schematic |
-| model_read_access | ≤ 4 ns | 3.223 | 3.68 | 3.017 | 3.403 | 3.45 | model, blocks on schematic |
-| func_tt | ≤ 0 bits | 0 |  |  |  |  | schematic |
-| func | ≤ 0 bits | 0 | 0 | 0 | 0 | 0 | schematic |
-| read_access | ≤ 4 ns | 3.223 | 3.68 | 3.012 | 3.402 | 3.448 | schematic |
-| droop_hold | ≤ 0 bits | 0 | 0 | 0 | 0 | 0 | schematic |
-| dnm_pulse | ≥ 8 uA | 38.28 | 23.29 | 53.52 | 33.2 | 23.49 | schematic |
-| read_snm, mean - 3 sigma | ≥ 30 mV | 213.3 | 214.7 | 190 | 225 | 173.1 | schematic |
-| standby | ≤ 2 uA |  |  | 1.338 |  |  | schematic |
-| energy | ≤ 3 pJ | 2.68 |  |  |  |  | schematic |
-| model_agreement | ≤ 10 % | 0.0149 | 0.001359 | 0.173 | 0.02939 | 0.05075 | model, blocks on schematic |
-| read_access_1ph (stretch) | ≤ 2.5 ns | 1.968 | 2.424 | 1.763 | 2.142 | 2.196 | schematic |
-| write_margin (stretch) | ≥ 200 mV | 388.6 | 285.6 | 493.7 | 249.6 | 402.6 | schematic |
-| logic_bench | ≤ 0 checks | 0 |  |  |  |  | RTL |
-| logic_reset | ≤ 0 outputs | 0 |  |  |  |  | RTL |
-| flow_drc | ≤ 0 violations | 0 |  |  |  |  | routed sequencer |
-| flow_antenna | ≤ 0 violations | 0 |  |  |  |  | routed sequencer |
-| flow_setup_slow | ≥ 0 ns | 0.0195 |  |  |  |  | routed sequencer |
-| flow_hold_slow | ≥ 0 ns | 0.1561 |  |  |  |  | routed sequencer |
-| flow_setup_fast | ≥ 0 ns | 0.3158 |  |  |  |  | routed sequencer |
-| flow_hold_fast | ≥ 0 ns | 0.0672 |  |  |  |  | routed sequencer |
+| row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | verdict | from |
+|---|---|---|---|---|---|---|---|---|
+| func_decode | ≤ 0 rows | 0 | 0 | 0 | 0 | 0 | met | extracted col16, rest schematic |
+| func_inverse | ≤ 0 bits | 0 | 0 | 0 | 0 | 0 | met | extracted col16, rest schematic |
+| func_inverse_decode | ≤ 0 rows | 0 | 0 | 0 | 0 | 0 | met | extracted col16, rest schematic |
+| access_data | ≤ 0 bits | 0 | 0 | 0 | 0 | 0 | met | extracted col16, rest schematic |
+| access_wl_glitch | ≤ 100 mV | 9.733 | 38.55 | 14.61 | 9.83 | 8.076 | met | extracted col16, rest schematic |
+| access_we_glitch | ≤ 100 mV | 16.44 | 15.18 | 18.58 | 15.21 | 13.51 | met | extracted col16, rest schematic |
+| sense_offset, mean + 3 sigma | ≤ 100 mV | 61.57 | 56.93 | 77.57 | 52.49 | 64.98 | met | extracted col16, rest schematic |
+| sense_systematic | ≤ 10 mV | 1.891 | 0.8109 | 2.965 | 1.081 | 1.886 | met | extracted col16, rest schematic |
+| clock_stop_hold | ≤ 0 bits |  |  | 0 |  |  | met | extracted col16, rest schematic |
+| energy_margin | ≤ 2.55 pJ | 2.851 |  |  |  |  | **unmet** | extracted col16, rest schematic |
+| model_pw_q | ≤ 10 % | 0.3 | 0.04109 | 0.2079 | 0.9837 | 0.3811 | met | model, blocks on extracted col16, rest schematic |
+| model_pw_q_1ph | ≤ 10 % | 0.1805 | 0.9465 | 0.3192 | 0.7866 | 0.2047 | met | model, blocks on extracted col16, rest schematic |
+| model_split_1ph | ≤ 15 % | 2.397 | 9.885 | 0.2033 | 13.48 | 10.79 | met | model, blocks on extracted col16, rest schematic |
+| model_read_access | ≤ 4 ns | 3.241 | 3.693 | 3.028 | 3.417 | 3.475 | met | model, blocks on extracted col16, rest schematic |
+| latchup_ties | ≤ 0 pieces | 0 |  |  |  |  | met | configured |
+| latchup_distance | ≤ 20 um | 3.19 |  |  |  |  | met | configured |
+| wide_metal_space | ≤ 0 places | 0 |  |  |  |  | met | configured |
+| func_tt | ≤ 0 bits | 0 |  |  |  |  | met | extracted col16, rest schematic |
+| func | ≤ 0 bits | 0 | 0 | 0 | 0 | 0 | met | extracted col16, rest schematic |
+| read_access | ≤ 4 ns | 3.243 | 3.692 | 3.029 | 3.426 | 3.479 | met | extracted col16, rest schematic |
+| droop_hold | ≤ 0 bits | 0 | 0 | 0 | 0 | 0 | met | extracted col16, rest schematic |
+| dnm_pulse | ≥ 8 uA | 38.28 | 23.29 | 53.52 | 33.2 | 23.49 | met | extracted col16, rest schematic |
+| read_snm, mean - 3 sigma | ≥ 30 mV | 213.3 | 214.7 | 190 | 225 | 173.1 | met | schematic |
+| standby | ≤ 2 uA |  |  | 1.405 |  |  | met | extracted col16, rest schematic |
+| energy | ≤ 3 pJ | 2.851 |  |  |  |  | met | extracted col16, rest schematic |
+| model_agreement | ≤ 10 % | 0.06937 | 0.04036 | 0.03829 | 0.2662 | 0.1101 | met | model, blocks on extracted col16, rest schematic |
+| read_access_1ph (stretch) | ≤ 2.5 ns | 1.993 | 2.453 | 1.778 | 2.175 | 2.228 | met, stretch | extracted col16, rest schematic |
+| write_margin (stretch) | ≥ 200 mV | 388.6 | 285.6 | 493.7 | 249.6 | 402.6 | met, stretch | schematic |
+| logic_bench | ≤ 0 checks | 0 |  |  |  |  | met | RTL |
+| logic_reset | ≤ 0 outputs | 0 |  |  |  |  | met | RTL |
+| flow_drc | ≤ 0 violations | 0 |  |  |  |  | met | routed sequencer |
+| flow_antenna | ≤ 0 violations | 0 |  |  |  |  | met | routed sequencer |
+| flow_setup_slow | ≥ 0 ns | 0.0278 |  |  |  |  | met | routed sequencer |
+| flow_hold_slow | ≥ 0 ns | 0.1619 |  |  |  |  | met | routed sequencer |
+| flow_setup_fast | ≥ 0 ns | 0.3582 |  |  |  |  | met | routed sequencer |
+| flow_hold_fast | ≥ 0 ns | 0.0699 |  |  |  |  | met | routed sequencer |
 <!-- end of results table -->
 
 The column (signoff/col16.toml):
 
 <!-- results of signoff/col16.toml: typed out by scripts/results_table.py -->
-| row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | from |
-|---|---|---|---|---|---|---|---|
-| column_split | ≥ 150 mV | 1177 | 398.9 | 1287 | 954.9 | 978.8 | layout |
-| column_read | ≤ 0 errors | 0 | 0 | 0 | 0 | 0 | layout |
+| row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | verdict | from |
+|---|---|---|---|---|---|---|---|---|
+| column_split | ≥ 150 mV | 1182 | 532.9 | 1289 | 979.8 | 1022 | met | layout |
+| column_read | ≤ 0 errors | 0 | 0 | 0 | 0 | 0 | met | layout |
 <!-- end of results table -->
 
 Energy per access at tt, in pJ (energy bench: a read to start, then eight accesses alternating read
-and write with every Q turning over, gate-level sequencer, extracted column). e_access_pj counts VDD
-and the charge the sequencer's CLK pins draw from the clock driver; e_seq_pj is the sequencer's own
-supply, e_clock_pins_pj its CLK pins, e_array_pj the rest of VDD (columns, decoder, line drivers).
-The table below comes from the CI run of a04ec46, when the gate-level benches took the synthesized
-netlist. Since commit b4e68ba they take the flow's routed netlist, and the split adds
-e_clock_tree_pj (the clock tree's cells, none today, since the flow leaves CLK unbuffered) and
-e_clock_wire_pj (the routed clock wiring). `signoff sim signoff/gombit.toml energy --corner tt` at
-b4e68ba printed 2.838 pJ: sequencer 1.382, clock tree 0, clock pins 0.166, clock wiring 0.057,
-array 1.233 pJ (doc/failures.md, attempt 5):
+and write with every Q turning over, the flow's routed sequencer, extracted column). e_access_pj is
+the whole: VDD, and the charge the sequencer's CLK pins and the routed clock wiring draw from the
+clock driver. e_seq_pj is the sequencer's cells, e_clock_tree_pj the clock tree's cells (none: the
+flow leaves CLK unbuffered, so the figure is only the solver's residue), e_clock_pins_pj the CLK
+pins, e_clock_wire_pj the routed clock wiring, and e_array_pj the rest of VDD (columns, decoder, line
+drivers):
 
 <!-- figures of energy: typed out by scripts/bench_figures.py -->
 | figure | tt |
 |---|---|
-| energy.e_access_pj | 2.68 |
-| energy.e_seq_pj | 1.267 |
-| energy.e_clock_pins_pj | 0.1804 |
-| energy.e_array_pj | 1.233 |
+| energy.e_access_pj | 2.851 |
+| energy.e_seq_pj | 1.382 |
+| energy.e_clock_tree_pj | 1.44e-08 |
+| energy.e_clock_pins_pj | 0.1663 |
+| energy.e_clock_wire_pj | 0.05665 |
+| energy.e_array_pj | 1.247 |
 <!-- end of figures -->
 
-The 3 pJ row holds; the project's 2.55 pJ margin does not, after the attempts recorded in
-doc/failures.md. Standby current at ff_hot, 1.32 V, 85 C, clock stopped after an idle frame, with
+The 3 pJ row holds. The project's 2.55 pJ margin is unmet (2.851 pJ) after the five attempts recorded
+in doc/failures.md and doc/energy_attempts/; the row carries them as out of reach and stays on
+signoff/pending. Standby current at ff_hot, 1.32 V, 85 C, clock stopped after an idle frame, with
 every cell, latch and bitline at a rail, in uA:
 
 <!-- figures of standby: typed out by scripts/bench_figures.py -->
 | figure | ff_hot |
 |---|---|
-| standby.i_standby_ua | 1.338 |
+| standby.i_standby_ua | 1.405 |
 <!-- end of figures -->
 
 The access bench's steps, in ns from the CLK edge (t_clk_wl_ns at the far column; t_clk_wl_fall_ns
@@ -176,27 +191,13 @@ the two far columns, in mV, for the two-phase and the one-phase read:
 <!-- figures of access: typed out by scripts/bench_figures.py -->
 | figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| access.t_clk_wlen_ns | 0.4898 | 0.7697 | 0.3403 | 0.5861 | 0.6298 |
-| access.t_clk_wl_ns | 0.7935 | 1.275 | 0.5504 | 0.9876 | 1.031 |
-| access.t_clk_sae_ns | 0.2224 | 0.3531 | 0.1623 | 0.2827 | 0.2875 |
-| access.t_clk_wl_fall_ns | 0.6642 | 1.072 | 0.4777 | 0.8479 | 0.8526 |
-| access.split_wlw2_mv | 1193 | 1002 | 1310 | 1061 | 1070 |
-| access.split_wlw1_mv | 1188 | 583 | 1306 | 1023 | 1021 |
+| access.t_clk_wlen_ns | 0.5033 | 0.7783 | 0.3562 | 0.598 | 0.6509 |
+| access.t_clk_wl_ns | 0.8126 | 1.294 | 0.5597 | 1.007 | 1.054 |
+| access.t_clk_sae_ns | 0.2355 | 0.3661 | 0.17 | 0.2955 | 0.3059 |
+| access.t_clk_wl_fall_ns | 0.6724 | 1.086 | 0.4843 | 0.8567 | 0.8629 |
+| access.split_wlw2_mv | 1185 | 1077 | 1292 | 1073 | 1065 |
+| access.split_wlw1_mv | 1192 | 554.4 | 1309 | 1025 | 1025 |
 <!-- end of figures -->
-
-The tables above ran on the synthesized sequencer. On the flow's routed one, the access bench ran
-at each corner by `signoff sim signoff/gombit.toml access --corner CORNER`, one run beside one other,
-at commits b4e68ba to 5a3ac3a, whose decks and netlists are the same (development runs, not CI); every
-access row held. Read access and one-phase read in ns, wordline and WE excursions in mV, run time:
-
-| figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
-|---|---|---|---|---|---|
-| access.t_read_ns | 3.221 | 3.662 | 3.016 | 3.402 | 3.451 |
-| access.t_read_1ph_ns | 1.973 | 2.422 | 1.766 | 2.152 | 2.202 |
-| access.wl_excursion_mv | 9.89 | 39.03 | 14.46 | 9.74 | 7.79 |
-| access.we_excursion_mv | 21.02 | 17.46 | 27.11 | 21.45 | 20.09 |
-| access.bit_errors | 0 | 0 | 0 | 0 | 0 |
-| run time | 380 s | 290 s | 415 s | 359 s | 328 s |
 
 The co-simulated sequencer of the function bench gives CLK to WLEN in ns (compare t_clk_wlen_ns
 above):
@@ -209,34 +210,31 @@ above):
 
 ### Sense path on the drawn column
 
-The sa bench drives the drawn column's own BL and BLB ports, each through 1 kohm from a source whose
-split steps up by 6 mV a sense cycle from -138 to +138 mV around VDD - 150 mV and back down, with
-the wordlines low, precharge off, WE low and D held; SAE comes from the macro's two line drivers into
-the column and 15 other columns' load, and Q drives 10 fF and a kit inverter. signoff simulates the
-column's extraction, with the line drivers and the load inverter as schematics. sense_systematic
-is the trip point without mismatch, the middle of the two thresholds (within 3 mV of it); this deck
-on the column before this redraw (commit d709065's layout and schematics) gives the first line. Development
-runs, `signoff sim signoff/gombit.toml sa --corner X --samples 0` at commit 10f8cf4, in mV:
+The sa bench drives the drawn column's own BL and BLB ports, each through 1 kohm around VDD - 150 mV,
+with the wordlines low, precharge off, WE low and D held; SAE comes from the macro's two line drivers
+into the column and 15 other columns' load, and Q drives 10 fF and a kit inverter. signoff simulates
+the column's extraction, with the line drivers and the load inverter as schematics. Each threshold
+is found by a bisection on the split in one transient: 11 trials each way, the two ends of a
+-138 to +138 mV bracket and then nine halvings (0.54 mV), each trial a decisive sense that leaves
+the latch in the state a rising (Q = 0) or falling (Q = 1) split meets, then the trial sense
+1.5 ns later. A run whose bracket does not hold, or whose bitlines or Q do not settle, prints no
+figure. sense_offset is the worse threshold, mean + 3 sigma over 30 fixed-seed samples;
+sense_systematic is the middle of the two thresholds without mismatch. gombit/sa.py types out the
+deck, and tests/test_sa.py runs its bisection on a behavioural comparator of known thresholds.
+
+The same bench with the earlier 6 mV ramp in place of the bisection, on the column before its
+redraw (commit d709065's layout) and after it, gave these trip points without mismatch
+(`signoff sim signoff/gombit.toml sa --corner X --samples 0` at commit 10f8cf4, in mV; the ramp's
+figures are good to about 3 mV):
 
 | layout | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
 | commit d709065 | -15.0 | -3.0 | -23.9 | -9.0 | -12.0 |
 | this column | 0.0 | 3.0 | 3.0 | 0.0 | 0.0 |
 
-With the row's 30 fixed-seed samples (`signoff sim signoff/gombit.toml sa --corner X`, same
-commit) sense_offset, mean + 3 sigma of the worse threshold, against the 100 mV row, with the
-trip point's sigma beside it, in mV:
-
-| | tt | ss_cold | ff_hot | sf_cold | fs_hot |
-|---|---|---|---|---|---|
-| sense_offset, drawn column | 65.2 | 62.4 | 79.1 | 55.3 | 67.5 |
-| sigma of the trip point | 22.8 | 17.7 | 29.0 | 18.6 | 23.5 |
-| sense_offset, schematic (table above) | 51.1 | 38.4 | 65.3 | 38.4 | 51.6 |
-
-The same deck with the column's schematic (`--schematic`, tt) gives 47.2 mV and a trip-point sigma
-of 16.4 mV, so the drawn column's parasitics, not the new bench, widen the spread by about 40%; the
-cause was not looked into further. One sample takes 23 to 27 s on one core, so the row's 150 runs
-take about 3,700 CPU-seconds in CI, where the schematic bench took about 7 s a run.
+The spread under mismatch is wider on the drawn column than on its schematic: the ramp deck with the
+column's schematic (`--schematic`, tt) gave 47.2 mV against 65.2 mV on the extraction; the cause
+was not looked into further.
 
 The extracted couplings of the sense path, in fF, before and after (commit d709065's column and
 this one, `signoff extract signoff/col16.toml col16`):
@@ -254,15 +252,13 @@ this one, `signoff extract signoff/col16.toml col16`):
 
 A D edge onto the precharged, floating bitlines of the column alone (a development deck at tt: precharge
 released through a line driver, D through a kit buffer, no wordline) moved them 44 and 55 mV apart
-before and 5.3 and 5.7 mV apart after. The access bench moves D at the falling CLK edge
-in P1 of its one-phase read, while SAE is still high; at tt (`signoff sim signoff/gombit.toml access
---corner tt`, same commit, 311 s) access_data is 0 bits, read_access 3.244 ns, read_access_1ph
-1.987 ns, access_wl_glitch 9.7 mV and access_we_glitch 16.4 mV, against 3.223 and 1.968 ns in the
-table above: the column grew by 1.53 um (the end row and 0.35 um in the sense amplifier) and SAE
-takes 6.75 fF a column instead of about 5.8 (clock to SAE 0.230 against 0.222 ns). At ss_cold (same
-command, 274 s) access_data is 0 bits, read_access 3.713 ns, read_access_1ph 2.446 ns (2.424 ns in
-the table, against the 2.5 ns stretch row), access_wl_glitch 17.5 mV and access_we_glitch 16.5 mV.
-The other three corners of the access bench were not run here.
+before and 5.3 and 5.7 mV apart after. The access bench moves D at the falling CLK edge in P1 of its
+one-phase read, while SAE is still high, and access_data is 0 at every corner in the results table.
+Against the CI run of commit a04ec46, before the redraw and on the synthesized sequencer, the read
+access rose by 0.012 to 0.031 ns (3.692 against 3.680 ns at ss_cold) and the one-phase read by up
+to 0.033 ns (2.453 against 2.424 ns at ss_cold, under the 2.5 ns stretch row): the column grew by
+1.53 um (the end row, and 0.35 um in the sense amplifier) and SAE takes about 1 fF more a column
+(clock to SAE 0.2355 against 0.2224 ns at tt).
 
 ### Model, logic and flow
 
@@ -276,39 +272,40 @@ also writes them to model.params in its run folder. It then runs the model's rea
 and a three-frame transistor read on the whole macro (the far row with the two-phase wordline, row
 14 with the one-phase wordline), and prints the model's errors on the whole read, on the time from
 the edge that ends the wordline window to Q for both reads, and on the one-phase split at SAE. The
-figures below come from `signoff sim signoff/gombit.toml model --corner CORNER` at tt, ss_cold and
-ff_hot (commit d928ce3; doc/datasheet.md lists the parameters), in ns, mV, uA
-and percent:
+figures below come from the same CI run (doc/datasheet.md lists the parameters), in ns, mV, uA and
+percent. model_split_1ph comes closest to its 15% bound at sf_cold (13.5%), where the model's split
+at the one-phase sense (888 mV) lies below the transistor read's (1,026 mV); the cause was not
+looked into:
 
 <!-- figures of model: typed out by scripts/bench_figures.py -->
-| figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| model.t_read_ns | 3.221 | 3.676 | 3.015 |
-| model.t_read_tran_ns | 3.223 | 3.68 | 3.012 |
-| model.access_err_pct | 0.04717 | 0.1073 | 0.1066 |
-| model.t_pw_q_ns | 0.721 | 1.176 | 0.515 |
-| model.t_pw_q_tran_ns | 0.7225 | 1.178 | 0.5117 |
-| model.pw_q_err_pct | 0.2104 | 0.1418 | 0.6429 |
-| model.t_pw_q_1ph_ns | 0.721 | 1.175 | 0.515 |
-| model.t_pw_q_1ph_tran_ns | 0.7173 | 1.172 | 0.5126 |
-| model.pw_q_1ph_err_pct | 0.5102 | 0.2765 | 0.4702 |
-| model.split_1ph_mv | 1158 | 610.9 | 1311 |
-| model.split_1ph_tran_mv | 1187 | 572.9 | 1306 |
-| model.split_1ph_itc_mv | 1200 | 889.1 | 1320 |
-| model.split_1ph_err_pct | 2.479 | 6.638 | 0.3967 |
-| model.t_wl_rise_ns | 0.7975 | 1.28 | 0.553 |
-| model.t_sae_ns | 0.2302 | 0.3634 | 0.1692 |
-| model.offset_mv | 51.12 | 38.39 | 65.31 |
-| model.i_cell_ua | 56 | 38.78 | 71.84 |
-| model.c_bl_ff | 14.42 | 14.52 | 14.33 |
-| model.split0_mv | 162.1 | 39.22 | 381 |
-| model.split1_mv | 490.8 | 190.7 | 808.7 |
-| model.sa_delay0_ns | 0.2005 | 0.3376 | 0.1479 |
-| model.t_q_rise_ns | 0.2905 | 0.4808 | 0.1991 |
-| model.t_q_fall_ns | 0.1899 | 0.3108 | 0.1347 |
-| model.crit0_ua | 39.65 | 26.95 | 54.69 |
-| model.crit1_ua | 38.28 | 23.29 | 53.52 |
-| model.crit2_ua | 38.09 | 23.05 | 53.32 |
+| figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| model.t_read_ns | 3.241 | 3.693 | 3.028 | 3.417 | 3.475 |
+| model.t_read_tran_ns | 3.243 | 3.692 | 3.029 | 3.426 | 3.479 |
+| model.access_err_pct | 0.06937 | 0.04036 | 0.03829 | 0.2662 | 0.1101 |
+| model.t_pw_q_ns | 0.741 | 1.193 | 0.528 | 0.917 | 0.975 |
+| model.t_pw_q_tran_ns | 0.7432 | 1.192 | 0.5291 | 0.9261 | 0.9787 |
+| model.pw_q_err_pct | 0.3 | 0.04109 | 0.2079 | 0.9837 | 0.3811 |
+| model.t_pw_q_1ph_ns | 0.741 | 1.192 | 0.528 | 0.917 | 0.975 |
+| model.t_pw_q_1ph_tran_ns | 0.7423 | 1.203 | 0.5263 | 0.9243 | 0.977 |
+| model.pw_q_1ph_err_pct | 0.1805 | 0.9465 | 0.3192 | 0.7866 | 0.2047 |
+| model.split_1ph_mv | 1163 | 591.1 | 1311 | 888.1 | 915.9 |
+| model.split_1ph_tran_mv | 1191 | 538 | 1308 | 1026 | 1027 |
+| model.split_1ph_itc_mv | 1200 | 834.9 | 1320 | 1080 | 1080 |
+| model.split_1ph_err_pct | 2.397 | 9.885 | 0.2033 | 13.48 | 10.79 |
+| model.t_wl_rise_ns | 0.8073 | 1.304 | 0.5665 | 0.9999 | 1.055 |
+| model.t_sae_ns | 0.2432 | 0.3759 | 0.1757 | 0.3034 | 0.3156 |
+| model.offset_mv | 61.57 | 56.93 | 77.57 | 52.49 | 64.98 |
+| model.i_cell_ua | 60.54 | 39.06 | 74.61 | 44.89 | 43 |
+| model.c_bl_ff | 14.92 | 15.04 | 14.81 | 14.99 | 14.98 |
+| model.split0_mv | 173.2 | 38.49 | 383.7 | 80.59 | 107.2 |
+| model.split1_mv | 502.9 | 188.5 | 811.8 | 286.1 | 329.3 |
+| model.sa_delay0_ns | 0.2108 | 0.3489 | 0.154 | 0.2655 | 0.2819 |
+| model.t_q_rise_ns | 0.2909 | 0.4814 | 0.1989 | 0.3581 | 0.3818 |
+| model.t_q_fall_ns | 0.1908 | 0.3119 | 0.1352 | 0.2484 | 0.2399 |
+| model.crit0_ua | 39.65 | 26.95 | 54.69 | 34.77 | 25.2 |
+| model.crit1_ua | 38.28 | 23.29 | 53.52 | 33.2 | 23.49 |
+| model.crit2_ua | 38.09 | 23.05 | 53.32 | 33.01 | 23.24 |
 <!-- end of figures -->
 
 The logic bench (model/gombit_logic_tb.sv) runs the sequencer's RTL around the model through every
@@ -328,28 +325,41 @@ record (doc/model_record.md) and the cell sizing sweep (doc/sizing.md) ran outsi
 
 Wall time of each run in the same CI run, up to eight ngspice runs at a time on eight cores,
 from its deck's writing to its log's last line (`make readme` types this out). Each bench's time-out
-(`minutes` in signoff/gombit.toml) is at least three times its run alone: func, the longest, comes
-to about 1,270 s alone at tt (the frame cost below times its 65 frames, with its set-up) against
-75 minutes, and its CI runs took 1.1 to 1.2 times that.
+(`minutes` in signoff/gombit.toml) is at least three times its run alone: each half of the function
+bench, the longest, took 687 s alone at tt (`signoff sim` of the func bench at commit 4e8fe6e, a
+development run) against 45 minutes, and its CI runs took 1.0 to 1.25 times that.
 
 <!-- figures of times: typed out by scripts/bench_figures.py -->
 | bench | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| func | 1379 s | 1395 s | 1443 s | 1395 s | 1285 s |
-| access | 347 s | 299 s | 371 s | 448 s | 303 s |
-| droop | 427 s | 422 s | 423 s | 412 s | 383 s |
-| energy | 311 s |  |  |  |  |
-| standby |  |  | 128 s |  |  |
-| clockstop |  |  | 473 s |  |  |
-| model | 154 s | 158 s | 185 s | 296 s | 157 s |
+| func | 825 s | 839 s | 851 s | 821 s | 786 s |
+| func_inverse | 818 s | 797 s | 783 s | 759 s | 707 s |
+| access | 398 s | 353 s | 442 s | 387 s | 356 s |
+| droop | 83 s | 93 s | 78 s | 82 s | 94 s |
+| energy | 350 s |  |  |  |  |
+| standby |  |  | 121 s |  |  |
+| clockstop |  |  | 147 s |  |  |
+| model | 322 s | 280 s | 346 s | 309 s | 275 s |
 <!-- end of figures -->
 
-That CI run took 42 min 20 s of wall time on eight cores (2,540 s by `.ci/run`'s own count) and
-14,712 s of CPU time in all (14,634 s user and 78 s system, from `/usr/bin/time -v`), or 4.1
-CPU-hours. It misses both aims, 30 minutes and 3 CPU-hours, and on two cores the same work would
-need at least 7,356 s, 123 minutes, more than the 120 that CI is given. The function bench took
-6,897 s over five corners, the droop bench 2,067 s, the access bench 1,768 s and the model bench
-950 s; the planted faults took 286 s of wall time after the rows.
+The sa bench's 155 runs (30 samples and one without mismatch at each corner) took 2,164 s in all,
+8 to 20 s each; the dnm bench 117 s, the snm bench 45 s over its 150 runs. The configurations ran
+side by side: signoff/col16.toml ended after 2 minutes, and signoff/gombit.toml spent 1,977 s on its
+rows, with about 7.5 runs at a time, and 495 s on its two planted faults after them, the model
+bench's fault rerunning the model bench at all five corners.
+
+That CI run took 42 min 2 s of wall time on eight cores (2,521 s by `.ci/run`'s own count) and
+16,306 s of CPU time in all (16,211 s user and 96 s system, from `/usr/bin/time -v`), or 4.5
+CPU-hours. It misses both aims, 30 minutes and 3 CPU-hours, and uses more CPU than the CI run of
+commit a04ec46 (14,712 s): judging the cell nodes took the droop bench from 2,067 to 429 s and the
+clock-stop bench from 473 to 147 s, but the offset bench now simulates the drawn column (2,164 s
+against about 1,050 s on the schematic sense amplifier, after its bisection halved the ramp's
+cost), the model bench reads three frames on the routed sequencer (1,532 against 950 s, and its
+fault as much again), and the function bench's two halves took 7,985 s against 6,897 s, each half
+paying its own operating point and netlist set-up. The function bench's longest run halved (851
+against 1,443 s), but it is still half of the CPU time, and eight cores cannot finish 16,306 s of
+runs in 30 minutes. On two cores the same work would need at least 8,153 s, 136 minutes, more than
+the 120 that CI is given.
 
 Where a macro frame's time goes, from ngspice's `rusage all` on the function bench's deck at tt
 (CI run of commit 7aa579d) cut to two and to three frames and run alone: one 10 ns frame takes 19.0 s,
@@ -358,8 +368,9 @@ loading the PSP devices, 0.84 s factoring, 0.20 s solving and 0.34 s truncation 
 also spends 7.6 s reading and expanding its netlist and 30 s in its operating point. The time is
 the device count (9,203 equations) times the time points that the clock and data edges need;
 factoring and solving are 5% of it, and looser tolerances are not taken. The frames are those
-the figures need: 64 accesses for the checkerboard and its inverse in every row (func), a read
-during the droop and one of each of 16 rows (droop), 11 access sequences (access).
+the figures need: 32 accesses for the checkerboard in every row (func) and 32 for its inverse
+(func_inverse), the read during the droop (droop), a read, an idle frame and the first read after
+the stop (clockstop), and 11 access sequences (access).
 
 ## Tools
 
@@ -384,14 +395,15 @@ make sim            # one bench at the typical corner: BENCH=access CORNER=tt by
 make test           # unit tests of the measurement code, the rule script and the results table
 ```
 
-`make sim BENCH=energy CORNER=ss_cold` runs another bench or corner while designing. The other
-targets:
+`make sim BENCH=energy CORNER=ss_cold` runs another bench or corner while designing; it builds only
+what that bench reads (the OpenROAD flow only for the benches that take the routed sequencer). The
+other targets:
 
 | target | what it does |
 |---|---|
-| `make all` | netlists, sequencer views, the column's GDS, and a check that the committed decks match benches/make_decks.py |
-| `make decks` | types out the macro decks into benches/ again after a change to the generator |
-| `make rules` | the project's own LU.b and wide-metal measurement on the drawn column |
+| `make all` | netlists, sequencer views, the routed sequencer, the column's GDS, and a check that the committed decks match their writers (benches/make_decks.py, gombit/sa.py) |
+| `make decks` | types out the macro decks and the sense threshold deck into benches/ again after a change to a writer |
+| `make rules` | the project's own LU.b and wide-metal measurement on the drawn column (the rules bench of signoff/gombit.toml runs it) |
 | `make signoff` | `signoff run` on every configuration, as CI does |
 | `make crossings` | each block's shortest bench at the crossings outside the five corners (outside CI); see doc/crossings.md |
 | `make flow` | the sequencer through the stock OpenROAD flow into build/flow, and its routed netlist as kit-cell SPICE |
@@ -403,9 +415,9 @@ targets:
 | `make readme SIGNOFF_RUNS=...` | the README's and the datasheet's tables, from a signoff run's output |
 | `make doc/col16_layout.png` | the layout plot above |
 
-`.ci/run` does all of this on a fresh clone: it builds, runs `make test`, runs
-`signoff run` on each configuration in signoff/, types out each results table and prints
-signoff/pending.
+`.ci/run` does all of this on a fresh clone: it builds, runs `make test`, runs `signoff run` on the
+configurations in signoff/ side by side, types out each results table, and prints signoff/pending,
+its wall time and its CPU time.
 
 ## Files
 
@@ -417,9 +429,9 @@ signoff/pending.
 | model/ | the timed model gombit_model, its read bench, logic bench, reset test, record bench, the record's runner and the logic bench's parameters (typical.params, from a model bench run at tt) |
 | flow/ | the OpenROAD flow's configuration, SDC and scripts, and flow/run.sh that runs it and prints its figures |
 | layout/ | the column's KLayout script (col16.py with its block modules) and the rule script (rules.py) |
-| scripts/ | sequencer synthesis and its SPICE writer, the flow's figures, the results and figure tables, the crossings, the sizing sweep and the datasheet plots |
-| benches/ | the decks; make_decks.py types out the macro decks beside it (func, access, droop, energy, standby, clockstop) |
-| gombit/ | SNM extraction, critical-pulse bisection, and the model bench that measures the model's parameters and checks it against a transistor read |
+| scripts/ | sequencer synthesis and its SPICE writer, the flow's figures, the sense clock gate's timing check, the seeded netlist shuffle, the results and figure tables, the crossings, the sizing sweep and the datasheet plots |
+| benches/ | the decks; make_decks.py types out the macro decks beside it (func, func_inverse, access, droop, energy, standby, clockstop), and gombit/sa.py the sense threshold deck sa.sp |
+| gombit/ | SNM extraction, critical-pulse bisection, the sense threshold bisection's deck writer, and the model bench that measures the model's parameters and checks it against a transistor read |
 | tests/ | pytest tests; tests/cases holds the project's own inputs, tests/faults the planted faults |
 | signoff/ | the two configurations, the locked limits copy and the pending list |
-| doc/ | the datasheet and its plots, design review table, design failures, crossings record, sizing sweep and model record |
+| doc/ | the datasheet and its plots, design review table, design failures, crossings record, sizing sweep, model record and the sense clock gate's timing record |

@@ -24,7 +24,8 @@ model, from schematics or from the drawn and extracted column.
 
 SAE is the CLK-high half of its phase, so the clock's duty cycle sets the sense window. Every bench
 runs a 50% clock and no other duty cycle was run. At ss_cold the sense amplifier takes 0.33 to
-0.46 ns of the 0.625 ns high half (model bench, development run), and a slower SAE line driver
+0.35 ns of the 0.625 ns high half to resolve splits of 38 to 1,080 mV (sa_delay0_ns to
+sa_delay3_ns of the model bench, CI run of commit b6572b2), and a slower SAE line driver
 stopped the read there altogether (doc/failures.md), so a clock whose high half is shorter than
 0.625 ns is not covered. The five corners of every table are tt (1.2 V, 27 C), ss_cold (1.08 V,
 -40 C), ff_hot (1.32 V, 85 C), sf_cold (1.08 V, -40 C) and fs_hot (1.08 V, 85 C).
@@ -70,9 +71,19 @@ You may stop CLK, for any length of time, only after a P7 edge that sampled CEN 
 holds both bitlines of every column at VDD, and the next rising edge opens P0 of a new frame. A clock
 stopped anywhere else can leave the bitlines floating with a wordline about to open, and leakage at
 85 C empties a floating bitline in microseconds, so the accessed cell can be overwritten when the
-clock resumes. The clock-stop bench stops CLK for 2 us in the allowed state at ff_hot and reads
-every row back without error (row clock_stop_hold below). The timed model sets the accessed row and
+clock resumes. The clock-stop bench stops CLK for 2 us in the allowed state at ff_hot, reads row 0
+through Q as the first access after the stop, and then requires every cell node of all 16 rows to be
+within 10% of its rail (row clock_stop_hold below). The timed model sets the accessed row and
 Q to X when the clock stops inside an access.
+
+### Supply droop
+
+The cell holds its data through a drop of the supply while another row is read. The droop bench
+drops VDD by 150 mV for 2 ns: the source falls in 100 ps, stays 150 mV down for 1.9 ns and rises in
+100 ps, and it feeds the macro through 1 ohm, so the macro's own current adds to the drop. The drop
+starts at the P0 edge of a read of row 9, and the inputs' drivers sit on the same drooping supply.
+The read's Q is compared with the stored word, and every cell node of all 16 rows must then be within
+10% of its rail in P7 of the same frame (row droop_hold).
 
 ## Access timing
 
@@ -96,12 +107,12 @@ smallest bitline split at SAE of the two far columns, in mV):
 <!-- figures of access: typed out by scripts/bench_figures.py -->
 | figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| access.t_clk_wlen_ns | 0.4898 | 0.7697 | 0.3403 | 0.5861 | 0.6298 |
-| access.t_clk_wl_ns | 0.7935 | 1.275 | 0.5504 | 0.9876 | 1.031 |
-| access.t_clk_sae_ns | 0.2224 | 0.3531 | 0.1623 | 0.2827 | 0.2875 |
-| access.t_clk_wl_fall_ns | 0.6642 | 1.072 | 0.4777 | 0.8479 | 0.8526 |
-| access.split_wlw2_mv | 1193 | 1002 | 1310 | 1061 | 1070 |
-| access.split_wlw1_mv | 1188 | 583 | 1306 | 1023 | 1021 |
+| access.t_clk_wlen_ns | 0.5033 | 0.7783 | 0.3562 | 0.598 | 0.6509 |
+| access.t_clk_wl_ns | 0.8126 | 1.294 | 0.5597 | 1.007 | 1.054 |
+| access.t_clk_sae_ns | 0.2355 | 0.3661 | 0.17 | 0.2955 | 0.3059 |
+| access.t_clk_wl_fall_ns | 0.6724 | 1.086 | 0.4843 | 0.8567 | 0.8629 |
+| access.split_wlw2_mv | 1185 | 1077 | 1292 | 1073 | 1065 |
+| access.split_wlw1_mv | 1192 | 554.4 | 1309 | 1025 | 1025 |
 <!-- end of figures -->
 
 ![A read of the far row at tt: CLK, the far wordline, SAE, the far column's bitlines and Q](read_waveform.png)
@@ -109,57 +120,69 @@ smallest bitline split at SAE of the two far columns, in mV):
 ## Results
 
 Every table in this datasheet that is marked as typed out comes from one run of the project's CI
-(`.ci/run` on a clean clone of commit a04ec46), in which `signoff run` judged each row at every
+(`.ci/run` on a clean clone of commit b6572b2), in which `signoff run` judged each row at every
 corner the specification names; `make readme SIGNOFF_RUNS=...` types the tables out of that run's
-output. "layout" means that the row ran on the drawn column's extraction in all 16 columns, with the
-decoder, line drivers and sequencer as schematics (the sequencer as its synthesized netlist in that
-run; the gate-level benches take the flow's routed netlist since commit b4e68ba, see Energy and
-standby). "schematic" marks the rows on
-the schematic cell and sense amplifier, as the specification asks. "model" rows give the timed
-model's read access, and its error against a transistor read at the same corner. read_snm and
-sense_offset give the judged side of mean and 3 sigma over 30 fixed-seed mismatch samples. The
-logic and flow rows run once, at the typical corner's place in the table.
+output. "verdict" is met or unmet over every corner that ran; an unmet row is marked **unmet**.
+"extracted col16, rest schematic" means that the row ran on the drawn column's extraction in every
+column its bench simulates, with the decoder, line drivers and the other leaves as schematics and
+the sequencer as the flow's routed netlist (access, energy, standby, model) or as co-simulated RTL
+(function, droop, clock stop). "schematic" marks the rows on the schematic cell, as the
+specification asks. "model" rows come from the timed model, with its parameters from block runs on
+the netlists named. read_snm and sense_offset give the judged side of mean and 3 sigma over 30
+fixed-seed mismatch samples. The logic, flow and rule rows run once, at the typical corner's place
+in the table. Every row is met except the project's energy margin (2.851 against 2.55 pJ), which is
+out of reach after the attempts recorded in doc/failures.md and stays on the pending list; the
+specification's 3 pJ row holds.
 
 <!-- results of signoff/gombit.toml: typed out by scripts/results_table.py -->
-| row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | from |
-|---|---|---|---|---|---|---|---|
-| func_decode | ≤ 0 rows | 0 | 0 | 0 | 0 | 0 | schematic |
-| access_data | ≤ 0 bits | 0 | 0 | 0 | 0 | 0 | schematic |
-| access_wl_glitch | ≤ 100 mV | 9.861 | 17.68 | 14.39 | 9.507 | 7.821 | schematic |
-| access_we_glitch | ≤ 100 mV | 22.07 | 17.99 | 26.77 | 21.49 | 18.87 | schematic |
-| sense_offset, mean + 3 sigma | ≤ 100 mV | 51.12 | 38.39 | 65.31 | 38.43 | 51.57 | schematic |
-| clock_stop_hold | ≤ 0 bits |  |  | 0 |  |  | schematic |
-| energy_margin | ≤ 2.55 pJ | 2.68 |  |  |  |  | schematic |
-| model_read_access | ≤ 4 ns | 3.223 | 3.68 | 3.017 | 3.403 | 3.45 | model, blocks on schematic |
-| func_tt | ≤ 0 bits | 0 |  |  |  |  | schematic |
-| func | ≤ 0 bits | 0 | 0 | 0 | 0 | 0 | schematic |
-| read_access | ≤ 4 ns | 3.223 | 3.68 | 3.012 | 3.402 | 3.448 | schematic |
-| droop_hold | ≤ 0 bits | 0 | 0 | 0 | 0 | 0 | schematic |
-| dnm_pulse | ≥ 8 uA | 38.28 | 23.29 | 53.52 | 33.2 | 23.49 | schematic |
-| read_snm, mean - 3 sigma | ≥ 30 mV | 213.3 | 214.7 | 190 | 225 | 173.1 | schematic |
-| standby | ≤ 2 uA |  |  | 1.338 |  |  | schematic |
-| energy | ≤ 3 pJ | 2.68 |  |  |  |  | schematic |
-| model_agreement | ≤ 10 % | 0.0149 | 0.001359 | 0.173 | 0.02939 | 0.05075 | model, blocks on schematic |
-| read_access_1ph (stretch) | ≤ 2.5 ns | 1.968 | 2.424 | 1.763 | 2.142 | 2.196 | schematic |
-| write_margin (stretch) | ≥ 200 mV | 388.6 | 285.6 | 493.7 | 249.6 | 402.6 | schematic |
-| logic_bench | ≤ 0 checks | 0 |  |  |  |  | RTL |
-| logic_reset | ≤ 0 outputs | 0 |  |  |  |  | RTL |
-| flow_drc | ≤ 0 violations | 0 |  |  |  |  | routed sequencer |
-| flow_antenna | ≤ 0 violations | 0 |  |  |  |  | routed sequencer |
-| flow_setup_slow | ≥ 0 ns | 0.0195 |  |  |  |  | routed sequencer |
-| flow_hold_slow | ≥ 0 ns | 0.1561 |  |  |  |  | routed sequencer |
-| flow_setup_fast | ≥ 0 ns | 0.3158 |  |  |  |  | routed sequencer |
-| flow_hold_fast | ≥ 0 ns | 0.0672 |  |  |  |  | routed sequencer |
+| row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | verdict | from |
+|---|---|---|---|---|---|---|---|---|
+| func_decode | ≤ 0 rows | 0 | 0 | 0 | 0 | 0 | met | extracted col16, rest schematic |
+| func_inverse | ≤ 0 bits | 0 | 0 | 0 | 0 | 0 | met | extracted col16, rest schematic |
+| func_inverse_decode | ≤ 0 rows | 0 | 0 | 0 | 0 | 0 | met | extracted col16, rest schematic |
+| access_data | ≤ 0 bits | 0 | 0 | 0 | 0 | 0 | met | extracted col16, rest schematic |
+| access_wl_glitch | ≤ 100 mV | 9.733 | 38.55 | 14.61 | 9.83 | 8.076 | met | extracted col16, rest schematic |
+| access_we_glitch | ≤ 100 mV | 16.44 | 15.18 | 18.58 | 15.21 | 13.51 | met | extracted col16, rest schematic |
+| sense_offset, mean + 3 sigma | ≤ 100 mV | 61.57 | 56.93 | 77.57 | 52.49 | 64.98 | met | extracted col16, rest schematic |
+| sense_systematic | ≤ 10 mV | 1.891 | 0.8109 | 2.965 | 1.081 | 1.886 | met | extracted col16, rest schematic |
+| clock_stop_hold | ≤ 0 bits |  |  | 0 |  |  | met | extracted col16, rest schematic |
+| energy_margin | ≤ 2.55 pJ | 2.851 |  |  |  |  | **unmet** | extracted col16, rest schematic |
+| model_pw_q | ≤ 10 % | 0.3 | 0.04109 | 0.2079 | 0.9837 | 0.3811 | met | model, blocks on extracted col16, rest schematic |
+| model_pw_q_1ph | ≤ 10 % | 0.1805 | 0.9465 | 0.3192 | 0.7866 | 0.2047 | met | model, blocks on extracted col16, rest schematic |
+| model_split_1ph | ≤ 15 % | 2.397 | 9.885 | 0.2033 | 13.48 | 10.79 | met | model, blocks on extracted col16, rest schematic |
+| model_read_access | ≤ 4 ns | 3.241 | 3.693 | 3.028 | 3.417 | 3.475 | met | model, blocks on extracted col16, rest schematic |
+| latchup_ties | ≤ 0 pieces | 0 |  |  |  |  | met | configured |
+| latchup_distance | ≤ 20 um | 3.19 |  |  |  |  | met | configured |
+| wide_metal_space | ≤ 0 places | 0 |  |  |  |  | met | configured |
+| func_tt | ≤ 0 bits | 0 |  |  |  |  | met | extracted col16, rest schematic |
+| func | ≤ 0 bits | 0 | 0 | 0 | 0 | 0 | met | extracted col16, rest schematic |
+| read_access | ≤ 4 ns | 3.243 | 3.692 | 3.029 | 3.426 | 3.479 | met | extracted col16, rest schematic |
+| droop_hold | ≤ 0 bits | 0 | 0 | 0 | 0 | 0 | met | extracted col16, rest schematic |
+| dnm_pulse | ≥ 8 uA | 38.28 | 23.29 | 53.52 | 33.2 | 23.49 | met | extracted col16, rest schematic |
+| read_snm, mean - 3 sigma | ≥ 30 mV | 213.3 | 214.7 | 190 | 225 | 173.1 | met | schematic |
+| standby | ≤ 2 uA |  |  | 1.405 |  |  | met | extracted col16, rest schematic |
+| energy | ≤ 3 pJ | 2.851 |  |  |  |  | met | extracted col16, rest schematic |
+| model_agreement | ≤ 10 % | 0.06937 | 0.04036 | 0.03829 | 0.2662 | 0.1101 | met | model, blocks on extracted col16, rest schematic |
+| read_access_1ph (stretch) | ≤ 2.5 ns | 1.993 | 2.453 | 1.778 | 2.175 | 2.228 | met, stretch | extracted col16, rest schematic |
+| write_margin (stretch) | ≥ 200 mV | 388.6 | 285.6 | 493.7 | 249.6 | 402.6 | met, stretch | schematic |
+| logic_bench | ≤ 0 checks | 0 |  |  |  |  | met | RTL |
+| logic_reset | ≤ 0 outputs | 0 |  |  |  |  | met | RTL |
+| flow_drc | ≤ 0 violations | 0 |  |  |  |  | met | routed sequencer |
+| flow_antenna | ≤ 0 violations | 0 |  |  |  |  | met | routed sequencer |
+| flow_setup_slow | ≥ 0 ns | 0.0278 |  |  |  |  | met | routed sequencer |
+| flow_hold_slow | ≥ 0 ns | 0.1619 |  |  |  |  | met | routed sequencer |
+| flow_setup_fast | ≥ 0 ns | 0.3582 |  |  |  |  | met | routed sequencer |
+| flow_hold_fast | ≥ 0 ns | 0.0699 |  |  |  |  | met | routed sequencer |
 <!-- end of results table -->
 
 The drawn column on its own (signoff/col16.toml): the bitline split at SAE and a write-read check on
 the extracted netlist.
 
 <!-- results of signoff/col16.toml: typed out by scripts/results_table.py -->
-| row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | from |
-|---|---|---|---|---|---|---|---|
-| column_split | ≥ 150 mV | 1177 | 398.9 | 1287 | 954.9 | 978.8 | layout |
-| column_read | ≤ 0 errors | 0 | 0 | 0 | 0 | 0 | layout |
+| row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | verdict | from |
+|---|---|---|---|---|---|---|---|---|
+| column_split | ≥ 150 mV | 1182 | 532.9 | 1289 | 979.8 | 1022 | met | layout |
+| column_read | ≤ 0 errors | 0 | 0 | 0 | 0 | 0 | met | layout |
 <!-- end of results table -->
 
 ![Read access and critical pulse at each corner](read_access_corners.png)
@@ -199,7 +222,7 @@ The parameters are:
 | crit_widthN_ns, critN_ua (N = 0 to 2) | critical draining pulse at three widths |
 
 The model bench (gombit/model.py) measures every parameter at the corner from block runs on the
-same netlists that signoff simulates. The synthesized sequencer, line drivers and decoder drive the
+same netlists that signoff simulates. The routed sequencer, line drivers and decoder drive the
 load of 16 columns (each column's precharge, write driver, sense amplifier, one cell on the far row,
 and the drawn column's wire capacitance on each line) and give the clock-to-line steps. The drawn
 column alone gives the split and sense tables from ten reads, one of each polarity with SAE 0.08,
@@ -207,8 +230,9 @@ column alone gives the split and sense tables from ten reads, one of each polari
 as in the macro, and the latch and output delays; it also measures the bitline capacitance and cell
 current, which the bench prints but the model no longer uses. The cell benches give read SNM, write
 margin and the critical pulse at the three widths. The offset is the sense amplifier bench's figure
-at the corner (mean + 3 sigma over 30 samples in the CI run of commit a04ec46), since the model
-bench does not run those samples again.
+on the drawn column at the corner (mean + 3 sigma over its 30 samples, from `signoff sim` of the sa
+bench's bisection at commit 7bd042f), typed into the model bench, since the bench does not run
+those samples again.
 
 The bench writes the parameters to model.params in its run folder, runs the model's read bench with
 them, and fails if the values the model printed differ from those it passed. It then compares the
@@ -225,60 +249,64 @@ transistor read. The one-phase read's frame costs 23 s of that read (ngspice's r
 deck cut to two frames and run alone: 105.5 s against 82.7 s, 995 against 690 accepted time
 points, 5,037 against 3,448 iterations).
 
-The table below gives the bench's figures from `signoff sim signoff/gombit.toml model --corner
-CORNER` at tt, ss_cold and ff_hot (commit d928ce3; a rerun at tt on commit af7a726 gave the same figures), blocks on the schematic cells and the drawn
-column's extraction, in ns, mV, uA and percent. split_1ph_itc_mv is the split that I x t / C from
-the measured current and capacitance would give at the one-phase sense.
+The table below gives the bench's figures from the CI run of commit b6572b2, blocks on the schematic
+cells, the routed sequencer and the drawn column's extraction, in ns, mV, uA and percent.
+split_1ph_itc_mv is the split that I x t / C from the measured current and capacitance would give
+at the one-phase sense. The model bench's t_sae_ns (0.2432 ns at tt) is 8 ps longer than the access
+bench's t_clk_sae_ns (0.2355 ns) for the same step, because its periphery block loads each line with
+one column's leaves as schematics and that column's extracted line capacitance lumped to ground,
+where the access bench simulates all 16 extracted columns.
 
 <!-- figures of model: typed out by scripts/bench_figures.py -->
-| figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| model.t_read_ns | 3.221 | 3.676 | 3.015 |
-| model.t_read_tran_ns | 3.223 | 3.68 | 3.012 |
-| model.access_err_pct | 0.04717 | 0.1073 | 0.1066 |
-| model.t_pw_q_ns | 0.721 | 1.176 | 0.515 |
-| model.t_pw_q_tran_ns | 0.7225 | 1.178 | 0.5117 |
-| model.pw_q_err_pct | 0.2104 | 0.1418 | 0.6429 |
-| model.t_pw_q_1ph_ns | 0.721 | 1.175 | 0.515 |
-| model.t_pw_q_1ph_tran_ns | 0.7173 | 1.172 | 0.5126 |
-| model.pw_q_1ph_err_pct | 0.5102 | 0.2765 | 0.4702 |
-| model.split_1ph_mv | 1158 | 610.9 | 1311 |
-| model.split_1ph_tran_mv | 1187 | 572.9 | 1306 |
-| model.split_1ph_itc_mv | 1200 | 889.1 | 1320 |
-| model.split_1ph_err_pct | 2.479 | 6.638 | 0.3967 |
-| model.t_wl_rise_ns | 0.7975 | 1.28 | 0.553 |
-| model.t_sae_ns | 0.2302 | 0.3634 | 0.1692 |
-| model.offset_mv | 51.12 | 38.39 | 65.31 |
-| model.i_cell_ua | 56 | 38.78 | 71.84 |
-| model.c_bl_ff | 14.42 | 14.52 | 14.33 |
-| model.split0_mv | 162.1 | 39.22 | 381 |
-| model.split1_mv | 490.8 | 190.7 | 808.7 |
-| model.sa_delay0_ns | 0.2005 | 0.3376 | 0.1479 |
-| model.t_q_rise_ns | 0.2905 | 0.4808 | 0.1991 |
-| model.t_q_fall_ns | 0.1899 | 0.3108 | 0.1347 |
-| model.crit0_ua | 39.65 | 26.95 | 54.69 |
-| model.crit1_ua | 38.28 | 23.29 | 53.52 |
-| model.crit2_ua | 38.09 | 23.05 | 53.32 |
+| figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| model.t_read_ns | 3.241 | 3.693 | 3.028 | 3.417 | 3.475 |
+| model.t_read_tran_ns | 3.243 | 3.692 | 3.029 | 3.426 | 3.479 |
+| model.access_err_pct | 0.06937 | 0.04036 | 0.03829 | 0.2662 | 0.1101 |
+| model.t_pw_q_ns | 0.741 | 1.193 | 0.528 | 0.917 | 0.975 |
+| model.t_pw_q_tran_ns | 0.7432 | 1.192 | 0.5291 | 0.9261 | 0.9787 |
+| model.pw_q_err_pct | 0.3 | 0.04109 | 0.2079 | 0.9837 | 0.3811 |
+| model.t_pw_q_1ph_ns | 0.741 | 1.192 | 0.528 | 0.917 | 0.975 |
+| model.t_pw_q_1ph_tran_ns | 0.7423 | 1.203 | 0.5263 | 0.9243 | 0.977 |
+| model.pw_q_1ph_err_pct | 0.1805 | 0.9465 | 0.3192 | 0.7866 | 0.2047 |
+| model.split_1ph_mv | 1163 | 591.1 | 1311 | 888.1 | 915.9 |
+| model.split_1ph_tran_mv | 1191 | 538 | 1308 | 1026 | 1027 |
+| model.split_1ph_itc_mv | 1200 | 834.9 | 1320 | 1080 | 1080 |
+| model.split_1ph_err_pct | 2.397 | 9.885 | 0.2033 | 13.48 | 10.79 |
+| model.t_wl_rise_ns | 0.8073 | 1.304 | 0.5665 | 0.9999 | 1.055 |
+| model.t_sae_ns | 0.2432 | 0.3759 | 0.1757 | 0.3034 | 0.3156 |
+| model.offset_mv | 61.57 | 56.93 | 77.57 | 52.49 | 64.98 |
+| model.i_cell_ua | 60.54 | 39.06 | 74.61 | 44.89 | 43 |
+| model.c_bl_ff | 14.92 | 15.04 | 14.81 | 14.99 | 14.98 |
+| model.split0_mv | 173.2 | 38.49 | 383.7 | 80.59 | 107.2 |
+| model.split1_mv | 502.9 | 188.5 | 811.8 | 286.1 | 329.3 |
+| model.sa_delay0_ns | 0.2108 | 0.3489 | 0.154 | 0.2655 | 0.2819 |
+| model.t_q_rise_ns | 0.2909 | 0.4814 | 0.1989 | 0.3581 | 0.3818 |
+| model.t_q_fall_ns | 0.1908 | 0.3119 | 0.1352 | 0.2484 | 0.2399 |
+| model.crit0_ua | 39.65 | 26.95 | 54.69 | 34.77 | 25.2 |
+| model.crit1_ua | 38.28 | 23.29 | 53.52 | 33.2 | 23.49 |
+| model.crit2_ua | 38.09 | 23.05 | 53.32 | 33.01 | 23.24 |
 <!-- end of figures -->
 
 ## Energy and standby
 
 Energy per access at tt, reads and writes alternating with every Q turning over, two-phase
-wordline, in pJ. e_access_pj is the whole: the VDD charge and the charge the sequencer's CLK pins
-draw from the clock driver. The split gives the sequencer's cells, its CLK pins, and the array with
-its periphery (columns, decoder and line drivers). The table comes from the CI run with the
-synthesized sequencer. On the routed one (`signoff sim signoff/gombit.toml energy --corner tt`,
-commit b4e68ba) the macro draws 2.838 pJ: sequencer 1.382, clock tree 0 (the flow leaves CLK
-unbuffered), CLK pins 0.166, clock wiring 0.057, array 1.233 pJ; the standby current at ff_hot is
-1.363 uA (`signoff sim signoff/gombit.toml standby --corner ff_hot`, same commit).
+wordline, in pJ, on the routed sequencer. e_access_pj is the whole: the VDD charge, and the charge
+the sequencer's CLK pins and the routed clock wiring draw from the clock driver. The split gives the
+sequencer's cells, the clock tree's cells (none: the flow leaves CLK unbuffered, so the figure is
+only the solver's residue), the CLK pins, the clock wiring, and the array with its periphery
+(columns, decoder and line drivers). The specification's 3 pJ row holds; the project's 2.55 pJ
+margin is **unmet** (doc/energy_attempts/ records its five attempts).
 
 <!-- figures of energy: typed out by scripts/bench_figures.py -->
 | figure | tt |
 |---|---|
-| energy.e_access_pj | 2.68 |
-| energy.e_seq_pj | 1.267 |
-| energy.e_clock_pins_pj | 0.1804 |
-| energy.e_array_pj | 1.233 |
+| energy.e_access_pj | 2.851 |
+| energy.e_seq_pj | 1.382 |
+| energy.e_clock_tree_pj | 1.44e-08 |
+| energy.e_clock_pins_pj | 0.1663 |
+| energy.e_clock_wire_pj | 0.05665 |
+| energy.e_array_pj | 1.247 |
 <!-- end of figures -->
 
 Standby current at ff_hot (1.32 V, 85 C), clock stopped after an idle frame, every cell, latch and
@@ -287,7 +315,7 @@ bitline at a rail, in uA:
 <!-- figures of standby: typed out by scripts/bench_figures.py -->
 | figure | ff_hot |
 |---|---|
-| standby.i_standby_ua | 1.338 |
+| standby.i_standby_ua | 1.405 |
 <!-- end of figures -->
 
 With the clock running and no access, the sequencer's two free-running flip-flops and clock gate
@@ -339,7 +367,11 @@ The sizes were chosen for these reasons:
 - A 0.35 um access device or a 0.2 um pull-up would meet the 250 mV aim. Neither was taken: the
   cell is drawn and extracted at its present size, and every row holds with it.
 
-![Read SNM butterfly of the chosen cell at fs_hot, the worst corner for read SNM](snm_butterfly.png)
+The butterfly below is the nominal curve of the chosen cell, without mismatch, at fs_hot; the read
+SNM in the table above and in the results is mean - 3 sigma over 30 fixed-seed mismatch samples, the
+side the read_snm row judges, and so lies below the square the plot draws.
+
+![Read SNM butterfly of the chosen cell at fs_hot, the nominal curve without mismatch](snm_butterfly.png)
 
 ## What was not measured
 
@@ -347,11 +379,9 @@ The sizes were chosen for these reasons:
   and the macro's area is unknown.
 - The clock's duty cycle was held at 50%; no bench varied it.
 - The idle current with the clock running was not measured.
-- The tables come from a CI run with the synthesized sequencer; on the routed one only development
-  runs were made: the access bench at every corner (README), energy at tt, standby at ff_hot and
-  the model at tt and ss_cold.
-- The model resolves against the sense amplifier bench's offset at its corner from the CI run of
-  commit a04ec46, which is judged on the schematic sense amplifier; the drawn sense amplifier's
-  systematic offset is not in it.
+- The model's sense amplifier offset is typed in from development runs of the sa bench on the drawn
+  column (commit 7bd042f), not measured in the model bench's own run.
+- The timed model checks a write's D until the far wordline and WE are down, which at fast corners
+  comes before the P(w+1) edge that the pins table names; it flags only what would corrupt the data.
 - Noise: ngspice's devices are silent in transient, so no bench includes device noise.
 - The 64-row bank with a column multiplexer and replica-bitline timing is later work.

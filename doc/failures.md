@@ -62,6 +62,7 @@ Each entry is a failure met while the macro was built, with its cause and the fi
 | With the next trial's decisive sense 1.5 ns after the trial sense, the bisection printed no figure at ss_cold: Q stood at 0.75 to 0.97 V of 1.08 V when read 1.45 ns after the trial's clock edge (all 30 samples and the run without mismatch, development deck) | within a few millivolts of the threshold at ss_cold the sense amplifier's output reaches 0.9 V only as SAE falls, the SR latch turns over after that, and Q reaches its rail about 1.7 ns after the clock edge (7.55 mV, no mismatch) | Q is read 2.45 ns after the trial's clock edge and the next decisive sense follows 0.05 ns later, 4 ns a trial; a Q that is at neither rail still voids the run |
 | The ramp deck's up threshold at ss_cold without mismatch, 15.84 mV, was the split of the sense after the one that set Q: Q crossed half supply at 41.904 ns, 1.09 ns after the setting sense's SAE half rise at 40.81 ns, and the deck took the first SAE rise after Q's crossing less 1 ns, the next sense at 42.064 ns, one 6 mV step higher (signoff sim of the ramp deck at commit 44b748f) | near the threshold at ss_cold Q follows its sense by more than the deck's 1 ns window | the bisection judges each trial's Q at a fixed time after its own sense: 7.55 mV up, -5.93 mV down and a trip point of 0.81 mV at ss_cold, where the ramp printed 15.84, -9.83 and 3.00 mV |
 | Against the ramp on the same 30 samples at tt, the bisection's threshold lay beyond the ramp's figure, on the side a ramp cannot give, by more than its own 0.54 mV resolution in 4 samples: up 22.59 against 21.49 mV (sample 12) and 42.02 against 39.52 mV (sample 24), down 7.03 against 8.49 mV (sample 13) and -4.31 against -3.53 mV (sample 1); two development versions of the bisection, 3 and 4 ns a trial, differed by up to 1.08 mV on the same samples | the sense amplifier remembers its previous senses across a phase. Sample 12 with the ramp's splits held still at each sense set Q at 21.57 mV, as the ramp did; in 0.5 mV steps 1.5 ns apart, each sense just above the last, Q was set at 21.96, cleared at 22.44 and set again at 23.47 mV; after a sense at -138 mV it held at 22.05 and was set at 22.59 mV (development decks on the sample's netlist) | none in the sense amplifier, whose memory moves a threshold by up to about 2.5 mV against the row's 100 mV. The bench keeps the decisive previous sense, which is the state a read meets in the macro, where the previous read's split is about 1 V and Q holds its decision; mean + 3 sigma came to 61.57 mV against the ramp's 65.21 mV at tt |
+| signoff marked the energy_margin row as an error in the CI run of commit b6572b2 ("out_of_reach of energy_margin: there is no file attempt 1: ...") | its out_of_reach entries described the attempts in words, where signoff takes each entry as the path of a record file | each attempt has its record in doc/energy_attempts/, and the row lists those files |
 
 ## Energy per access
 
