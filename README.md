@@ -49,7 +49,7 @@ A must be stable from before the P7 edge to the end of the wordline window, and 
 phases P(w+1) to P6. In a read, D must be stable from before the P7 edge through the CLK-high half
 of P(w), in which SAE senses, and may change from the falling CLK edge in P(w) to P6: an edge on D
 reaches the floating bitlines of its column through the write driver's wiring. In a write, D is held
-as A is, since the wordline and WE are still up after the falling edge in P(w). Back-to-back accesses
+as A is, since the far wordline and WE can still be up after the falling edge in P(w). Back-to-back accesses
 meet both at 100 MHz.
 
 ## Access timing
@@ -359,7 +359,9 @@ fault as much again), and the function bench's two halves took 7,985 s against 6
 paying its own operating point and netlist set-up. The function bench's longest run halved (851
 against 1,443 s), but it is still half of the CPU time, and eight cores cannot finish 16,306 s of
 runs in 30 minutes. On two cores the same work would need at least 8,153 s, 136 minutes, more than
-the 120 that CI is given.
+the 120 that CI is given. A second clean-clone run, of commit 27ae061, gave the same figures in
+43 min 38 s and 16,916 s of CPU time; its signoff run listed energy_margin as an unmet row out of
+reach, no longer as an error.
 
 Where a macro frame's time goes, from ngspice's `rusage all` on the function bench's deck at tt
 (CI run of commit 7aa579d) cut to two and to three frames and run alone: one 10 ns frame takes 19.0 s,

@@ -54,7 +54,7 @@ A must be stable from before the P7 edge that samples CEN to the end of the word
 window, the edge that opens P(w), where w is the wordline width, and may change in phases P(w+1) to
 P6. In a read, D must be stable from before the P7 edge through the CLK-high half of P(w), in which
 SAE senses, and may change from the falling CLK edge in P(w) to P6. In a write, D is held as A is,
-since the far wordline falls 0.48 to 1.07 ns after the P(w) edge (t_clk_wl_fall_ns in the table
+since the far wordline falls 0.48 to 1.09 ns after the P(w) edge (t_clk_wl_fall_ns in the table
 below), after the falling CLK edge at every corner but ff_hot. An edge on D couples into both
 floating bitlines of its column through the write driver's wiring (0.03 fF to BL and 0.12 fF to BLB
 from D, 0.01 and 0.05 fF from its complement, in the extraction), so it is kept out of the sense
