@@ -425,6 +425,12 @@ def data_checks(plan):
     return lines
 
 
+def probe(name, node, at):
+    """Lines that measure a node's voltage at a time into name, starting it at MISSING, and the
+    expression that is 1 where the node was found."""
+    return [f"let {name} = {MISSING}", f"meas tran {name} find v({node}) at={ns(at)}"], f"({name} gt {MISSING / 2})"
+
+
 def hold_checks(plan):
     """Count cells whose q or qb is not within 10% of the rail their word puts it at, after the event;
     a node that is not found leaves no data figure."""
@@ -434,9 +440,9 @@ def hold_checks(plan):
         for row in range(WORDS):
             value = bit(memory[row], column)
             for side, level in (("q", value), ("qb", 1 - value)):
-                lines += [f"let hv = {MISSING}", f"meas tran hv find v({cell_node(column, row, side)}) at={ns(plan.hold_at)}",
-                          f"let hold_found = hold_found + (hv gt {MISSING / 2})",
-                          f"let hold_errors = hold_errors + (hv gt {MISSING / 2}) * (abs(hv - {level} * vtop) gt {RAIL_SHARE} * vtop)"]
+                measure, found = probe("hv", cell_node(column, row, side), plan.hold_at)
+                lines += measure + [f"let hold_found = hold_found + {found}",
+                                    f"let hold_errors = hold_errors + {found} * (abs(hv - {level} * vtop) gt {RAIL_SHARE} * vtop)"]
     count = 2 * BITS * WORDS
     lines += ['echo "hold_nodes = $&hold_found"', 'echo "hold_errors = $&hold_errors"',
               "let bit_errors = bit_errors + hold_errors",
@@ -473,9 +479,9 @@ def rail_checks(at, bitlines=False):
         nodes += [f"xcore.{line}{c}" for c in range(BITS) for line in ("bl", "blb")]
     lines = ["", "* every cell and latch node near a rail", "let rail_found = 0", "let undefined_nodes = 0"]
     for node in nodes:
-        lines += [f"let nv = {MISSING}", f"meas tran nv find v({node}) at={ns(at)}",
-                  f"let rail_found = rail_found + (nv gt {MISSING / 2})",
-                  f"let undefined_nodes = undefined_nodes + (nv gt {RAIL_SHARE} * vtop) * (nv lt {1 - RAIL_SHARE} * vtop)"]
+        measure, found = probe("nv", node, at)
+        lines += measure + [f"let rail_found = rail_found + {found}",
+                            f"let undefined_nodes = undefined_nodes + (nv gt {RAIL_SHARE} * vtop) * (nv lt {1 - RAIL_SHARE} * vtop)"]
     lines += ['echo "rail_nodes = $&rail_found"', 'echo "undefined_nodes = $&undefined_nodes"',
               f"let settled = (rail_found = {len(nodes)}) * (undefined_nodes = 0) * (ic_missing = 0)"]
     return lines, nodes
