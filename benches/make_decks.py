@@ -1,6 +1,6 @@
 """Gombit macro testbench writer
 
-Types out the macro-level decks (func, func_inverse, access, droop, energy, standby, clockstop) beside
+Types out the macro-level decks (func, func_inverse, access, droop, energy, standby, clockstop, core) beside
 this file. Every deck drives the pins through kit buffers from PWL sources behind 100 ohm, loads each Q
 with 10 fF and a kit inverter, and checks data in its own .control section.
 """
@@ -391,7 +391,7 @@ def deck(plan):
         # on the order of the sequencer's lines even with the flip-flops started (doc/failures.md)
         lines += [OPERATING_POINT]
     lines += ["run", "let half = vtop / 2"]
-    lines += start_checks(nodes)
+    lines += start_checks(plan)
     lines += data_checks(plan)
     lines += wordline_checks(plan)
     lines += plan.extra
@@ -399,25 +399,77 @@ def deck(plan):
     return "\n".join(lines) + "\n"
 
 
-def start_checks(nodes):
+def word_list(count):
+    return " ".join(str(index) for index in range(count))
+
+
+def cell_levels(memory):
+    """The q level of every cell, column by column, in the order the control loops walk them."""
+    return " ".join(str(bit(memory[row], column)) for column in range(BITS) for row in range(WORDS))
+
+
+def probe_lines(node, at, found, errors, level=None):
+    """Control lines that measure a node at a time, count it in found when it is there, and count
+    it in errors when it is not within RAIL_SHARE of its level (of either rail when level is None)."""
+    if at is None:
+        measure = ["let nv = -1", f"let nv = v({node})[0]"]
+    else:
+        measure = [f"let nv = {MISSING}", f"meas tran nv find v({node}) at={ns(at)}"]
+    seen = "(nv gt -0.5)" if at is None else f"(nv gt {MISSING / 2})"
+    if level is None:
+        wrong = f"(nv gt {RAIL_SHARE} * vtop) * (nv lt {1 - RAIL_SHARE} * vtop)"
+    else:
+        wrong = f"(abs(nv - ({level}) * vtop) gt {RAIL_SHARE} * vtop)"
+    return measure + [f"let {found} = {found} + {seen}", f"let {errors} = {errors} + {seen} * {wrong}"]
+
+
+def node_loop(at, found, errors, memory=None, latches=None, with_latches=True, bitlines=False):
+    """A control loop over the columns and their rows: every cell's q and qb, each latch's q_int and
+    qb_int unless with_latches is False, and the bitlines if asked; at their word's levels where memory
+    is given, else at either rail. Returns the lines and the count of nodes it visits."""
+    lines = []
+    if memory is not None:
+        lines += [f"compose cell_q values {cell_levels(memory)}"]
+        if with_latches:
+            lines += [f"compose latch_q values {' '.join(str(bit(latches, column)) for column in range(BITS))}"]
+    levels = memory is not None
+    lines += ["let k = 0", f"foreach c {word_list(BITS)}", f"  foreach r {word_list(WORDS)}"]
+    for side, level in (("q", "cell_q[k]"), ("qb", "1 - cell_q[k]")):
+        lines += ["    " + line for line in probe_lines(cell_node("{$c}", "{$r}", side), at, found, errors,
+                                                          level if levels else None)]
+    lines += ["    let k = k + 1", "  end"]
+    for side, level in (("q_int", "latch_q[{$c}]"), ("qb_int", "1 - latch_q[{$c}]")) if with_latches else ():
+        lines += ["  " + line for line in probe_lines(latch_node("{$c}", side), at, found, errors,
+                                                      level if levels else None)]
+    if bitlines:
+        for line in ("bl", "blb"):
+            lines += ["  " + text for text in probe_lines(f"xcore.{line}{{$c}}", at, found, errors)]
+    lines += ["end"]
+    count = BITS * (2 * WORDS + (2 if with_latches else 0) + (2 if bitlines else 0))
+    return lines, count
+
+
+def start_checks(plan):
     """Count the .ic nodes found at their level at the first time point, since ngspice ignores .ic on
     a missing node."""
-    lines = ["", "* every .ic node found at its level", "let ic_found = 0"]
-    for node, level in nodes:
-        lines += ["let icv = -1", f"let icv = v({node})[0]",
-                  f"let ic_found = ic_found + (abs(icv - {level} * vtop) lt {RAIL_SHARE} * vtop)"]
-    lines += ['echo "ic_nodes = $&ic_found"', f"let ic_missing = {len(nodes)} - ic_found"]
+    loop, count = node_loop(None, "ic_found", "ic_wrong", plan.contents, plan.latches)
+    lines = ["", "* every .ic node found at its level", "let ic_found = 0", "let ic_wrong = 0", *loop,
+             "let ic_found = ic_found - ic_wrong", 'echo "ic_nodes = $&ic_found"', f"let ic_missing = {count} - ic_found"]
     return lines
 
 
 def data_checks(plan):
     """Count bits of Q that differ from the expected word late in each read's frame."""
+    reads = expected_reads(plan)
     lines = ["", "* compare Q with the expected word in P7 of every read", "let bit_errors = 0"]
-    for frame, row, word, width, label in expected_reads(plan):
-        at = ns(plan.p0(frame) + 7.5 * PHASE)
-        for i in range(BITS):
-            test = "lt" if bit(word, i) else "gt"
-            lines += [f"meas tran qv find v(q{i}) at={at}", f"let bit_errors = bit_errors + (qv {test} half)"]
+    if reads:
+        times = " ".join(f"{plan.p0(frame) + 7.5 * PHASE:.6e}" for frame, _, _, _, _ in reads)
+        bits = " ".join(str(bit(word, i)) for _, _, word, _, _ in reads for i in range(BITS))
+        lines += [f"compose read_bits values {bits}", "let k = 0",
+                  f"foreach at {times}", f"  foreach i {word_list(BITS)}",
+                  "    meas tran qv find v(q{$i}) at={$at}",
+                  "    let bit_errors = bit_errors + (read_bits[k] gt 0.5) * (qv lt half) + (read_bits[k] lt 0.5) * (qv gt half)",
+                  "    let k = k + 1", "  end", "end"]
     if plan.hold_at:
         lines += hold_checks(plan)
     lines += ["if ic_missing = 0", '  echo "bit_errors = $&bit_errors"', "else",
@@ -425,25 +477,11 @@ def data_checks(plan):
     return lines
 
 
-def probe(name, node, at):
-    """Lines that measure a node's voltage at a time into name, starting it at MISSING, and the
-    expression that is 1 where the node was found."""
-    return [f"let {name} = {MISSING}", f"meas tran {name} find v({node}) at={ns(at)}"], f"({name} gt {MISSING / 2})"
-
-
 def hold_checks(plan):
     """Count cells whose q or qb is not within 10% of the rail their word puts it at, after the event;
     a node that is not found leaves no data figure."""
-    memory = final_contents(plan)
-    lines = ["", f"* every cell node at its rail at {ns(plan.hold_at)}", "let hold_found = 0", "let hold_errors = 0"]
-    for column in range(BITS):
-        for row in range(WORDS):
-            value = bit(memory[row], column)
-            for side, level in (("q", value), ("qb", 1 - value)):
-                measure, found = probe("hv", cell_node(column, row, side), plan.hold_at)
-                lines += measure + [f"let hold_found = hold_found + {found}",
-                                    f"let hold_errors = hold_errors + {found} * (abs(hv - {level} * vtop) gt {RAIL_SHARE} * vtop)"]
-    count = 2 * BITS * WORDS
+    loop, count = node_loop(plan.hold_at, "hold_found", "hold_errors", final_contents(plan), with_latches=False)
+    lines = ["", f"* every cell node at its rail at {ns(plan.hold_at)}", "let hold_found = 0", "let hold_errors = 0", *loop]
     lines += ['echo "hold_nodes = $&hold_found"', 'echo "hold_errors = $&hold_errors"',
               "let bit_errors = bit_errors + hold_errors",
               f"let ic_missing = ic_missing + {count} - hold_found"]
@@ -477,13 +515,10 @@ def rail_checks(at, bitlines=False):
     nodes += [latch_node(c, side) for c in range(BITS) for side in ("q_int", "qb_int")]
     if bitlines:
         nodes += [f"xcore.{line}{c}" for c in range(BITS) for line in ("bl", "blb")]
-    lines = ["", "* every cell and latch node near a rail", "let rail_found = 0", "let undefined_nodes = 0"]
-    for node in nodes:
-        measure, found = probe("nv", node, at)
-        lines += measure + [f"let rail_found = rail_found + {found}",
-                            f"let undefined_nodes = undefined_nodes + (nv gt {RAIL_SHARE} * vtop) * (nv lt {1 - RAIL_SHARE} * vtop)"]
-    lines += ['echo "rail_nodes = $&rail_found"', 'echo "undefined_nodes = $&undefined_nodes"',
-              f"let settled = (rail_found = {len(nodes)}) * (undefined_nodes = 0) * (ic_missing = 0)"]
+    loop, count = node_loop(at, "rail_found", "undefined_nodes", bitlines=bitlines)
+    lines = ["", "* every cell and latch node near a rail", "let rail_found = 0", "let undefined_nodes = 0", *loop,
+             'echo "rail_nodes = $&rail_found"', 'echo "undefined_nodes = $&undefined_nodes"',
+             f"let settled = (rail_found = {count}) * (undefined_nodes = 0) * (ic_missing = 0)"]
     return lines, nodes
 
 
@@ -660,8 +695,27 @@ def clockstop_plan():
     return plan
 
 
+def core_plan():
+    # One one-phase read of row 15 through the core's own ports, as the access bench starts it:
+    # column 15 reads 0 against 15 cells holding 1 and column 14 reads 1 against 15 cells holding 0.
+    start = [0xAAAA] * WORDS
+    start[15] = 0x5555
+    plan = Plan("core", "bitline split at the far column's sense amplifier, one-phase read", "gate",
+                [Access("r", 15, width=1, label="read 1ph")], start, tstep="0.2n", latches=0xAAAA)
+    plan.extra_saves = [f"v(xcore.{line}{column})" for column in (14, 15) for line in ("bl", "blb")]
+    start_time = plan.p0(1)
+    plan.extra = ["", "* bitline split where SAE crosses half swing in the far columns"]
+    plan.extra += edge_time("tsense", "v(xcore.sae_line)", start_time + PHASE - 0.4e-9)
+    for column in (14, 15):
+        plan.extra += [f"meas tran bl{column} find v(xcore.bl{column}) at=$&tsense",
+                       f"meas tran blb{column} find v(xcore.blb{column}) at=$&tsense"]
+    plan.extra += ["let split_mv = min(bl14 - blb14, blb15 - bl15) * 1000", 'echo "split_mv = $&split_mv"']
+    return plan
+
+
 def plans():
-    return [func_plan(), func_plan(inverse=True), access_plan(), droop_plan(), energy_plan(), standby_plan(), clockstop_plan()]
+    return [func_plan(), func_plan(inverse=True), access_plan(), droop_plan(), energy_plan(), standby_plan(),
+            clockstop_plan(), core_plan()]
 
 
 def main():
