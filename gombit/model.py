@@ -216,11 +216,16 @@ def macro_deck(simulator, plan, core_include=None, core_name=None):
     if plan.sequencer == "gate" and sequencer not in lines:
         raise ModelError(f"the deck of {plan.name} includes no {decks.SEQUENCERS[plan.sequencer][0]}")
     out = [lines[0], *simulator.includes()]
+    # the drawn core's extraction, where the run's netlist holds it, takes the place of the core's
+    # schematic levels (the periphery run keeps its own core of column loads)
+    drawn_core = re.search(r"(?im)^\s*\.subckt\s+gombit_core\s", simulator.netlist_text) and not core_include
     for line in lines[1:]:
         match = re.match(r"\.include (\S+)$", line)
         if match:
             path = match[1]
             if path.endswith("col16.spice"):
+                continue
+            if drawn_core and path.endswith(("gombit_core.spice", "rowdec.spice")):
                 continue
             if plan.sequencer == "gate" and path == decks.SEQUENCERS[plan.sequencer][0]:
                 path = SEQUENCER_NETLIST

@@ -252,6 +252,22 @@ def test_read_deck_takes_the_named_sequencer_netlist(simulator, monkeypatch):
     assert not any(line.endswith('build/flow/gombit_ctrl.spice"') for line in lines)
 
 
+def test_read_deck_takes_the_drawn_core_from_the_netlist(tmp_path):
+    (tmp_path / "header.spice").write_text("* tt\n")
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(".subckt col16 BL BLB VDD VSS\n.ends\n")
+    schematic = model.macro_deck(model.Simulator(tmp_path, tmp_path / "header.spice", netlist), model.read_plan())
+    assert any(line.endswith('netlist/gombit_core.spice"') for line in schematic)
+    netlist.write_text(".subckt col16 BL BLB VDD VSS\n.ends\n.subckt gombit_core PCH_B WLEN\n.ends\n")
+    simulator = model.Simulator(tmp_path, tmp_path / "header.spice", netlist)
+    drawn = model.macro_deck(simulator, model.read_plan())
+    assert not any("gombit_core.spice" in line or "rowdec.spice" in line for line in drawn)
+    assert any(line.startswith("xcore ") and line.endswith(" gombit_core") for line in drawn)
+    # the periphery run keeps its core of column loads
+    loads = model.macro_deck(simulator, model.read_plan(), core_include="loads.spice", core_name="gombit_core_loads")
+    assert '.include "loads.spice"' in loads or any(line.endswith('loads.spice"') for line in loads)
+
+
 def test_read_deck_splits_by_polarity():
     # the far row holds 0x5555: column 15 reads 0 (its BL falls) and column 14 reads 1; row 14 the opposite
     lines = model.read_plan().extra
