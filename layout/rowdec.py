@@ -1,0 +1,385 @@
+# Row periphery: address buffers, predecoders, row gates and wordline drivers at the row pitch
+#
+# A strip left of the array, its right edge at x = 0. Every gate is drawn turned: each device's
+# width runs along x and its gates along y, so that a row of the array (ROW tall) holds a row gate
+# (nand2) and its wordline driver, rows mirrored in pairs sharing their source rails. Columns from
+# the right edge: wordline driver NMOS, its PMOS, the driver's gate pad, the row gate's PMOS (one
+# NWell for both), the row gate's NMOS stack, then the predecoded lines on Metal2, one slot each.
+# Below row 0 the predecoders and address buffers are drawn the same way: the high predecoder
+# (nand2 + inv) in mirrored pairs, the WLEN-gated low predecoder (nand3 + inv) and the address
+# buffers in rows of their own, their inputs on a Metal2 bus in the same slots; the predecoded
+# lines come up on Metal4 and cross over to their slots on Metal3 in a band under row 0.
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import draw  # noqa: E402
+import frame  # noqa: E402
+
+ROW, ROWS, Y_WL = frame.ROW, frame.ROWS, frame.Y_WL
+# the turned rows fit a pitch of 1.075 um or more, with the wordline in the row's middle
+if ROW < 1.075 or abs(Y_WL - ROW / 2) > 1e-9:
+    raise SystemExit(f"rowdec: drawn for a row pitch of at least 1.075 um with the wordline in its middle, "
+                     f"not ROW = {ROW}, Y_WL = {Y_WL}")
+
+# columns (x, um; the array starts at x = 0): right edges of the device strips, pads and jogs
+N2_RIGHT = -0.45        # output inverter NMOS
+X_OUT = -1.55           # output stack (Via1, Via2) between the output inverter's strips
+P2_RIGHT = -1.90        # output inverter PMOS
+X_PAD2 = -3.37          # output inverter's gate pad, Cnt.e from the PMOS strips on both sides
+P1_RIGHT = -3.88        # first gate's PMOS; its gates end Gat.b short of the pad
+P1_WIDTH = 0.5
+X_JOG = (-4.935, -4.625)  # poly jogs from the NMOS stack's gate heights to the PMOS gates'
+X_M1JOG = -4.70         # the first gate's output on Metal1, from the NMOS drain to the PMOS drain
+X_AF = -4.75            # an address buffer's first output (af) up to Metal3
+N1_RIGHT = -5.18        # first gate's NMOS stack, Gat.c plus Gat.b from the first jog
+# Metal2 supply lines over the strips (VSS over the NMOS, VDD over the PMOS)
+X_VSS1, X_VDD1, X_VDD2, X_VSS2 = N1_RIGHT - 0.15, P1_RIGHT - P1_WIDTH / 2, P2_RIGHT - 0.25, N2_RIGHT - 0.15
+LINE = 0.2
+# Metal2 slots of the predecoded lines and the predecoder's bus, 0.41 apart from the stack's
+# side, wider where input pads of one gate would otherwise sit diagonally closer than Gat.b
+SLOT0 = -6.40
+
+
+def slot(index):
+    return round(SLOT0 - 0.41 * index - 0.1 * (index >= 4) - 0.1 * (index >= 7), 3)
+
+
+LEFT = round(slot(8) - 0.35, 3)
+# Metal4 slots of the predecoded lines from their drivers up to the band
+M4_SLOT = [round(-2.0 - 0.41 * j, 3) for j in range(8)]
+
+# predecoded lines: slots 0..3 carry pl0..pl3, 4..7 ph0..ph3; the bus under row 0 carries WLEN and the
+# buffered address bits, each input of a predecoder gate on a slot left of the gate above it
+PRE_SLOT = {**{f"pl{k}": k for k in range(4)}, **{f"ph{k}": 4 + k for k in range(4)}}
+BUS_SLOT = {"WLEN": 0, "at1": 1, "af1": 2, "at0": 3, "af0": 4, "at3": 5, "af3": 6, "at2": 7, "af2": 8}
+# each address input on a slot that no buffered line uses below its buffer
+A_SLOT = {"A0": 8, "A1": 7, "A2": 5, "A3": 0}
+
+# gate kinds in the row's own frame (y up from its source rail): strips with their width, activ
+# extent, source and drain contact heights and gate heights; gate heights of the first gate by input,
+# the input nearest the drain first
+NAND2 = {
+    "n1": {"w": 0.7, "lo": -0.15, "hi": 0.97, "S": [0.0], "D": [0.82], "G": {"A": 0.50, "B": 0.19}},
+    "p1": {"w": P1_WIDTH, "lo": -0.15, "hi": ROW + 0.15, "S": [0.0, ROW], "D": [ROW / 2], "G": {"A": ROW - 0.32, "B": 0.19}},
+    "y1": [("n1", 0.82), (X_M1JOG, 0.82), (X_M1JOG, ROW / 2), (X_PAD2, ROW / 2)],
+}
+NAND3 = {
+    "n1": {"w": 0.8, "lo": -0.15, "hi": 1.58, "S": [0.0], "D": [1.43], "G": {"A": 1.11, "B": 0.65, "C": 0.19}},
+    "p1": {"w": P1_WIDTH, "lo": -0.15, "hi": 1.80, "S": [0.0, 1.10], "D": [0.55, 1.65], "G": {"A": 1.29, "B": 0.78, "C": 0.19}},
+    "y1": [("n1", 1.43), (X_M1JOG, 1.43), (X_M1JOG, 1.65), (X_PAD2, 1.65), (X_PAD2, 0.55), ("p1", 0.55)],
+}
+INV1 = {
+    "n1": {"w": 0.3, "lo": -0.15, "hi": 0.70, "S": [0.0], "D": [0.55], "G": {"A": 0.19}},
+    "p1": {"w": 0.5, "lo": -0.15, "hi": 0.70, "S": [0.0], "D": [0.55], "G": {"A": 0.19}},
+    "y1": [("n1", 0.55), (X_PAD2, 0.55)],
+}
+
+
+def inverter(wn, wp, fingers):
+    """Output inverter strips: one finger S|G|D, or two S|G|D|G|S over a full row."""
+    if fingers == 1:
+        strip = {"lo": -0.15, "hi": 0.70, "S": [0.0], "D": [0.55], "G": [0.19]}
+    else:
+        strip = {"lo": -0.15, "hi": ROW + 0.15, "S": [0.0, ROW], "D": [ROW / 2], "G": [0.19, ROW - 0.32]}
+    return {"n2": {**strip, "w": wn}, "p2": {**strip, "w": wp}}
+
+
+# row gate + wordline driver (wldrv N 1.5u, P 2.5u in two fingers); high predecoder nand2 + inv (N 0.5u,
+# P 0.8u); low predecoder nand3 + inv; address buffer inv + inv (both N 0.3u, P 0.5u)
+KINDS = {
+    "dec": {**NAND2, **inverter(0.75, 1.25, 2), "out": ROW / 2},
+    "ph": {**NAND2, **inverter(0.5, 0.8, 1), "out": 0.55},
+    "pl": {**NAND3, **inverter(0.5, 0.8, 1), "out": 0.55},
+    "abuf": {**INV1, **inverter(0.3, 0.5, 1), "out": 1.05, "af": 0.55},
+}
+# heights: the band under row 0 (eight Metal3 tracks), the high predecoder's two pairs of rows, the
+# low predecoder's rows and the address buffers' rows
+Y_TIE = 0.58            # tie rows' centres this far outside the rows' source rails
+BAND_TOP = -1.10
+TRACK = 0.42
+Y_PH_TOP = -4.50
+Y_PH_BOT = Y_PH_TOP - 4 * ROW
+PL_PITCH = 2.20
+# a tie row between the two predecoders, which keeps every device within 8 um of a tie
+Y_TIE_GAP = 0.70
+Y_PL_BOT = Y_PH_BOT - Y_TIE_GAP - 4 * PL_PITCH
+AB_PITCH = 1.60
+Y_AB_BOT = Y_PL_BOT - 4 * AB_PITCH
+
+
+class Row:
+    """One row of turned gates, drawn in its own frame: y_global = origin + sign * y."""
+
+    def __init__(self, cell, origin, sign, kind):
+        self.cell, self.origin, self.sign, self.kind = cell, origin, sign, KINDS[kind]
+
+    def y(self, local):
+        return round(self.origin + self.sign * local, 4)
+
+    def rect(self, name, x1, y1, x2, y2):
+        return draw.rect(self.cell, name, x1, self.y(y1), x2, self.y(y2))
+
+    def around(self, name, x, y, width, height):
+        return draw.around(self.cell, name, x, self.y(y), width, height)
+
+    def strip_x(self, name):
+        right = {"n1": N1_RIGHT, "p1": P1_RIGHT, "p2": P2_RIGHT, "n2": N2_RIGHT}[name]
+        return right - self.kind[name]["w"], right
+
+    def contacts(self, name, y, height=draw.CONT):
+        """A row of contacts across a strip at y, with its Metal1 cover; return the centre x's."""
+        x1, x2 = self.strip_x(name)
+        pitch = draw.CONT + draw.RULES["Cnt_b"]
+        count = max(1, int((x2 - x1 - 2 * draw.RULES["Cnt_c"] + draw.RULES["Cnt_b"] + 1e-6) // pitch))
+        first = (x1 + x2) / 2 - (count - 1) * pitch / 2
+        xs = [first + i * pitch for i in range(count)]
+        for x in xs:
+            draw.cut(self.cell, "Cont", x, self.y(y))
+        self.around("Metal1", (xs[0] + xs[-1]) / 2, y, xs[-1] - xs[0] + draw.CONT + 2 * draw.ENDCAP, height)
+        return xs
+
+    def via1(self, x, y):
+        """Via1 on Metal1 with a cover of least area, the Metal2 above left to the line it lands on."""
+        draw.cut(self.cell, "Via1", x, self.y(y))
+        self.around("Metal1", x, y, 0.43, 0.21)
+
+    def stack(self, x, y):
+        """Via1 and Via2 at a point: Metal1 cover, a square Metal2 pad; Metal3 is drawn by the caller."""
+        self.via1(x, y)
+        draw.cut(self.cell, "Via2", x, self.y(y))
+        self.around("Metal2", x, y, draw.PAD["Metal2"], draw.PAD["Metal2"])
+
+    def strap(self, points):
+        half = 0.08
+        for (x1, y1), (x2, y2) in zip(points, points[1:]):
+            self.rect("Metal1", min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
+    def strips(self):
+        """Draw the four strips with their source and drain contacts, and the sources' vias."""
+        supply = {"n1": X_VSS1, "p1": X_VDD1, "p2": X_VDD2, "n2": X_VSS2}
+        drains = {}
+        for name, spec in ((n, self.kind[n]) for n in ("n1", "p1", "p2", "n2")):
+            x1, x2 = self.strip_x(name)
+            self.rect("Activ", x1, spec["lo"], x2, spec["hi"])
+            for y in spec["S"]:
+                self.contacts(name, y, 0.21)
+                self.via1(supply[name], y)
+            drains[name] = {y: self.contacts(name, y) for y in spec["D"]}
+        return drains
+
+    def first_gate(self, pads, drains):
+        """Draw the first gate's poly (NMOS stack and PMOS fingers joined, jogs where their heights
+        differ) from each input's pad at its slot; return nothing. pads: input -> slot x."""
+        n_gates, p_gates = self.kind["n1"]["G"], self.kind["p1"]["G"]
+        inputs = list(n_gates)                      # nearest the drain first
+        end = P1_RIGHT + draw.RULES["Gat_c"]
+        jogs = iter(X_JOG)
+        for index, net in enumerate(inputs):
+            yn, yp = n_gates[net], p_gates[net]
+            x_pad = pads[net]
+            if yn == yp:
+                self.rect("GatPoly", x_pad, yn, end, yn + 0.13)
+            else:
+                xj = next(jogs)
+                self.rect("GatPoly", x_pad, yn, xj + 0.065, yn + 0.13)
+                self.rect("GatPoly", xj - 0.065, min(yn, yp), xj + 0.065, max(yn, yp) + 0.13)
+                self.rect("GatPoly", xj - 0.065, yp, end, yp + 0.13)
+            # the lowest input's pad is centred on its line; the others stand on theirs, so that the
+            # lines below pass Gat.b under them
+            y_pad = yn + 0.065 if index == len(inputs) - 1 else yn + 0.15
+            self.around("GatPoly", x_pad, y_pad, 0.3, 0.3)
+            draw.cut(self.cell, "Cont", x_pad, self.y(y_pad))
+            self.via1(x_pad, y_pad)
+        # output: NMOS drain to PMOS drain(s) and on to the output inverter's pad
+        points = []
+        for x, y in self.kind["y1"]:
+            if x in drains:
+                xs = drains[x][y]
+                x = (xs[0] + xs[-1]) / 2
+            points.append((x, y))
+        self.strap(points)
+
+    def pad_heights(self):
+        """Heights of the first gate's input pads, by input."""
+        gates = self.kind["n1"]["G"]
+        inputs = list(gates)
+        return {net: self.y(gates[net] + 0.065 if i == len(inputs) - 1 else gates[net] + 0.15)
+                for i, net in enumerate(inputs)}
+
+    def second_gate(self, drains):
+        """Draw the output inverter's poly from its pad, and join its drains at the output height."""
+        gates = self.kind["p2"]["G"]
+        y_pad = 0.55 if len(gates) == 1 else ROW / 2
+        low, high = min(gates), max(max(gates) + 0.13, y_pad + 0.15)
+        # one block from the lowest gate to the pad (or the highest gate): no notch between them
+        self.rect("GatPoly", X_PAD2 - 0.15, low, X_PAD2 + 0.15, high)
+        for y in gates:
+            self.rect("GatPoly", X_PAD2, y, N2_RIGHT + draw.RULES["Gat_c"], y + 0.13)
+        draw.cut(self.cell, "Cont", X_PAD2, self.y(y_pad))
+        self.around("Metal1", X_PAD2, y_pad, draw.CONT + 2 * draw.ENDCAP, draw.CONT)
+        y = self.kind["p2"]["D"][0]
+        xp, xn = drains["p2"][y], drains["n2"][y]
+        self.strap([((xp[0] + xp[-1]) / 2, y), ((xn[0] + xn[-1]) / 2, y)])
+        out = self.kind["out"]
+        if out != y:
+            self.strap([(X_OUT, y), (X_OUT, out)])
+        self.stack(X_OUT, out)
+        return self.y(out)
+
+
+def metal3(cell, x1, x2, y):
+    """A Metal3 line along x centred on y, at least long enough for Mn.d."""
+    if x2 - x1 < 0.75:
+        x2 = x1 + 0.75
+    return draw.rect(cell, "Metal3", x1, y - LINE / 2, x2, y + LINE / 2)
+
+
+def via_line_end(cell, name, x, y):
+    """A Via2 or Via3 on the end of two crossing lines (its metals drawn by the caller)."""
+    draw.cut(cell, name, x, y)
+
+
+def tie_row(cell, y):
+    """Substrate ties under both NMOS columns, an NWell tie across the PMOS columns, their vias to
+    the supply lines, and a Metal3 strap joining the two VSS lines."""
+    n1 = (N1_RIGHT - 0.7, N1_RIGHT)
+    n2 = (N2_RIGHT - 0.75, N2_RIGHT)
+    p = (P1_RIGHT - P1_WIDTH, P2_RIGHT)
+    for x1, x2, kind in ((*n1, "p"), (*n2, "p"), (*p, "n")):
+        draw.tie(cell, (x1 + x2) / 2, y, kind, length=x2 - x1, well=False)
+    for x in (X_VSS1, X_VDD1, X_VDD2, X_VSS2):
+        draw.cut(cell, "Via1", x, y)
+        draw.around(cell, "Metal1", x, y, 0.43, 0.21)
+    for x in (X_VSS1, X_VSS2):
+        draw.cut(cell, "Via2", x, y)
+    draw.rect(cell, "Metal3", X_VSS1 - 0.145, y - LINE / 2, X_VSS2 + 0.145, y + LINE / 2)
+
+
+def main(path):
+    layout = draw.new_layout()
+    top = layout.create_cell("rowdec")
+    c = top
+    lines = {}          # Metal2 slot line name -> list of y's it must reach
+    labels = []
+
+    def reach(name, y):
+        lines.setdefault(name, []).append(y)
+
+    # row gates and wordline drivers, mirrored in pairs
+    for r in range(ROWS):
+        origin, sign = (r * ROW, 1) if r % 2 == 0 else ((r + 1) * ROW, -1)
+        row = Row(c, origin, sign, "dec")
+        drains = row.strips()
+        pl, ph = f"pl{r % 4}", f"ph{r // 4}"
+        row.first_gate({"A": slot(PRE_SLOT[pl]), "B": slot(PRE_SLOT[ph])}, drains)
+        heights = row.pad_heights()
+        reach(pl, heights["A"])
+        reach(ph, heights["B"])
+        y = row.second_gate(drains)
+        draw.rect(c, "Metal3", X_OUT - 0.145, y - LINE / 2, 0, y + LINE / 2)
+        labels.append(("Metal3", -0.15, y, f"WL{r}"))
+
+    # predecoders: outputs up to Metal3, over to their Metal4 slot
+    outputs = {}
+    for i in range(4):
+        origin, sign = (Y_PH_BOT + i * ROW, 1) if i % 2 == 0 else (Y_PH_BOT + (i + 1) * ROW, -1)
+        row = Row(c, origin, sign, "ph")
+        drains = row.strips()
+        a3, a2 = ("at3" if i & 2 else "af3"), ("at2" if i & 1 else "af2")
+        row.first_gate({"A": slot(BUS_SLOT[a3]), "B": slot(BUS_SLOT[a2])}, drains)
+        heights = row.pad_heights()
+        reach(a3, heights["A"])
+        reach(a2, heights["B"])
+        outputs[f"ph{i}"] = row.second_gate(drains)
+    for k in range(4):
+        row = Row(c, Y_PL_BOT + (3 - k) * PL_PITCH, 1, "pl")
+        drains = row.strips()
+        a1, a0 = ("at1" if k & 2 else "af1"), ("at0" if k & 1 else "af0")
+        row.first_gate({"A": slot(BUS_SLOT["WLEN"]), "B": slot(BUS_SLOT[a1]), "C": slot(BUS_SLOT[a0])}, drains)
+        heights = row.pad_heights()
+        reach("WLEN", heights["A"])
+        reach(a1, heights["B"])
+        reach(a0, heights["C"])
+        outputs[f"pl{k}"] = row.second_gate(drains)
+    for name, y in outputs.items():
+        j = PRE_SLOT[name]
+        x4 = M4_SLOT[j]
+        metal3(c, x4 - 0.145, X_OUT + 0.145, y)
+        draw.cut(c, "Via3", x4, y)
+        # up on Metal4 to its band track, over on Metal3 to its slot, down to its Metal2 line
+        y_track = round(BAND_TOP - TRACK * j, 3)
+        draw.rect(c, "Metal4", x4 - LINE / 2, y - 0.145, x4 + LINE / 2, y_track + 0.145)
+        draw.cut(c, "Via3", x4, y_track)
+        x2 = slot(PRE_SLOT[name])
+        draw.rect(c, "Metal3", x2 - 0.145, y_track - LINE / 2, x4 + 0.145, y_track + LINE / 2)
+        draw.cut(c, "Via2", x2, y_track)
+        reach(name, y_track)
+
+    # address buffers, bit 0 at the bottom: A in from its line below, af and at up to their bus slots
+    for bit in range(4):
+        origin = Y_AB_BOT + bit * AB_PITCH
+        row = Row(c, origin, 1, "abuf")
+        drains = row.strips()
+        row.first_gate({"A": slot(A_SLOT[f"A{bit}"])}, drains)
+        reach(f"A{bit}", row.pad_heights()["A"])
+        y_at = row.second_gate(drains)
+        y_af = row.y(KINDS["abuf"]["af"])
+        row.stack(X_AF, KINDS["abuf"]["af"])
+        for net, x, y in ((f"af{bit}", X_AF, y_af), (f"at{bit}", X_OUT, y_at)):
+            x2 = slot(BUS_SLOT[net])
+            draw.rect(c, "Metal3", x2 - 0.145, y - LINE / 2, x + 0.145, y + LINE / 2)
+            draw.cut(c, "Via2", x2, y)
+            reach(net, y)
+
+    # ties above row 15, under row 0 and under the address buffers
+    ties = [ROWS * ROW + Y_TIE, -Y_TIE, Y_PH_BOT - Y_TIE, Y_AB_BOT - Y_TIE]
+    for y in ties:
+        tie_row(c, y)
+    top_edge = ties[0] + 0.15 + draw.RULES["NW_e"]
+    bottom = ties[-1] - 0.15 - draw.RULES["NW_e"]
+
+    # wells and implants: one NWell over both PMOS columns, pSD over the rows (clear of the NWell ties)
+    x_p1 = P1_RIGHT - P1_WIDTH
+    draw.rect(c, "NWell", x_p1 - draw.RULES["NW_c"], bottom, P2_RIGHT + draw.RULES["NW_c"], top_edge)
+    margin = 0.15 + draw.RULES["pSD_c"]
+    draw.rect(c, "pSD", x_p1 - 0.30, -margin, P2_RIGHT + 0.30, ROWS * ROW + margin)
+    draw.rect(c, "pSD", x_p1 - 0.30, Y_PH_BOT - margin, P2_RIGHT + 0.30, Y_PH_TOP + margin)
+    pl_top = Y_PL_BOT + 3 * PL_PITCH + KINDS["pl"]["p1"]["hi"] + draw.RULES["pSD_c"]
+    draw.rect(c, "pSD", x_p1 - 0.30, Y_AB_BOT - margin, P2_RIGHT + 0.30, pl_top)
+
+    # supply lines
+    for x in (X_VSS1, X_VDD1, X_VDD2, X_VSS2):
+        draw.rect(c, "Metal2", x - LINE / 2, bottom, x + LINE / 2, top_edge)
+
+    # Metal2 slot lines: predecoded lines from the band up to their last row gate, the bus from each
+    # buffer up to its last predecoder gate, each address input from its buffer down to the bottom edge
+    for name, ys in lines.items():
+        x = slot(A_SLOT[name]) if name in A_SLOT else slot(PRE_SLOT[name] if name in PRE_SLOT else BUS_SLOT[name])
+        low = bottom if name in A_SLOT else min(ys) - 0.145
+        draw.rect(c, "Metal2", x - LINE / 2, low, x + LINE / 2, max(ys) + 0.145)
+        if name in A_SLOT:
+            labels.append(("Metal2", x, bottom + 0.2, name))
+    # WLEN in from the left edge on Metal3 to its bus line, between the low predecoder's pads
+    y_wlen = round(Y_PL_BOT + 2 * PL_PITCH + 1.75, 3)
+    if not min(lines["WLEN"]) < y_wlen < max(lines["WLEN"]):
+        raise SystemExit("rowdec: the WLEN entry misses its bus line")
+    draw.rect(c, "Metal3", LEFT, y_wlen - LINE / 2, slot(0) + 0.145, y_wlen + LINE / 2)
+    draw.cut(c, "Via2", slot(0), y_wlen)
+    labels.append(("Metal3", LEFT + 0.1, y_wlen, "WLEN"))
+    labels.append(("Metal2", X_VDD2, ROWS * ROW / 2, "VDD"))
+    labels.append(("Metal2", X_VSS2, ROWS * ROW / 2, "VSS"))
+
+    for layer, x, y, text in labels:
+        draw.label(c, layer, x, y, text)
+    draw.write(layout, path)
+    box = top.dbbox()
+    print(f"rowdec: bounding box {box}, {box.width():.3f} x {box.height():.3f} um")
+    for layer, x, y, text in labels:
+        print(f"rowdec: port {text}: {layer} at ({x:.3f}, {y:.3f})")
+    print(f"rowdec: wrote {path}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1])
