@@ -41,11 +41,17 @@ decks-check: venv $(FLOW_BUILD)/gombit_ctrl.spice
 	$(PYTHON) benches/make_decks.py --check benches
 	$(PYTHON) -m gombit.sa --check benches/sa.sp
 
-# Draw the column
-layout: build/layout/col16.gds
+# Draw the column, the row periphery and the line drivers
+layout: build/layout/col16.gds build/layout/rowdec.gds build/layout/drivers.gds
 build/layout/col16.gds: $(wildcard layout/*.py) | venv
 	@mkdir -p build/layout
 	$(PYTHON) layout/col16.py $@
+build/layout/rowdec.gds: layout/rowdec.py layout/draw.py layout/frame.py | venv
+	@mkdir -p build/layout
+	$(PYTHON) layout/rowdec.py $@
+build/layout/drivers.gds: layout/drivers.py layout/rowdec.py layout/draw.py layout/frame.py | venv
+	@mkdir -p build/layout
+	$(PYTHON) layout/drivers.py $@
 
 # Unit tests of the measurement code and the rule script
 test: venv
@@ -83,6 +89,13 @@ clean:
 # The column's schematic with its leaves, for LVS of the drawn column
 COLUMN_LEAVES := $(addprefix build/netlist/,bitcell.spice pch.spice wdrv.spice sa.spice srl.spice dout.spice)
 build/netlist/col16_full.spice: netlist/col16.spice $(COLUMN_LEAVES)
+	cat $^ > $@
+
+# The row periphery's and the line drivers' schematics with their leaves, for LVS of their layouts
+ROWDEC_LEAVES := $(addprefix build/netlist/,abuf.spice nand2.spice nand3.spice inv.spice wldrv.spice)
+build/netlist/rowdec_full.spice: netlist/rowdec.spice $(ROWDEC_LEAVES)
+	cat $^ > $@
+build/netlist/drivers_full.spice: netlist/drivers.spice build/netlist/drv.spice
 	cat $^ > $@
 
 # The project's own LU.b and wide-metal measurement on the drawn column

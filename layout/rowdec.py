@@ -23,23 +23,43 @@ if ROW < 1.075 or abs(Y_WL - ROW / 2) > 1e-9:
     raise SystemExit(f"rowdec: drawn for a row pitch of at least 1.075 um with the wordline in its middle, "
                      f"not ROW = {ROW}, Y_WL = {Y_WL}")
 
-# columns (x, um; the array starts at x = 0): right edges of the device strips, pads and jogs
-N2_RIGHT = -0.45        # output inverter NMOS
-X_OUT = -1.55           # output stack (Via1, Via2) between the output inverter's strips
-P2_RIGHT = -1.90        # output inverter PMOS
-X_PAD2 = -3.37          # output inverter's gate pad, Cnt.e from the PMOS strips on both sides
-P1_RIGHT = -3.88        # first gate's PMOS; its gates end Gat.b short of the pad
-P1_WIDTH = 0.5
-X_JOG = (-4.935, -4.625)  # poly jogs from the NMOS stack's gate heights to the PMOS gates'
-X_M1JOG = -4.70         # the first gate's output on Metal1, from the NMOS drain to the PMOS drain
-X_AF = -4.75            # an address buffer's first output (af) up to Metal3
-N1_RIGHT = -5.18        # first gate's NMOS stack, Gat.c plus Gat.b from the first jog
-# Metal2 supply lines over the strips (VSS over the NMOS, VDD over the PMOS)
-X_VSS1, X_VDD1, X_VDD2, X_VSS2 = N1_RIGHT - 0.15, P1_RIGHT - P1_WIDTH / 2, P2_RIGHT - 0.25, N2_RIGHT - 0.15
+def columns(n2_width, p2_width, p1_width, jogs):
+    """x of a block's columns (um; the block's right edge at x = 0), from the widest device of each
+    strip: the strips' right edges, pads, jogs and Metal2 supply lines."""
+    col = {"n2_right": -0.45}                                       # output inverter NMOS
+    col["p2_right"] = col["n2_right"] - n2_width - 0.70             # its PMOS, NW.c plus NW.d away
+    col["x_out"] = (col["p2_right"] + col["n2_right"] - n2_width) / 2   # output stack between them
+    col["x_pad2"] = col["p2_right"] - p2_width - 0.22               # output inverter's gate pad (Cnt.e)
+    col["p1_right"] = col["x_pad2"] - 0.15 - 2 * draw.RULES["Gat_b"]    # first gate's PMOS, Gat.c + Gat.b
+    col["p1_width"] = p1_width
+    p1_left = col["p1_right"] - p1_width
+    if jogs == 2:
+        # two poly jogs from the NMOS stack's gate heights to the PMOS gates', Gat.c and Gat.b apart
+        col["x_jog"] = (p1_left - 0.18 - 0.065 - 0.31, p1_left - 0.18 - 0.065)
+        col["n1_right"] = col["x_jog"][0] - 0.065 - 0.18
+    else:
+        col["n1_right"] = p1_left - 0.70
+        col["x_jog"] = ((col["n1_right"] + p1_left) / 2,)
+    col["x_m1jog"] = p1_left - 0.32         # first gate's output on Metal1, NMOS drain to PMOS drain
+    col["x_af"] = p1_left - 0.37            # an address buffer's first output up to Metal3
+    # Metal2 supply lines over the strips (VSS over the NMOS, VDD over the PMOS)
+    col["vss1"] = col["n1_right"] - 0.15
+    col["vdd1"] = col["p1_right"] - p1_width / 2
+    col["vdd2"] = col["p2_right"] - 0.25
+    col["vss2"] = col["n2_right"] - 0.15
+    col["slot0"] = col["n1_right"] - 1.22   # first Metal2 slot left of the NMOS stack's pads
+    return {k: tuple(round(x, 4) for x in v) if isinstance(v, tuple) else round(v, 4) for k, v in col.items()}
+
+
+COL = columns(0.75, 1.25, 0.5, 2)
+N2_RIGHT, X_OUT, P2_RIGHT = COL["n2_right"], COL["x_out"], COL["p2_right"]
+X_PAD2, P1_RIGHT, P1_WIDTH, N1_RIGHT = COL["x_pad2"], COL["p1_right"], COL["p1_width"], COL["n1_right"]
+X_VSS1, X_VDD1, X_VDD2, X_VSS2 = COL["vss1"], COL["vdd1"], COL["vdd2"], COL["vss2"]
+X_AF = COL["x_af"]
 LINE = 0.2
 # Metal2 slots of the predecoded lines and the predecoder's bus, 0.41 apart from the stack's
 # side, wider where input pads of one gate would otherwise sit diagonally closer than Gat.b
-SLOT0 = -6.40
+SLOT0 = COL["slot0"]
 
 
 def slot(index):
@@ -63,17 +83,17 @@ A_SLOT = {"A0": 8, "A1": 7, "A2": 5, "A3": 0}
 NAND2 = {
     "n1": {"w": 0.7, "lo": -0.15, "hi": 0.97, "S": [0.0], "D": [0.82], "G": {"A": 0.50, "B": 0.19}},
     "p1": {"w": P1_WIDTH, "lo": -0.15, "hi": ROW + 0.15, "S": [0.0, ROW], "D": [ROW / 2], "G": {"A": ROW - 0.32, "B": 0.19}},
-    "y1": [("n1", 0.82), (X_M1JOG, 0.82), (X_M1JOG, ROW / 2), (X_PAD2, ROW / 2)],
+    "y1": [("n1", 0.82), ("m1jog", 0.82), ("m1jog", ROW / 2), ("pad2", ROW / 2)],
 }
 NAND3 = {
     "n1": {"w": 0.8, "lo": -0.15, "hi": 1.58, "S": [0.0], "D": [1.43], "G": {"A": 1.11, "B": 0.65, "C": 0.19}},
     "p1": {"w": P1_WIDTH, "lo": -0.15, "hi": 1.80, "S": [0.0, 1.10], "D": [0.55, 1.65], "G": {"A": 1.29, "B": 0.78, "C": 0.19}},
-    "y1": [("n1", 1.43), (X_M1JOG, 1.43), (X_M1JOG, 1.65), (X_PAD2, 1.65), (X_PAD2, 0.55), ("p1", 0.55)],
+    "y1": [("n1", 1.43), ("m1jog", 1.43), ("m1jog", 1.65), ("pad2", 1.65), ("pad2", 0.55), ("p1", 0.55)],
 }
 INV1 = {
     "n1": {"w": 0.3, "lo": -0.15, "hi": 0.70, "S": [0.0], "D": [0.55], "G": {"A": 0.19}},
     "p1": {"w": 0.5, "lo": -0.15, "hi": 0.70, "S": [0.0], "D": [0.55], "G": {"A": 0.19}},
-    "y1": [("n1", 0.55), (X_PAD2, 0.55)],
+    "y1": [("n1", 0.55), ("pad2", 0.55)],
 }
 
 
@@ -112,8 +132,9 @@ Y_AB_BOT = Y_PL_BOT - 4 * AB_PITCH
 class Row:
     """One row of turned gates, drawn in its own frame: y_global = origin + sign * y."""
 
-    def __init__(self, cell, origin, sign, kind):
-        self.cell, self.origin, self.sign, self.kind = cell, origin, sign, KINDS[kind]
+    def __init__(self, cell, origin, sign, kind, col=COL):
+        self.cell, self.origin, self.sign, self.col = cell, origin, sign, col
+        self.kind = KINDS[kind] if isinstance(kind, str) else kind
 
     def y(self, local):
         return round(self.origin + self.sign * local, 4)
@@ -125,7 +146,7 @@ class Row:
         return draw.around(self.cell, name, x, self.y(y), width, height)
 
     def strip_x(self, name):
-        right = {"n1": N1_RIGHT, "p1": P1_RIGHT, "p2": P2_RIGHT, "n2": N2_RIGHT}[name]
+        right = self.col[name + "_right"]
         return right - self.kind[name]["w"], right
 
     def contacts(self, name, y, height=draw.CONT):
@@ -158,7 +179,7 @@ class Row:
 
     def strips(self):
         """Draw the four strips with their source and drain contacts, and the sources' vias."""
-        supply = {"n1": X_VSS1, "p1": X_VDD1, "p2": X_VDD2, "n2": X_VSS2}
+        supply = {"n1": self.col["vss1"], "p1": self.col["vdd1"], "p2": self.col["vdd2"], "n2": self.col["vss2"]}
         drains = {}
         for name, spec in ((n, self.kind[n]) for n in ("n1", "p1", "p2", "n2")):
             x1, x2 = self.strip_x(name)
@@ -169,35 +190,43 @@ class Row:
             drains[name] = {y: self.contacts(name, y) for y in spec["D"]}
         return drains
 
-    def first_gate(self, pads, drains):
+    def first_gate(self, pads, drains, vias=True):
         """Draw the first gate's poly (NMOS stack and PMOS fingers joined, jogs where their heights
-        differ) from each input's pad at its slot; return nothing. pads: input -> slot x."""
+        differ) from each input's pad at its slot, with a Via1 up to the slot's line unless vias is
+        false, and the gate's output on Metal1. pads: input -> slot x."""
         n_gates, p_gates = self.kind["n1"]["G"], self.kind["p1"]["G"]
         inputs = list(n_gates)                      # nearest the drain first
-        end = P1_RIGHT + draw.RULES["Gat_c"]
-        jogs = iter(X_JOG)
+        end = self.col["p1_right"] + draw.RULES["Gat_c"]
+        jogs = iter(self.col["x_jog"])
         for index, net in enumerate(inputs):
-            yn, yp = n_gates[net], p_gates[net]
+            # an input drives one NMOS gate and one PMOS gate or more (parallel fingers)
+            yn, yps = n_gates[net], p_gates[net] if isinstance(p_gates[net], list) else [p_gates[net]]
             x_pad = pads[net]
-            if yn == yp:
+            if yps == [yn]:
                 self.rect("GatPoly", x_pad, yn, end, yn + 0.13)
             else:
                 xj = next(jogs)
                 self.rect("GatPoly", x_pad, yn, xj + 0.065, yn + 0.13)
-                self.rect("GatPoly", xj - 0.065, min(yn, yp), xj + 0.065, max(yn, yp) + 0.13)
-                self.rect("GatPoly", xj - 0.065, yp, end, yp + 0.13)
+                self.rect("GatPoly", xj - 0.065, min(yn, *yps), xj + 0.065, max(yn, *yps) + 0.13)
+                for yp in yps:
+                    self.rect("GatPoly", xj - 0.065, yp, end, yp + 0.13)
             # the lowest input's pad is centred on its line; the others stand on theirs, so that the
             # lines below pass Gat.b under them
             y_pad = yn + 0.065 if index == len(inputs) - 1 else yn + 0.15
             self.around("GatPoly", x_pad, y_pad, 0.3, 0.3)
             draw.cut(self.cell, "Cont", x_pad, self.y(y_pad))
-            self.via1(x_pad, y_pad)
+            if vias:
+                self.via1(x_pad, y_pad)
+            else:
+                self.around("Metal1", x_pad, y_pad, 0.43, 0.21)
         # output: NMOS drain to PMOS drain(s) and on to the output inverter's pad
         points = []
         for x, y in self.kind["y1"]:
             if x in drains:
                 xs = drains[x][y]
                 x = (xs[0] + xs[-1]) / 2
+            else:
+                x = self.col["x_" + x]
             points.append((x, y))
         self.strap(points)
 
@@ -213,19 +242,20 @@ class Row:
         gates = self.kind["p2"]["G"]
         y_pad = 0.55 if len(gates) == 1 else ROW / 2
         low, high = min(gates), max(max(gates) + 0.13, y_pad + 0.15)
+        x_pad, x_out = self.col["x_pad2"], self.col["x_out"]
         # one block from the lowest gate to the pad (or the highest gate): no notch between them
-        self.rect("GatPoly", X_PAD2 - 0.15, low, X_PAD2 + 0.15, high)
+        self.rect("GatPoly", x_pad - 0.15, low, x_pad + 0.15, high)
         for y in gates:
-            self.rect("GatPoly", X_PAD2, y, N2_RIGHT + draw.RULES["Gat_c"], y + 0.13)
-        draw.cut(self.cell, "Cont", X_PAD2, self.y(y_pad))
-        self.around("Metal1", X_PAD2, y_pad, draw.CONT + 2 * draw.ENDCAP, draw.CONT)
+            self.rect("GatPoly", x_pad, y, self.col["n2_right"] + draw.RULES["Gat_c"], y + 0.13)
+        draw.cut(self.cell, "Cont", x_pad, self.y(y_pad))
+        self.around("Metal1", x_pad, y_pad, draw.CONT + 2 * draw.ENDCAP, draw.CONT)
         y = self.kind["p2"]["D"][0]
         xp, xn = drains["p2"][y], drains["n2"][y]
         self.strap([((xp[0] + xp[-1]) / 2, y), ((xn[0] + xn[-1]) / 2, y)])
         out = self.kind["out"]
         if out != y:
-            self.strap([(X_OUT, y), (X_OUT, out)])
-        self.stack(X_OUT, out)
+            self.strap([(x_out, y), (x_out, out)])
+        self.stack(x_out, out)
         return self.y(out)
 
 
@@ -236,25 +266,29 @@ def metal3(cell, x1, x2, y):
     return draw.rect(cell, "Metal3", x1, y - LINE / 2, x2, y + LINE / 2)
 
 
-def via_line_end(cell, name, x, y):
-    """A Via2 or Via3 on the end of two crossing lines (its metals drawn by the caller)."""
-    draw.cut(cell, name, x, y)
-
-
-def tie_row(cell, y):
+def tie_row(cell, y, col=COL, n_widths=(0.7, 0.75)):
     """Substrate ties under both NMOS columns, an NWell tie across the PMOS columns, their vias to
     the supply lines, and a Metal3 strap joining the two VSS lines."""
-    n1 = (N1_RIGHT - 0.7, N1_RIGHT)
-    n2 = (N2_RIGHT - 0.75, N2_RIGHT)
-    p = (P1_RIGHT - P1_WIDTH, P2_RIGHT)
+    n1 = (col["n1_right"] - n_widths[0], col["n1_right"])
+    n2 = (col["n2_right"] - n_widths[1], col["n2_right"])
+    p = (col["p1_right"] - col["p1_width"], col["p2_right"])
     for x1, x2, kind in ((*n1, "p"), (*n2, "p"), (*p, "n")):
         draw.tie(cell, (x1 + x2) / 2, y, kind, length=x2 - x1, well=False)
-    for x in (X_VSS1, X_VDD1, X_VDD2, X_VSS2):
+    for x in (col["vss1"], col["vdd1"], col["vdd2"], col["vss2"]):
         draw.cut(cell, "Via1", x, y)
         draw.around(cell, "Metal1", x, y, 0.43, 0.21)
-    for x in (X_VSS1, X_VSS2):
+    for x in (col["vss1"], col["vss2"]):
         draw.cut(cell, "Via2", x, y)
-    draw.rect(cell, "Metal3", X_VSS1 - 0.145, y - LINE / 2, X_VSS2 + 0.145, y + LINE / 2)
+    draw.rect(cell, "Metal3", col["vss1"] - 0.145, y - LINE / 2, col["vss2"] + 0.145, y + LINE / 2)
+
+
+def wells(cell, col, bottom, top, implants):
+    """One NWell over both PMOS columns from bottom to top, and pSD over them for each (y1, y2) in
+    implants, pSD.i around the PMOS gates and pSD.j from the NMOS gates."""
+    x_p1 = col["p1_right"] - col["p1_width"]
+    draw.rect(cell, "NWell", x_p1 - draw.RULES["NW_c"], bottom, col["p2_right"] + draw.RULES["NW_c"], top)
+    for y1, y2 in implants:
+        draw.rect(cell, "pSD", x_p1 - draw.RULES["pSD_i"], y1, col["p2_right"] + draw.RULES["pSD_i"], y2)
 
 
 def main(path):
@@ -340,14 +374,11 @@ def main(path):
     top_edge = ties[0] + 0.15 + draw.RULES["NW_e"]
     bottom = ties[-1] - 0.15 - draw.RULES["NW_e"]
 
-    # wells and implants: one NWell over both PMOS columns, pSD over the rows (clear of the NWell ties)
-    x_p1 = P1_RIGHT - P1_WIDTH
-    draw.rect(c, "NWell", x_p1 - draw.RULES["NW_c"], bottom, P2_RIGHT + draw.RULES["NW_c"], top_edge)
+    # wells and implants, the pSD clear of the NWell ties
     margin = 0.15 + draw.RULES["pSD_c"]
-    draw.rect(c, "pSD", x_p1 - 0.30, -margin, P2_RIGHT + 0.30, ROWS * ROW + margin)
-    draw.rect(c, "pSD", x_p1 - 0.30, Y_PH_BOT - margin, P2_RIGHT + 0.30, Y_PH_TOP + margin)
     pl_top = Y_PL_BOT + 3 * PL_PITCH + KINDS["pl"]["p1"]["hi"] + draw.RULES["pSD_c"]
-    draw.rect(c, "pSD", x_p1 - 0.30, Y_AB_BOT - margin, P2_RIGHT + 0.30, pl_top)
+    wells(c, COL, bottom, top_edge, [(-margin, ROWS * ROW + margin), (Y_PH_BOT - margin, Y_PH_TOP + margin),
+                                     (Y_AB_BOT - margin, pl_top)])
 
     # supply lines
     for x in (X_VSS1, X_VDD1, X_VDD2, X_VSS2):
