@@ -113,8 +113,12 @@ cell-timing: flow build/layout/col16.gds netlists | venv
 	signoff extract signoff/col16.toml col16
 	$(PYTHON) scripts/cell_timing.py
 
-# The column's layout plot
+# The layout plots of the column, the row periphery and the line drivers
 doc/col16_layout.png: build/layout/col16.gds doc/plot_layout.py | venv
+	$(PYTHON) doc/plot_layout.py $< $@
+doc/rowdec_layout.png: build/layout/rowdec.gds doc/plot_layout.py | venv
+	$(PYTHON) doc/plot_layout.py $< $@
+doc/drivers_layout.png: build/layout/drivers.gds doc/plot_layout.py | venv
 	$(PYTHON) doc/plot_layout.py $< $@
 
 # The README's tables, from the logs of a signoff run of both configurations

@@ -1,4 +1,4 @@
-# Column layout plot
+# Layout plot of a drawn block
 
 import os
 import sys

@@ -86,3 +86,5 @@ is set by the architecture: the two flip-flops on CLK draw 0.33 pJ each a frame,
 bitline a column (about 17 fF, 0.39 pJ an access for 16 columns), and the bench's reads turn every Q
 over (0.18 pJ). The 3 pJ row of the specification holds; the project's 2.55 pJ row is listed as out
 of reach with these attempts (signoff/gombit.toml) and stays on signoff/pending.
+| The line drivers' first LVS left the WE and WLEN inputs open (each an unmatched net on one gate pair) | those two inputs' Via1/Via2 stacks sit 0.6 um left of their gate pads, clear of the next row's stack, and the drawing script put the Via1 only where a stack sat on its pad | the Via1 goes with the stack wherever it sits: the row periphery (168 devices) and the line drivers (20 devices) match their schematics in the kit's LVS |
+| The line drivers' first DRC flagged M3.d on the same two inputs | their Metal3 from the left edge to the moved stack was 0.5 um long, 0.10 um2 against 0.144 | the block's left edge moved 0.3 um out: every input line is at least 0.75 um long |
