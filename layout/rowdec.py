@@ -18,10 +18,11 @@ import draw  # noqa: E402
 import frame  # noqa: E402
 
 ROW, ROWS, Y_WL = frame.ROW, frame.ROWS, frame.Y_WL
-# the turned rows fit a pitch of 1.075 um or more, with the wordline in the row's middle
-if ROW < 1.075 or abs(Y_WL - ROW / 2) > 1e-9:
-    raise SystemExit(f"rowdec: drawn for a row pitch of at least 1.075 um with the wordline in its middle, "
-                     f"not ROW = {ROW}, Y_WL = {Y_WL}")
+# the turned rows fit a pitch of 1.075 um or more (two row gates' NMOS stacks, drain to drain, Act.b
+# apart), and a wordline whose stack keeps M1.b from the source rails
+if ROW < 1.075 or not 0.39 <= Y_WL <= ROW - 0.39:
+    raise SystemExit(f"rowdec: drawn for a row pitch of at least 1.075 um and a wordline 0.39 um or more "
+                     f"inside the row, not ROW = {ROW}, Y_WL = {Y_WL}")
 
 def columns(n2_width, p2_width, p1_width, jogs):
     """x of a block's columns (um; the block's right edge at x = 0), from the widest device of each
@@ -237,8 +238,9 @@ class Row:
         return {net: self.y(gates[net] + 0.065 if i == len(inputs) - 1 else gates[net] + 0.15)
                 for i, net in enumerate(inputs)}
 
-    def second_gate(self, drains):
-        """Draw the output inverter's poly from its pad, and join its drains at the output height."""
+    def second_gate(self, drains, out=None):
+        """Draw the output inverter's poly from its pad, join its drains and take them up to Metal3
+        at the output height (the kind's, or out in the row's frame); return its global y."""
         gates = self.kind["p2"]["G"]
         y_pad = 0.55 if len(gates) == 1 else ROW / 2
         low, high = min(gates), max(max(gates) + 0.13, y_pad + 0.15)
@@ -252,7 +254,7 @@ class Row:
         y = self.kind["p2"]["D"][0]
         xp, xn = drains["p2"][y], drains["n2"][y]
         self.strap([((xp[0] + xp[-1]) / 2, y), ((xn[0] + xn[-1]) / 2, y)])
-        out = self.kind["out"]
+        out = self.kind["out"] if out is None else out
         if out != y:
             self.strap([(x_out, y), (x_out, out)])
         self.stack(x_out, out)
@@ -311,7 +313,8 @@ def main(path):
         heights = row.pad_heights()
         reach(pl, heights["A"])
         reach(ph, heights["B"])
-        y = row.second_gate(drains)
+        # the wordline at Y_WL in every row, mirrored or not
+        y = row.second_gate(drains, Y_WL if sign > 0 else ROW - Y_WL)
         draw.rect(c, "Metal3", X_OUT - 0.145, y - LINE / 2, 0, y + LINE / 2)
         labels.append(("Metal3", -0.15, y, f"WL{r}"))
 
