@@ -5,10 +5,10 @@
 # (nand2) and its wordline driver, rows mirrored in pairs sharing their source rails. Columns from
 # the right edge: wordline driver NMOS, its PMOS, the driver's gate pad, the row gate's PMOS (one
 # NWell for both), the row gate's NMOS stack, then the predecoded lines on Metal2, one slot each.
-# Below row 0 the predecoders and address buffers are drawn the same way: the high predecoder
-# (nand2 + inv) in mirrored pairs, the WLEN-gated low predecoder (nand3 + inv) and the address
-# buffers in rows of their own, their inputs on a Metal2 bus in the same slots; the predecoded
-# lines come up on Metal4 and cross over to their slots on Metal3 in a band under row 0.
+# Below row 0 the predecoders and address buffers are drawn the same way: the WLEN-gated low
+# predecoder (nand3 + inv) nearest, then the high predecoder (nand2 + inv) in mirrored pairs and the
+# address buffers, their inputs on a Metal2 bus; each predecoded line goes over on Metal3 to its
+# slot and up on Metal4 over the bus to its Metal2 line under row 0.
 
 import os
 import sys
@@ -58,8 +58,8 @@ X_PAD2, P1_RIGHT, P1_WIDTH, N1_RIGHT = COL["x_pad2"], COL["p1_right"], COL["p1_w
 X_VSS1, X_VDD1, X_VDD2, X_VSS2 = COL["vss1"], COL["vdd1"], COL["vdd2"], COL["vss2"]
 X_AF = COL["x_af"]
 LINE = 0.2
-# Metal2 slots of the predecoded lines and the predecoder's bus, 0.41 apart from the stack's
-# side, wider where input pads of one gate would otherwise sit diagonally closer than Gat.b
+# Metal2 slots of the predecoder's bus, 0.41 apart from the stack's side, wider where input pads of
+# one gate would otherwise sit diagonally closer than Gat.b
 SLOT0 = COL["slot0"]
 
 
@@ -67,13 +67,15 @@ def slot(index):
     return round(SLOT0 - 0.41 * index - 0.1 * (index >= 4) - 0.1 * (index >= 7), 3)
 
 
-LEFT = round(slot(8) - 0.35, 3)
-# Metal4 slots of the predecoded lines from their drivers up to the band
-M4_SLOT = [round(-2.0 - 0.41 * j, 3) for j in range(8)]
+# Metal2 lines of the predecoded lines past the row gates: each row gate's pl pad right of its ph
+# pad; the pl lines, which launch and end the wordline, 0.82 apart (at 0.41 a line's two
+# neighbours doubled its wire capacitance), the ph lines, settled before WLEN, 0.41 apart
+ROW_SLOT = {**{f"pl{k}": round(SLOT0 - 0.82 * k, 3) for k in range(4)},
+            **{f"ph{k}": round(SLOT0 - 0.82 * 3 - 0.51 - 0.41 * k, 3) for k in range(4)}}
+LEFT = round(min(slot(8), *ROW_SLOT.values()) - 0.35, 3)
 
-# predecoded lines: slots 0..3 carry pl0..pl3, 4..7 ph0..ph3; the bus under row 0 carries WLEN and the
-# buffered address bits, each input of a predecoder gate on a slot left of the gate above it
-PRE_SLOT = {**{f"pl{k}": k for k in range(4)}, **{f"ph{k}": 4 + k for k in range(4)}}
+# the bus under row 0 carries WLEN and the buffered address bits, each input of a predecoder gate
+# on a slot left of the gate above it
 BUS_SLOT = {"WLEN": 0, "at1": 1, "af1": 2, "at0": 3, "af0": 4, "at3": 5, "af3": 6, "at2": 7, "af2": 8}
 # each address input on a slot that no buffered line uses below its buffer
 A_SLOT = {"A0": 8, "A1": 7, "A2": 5, "A3": 0}
@@ -115,19 +117,17 @@ KINDS = {
     "pl": {**NAND3, **inverter(0.5, 0.8, 1), "out": 0.55},
     "abuf": {**INV1, **inverter(0.3, 0.5, 1), "out": 1.05, "af": 0.55},
 }
-# heights: the band under row 0 (eight Metal3 tracks), the high predecoder's two pairs of rows, the
-# low predecoder's rows and the address buffers' rows
+# heights under row 0, from the top: a tie row, the predecoded lines' stacks from Metal4 down to
+# their Metal2 lines, the low predecoder's rows (nearest, since WLEN launches the wordline through
+# them), a tie row, the high predecoder's two pairs of rows and the address buffers' rows
 Y_TIE = 0.58            # tie rows' centres this far outside the rows' source rails
-BAND_TOP = -1.10
-TRACK = 0.42
-Y_PH_TOP = -4.50
-Y_PH_BOT = Y_PH_TOP - 4 * ROW
+Y_STACK = -1.00
 PL_PITCH = 2.20
-# a tie row between the two predecoders, which keeps every device within 8 um of a tie
-Y_TIE_GAP = 0.70
-Y_PL_BOT = Y_PH_BOT - Y_TIE_GAP - 4 * PL_PITCH
+Y_PL_BOT = -2.80 - 3 * PL_PITCH     # the top row's PMOS pSD clear of the tie row's NWell tie
+Y_PH_TOP = Y_PL_BOT - 2 * Y_TIE     # a tie row between the predecoders
+Y_PH_BOT = Y_PH_TOP - 4 * ROW
 AB_PITCH = 1.60
-Y_AB_BOT = Y_PL_BOT - 4 * AB_PITCH
+Y_AB_BOT = Y_PH_BOT - 4 * AB_PITCH
 
 
 class Row:
@@ -309,7 +309,7 @@ def main(path):
         row = Row(c, origin, sign, "dec")
         drains = row.strips()
         pl, ph = f"pl{r % 4}", f"ph{r // 4}"
-        row.first_gate({"A": slot(PRE_SLOT[pl]), "B": slot(PRE_SLOT[ph])}, drains)
+        row.first_gate({"A": ROW_SLOT[pl], "B": ROW_SLOT[ph]}, drains)
         heights = row.pad_heights()
         reach(pl, heights["A"])
         reach(ph, heights["B"])
@@ -318,7 +318,7 @@ def main(path):
         draw.rect(c, "Metal3", X_OUT - 0.145, y - LINE / 2, 0, y + LINE / 2)
         labels.append(("Metal3", -0.15, y, f"WL{r}"))
 
-    # predecoders: outputs up to Metal3, over to their Metal4 slot
+    # predecoders
     outputs = {}
     for i in range(4):
         origin, sign = (Y_PH_BOT + i * ROW, 1) if i % 2 == 0 else (Y_PH_BOT + (i + 1) * ROW, -1)
@@ -341,18 +341,18 @@ def main(path):
         reach(a0, heights["C"])
         outputs[f"pl{k}"] = row.second_gate(drains)
     for name, y in outputs.items():
-        j = PRE_SLOT[name]
-        x4 = M4_SLOT[j]
-        metal3(c, x4 - 0.145, X_OUT + 0.145, y)
-        draw.cut(c, "Via3", x4, y)
-        # up on Metal4 to its band track, over on Metal3 to its slot, down to its Metal2 line
-        y_track = round(BAND_TOP - TRACK * j, 3)
-        draw.rect(c, "Metal4", x4 - LINE / 2, y - 0.145, x4 + LINE / 2, y_track + 0.145)
-        draw.cut(c, "Via3", x4, y_track)
-        x2 = slot(PRE_SLOT[name])
-        draw.rect(c, "Metal3", x2 - 0.145, y_track - LINE / 2, x4 + 0.145, y_track + LINE / 2)
-        draw.cut(c, "Via2", x2, y_track)
-        reach(name, y_track)
+        # over on Metal3 to its line's slot, up on Metal4 over the bus, down to its Metal2 line
+        x = ROW_SLOT[name]
+        metal3(c, x - 0.145, X_OUT + 0.145, y)
+        draw.cut(c, "Via3", x, y)
+        # the ph lines' stacks staggered: Magic's reading of the GDS merges vias 0.22 um apart
+        y_stack = Y_STACK - 0.93 * (name in ("ph1", "ph3"))
+        draw.rect(c, "Metal4", x - LINE / 2, y - 0.145, x + LINE / 2, y_stack + 0.145)
+        draw.cut(c, "Via3", x, y_stack)
+        draw.cut(c, "Via2", x, y_stack)
+        # a Metal3 pad of least area, narrow enough for the ph lines' 0.41 um pitch
+        draw.around(c, "Metal3", x, y_stack, LINE, 0.72)
+        reach(name, y_stack)
 
     # address buffers, bit 0 at the bottom: A in from its line below, af and at up to their bus slots
     for bit in range(4):
@@ -371,7 +371,7 @@ def main(path):
             reach(net, y)
 
     # ties above row 15, under row 0 and under the address buffers
-    ties = [ROWS * ROW + Y_TIE, -Y_TIE, Y_PH_BOT - Y_TIE, Y_AB_BOT - Y_TIE]
+    ties = [ROWS * ROW + Y_TIE, -Y_TIE, Y_PH_TOP + Y_TIE, Y_AB_BOT - Y_TIE]
     for y in ties:
         tie_row(c, y)
     top_edge = ties[0] + 0.15 + draw.RULES["NW_e"]
@@ -380,17 +380,17 @@ def main(path):
     # wells and implants, the pSD clear of the NWell ties
     margin = 0.15 + draw.RULES["pSD_c"]
     pl_top = Y_PL_BOT + 3 * PL_PITCH + KINDS["pl"]["p1"]["hi"] + draw.RULES["pSD_c"]
-    wells(c, COL, bottom, top_edge, [(-margin, ROWS * ROW + margin), (Y_PH_BOT - margin, Y_PH_TOP + margin),
-                                     (Y_AB_BOT - margin, pl_top)])
+    wells(c, COL, bottom, top_edge, [(-margin, ROWS * ROW + margin), (Y_PL_BOT - margin, pl_top),
+                                     (Y_AB_BOT - margin, Y_PH_TOP + margin)])
 
     # supply lines
     for x in (X_VSS1, X_VDD1, X_VDD2, X_VSS2):
         draw.rect(c, "Metal2", x - LINE / 2, bottom, x + LINE / 2, top_edge)
 
-    # Metal2 slot lines: predecoded lines from the band up to their last row gate, the bus from each
+    # Metal2 slot lines: predecoded lines from their stacks up to their last row gate, the bus from each
     # buffer up to its last predecoder gate, each address input from its buffer down to the bottom edge
     for name, ys in lines.items():
-        x = slot(A_SLOT[name]) if name in A_SLOT else slot(PRE_SLOT[name] if name in PRE_SLOT else BUS_SLOT[name])
+        x = slot(A_SLOT[name]) if name in A_SLOT else ROW_SLOT[name] if name in ROW_SLOT else slot(BUS_SLOT[name])
         low = bottom if name in A_SLOT else min(ys) - 0.145
         draw.rect(c, "Metal2", x - LINE / 2, low, x + LINE / 2, max(ys) + 0.145)
         if name in A_SLOT:
