@@ -88,5 +88,5 @@ over (0.18 pJ). The 3 pJ row of the specification holds; the project's 2.55 pJ r
 of reach with these attempts (signoff/gombit.toml) and stays on signoff/pending.
 | The line drivers' first LVS left the WE and WLEN inputs open (each an unmatched net on one gate pair) | those two inputs' Via1/Via2 stacks sit 0.6 um left of their gate pads, clear of the next row's stack, and the drawing script put the Via1 only where a stack sat on its pad | the Via1 goes with the stack wherever it sits: the row periphery (168 devices) and the line drivers (20 devices) match their schematics in the kit's LVS |
 | The line drivers' first DRC flagged M3.d on the same two inputs | their Metal3 from the left edge to the moved stack was 0.5 um long, 0.10 um2 against 0.144 | the block's left edge moved 0.3 um out: every input line is at least 0.75 um long |
-| The first drawn row periphery's extraction put about 11 to 17 fF of wire on each predecoded line, and WLEN to the wordline's launch took 282 ps against 217 ps on the schematic (tt, scratch bench of the extracted row periphery with 16 loaded wordlines) | the predecoded lines ran 0.41 um apart on Metal2 past the row gates and up on Metal4 from predecoders under the address buffers' bus, so each line's two neighbours made most of its load | the pl lines 0.82 um apart, the low predecoder moved next to row 0 and each line straight up on Metal4 over the bus to its own slot: 4.8 to 9.0 fF, launch 244 ps, end 270 ps (same bench) |
+| The first drawn row periphery's extraction put about 11 to 17 fF of wire on each predecoded line, and WLEN to the wordline's launch took 282 ps against 217 ps on the schematic (`signoff sim` at tt of a scratch deck outside the repository: the extracted row periphery and line drivers of commit 3fd833f, row 15 selected, each wordline loaded with 16 columns' access devices and 60 um of Metal3) | the predecoded lines ran 0.41 um apart on Metal2 past the row gates and up on Metal4 from predecoders under the address buffers' bus, so each line's two neighbours made most of its load | the pl lines 0.82 um apart, the low predecoder moved next to row 0 and each line straight up on Metal4 over the bus to its own slot: 4.8 to 9.0 fF, launch 244 ps, end 270 ps (the same deck on commit fd15644) |
 | After that move, LVS found the four ph lines one net in the extraction, though the kit's DRC passed | their Via2/Via3 stacks stood side by side 0.41 um apart, 0.22 um between cuts, and Magic's reading of the GDS closes gaps of that size between vias into one contact | the ph lines' stacks staggered 0.93 um in height: both blocks match their schematics again |
