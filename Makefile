@@ -12,7 +12,7 @@ CORNER ?= tt
 
 .PHONY: all venv decks decks-check layout rules test signoff sim crossings cell-timing readme clean
 
-all: netlists ctrl flow model decks-check layout build/netlist/col16_full.spice
+all: netlists ctrl flow model decks-check layout build/netlist/col16_full.spice build/netlist/gombit_core_full.spice
 
 include mk/cells.mk
 include mk/ctrl.mk
@@ -41,8 +41,8 @@ decks-check: venv $(FLOW_BUILD)/gombit_ctrl.spice
 	$(PYTHON) benches/make_decks.py --check benches
 	$(PYTHON) -m gombit.sa --check benches/sa.sp
 
-# Draw the column, the row periphery and the line drivers
-layout: build/layout/col16.gds build/layout/rowdec.gds build/layout/drivers.gds
+# Draw the column, the row periphery and the line drivers, and the core that places them
+layout: build/layout/col16.gds build/layout/rowdec.gds build/layout/drivers.gds build/layout/gombit_core.gds
 build/layout/col16.gds: $(wildcard layout/*.py) | venv
 	@mkdir -p build/layout
 	$(PYTHON) layout/col16.py $@
@@ -52,6 +52,8 @@ build/layout/rowdec.gds: layout/rowdec.py layout/draw.py layout/frame.py | venv
 build/layout/drivers.gds: layout/drivers.py layout/rowdec.py layout/draw.py layout/frame.py | venv
 	@mkdir -p build/layout
 	$(PYTHON) layout/drivers.py $@
+build/layout/gombit_core.gds: layout/core.py layout/draw.py layout/frame.py build/layout/col16.gds build/layout/rowdec.gds build/layout/drivers.gds | venv
+	$(PYTHON) layout/core.py $@
 
 # Unit tests of the measurement code and the rule script
 test: venv
@@ -96,6 +98,11 @@ ROWDEC_LEAVES := $(addprefix build/netlist/,abuf.spice nand2.spice nand3.spice i
 build/netlist/rowdec_full.spice: netlist/rowdec.spice $(ROWDEC_LEAVES)
 	cat $^ > $@
 build/netlist/drivers_full.spice: netlist/drivers.spice build/netlist/drv.spice
+	cat $^ > $@
+
+# The core's schematic with every level under it, for LVS of the drawn core
+build/netlist/gombit_core_full.spice: netlist/gombit_core.spice netlist/rowdec.spice netlist/col16.spice \
+		$(COLUMN_LEAVES) $(ROWDEC_LEAVES) build/netlist/drv.spice
 	cat $^ > $@
 
 # The project's own LU.b and wide-metal measurement on the drawn column

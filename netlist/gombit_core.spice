@@ -20,7 +20,7 @@ xdwe WE we_line VDD VSS drv
 cwlen wlen_line VSS 3f
 
 * decoder
-xrow A0 A1 A2 A3 wlen
+xrow A0 A1 A2 A3 wlen_line
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 VDD VSS rowdec
 
 * columns, column 15 farthest from the decoder

@@ -90,3 +90,4 @@ of reach with these attempts (signoff/gombit.toml) and stays on signoff/pending.
 | The line drivers' first DRC flagged M3.d on the same two inputs | their Metal3 from the left edge to the moved stack was 0.5 um long, 0.10 um2 against 0.144 | the block's left edge moved 0.3 um out: every input line is at least 0.75 um long |
 | The first drawn row periphery's extraction put about 11 to 17 fF of wire on each predecoded line, and WLEN to the wordline's launch took 282 ps against 217 ps on the schematic (`signoff sim` at tt of a scratch deck outside the repository: the extracted row periphery and line drivers of commit 3fd833f, row 15 selected, each wordline loaded with 16 columns' access devices and 60 um of Metal3) | the predecoded lines ran 0.41 um apart on Metal2 past the row gates and up on Metal4 from predecoders under the address buffers' bus, so each line's two neighbours made most of its load | the pl lines 0.82 um apart, the low predecoder moved next to row 0 and each line straight up on Metal4 over the bus to its own slot: 4.8 to 9.0 fF, launch 244 ps, end 270 ps (the same deck on commit fd15644) |
 | After that move, LVS found the four ph lines one net in the extraction, though the kit's DRC passed | their Via2/Via3 stacks stood side by side 0.41 um apart, 0.22 um between cuts, and Magic's reading of the GDS closes gaps of that size between vias into one contact | the ph lines' stacks staggered 0.93 um in height: both blocks match their schematics again |
+| Drawing the core found that the macro's schematic core (netlist/gombit_core.spice) fed the row decoder's WLEN input from the core's WLEN pin, the sequencer's output, and not from the WLEN line driver, which drove only a 3 fF estimate: `xrow A0 A1 A2 A3 wlen` names the pin, since SPICE names are not case-sensitive (the same slip as the first row of this table). Every macro figure up to commit ebb116c was taken so; the column bench and the SDC's budget (flow/gombit_ctrl.sdc, doc/cell_timing.md) had the driver in the path | a net name that differs from a port only in case | the decoder takes `wlen_line`, the driver's output, and the drawn core wires it so. With the driver in the path the access bench at ss_cold (signoff sim, schematic core with the extracted column, commit a229e95 and this change) read in 3.695 ns (3.692 before) and 2.452 ns with the one-phase wordline (2.453), CLK to WLEN fell from 0.778 to 0.686 ns (the sequencer's output now drives one driver instead of four NAND3), but the wordline's fall came 91 ps later (1.177 against 1.086 ns from the P2 edge) and the one-phase write's wordline was still at 313 mV when its window closed 1.5 ns after the P1 edge (access_wl_glitch, 100 mV; 39 mV before) |
