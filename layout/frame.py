@@ -11,9 +11,15 @@ COLUMNS = 16
 # BL and BLB mirrored about the middle, VDD in the middle
 LINE = 0.2
 X_VSS = (0.0, PITCH)
-X_BL = 0.90
+X_BL = 1.20
 X_BLB = PITCH - X_BL
 X_VDD = PITCH / 2
+
+# Inside the array the column's edges carry the wordline's poly-to-Metal3 stacks (Metal2 pads at
+# X_WL and PITCH - X_WL), so its VSS lines run over the NMOS columns at X_VSS_CELL and join the
+# edge lines in the strip under the array
+X_WL = 0.205
+X_VSS_CELL = (0.615, PITCH - 0.615)
 
 # each row's wordline on Metal3 across the column at this height in the row; the same in a
 # mirrored row, since it is the row's middle
