@@ -19,7 +19,7 @@ X_VDD = PITCH / 2
 # X_WL and PITCH - X_WL), so its VSS lines run over the NMOS columns at X_VSS_CELL and join the
 # edge lines in the strip under the array
 X_WL = 0.205
-X_VSS_CELL = (0.615, PITCH - 0.615)
+X_VSS_CELL = (0.625, PITCH - 0.625)
 
 # each row's wordline on Metal3 across the column at this height in the row; the same in a
 # mirrored row, since it is the row's middle
