@@ -1,44 +1,76 @@
-# Sense amplifier and output latch
+# Sense amplifier and output latch at the thin column pitch
 
 import os
 import sys
 
 import klayout.db as db
 
-# Find draw.py beside this file
+# Find draw.py and frame.py beside this file
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import draw  # noqa: E402
+import frame  # noqa: E402
 
-# Column frame: the left half is drawn once and mirrored about the middle,
-# so every net of the INP side has its image on the INN side
-WIDTH = 5.20
+# Column frame: the left half is drawn once and mirrored about the middle, so every net of one
+# side has its image on the other. Metal2 tracks in each half: VSS on the edge, T1 and T3 beside the
+# bitline's track T2 (BL, X_BL), VDD in the middle; each half keeps its devices Act.b/2 inside.
+WIDTH = frame.PITCH
 MIDDLE = WIDTH / 2
-X_BL = 0.87
-X_OUT = 0.43
+X_BL = frame.X_BL
+T1 = draw.snap(X_BL / 2)
+T3 = draw.snap((X_BL + MIDDLE) / 2)
+EDGE = draw.RULES["Act_b"] / 2
 RAIL = 0.30
-LINE = 0.26
-HALF_LINE = LINE / 2
+LINE = 0.20
+M1 = draw.RULES["M1_a"]
+POLY = draw.RULES["Gat_a"]
+# the latch's outputs leave at the bottom edge on Metal2: Q on the left, QB on its image
+X_Q = T3
+X_QB = WIDTH - T3
 
 
 def mirror(x):
     return WIDTH - x
 
 
-def place_halves(layout, top, half):
+def place_halves(top, half):
     """Place the left half and its mirror image in the top cell."""
     top.insert(db.DCellInstArray(half.cell_index(), db.DTrans()))
     top.insert(db.DCellInstArray(half.cell_index(), db.DTrans(db.DTrans.M90, db.DVector(WIDTH, 0))))
 
 
-def column(cell, x, y1, y2, width=draw.CONT):
-    """Draw a vertical Metal1 strap centred on x."""
-    return draw.rect(cell, "Metal1", x - width / 2, y1, x + width / 2, y2)
+def vline(cell, name, x, y1, y2, width=M1):
+    """Draw a vertical line centred on x."""
+    return draw.rect(cell, name, x - width / 2, y1, x + width / 2, y2)
+
+
+def hline(cell, name, y, x1, x2, width=M1):
+    """Draw a horizontal line centred on y."""
+    return draw.rect(cell, name, x1, y - width / 2, x2, y + width / 2)
 
 
 def gate_contact(cell, x, y, cap="y"):
     """Draw a contacted poly pad, with its Metal1 capped along the cap axis."""
     draw.around(cell, "GatPoly", x, y, draw.PAD["GatPoly"], draw.PAD["GatPoly"])
     return draw.contact(cell, x, y, cap)
+
+
+def via1(cell, x, y, cap="y"):
+    """Drop a Via1 with its Metal1 and Metal2 covers."""
+    return draw.via(cell, "Via1", x, y, cap)
+
+
+def sae_stack(cell, x, y, metal2_below):
+    """Stack SAE from a poly pad at (x, y) to Metal3: Cont, Metal1 0.21 x 0.43, Via1, a Metal2 bar of
+    least area reaching below (or above) the via, Via2."""
+    gate_contact(cell, x, y)
+    draw.around(cell, "Metal1", x, y, 0.21, 0.43)
+    draw.cut(cell, "Via1", x, y)
+    draw.cut(cell, "Via2", x, y)
+    reach = 0.72 - 0.145
+    if metal2_below:
+        draw.rect(cell, "Metal2", x - 0.1, y - reach, x + 0.1, y + 0.145)
+    else:
+        draw.rect(cell, "Metal2", x - 0.1, y - 0.145, x + 0.1, y + reach)
 
 
 def chain(cell, x, middle, devices, gate_ext=0.18):
@@ -58,7 +90,7 @@ def chain(cell, x, middle, devices, gate_ext=0.18):
         left = centres[-1] + draw.CONT / 2 + to_gate
         gates.append(draw.rect(cell, "GatPoly", left, middle - w / 2 - gate_ext, left + l, middle + w / 2 + gate_ext))
         centres.append(left + l + to_gate + draw.CONT / 2)
-    # activ of each device between its contacts; pads of 0.3 at each contact, a little beyond the ends
+    # activ of each device between its contacts; pads of 0.3 at each contact
     pad = draw.CONT + 2 * rules["Cnt_c"]
     for index, (w, l) in enumerate(devices):
         start = centres[index] - pad / 2 if index == 0 else centres[index] - draw.CONT / 2
@@ -73,243 +105,207 @@ def chain(cell, x, middle, devices, gate_ext=0.18):
         for row in range(count):
             draw.cut(cell, "Cont", centre, first + row * pitch)
         covers.append(draw.around(cell, "Metal1", centre, middle, draw.CONT, (count - 1) * pitch + draw.CONT + 2 * draw.ENDCAP))
-    return {"contacts": centres, "gates": gates, "sd": covers}
+    return {"contacts": [draw.snap(c) for c in centres], "gates": gates, "sd": covers}
 
 
-# Sense amplifier rows, bottom to top (um, cell frame; VDD rail at the bottom, VSS rail at the top)
+# Sense amplifier rows, bottom to top (um, cell frame; VDD rail at the bottom, VSS rail at the top).
+# Each half holds its own latch side and the output inverter driven by the other side, so that the
+# inverter's gates share the half's cross-coupled gate line: left half N1, P1, R1, R3, the pair's I1
+# fingers and the OUTN inverter (BN2, BP2, gates on lp); the right half is its image.
 SA = {
-    "r": 0.71,        # centre of the row of R3 and R4 (precharge of x1, x2)
-    "bar": 0.995,     # centre of the SAE poly bar under the PMOS row
-    "strap": 1.28,    # centre of the Metal1 strap from P1's source to VDD
-    "p": 1.67,        # centre of the PMOS row (BP1, R1, P1)
-    "cross_low": 2.14,  # cross-coupling: lp on the left, ln on the right
-    "out": 2.36,      # OUTP and OUTN down to Metal2
-    "cross_mid": 2.535,  # both lines through the crossover, ln in poly under lp
-    "cross_high": 2.93,  # cross-coupling: ln on the left, lp on the right
-    "n": 3.23,        # bottom of the NMOS row (BN1, N1)
-    "vss": 3.90,      # strap from BN1's source to the VSS line
-    "tail": 4.255,    # centre of the SAE poly bar to the tail gates, 0.18 clear of N1's and the pair's gates
-    "sae": 4.17,      # SAE's pad under the tail bar, its stack to the Metal3 line
-    "i": 4.68,        # bottom of the input row (tail, dummy, input pair)
-    "t": 5.65,        # centre of the t bar over the input row
-    "inp": 6.135,     # INP and INN to their gates, where BL and BLB end
-    "top": 6.72,
+    "sae_low": 0.70,   # SAE stack to R3's gate, the reset gates' Metal3 line
+    "pb": 1.30,        # PMOS: x1 | R3 | VDD | BP2 | OUTN (0.15 wide)
+    "pa": 1.86,        # PMOS: ln | R1 | VDD | P1 | ln (0.3 wide), P1's gate Gat.d over the row below
+    "bar": 2.25,       # ln's two PMOS contacts joined
+    "well": 2.32,      # NWell and pSD edge
+    "n": 2.93,         # NMOS latch: x1 | N1 | ln (0.6 wide)
+    "low": 3.46,       # crossover: ln on Metal1 to its step, lp on Metal1 from its column
+    "mid": 3.81,       # ln in poly under lp in Metal1 across the middle
+    "high": 4.21,      # lp's step to poly, ln in poly to N2's gate line
+    "bn": 4.76,        # NMOS: VSS | BN2 | OUTN (0.3 wide)
+    "row_b": 5.83,     # input pair, lower row: x1 | I1 | t | dummy | t (0.75 wide), Gat.b over BN2's gate
+    "t": 6.43,         # t bar between the rows, the dummies' gates on it
+    "row_a": 7.03,     # input pair, upper row
+    "inp": 7.92,       # BL's pad on the pair's gate line
+    "sae": 8.35,       # tail bar with its two SAE stacks
+    "tail": 8.88,      # VSS | T | t | T | VSS (0.5 wide)
+    "top": 9.76,       # the tie's pSD 0.3 from the tail's gates (pSD.j)
 }
-SA_NWELL = 2.40
-# poly on lp that balances the crossover (bottom of BN2's pad; width and bottom of N1's gate widening)
-COMP = {"bn2": 2.20, "n1_width": 0.25, "n1_bottom": 2.25}
-# VDD on Metal2: the middle line from the top edge ends Mn.b over SAE's stack, where a bar leads to the
-# two links down to the VDD rail, one in each half (the left one goes on down the column)
-X_LINK = 1.50
-Y_JOG = 4.585
+# the crossover's step, Gat.b clear of the gate line of N1 and P1 with a poly pad
+X_STEP = 1.585
 
 
 def draw_sa_half(layout):
-    """Draw the INP half of the sense amplifier (x from 0 to the middle)."""
+    """Draw the left half of the sense amplifier (x from 0 to the middle)."""
     cell = layout.create_cell("sa_half")
     y = SA
 
-    # input row: VSS | T | t | dummy | t | I1 | x1 | I1 | t (middle); T is one 0.5u finger of the tail,
-    # I1 two 0.75u fingers, the dummy a device shorted on t
-    width = 0.75
-    row = chain(cell, 0.20, y["i"] + width / 2, [(0.5, 0.13), (width, 0.2), (width, 0.2), (width, 0.2)])
-    x_vss, x_t, _, x_x1, x_t_middle = row["contacts"]
-    assert abs(x_t_middle - MIDDLE) < 1e-6
-    tail, dummy, finger_a, finger_b = row["gates"]
-    top = y["i"] + width
-    # t bar over the row, with the dummy's gate on it
-    draw.rect(cell, "Metal1", x_t - draw.CONT / 2, y["t"] - 0.08, MIDDLE, y["t"] + 0.08)
-    for index in (1, 2, 4):
-        column(cell, row["contacts"][index], row["sd"][index].top - 0.01, y["t"])
-    draw.rect(cell, "GatPoly", dummy.left, dummy.top - 0.01, dummy.right, y["t"])
+    # PMOS rows: R3 under R1 and BP2 under P1, each pair on one gate line
+    pb = chain(cell, EDGE, y["pb"], [(0.15, 0.13), (0.15, 0.13)])
+    pa = chain(cell, EDGE, y["pa"], [(0.3, 0.13), (0.3, 0.3)])
+    x_x1_p, x_vdd_b, x_outn_p = pb["contacts"]
+    x_ln_o, x_vdd_a, x_ln_i = pa["contacts"]
+    r3, bp2 = pb["gates"]
+    r1, p1 = pa["gates"]
+    draw.rect(cell, "GatPoly", r1.left, y["pb"] + 0.22, r3.right, y["pa"] - 0.22)
+    draw.rect(cell, "GatPoly", bp2.left, bp2.top - 0.01, bp2.right, p1.bottom + 0.01)
+    # SAE to the reset gates: R3's gate down to a pad on T1, a stack up to the Metal3 line
+    draw.rect(cell, "GatPoly", r3.left, y["sae_low"], r3.right, r3.bottom + 0.01)
+    sae_stack(cell, T1, y["sae_low"], metal2_below=True)
+    # VDD: both rows' middle contacts down to the rail
+    draw.rect(cell, "Metal1", x_vdd_b - M1 / 2, RAIL / 2, x_vdd_b + M1 / 2, y["pa"])
+    # x1 and OUTN to their Metal2 tracks
+    draw.rect(cell, "Metal1", x_x1_p - draw.CONT / 2, y["pb"] - 0.145, T1 + 0.105, y["pb"] + 0.145)
+    via1(cell, T1, y["pb"])
+    draw.around(cell, "Metal1", T3 + 0.05, y["pb"], 0.31, 0.31)
+    via1(cell, T3, y["pb"])
+    vline(cell, "Metal2", T3, 0, y["pb"], LINE)
+    # ln: the row's two contacts joined over it, on up the inner column
+    for x in (x_ln_o, x_ln_i):
+        vline(cell, "Metal1", x, y["pa"], y["bar"] + M1 / 2, draw.CONT)
+    hline(cell, "Metal1", y["bar"], x_ln_o - draw.CONT / 2, x_ln_i + draw.CONT / 2)
+
+    # NMOS latch: x1 | N1 | ln, N1 on P1's gate line
+    n_row = chain(cell, EDGE + (x_vdd_a - x_ln_o), y["n"], [(0.6, 0.3)])
+    x_x1_n, x_ln_n = n_row["contacts"]
+    n1 = n_row["gates"][0]
+    assert abs(x_ln_n - x_ln_i) < 1e-6 and abs(n1.left - p1.left) < 1e-6
+    draw.rect(cell, "GatPoly", p1.left, p1.top - 0.01, p1.right, n1.bottom + 0.01)
+    vline(cell, "Metal1", x_ln_i, y["bar"], y["low"] + M1 / 2, draw.CONT)
+    draw.rect(cell, "Metal1", T1 - 0.105, y["n"] - 0.145, x_x1_n + draw.CONT / 2, y["n"] + 0.145)
+    via1(cell, T1, y["n"])
+
+    # output inverter NMOS: VSS | BN2 | OUTN, its gate on N1's gate line, VSS to the edge line
+    bn = chain(cell, EDGE + 0.57, y["bn"], [(0.3, 0.13)])
+    x_vss_bn, x_outn_n = bn["contacts"]
+    bn2 = bn["gates"][0]
+    assert n1.left <= bn2.left and bn2.right <= n1.right
+    draw.rect(cell, "GatPoly", n1.left, n1.top - 0.01, n1.right, bn2.bottom + 0.01)
+    hline(cell, "Metal1", y["bn"], -0.145, x_vss_bn + draw.CONT / 2, 0.21)
+    draw.cut(cell, "Via1", 0, y["bn"])
+    draw.around(cell, "Metal1", T3 + 0.05, y["bn"], 0.31, 0.31)
+    via1(cell, T3, y["bn"])
+    vline(cell, "Metal2", T3, y["pb"], y["bn"], LINE)
+
+    # input pair, two rows: x1 | I1 | t | dummy | t, the fingers of I1 on one gate line
+    rows = []
+    for key in ("row_b", "row_a"):
+        row = chain(cell, EDGE, y[key], [(0.75, 0.2), (0.75, 0.2)])
+        rows.append(row)
+        x_x1_i = row["contacts"][0]
+        draw.rect(cell, "Metal1", x_x1_i - draw.CONT / 2, y[key] - 0.145, T1 + 0.105, y[key] + 0.145)
+        via1(cell, T1, y[key])
+    x_x1_i, x_t_o, x_t_i = rows[0]["contacts"]
+    finger, dummy = rows[0]["gates"]
+    vline(cell, "Metal2", T1, y["pb"], y["row_a"], LINE)
+    # t: both rows' t contacts to the bar, the dummies' gates on it
+    for x in (x_t_o, x_t_i):
+        vline(cell, "Metal1", x, y["row_b"], y["row_a"], draw.CONT)
+    draw.rect(cell, "GatPoly", dummy.left, y["row_b"], dummy.right, y["row_a"])
     gate_contact(cell, dummy.center().x, y["t"], "x")
-    # VSS: the tail's source straight up to the rail
-    column(cell, x_vss, row["sd"][0].bottom, y["top"] - 0.15)
-    # INP: poly bar over the t bar from the pair's gates to a contact under the BL line, where BL ends
-    for finger in (finger_a, finger_b):
-        draw.rect(cell, "GatPoly", finger.left, finger.top - 0.01, finger.right, y["inp"])
-    draw.rect(cell, "GatPoly", X_BL, y["inp"] - 0.065, finger_b.right, y["inp"] + 0.065)
-    draw.around(cell, "GatPoly", X_BL, y["inp"], draw.PAD["GatPoly"], draw.PAD["GatPoly"])
-    draw.cut(cell, "Cont", X_BL, y["inp"])
-    draw.via(cell, "Via1", X_BL, y["inp"], cap="x")
-    draw.around(cell, "Metal1", X_BL, y["inp"], 0.43, 0.21)
-    draw.rect(cell, "Metal2", X_BL - 0.1, y["inp"], X_BL + 0.1, y["top"])
+    # INP: the fingers' gate line up to a pad under the BL line, which ends there
+    draw.rect(cell, "GatPoly", finger.left, y["row_b"], finger.right, y["inp"] + POLY / 2)
+    hline(cell, "GatPoly", y["inp"], finger.left, X_BL, draw.PAD["GatPoly"])
+    gate_contact(cell, X_BL, y["inp"])
+    draw.around(cell, "Metal1", X_BL, y["inp"], 0.21, 0.43)
+    draw.cut(cell, "Via1", X_BL, y["inp"])
+    draw.rect(cell, "Metal2", X_BL - 0.1, y["inp"] - 0.145, X_BL + 0.1, y["top"])
 
-    # NMOS row: BN1 (output inverter) and N1 (latch), gates in line with the PMOS row's
-    inverter_n = draw.mos(cell, 0.25, y["n"], 0.3, 0.13)
-    latch_n = draw.mos(cell, 1.33, y["n"], 0.6, 0.3)
-    x_ln = latch_n["sd"][0].center().x
-    x_x1_n = latch_n["sd"][1].center().x
-    # x1: from the pair's drain down to N1's source, then on down on Metal2 to R3
-    draw.rect(cell, "Metal1", x_x1 - draw.CONT / 2, latch_n["sd"][1].top - 0.01,
-              x_x1_n + 0.105, row["sd"][3].bottom + 0.01)
-    # x1's Metal2 line runs down Mn.b from the VDD link, clear of the crossover in the middle
-    x_x1_line = draw.snap(X_LINK + 0.1 + draw.RULES["Mn_b"] + 0.115)
-    x_level = latch_n["sd"][1].center().y
-    draw.via(cell, "Via1", x_x1_line, x_level)
-    draw.rect(cell, "Metal1", x_x1_line - 0.105, x_level - 0.145, x_x1_n + 0.105, latch_n["sd"][1].top)
-    # BN1 source: up to a strap to the VSS line on the column's edge
-    x_bn_source = inverter_n["sd"][1].center().x
-    column(cell, x_bn_source, inverter_n["sd"][1].bottom, y["vss"] + 0.105)
-    draw.rect(cell, "Metal1", -0.145, y["vss"] - 0.105, x_bn_source + draw.CONT / 2, y["vss"] + 0.105)
-    draw.cut(cell, "Via1", 0, y["vss"])
+    # SAE to the tail: a stack on T3 at the tail bar's end
+    sae_stack(cell, T3, y["sae"], metal2_below=False)
 
-    # PMOS row: OUTP | BP1 | VDD | R1 | ln | P1 | VDD
-    p_row = chain(cell, 0.25, y["p"], [(0.15, 0.13), (0.3, 0.13), (0.3, 0.3)])
-    _, x_vdd_a, x_ln_p, x_vdd_b = p_row["contacts"]
-    assert abs(x_ln_p - x_ln) < 1e-6
-    bp_gate, r1_gate, p1_gate = p_row["gates"]
-    # gates shared with the NMOS row
-    draw.rect(cell, "GatPoly", bp_gate.left, bp_gate.top - 0.01, bp_gate.right, inverter_n["gates"][0].bottom + 0.01)
-    draw.rect(cell, "GatPoly", p1_gate.left, p1_gate.top - 0.01, p1_gate.right, latch_n["gates"][0].bottom + 0.01)
-    # ln: N1's drain to P1's and R1's drain
-    column(cell, x_ln, p_row["sd"][2].bottom, latch_n["sd"][0].top)
-    # OUTP: BN1's drain to BP1's, then down on Metal2
-    draw.rect(cell, "Metal1", 0.32, p_row["sd"][0].bottom, 0.535, inverter_n["sd"][0].top)
-    draw.cut(cell, "Via1", X_OUT, y["out"])
-    draw.rect(cell, "Metal2", X_OUT - 0.1, 0, X_OUT + 0.1, y["out"] + 0.145)
-    # VDD: BP1 and R1's source straight down; P1's source by a strap to R3's source
-    column(cell, x_vdd_a, 0.15, p_row["sd"][1].top)
-
-    # R3 (x1 precharge): VDD | R3 | x1, x1 under N1's source
-    r3 = draw.mos(cell, x_x1_n - 0.72, y["r"] - 0.075, 0.15, 0.13, kind="p")
-    x_vdd_r = r3["sd"][0].center().x
-    column(cell, x_vdd_r, 0.15, y["strap"] + 0.08)
-    draw.rect(cell, "Metal1", x_vdd_r - draw.CONT / 2, y["strap"] - 0.08, x_vdd_b + draw.CONT / 2, y["strap"] + 0.08)
-    column(cell, x_vdd_b, y["strap"] - 0.08, p_row["sd"][3].top)
-    draw.via(cell, "Via1", x_x1_n, y["r"])
-    draw.around(cell, "Metal1", x_x1_n, y["r"], 0.21, 0.43)
-    draw.rect(cell, "Metal2", x_x1_line - 0.1, y["r"] - 0.145, x_x1_n + 0.1, y["r"] + 0.145)
-    draw.rect(cell, "Metal2", x_x1_line - 0.1, y["r"] - 0.145, x_x1_line + 0.1, x_level + 0.145)
-
-    # SAE: poly bars from R1's gate over R3's gate, and from the tail's gate, to the middle, each with
-    # a pad there; no poly joins them through the latch, where the cross-coupling crosses over
-    r3_gate = r3["gates"][0]
-    draw.rect(cell, "GatPoly", r1_gate.left, y["bar"] - 0.065, MIDDLE, y["bar"] + 0.065)
-    draw.rect(cell, "GatPoly", r1_gate.left, y["bar"] - 0.065, r1_gate.right, r1_gate.bottom + 0.01)
-    draw.rect(cell, "GatPoly", r3_gate.left, r3_gate.top - 0.01, r3_gate.right, y["bar"] + 0.065)
-    draw.rect(cell, "GatPoly", tail.left, y["tail"] - 0.065, MIDDLE, y["tail"] + 0.065)
-    draw.rect(cell, "GatPoly", tail.left, y["tail"], tail.right, tail.bottom + 0.01)
-    draw.around(cell, "GatPoly", MIDDLE, y["sae"], draw.PAD["GatPoly"], draw.PAD["GatPoly"])
-    draw.around(cell, "GatPoly", MIDDLE, y["bar"], draw.PAD["GatPoly"], draw.PAD["GatPoly"])
-
-    # Metal2: VSS on the edge, VDD link from the jog down to the rail
+    # Metal2: VSS on the edge, via at the top rail
     draw.rect(cell, "Metal2", -0.1, 0, 0.1, y["top"])
     draw.cut(cell, "Via1", 0, y["top"] - RAIL / 2)
-    draw.rect(cell, "Metal2", X_LINK - 0.1, 0, X_LINK + 0.1, Y_JOG + 0.1)
-    draw.rect(cell, "Metal2", X_LINK - 0.1, Y_JOG - 0.1, MIDDLE, Y_JOG + 0.1)
-    draw.cut(cell, "Via1", X_LINK, RAIL / 2)
 
-    return cell, {"x_ln": x_ln, "x1": x_x1_line, "p1_gate": p1_gate, "bp_gate": bp_gate}
+    return cell, {"p1": p1, "n1": n1, "x_ln": x_ln_i, "x_t": x_t_i, "t_cover": rows[1]["sd"][2]}
 
 
 def draw_sa(layout):
     """Draw the StrongARM sense amplifier with its output inverters; return (cell, pins).
 
-    BL (INP) and BLB (INN) come in on Metal2 at x = 0.87 and 4.33 from the top edge and end on
-    the pair's gates; VSS is on Metal2 on both edges, VDD in the middle from the top edge down to
-    a link in each half. SAE is on Metal3 across the cell twice, over the tail's bar and under the
-    PMOS row, each line with a stack to its poly bar in the middle; the two lines join on the edges."""
+    BL (INP) and BLB (INN) come in on Metal2 at frame.X_BL and X_BLB from the top edge and end on
+    the pair's gate lines; VSS is on Metal2 on both edges and VDD in the middle, from edge to edge.
+    SAE is on Metal3 across the cell twice, over the tail's bar and under the PMOS rows, each line
+    with a stack in each half. OUTN leaves the bottom edge on T3 in the left half, OUTP on its image."""
     half, at = draw_sa_half(layout)
     cell = layout.create_cell("sa")
-    place_halves(layout, cell, half)
+    place_halves(cell, half)
     y = SA
     height = y["top"]
 
-    # cross-coupling, a mirrored crossover: ln runs on the high track in the left half and on the low
-    # track in the right half, lp the other way round, so each line passes the same rows, gates and
-    # x1 and x2 lines as the other. In the middle both step through the middle track on the same
-    # path, ln in poly under lp in Metal1; only that layer is not mirrored.
-    gate = at["p1_gate"].center().x
-    inverter = at["bp_gate"]
-    # the pad on an inverter's gate keeps 0.18 from R2's gate end and from the output strap
-    pad = 0.80
-    assert inverter.left < pad - draw.PAD["GatPoly"] / 2 < inverter.right
-    high, mid, low = y["cross_high"], y["cross_mid"], y["cross_low"]
-    half = draw.RULES["M1_a"] / 2
-    # the steps: ln's poly pads Gat.b clear of N1's and N2's gates
-    step = draw.snap(at["p1_gate"].right + draw.RULES["Gat_b"] + draw.PAD["GatPoly"] / 2)
+    # cross-coupling: each line leaves its column on Metal1 on the low track, and reaches the other
+    # half's gate line in poly on the high track; across the middle ln runs in poly under lp's Metal1.
+    # Both steps sit at X_STEP; the crossover alone is not mirrored.
+    x_step, x_image = X_STEP, mirror(X_STEP)
+    gate_line = at["n1"]
+    low, mid, high = y["low"], y["mid"], y["high"]
+    # ln: Metal1 low to its step, poly up to mid, across, up to high, on to N2's gate line
+    hline(cell, "Metal1", low, at["x_ln"] - draw.CONT / 2, x_step)
+    gate_contact(cell, x_step, low, "x")
+    draw.rect(cell, "GatPoly", x_step - draw.PAD["GatPoly"] / 2, low, x_step + draw.PAD["GatPoly"] / 2, mid + POLY / 2)
+    hline(cell, "GatPoly", mid, x_step - POLY / 2, x_image + POLY / 2, POLY)
+    vline(cell, "GatPoly", x_image, mid - POLY / 2, high + POLY / 2, POLY)
+    hline(cell, "GatPoly", high, x_image - POLY / 2, mirror(gate_line.left), POLY)
+    # lp: Metal1 low from its column to the step's image, up to mid, across, up to high at the step
+    hline(cell, "Metal1", low, x_image, mirror(at["x_ln"]) + draw.CONT / 2)
+    vline(cell, "Metal1", x_image, low - M1 / 2, mid + M1 / 2)
+    hline(cell, "Metal1", mid, x_step - M1 / 2, x_image + M1 / 2)
+    vline(cell, "Metal1", x_step, mid - M1 / 2, high)
+    gate_contact(cell, x_step, high, "y")
+    hline(cell, "GatPoly", high, gate_line.right, x_step, POLY)
 
-    def path(name, points, width):
-        for (x1, y1), (x2, y2) in zip(points, points[1:]):
-            draw.rect(cell, name, min(x1, x2) - width, min(y1, y2) - width, max(x1, x2) + width, max(y1, y2) + width)
-
-    # ln: BN1's gate (high), poly down through the middle track, N2's gate (low)
-    gate_contact(cell, pad, high)
-    draw.contact(cell, mirror(gate), low, "y")
-    for x, level in ((step, high), (mirror(step), low)):
-        gate_contact(cell, x, level, "x")
-    path("Metal1", [(pad, high), (step, high)], half)
-    path("GatPoly", [(step, high), (step, mid), (mirror(step), mid), (mirror(step), low)], draw.RULES["Gat_a"] / 2)
-    path("Metal1", [(mirror(step), low), (mirror(gate), low)], half)
-    # lp: N1's gate (low), Metal1 up through the middle track over ln's poly, BN2's gate (high)
-    draw.contact(cell, gate, low, "y")
-    gate_contact(cell, mirror(pad), high)
-    path("Metal1", [(gate, low), (step, low), (step, mid), (mirror(step), mid), (mirror(step), high),
-                    (mirror(pad), high)], half)
-
-    # balance: ln's poly through the crossover couples to the substrate and well under it, so lp gets
-    # as much poly over the field on its own gates (BN2's pad, N1's gate), measured in the extraction
-    bn2 = mirror(inverter.left)
-    draw.rect(cell, "GatPoly", mirror(pad) - draw.PAD["GatPoly"] / 2, COMP["bn2"], bn2, high + draw.PAD["GatPoly"] / 2)
-    n1 = at["p1_gate"]
-    draw.rect(cell, "GatPoly", n1.left - COMP["n1_width"], COMP["n1_bottom"], n1.left, y["n"] - draw.RULES["Gat_d"])
-
-    # SAE to the reset bar: a stack on its pad up to a second Metal3 line, joined to the first on
-    # the column's edges
-    level = y["bar"]
-    draw.cut(cell, "Cont", MIDDLE, level)
-    draw.around(cell, "Metal1", MIDDLE, level, 0.21, 0.43)
-    draw.cut(cell, "Via1", MIDDLE, level)
-    draw.cut(cell, "Via2", MIDDLE, level)
-    draw.around(cell, "Metal2", MIDDLE, level, 0.21, 0.70)
-    draw.rect(cell, "Metal3", 0, level - 0.1, WIDTH, level + 0.1)
+    # t: the bar between the pair's rows, the tail's drain down to it in the middle
+    hline(cell, "Metal1", y["t"], at["x_t"] - 0.58 - draw.CONT / 2, mirror(at["x_t"] - 0.58) + draw.CONT / 2)
+    tail = chain(cell, MIDDLE - 0.66, y["tail"], [(0.5, 0.13), (0.5, 0.13)])
+    x_vss_l, x_t, x_vss_r = tail["contacts"]
+    assert abs(x_t - MIDDLE) < 1e-6
+    vline(cell, "Metal1", MIDDLE, y["t"], y["tail"], draw.CONT)
+    for x in (x_vss_l, x_vss_r):
+        vline(cell, "Metal1", x, y["tail"], height - RAIL / 2, draw.CONT)
+    # SAE: the tail's gates down to a bar between the two stacks
+    for gate in tail["gates"]:
+        draw.rect(cell, "GatPoly", gate.left, y["sae"], gate.right, gate.bottom + 0.01)
+    hline(cell, "GatPoly", y["sae"], T3, mirror(T3), POLY)
+    sae = hline(cell, "Metal3", y["sae"], 0, WIDTH, LINE)
+    hline(cell, "Metal3", y["sae_low"], 0, WIDTH, LINE)
     for x in (0, WIDTH):
-        draw.rect(cell, "Metal3", x - 0.1, level - 0.1, x + 0.1, y["sae"] + 0.1)
+        vline(cell, "Metal3", x, y["sae_low"] - LINE / 2, y["sae"] + LINE / 2, LINE)
 
-    # rails with their ties: NWell tie under VDD, substrate tie under VSS
+    # rails with their ties: NWell tie under VDD, substrate tie under VSS; VDD on Metal2 in the middle
     draw.tie(cell, MIDDLE, RAIL / 2, "n", length=WIDTH, well=False)
     draw.tie(cell, MIDDLE, height - RAIL / 2, "p", length=WIDTH)
     vdd = draw.rect(cell, "Metal1", 0, 0, WIDTH, RAIL)
     vss = draw.rect(cell, "Metal1", -0.145, height - RAIL, WIDTH + 0.145, height)
-    draw.rect(cell, "NWell", -0.24, -0.24, WIDTH + 0.24, SA_NWELL)
-    draw.rect(cell, "pSD", 0, 0.33, WIDTH, SA_NWELL)
-
-    # SAE: a stack from the tail bar's pad (a flat Metal2 pad, Mn.b under the VDD jog) to Metal3 across
-    level = y["sae"]
-    draw.cut(cell, "Cont", MIDDLE, level)
-    draw.around(cell, "Metal1", MIDDLE, level, 0.21, 0.43)
-    draw.via(cell, "Via1", MIDDLE, level, cap="x")
-    draw.via(cell, "Via2", MIDDLE, level, cap="x")
-    draw.around(cell, "Metal2", MIDDLE, level, 0.70, 0.21)
-    sae_across = draw.rect(cell, "Metal3", 0, level - 0.1, WIDTH, level + 0.1)
-    # VDD: the middle line from the jog to the top edge
-    vdd_line = draw.rect(cell, "Metal2", MIDDLE - 0.1, Y_JOG - 0.1, MIDDLE + 0.1, height)
+    draw.rect(cell, "NWell", -0.24, -0.24, WIDTH + 0.24, y["well"])
+    draw.rect(cell, "pSD", -0.18, 0.33, WIDTH + 0.18, y["well"])
+    vdd_line = vline(cell, "Metal2", MIDDLE, 0, height, LINE)
+    draw.cut(cell, "Via1", MIDDLE, RAIL / 2)
 
     # labels: ports, and the inner nets by their schematic names
     draw.label(cell, "Metal2", X_BL, (y["inp"] + height) / 2, "INP")
     draw.label(cell, "Metal2", mirror(X_BL), (y["inp"] + height) / 2, "INN")
-    draw.label(cell, "Metal3", MIDDLE, level, "SAE")
-    draw.label(cell, "Metal2", X_OUT, 1.0, "OUTP")
-    draw.label(cell, "Metal2", mirror(X_OUT), 1.0, "OUTN")
-    draw.label(cell, "Metal1", MIDDLE, RAIL / 2, "VDD")
-    draw.label(cell, "Metal1", MIDDLE, height - RAIL / 2, "VSS")
+    draw.label(cell, "Metal3", MIDDLE, y["sae"], "SAE")
+    draw.label(cell, "Metal2", mirror(T3), 0.9, "OUTP")
+    draw.label(cell, "Metal2", T3, 0.9, "OUTN")
+    draw.label(cell, "Metal1", MIDDLE + 0.5, RAIL / 2, "VDD")
+    draw.label(cell, "Metal1", MIDDLE + 0.5, height - RAIL / 2, "VSS")
     draw.label(cell, "Metal1", MIDDLE, y["t"], "t")
-    draw.label(cell, "Metal2", at["x1"], 2.0, "x1")
-    draw.label(cell, "Metal2", mirror(at["x1"]), 2.0, "x2")
-    draw.label(cell, "Metal1", at["x_ln"], y["out"], "ln")
-    draw.label(cell, "Metal1", mirror(at["x_ln"]), y["out"], "lp")
+    draw.label(cell, "Metal2", T1, y["t"], "x1")
+    draw.label(cell, "Metal2", mirror(T1), y["t"], "x2")
+    draw.label(cell, "Metal1", at["x_ln"], y["bar"], "ln")
+    draw.label(cell, "Metal1", mirror(at["x_ln"]), y["bar"], "lp")
 
-    def line(x, bottom=0):
-        return db.DBox(x - 0.1, bottom, x + 0.1, height)
+    def line(x, bottom=0, top=height):
+        return db.DBox(x - 0.1, bottom, x + 0.1, top)
 
     pins = {
         "INP": [("Metal2", line(X_BL, y["inp"]))],
         "INN": [("Metal2", line(mirror(X_BL), y["inp"]))],
-        "SAE": [("Metal3", sae_across)],
-        "OUTP": [("Metal2", db.DBox(X_OUT - 0.1, 0, X_OUT + 0.1, y["out"]))],
-        "OUTN": [("Metal2", db.DBox(mirror(X_OUT) - 0.1, 0, mirror(X_OUT) + 0.1, y["out"]))],
-        "VDD": [("Metal1", vdd), ("Metal2", vdd_line), ("Metal2", db.DBox(X_LINK - 0.1, 0, X_LINK + 0.1, Y_JOG))],
+        "SAE": [("Metal3", sae)],
+        "OUTP": [("Metal2", line(mirror(T3), 0, y["pb"]))],
+        "OUTN": [("Metal2", line(T3, 0, y["pb"]))],
+        "VDD": [("Metal1", vdd), ("Metal2", vdd_line), ("Metal2", vdd_line)],
         "VSS": [("Metal1", vss), ("Metal2", line(0)), ("Metal2", line(WIDTH))],
     }
     return cell, pins
@@ -317,80 +313,79 @@ def draw_sa(layout):
 
 # Latch rows, bottom to top (um, cell frame; VSS rail at the bottom, VDD rail at the top)
 SRL = {
-    "n": 0.79,        # centre of the NMOS row
-    "cross_q": 1.23,  # Q over to the QB side's inner gate
-    "cross_qb": 1.67,  # QB over to the Q side's inner gate; S and R come in here too
+    "n": 0.79,        # NMOS: VSS | input | out | feedback | VSS (0.3 wide)
+    "cross_q": 1.23,  # Q over to the QB half's feedback gate; Q leaves here on Metal2
+    "cross_qb": 1.67,  # QB over to the Q half's feedback gate
     "jog": 2.06,      # each output from the PMOS row's inner contact to the NMOS row's middle one
-    "p": 2.45,        # centre of the PMOS row
-    "top": 3.38,
+    "p": 2.45,        # PMOS: VDD | input | series node | feedback | out (0.6 wide)
+    "in": 3.25,       # R and S from the sense amplifier's outputs to the input gates
+    "top": 3.84,
 }
 SRL_WELL = 1.55
-X_Q = 3.00
 
 
 def draw_srl_half(layout):
-    """Draw the QB half of the latch: QB = NOR(S, Q), S outer, Q inner."""
+    """Draw the Q half of the latch: Q = NOR(R, QB), R outer, QB inner."""
     cell = layout.create_cell("srl_half")
     y = SRL
     top = y["top"]
 
-    # PMOS: VDD | S | qb_a | Q | QB; NMOS: VSS | S | QB | Q | VSS, gates in line
-    p_row = chain(cell, 0.25, y["p"], [(0.6, 0.13), (0.6, 0.13)])
-    n_row = chain(cell, 0.25, y["n"], [(0.3, 0.13), (0.3, 0.13)])
+    p_row = chain(cell, EDGE, y["p"], [(0.6, 0.13), (0.6, 0.13)])
+    n_row = chain(cell, EDGE, y["n"], [(0.3, 0.13), (0.3, 0.13)])
     for p_gate, n_gate in zip(p_row["gates"], n_row["gates"]):
         draw.rect(cell, "GatPoly", p_gate.left, n_gate.top - 0.01, p_gate.right, p_gate.bottom + 0.01)
     x_outer, x_middle, x_inner = p_row["contacts"]
-    s_gate, q_gate = p_row["gates"]
+    in_gate, fb_gate = p_row["gates"]
     # supplies: outer PMOS contact up, outer and inner NMOS contacts down
-    column(cell, x_outer, p_row["sd"][0].bottom, top - 0.15)
+    vline(cell, "Metal1", x_outer, p_row["sd"][0].bottom, top - RAIL / 2, draw.CONT)
     for index in (0, 2):
-        column(cell, n_row["contacts"][index], 0.15, n_row["sd"][index].top)
-    # qb_a: the series node, with Metal1 enough for M1.d
-    draw.around(cell, "Metal1", x_middle, y["p"], 0.36, LINE)
-    # QB: PMOS inner contact down to a jog, over to the NMOS middle contact
-    column(cell, x_inner, y["jog"] - 0.08, p_row["sd"][2].top)
-    draw.rect(cell, "Metal1", x_middle - draw.CONT / 2, y["jog"] - 0.08, x_inner + draw.CONT / 2, y["jog"] + 0.08)
-    column(cell, x_middle, n_row["sd"][1].bottom, y["jog"] + 0.08)
-    # S: Metal2 from the top edge, via and contact on a pad beside the S gate
-    draw.rect(cell, "GatPoly", X_OUT - 0.15, y["cross_qb"] - 0.15, s_gate.right, y["cross_qb"] + 0.15)
-    draw.cut(cell, "Cont", X_OUT, y["cross_qb"])
-    draw.cut(cell, "Via1", X_OUT, y["cross_qb"])
-    draw.around(cell, "Metal1", X_OUT, y["cross_qb"], 0.43, 0.21)
-    draw.rect(cell, "Metal2", X_OUT - 0.1, y["cross_qb"] - 0.145, X_OUT + 0.1, top)
+        vline(cell, "Metal1", n_row["contacts"][index], RAIL / 2, n_row["sd"][index].top, draw.CONT)
+    # the series node, with Metal1 enough for M1.d
+    draw.around(cell, "Metal1", x_middle, y["p"], 0.36, 0.26)
+    # output: PMOS inner contact down to a jog, over to the NMOS middle contact
+    vline(cell, "Metal1", x_inner, y["jog"] - M1 / 2, p_row["sd"][2].top, draw.CONT)
+    hline(cell, "Metal1", y["jog"], x_middle - draw.CONT / 2, x_inner + draw.CONT / 2)
+    vline(cell, "Metal1", x_middle, n_row["sd"][1].bottom, y["jog"] + M1 / 2, draw.CONT)
+    # input: the input gate up over the row and across to a pad under T3, Metal2 from the top edge
+    draw.rect(cell, "GatPoly", in_gate.left, in_gate.top - 0.01, in_gate.right, y["in"] + POLY / 2)
+    hline(cell, "GatPoly", y["in"], in_gate.left, T3, POLY)
+    gate_contact(cell, T3, y["in"], "x")
+    draw.around(cell, "Metal1", T3, y["in"], 0.43, 0.21)
+    draw.cut(cell, "Via1", T3, y["in"])
+    draw.rect(cell, "Metal2", T3 - 0.1, y["in"] - 0.145, T3 + 0.1, top)
 
     # Metal2: VSS on the edge
     draw.rect(cell, "Metal2", -0.1, 0, 0.1, top)
     draw.cut(cell, "Via1", 0, RAIL / 2)
-    return cell, {"x_middle": x_middle, "q_gate": q_gate, "q_pad": x_inner + 0.03}
+    return cell, {"x_middle": x_middle, "fb_gate": fb_gate, "pad": draw.snap(x_inner + 0.03)}
 
 
 def draw_srl(layout):
     """Draw the NOR SR latch (S from the sense amplifier's OUTP, R from OUTN); return (cell, pins).
 
-    S and R come in on Metal2 at the top edge in line with the sense amplifier's outputs;
-    Q and QB leave on Metal2 at the bottom edge."""
+    R and S come in on Metal2 at the top edge in line with the sense amplifier's OUTN and OUTP
+    (T3 and its image); Q and QB leave on Metal2 at the bottom edge at X_Q and X_QB."""
     half, at = draw_srl_half(layout)
     cell = layout.create_cell("srl")
-    place_halves(layout, cell, half)
+    place_halves(cell, half)
     y = SRL
     height = y["top"]
+    wide = 0.26
 
-    # cross-coupling: QB to the Q side's inner gate, Q to the QB side's inner gate, each on a
-    # poly pad beside the gate, clear of the output's Metal1. The two lines are images of each
-    # other but for their heights.
-    pad = at["q_pad"]
-    gate = at["q_gate"]
+    # cross-coupling: Q to the QB half's feedback gate, QB to the Q half's, each on a poly pad beside
+    # the gate, clear of the output's Metal1; the two lines are images of each other but for their heights
+    pad, gate = at["pad"], at["fb_gate"]
     level = y["cross_q"]
-    draw.rect(cell, "GatPoly", gate.left, level - 0.15, pad + 0.15, level + 0.15)
-    draw.contact(cell, pad, level, "y")
-    draw.rect(cell, "Metal1", pad - draw.CONT / 2, level - HALF_LINE, mirror(at["x_middle"]) + draw.CONT / 2, level + HALF_LINE)
-    level = y["cross_qb"]
     draw.rect(cell, "GatPoly", mirror(pad) - 0.15, level - 0.15, mirror(gate.left), level + 0.15)
     draw.contact(cell, mirror(pad), level, "y")
-    draw.rect(cell, "Metal1", at["x_middle"] - draw.CONT / 2, level - HALF_LINE, mirror(pad) + draw.CONT / 2, level + HALF_LINE)
+    hline(cell, "Metal1", level, at["x_middle"] - draw.CONT / 2, mirror(pad) + draw.CONT / 2, wide)
+    level = y["cross_qb"]
+    draw.rect(cell, "GatPoly", gate.left, level - 0.15, pad + 0.15, level + 0.15)
+    draw.contact(cell, pad, level, "y")
+    hline(cell, "Metal1", level, pad - draw.CONT / 2, mirror(at["x_middle"]) + draw.CONT / 2, wide)
     # Q and QB down to the bottom edge on Metal2
     outputs = {}
-    for name, x, level in (("Q", X_Q, y["cross_q"]), ("QB", mirror(X_Q), y["cross_qb"])):
+    for name, x, level in (("Q", X_Q, y["cross_q"]), ("QB", X_QB, y["cross_qb"])):
         draw.cut(cell, "Via1", x, level)
         outputs[name] = draw.rect(cell, "Metal2", x - 0.1, 0, x + 0.1, level + 0.145)
 
@@ -400,24 +395,24 @@ def draw_srl(layout):
     vss = draw.rect(cell, "Metal1", -0.145, 0, WIDTH + 0.145, RAIL)
     vdd = draw.rect(cell, "Metal1", 0, height - RAIL, WIDTH, height)
     draw.rect(cell, "NWell", -0.24, SRL_WELL, WIDTH + 0.24, height + 0.24)
-    draw.rect(cell, "pSD", 0, SRL_WELL, WIDTH, height - RAIL - 0.03)
+    draw.rect(cell, "pSD", -0.18, SRL_WELL, WIDTH + 0.18, height - RAIL - 0.03)
 
     # labels: ports, and the series nodes by their schematic names
-    draw.label(cell, "Metal2", X_OUT, height - 0.6, "S")
-    draw.label(cell, "Metal2", mirror(X_OUT), height - 0.6, "R")
+    draw.label(cell, "Metal2", mirror(T3), height - 0.3, "S")
+    draw.label(cell, "Metal2", T3, height - 0.3, "R")
     draw.label(cell, "Metal2", X_Q, 0.6, "Q")
-    draw.label(cell, "Metal2", mirror(X_Q), 0.6, "QB")
-    draw.label(cell, "Metal1", MIDDLE, height - RAIL / 2, "VDD")
-    draw.label(cell, "Metal1", MIDDLE, RAIL / 2, "VSS")
-    draw.label(cell, "Metal1", mirror(at["x_middle"]), y["p"], "qa")
-    draw.label(cell, "Metal1", at["x_middle"], y["p"], "qb_a")
+    draw.label(cell, "Metal2", X_QB, 0.6, "QB")
+    draw.label(cell, "Metal1", MIDDLE + 0.5, height - RAIL / 2, "VDD")
+    draw.label(cell, "Metal1", MIDDLE + 0.5, RAIL / 2, "VSS")
+    draw.label(cell, "Metal1", at["x_middle"], y["p"], "qa")
+    draw.label(cell, "Metal1", mirror(at["x_middle"]), y["p"], "qb_a")
 
     def line(x):
         return db.DBox(x - 0.1, 0, x + 0.1, height)
 
     pins = {
-        "S": [("Metal2", db.DBox(X_OUT - 0.1, y["cross_qb"], X_OUT + 0.1, height))],
-        "R": [("Metal2", db.DBox(mirror(X_OUT) - 0.1, y["cross_qb"], mirror(X_OUT) + 0.1, height))],
+        "S": [("Metal2", db.DBox(mirror(T3) - 0.1, y["in"], mirror(T3) + 0.1, height))],
+        "R": [("Metal2", db.DBox(T3 - 0.1, y["in"], T3 + 0.1, height))],
         "Q": [("Metal2", outputs["Q"])],
         "QB": [("Metal2", outputs["QB"])],
         "VDD": [("Metal1", vdd)],
