@@ -6,16 +6,18 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from layout import array, draw, periphery, sense  # noqa: E402
+from layout import array, draw, frame, periphery, sense, wdrv  # noqa: E402
 
-W = periphery.WIDTH
-# top of the array's rows, the column's top edge
+W = frame.PITCH
+# top of the array's rows
 TOP = array.ROWS * array.HEIGHT
+# VDD from the output buffer's rail up to the latch's, on Metal2 where the latch has none
+X_LINK = 1.05
 
 # blocks from the array down: drawing function, instance in netlist/col16.spice, port nets
 BLOCKS = [
     ("pch", periphery.draw_pch, "xpch", {}),
-    ("wdrv", periphery.draw_wdrv, "xwdrv", {}),
+    ("wdrv", wdrv.draw_wdrv, "xwdrv", {}),
     ("sa", sense.draw_sa, "xsa", {"INP": "BL", "INN": "BLB", "OUTP": "sa_p", "OUTN": "sa_n"}),
     ("srl", sense.draw_srl, "xsrl", {"S": "sa_p", "R": "sa_n", "Q": "q_int", "QB": "qb_int"}),
     ("dout", periphery.draw_dout, "xdout", {"A": "q_int", "Y": "Q"}),
@@ -31,9 +33,16 @@ def relabel(cell, instance, nets):
             shape.text_string = nets.get(text, text if text in PORTS else f"{instance}_{text}")
 
 
-def rail(pins, net):
-    """A block's Metal1 rail of a supply."""
-    return next(box for layer, box in pins[net] if layer == "Metal1")
+def rails(pins):
+    """A block's Metal1 rails: (net, box) at its bottom and at its top."""
+    boxes = [(net, box) for net in ("VDD", "VSS") for layer, box in pins.get(net, []) if layer == "Metal1"]
+    return min(boxes, key=lambda item: item[1].bottom), max(boxes, key=lambda item: item[1].top)
+
+
+def top_edge(cell, name):
+    """The top of a cell's shapes on one layer (None if it has none)."""
+    box = cell.dbbox_per_layer(draw.layer(cell, name))
+    return None if box.empty() else box.top
 
 
 def main(path):
@@ -42,18 +51,24 @@ def main(path):
     cell, pins = array.draw_array(layout)
     top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans()))
     found = {"array16": (cell, pins, 0.0)}
+    floor = array.VSS_RAIL[0]
 
-    # stack: the precharge's highest Metal1 keeps M1.b under the array's VSS rail; below it each
-    # block's top rail lies on the rail of the block above (VDD, VSS, VDD, VSS)
+    # stack: the precharge clear of the array's bottom (its rail, its Metal2 line ends and its
+    # substrate tie, NW_f); below it each block's top rail lies on the bottom rail of the block above
     above = None
     for name, function, instance, nets in BLOCKS:
         cell, pins = function(layout)
         relabel(cell, instance, nets)
         if above is None:
-            y = array.VSS_RAIL[0] - draw.RULES["M1_b"] - cell.dbbox_per_layer(draw.layer(cell, "Metal1")).top
+            limits = [(name, floor - space) for name, space in
+                      (("Metal1", draw.RULES["M1_b"]), ("Metal2", draw.RULES["Mn_b"]),
+                       ("NWell", draw.RULES["NW_f"]), ("Metal3", 0))]
+            y = min(limit - top_edge(cell, layer) for layer, limit in limits if top_edge(cell, layer) is not None)
         else:
-            net = "VDD" if name in ("wdrv", "srl") else "VSS"
-            y = above[2] + rail(above[1], net).center().y - rail(pins, net).center().y
+            net, box = rails(above[1])[0]
+            own_net, own = rails(pins)[1]
+            assert own_net == net, f"{name}'s top rail is {own_net}, the rail above it {net}"
+            y = above[2] + box.center().y - own.center().y
         top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(0, y))))
         above = found[name] = (cell, pins, y)
         box = cell.dbbox()
@@ -64,30 +79,37 @@ def main(path):
         return found[name][1][net][index][1].moved(db.DVector(0, found[name][2]))
 
     bottom = found["dout"][2]
-    # Metal2 lines: bitlines from the sense amplifier's gates up to the array, VSS on the edges all the way
+    # Metal2 lines: bitlines from the sense amplifier's gates up to the array, VSS on the edges
+    # from the bottom edge up to the array's VSS rail, VDD from the array down to the precharge
     y_inp = at("sa", "INP").bottom
-    for x in (periphery.X_BL, periphery.X_BLB):
+    for x in (frame.X_BL, frame.X_BLB):
         draw.rect(top, "Metal2", x - 0.1, y_inp, x + 0.1, 0)
-    for x in periphery.X_VSS:
-        draw.rect(top, "Metal2", x - 0.1, bottom, x + 0.1, 0)
-    # VDD: the sense amplifier's left link on down to the buffer's rail
-    link = at("sa", "VDD", 2)
-    draw.rect(top, "Metal2", link.left, bottom, link.right, link.top)
-    draw.cut(top, "Via1", link.center().x, rail(found["dout"][1], "VDD").center().y + bottom)
+    for x in frame.X_VSS:
+        draw.rect(top, "Metal2", x - 0.1, bottom, x + 0.1, array.VSS_RAIL[1])
+    supply = max((box for layer, box in found["pch"][1]["VDD"] if layer == "Metal2"), key=lambda b: b.top)
+    supply = supply.moved(db.DVector(0, found["pch"][2]))
+    draw.rect(top, "Metal2", frame.X_VDD - 0.1, supply.bottom, frame.X_VDD + 0.1, floor + 0.1)
+    # VDD: the buffer's rail up to the latch's, which the sense amplifier shares
+    low = rails(found["dout"][1])[0][1].moved(db.DVector(0, bottom))
+    high = rails(found["srl"][1])[1][1].moved(db.DVector(0, found["srl"][2]))
+    draw.rect(top, "Metal2", X_LINK - 0.1, low.bottom, X_LINK + 0.1, high.top)
+    for box in (low, high):
+        draw.cut(top, "Via1", X_LINK, box.center().y)
     # D on Metal4 from the bottom edge up to the write driver's stack
-    d = draw.rect(top, "Metal4", periphery.X_D - 0.1, bottom, periphery.X_D + 0.1, at("wdrv", "D").center().y)
+    d_pad = at("wdrv", "D")
+    d = draw.rect(top, "Metal4", d_pad.center().x - 0.1, bottom, d_pad.center().x + 0.1, d_pad.center().y)
 
     # labels: every port in the top cell, and the probed nets between the blocks
     pins = {
-        "BL": [("Metal2", db.DBox(periphery.X_BL - 0.1, y_inp, periphery.X_BL + 0.1, TOP))],
-        "BLB": [("Metal2", db.DBox(periphery.X_BLB - 0.1, y_inp, periphery.X_BLB + 0.1, TOP))],
+        "BL": [("Metal2", db.DBox(frame.X_BL - 0.1, y_inp, frame.X_BL + 0.1, TOP))],
+        "BLB": [("Metal2", db.DBox(frame.X_BLB - 0.1, y_inp, frame.X_BLB + 0.1, TOP))],
         "PCH_B": [("Metal3", at("pch", "PCH_B"))],
         "WE": [("Metal3", at("wdrv", "WE"))],
         "SAE": [("Metal3", at("sa", "SAE"))],
         "D": [("Metal4", d)],
         "Q": [("Metal2", at("dout", "Y"))],
-        "VDD": [("Metal2", found["array16"][1]["VDD"][1][1]), ("Metal1", at("dout", "VDD"))],
-        "VSS": [("Metal2", db.DBox(x - 0.1, bottom, x + 0.1, TOP)) for x in periphery.X_VSS],
+        "VDD": [("Metal1", low)],
+        "VSS": [("Metal2", db.DBox(x - 0.1, bottom, x + 0.1, array.VSS_RAIL[1])) for x in frame.X_VSS],
     }
     for row in range(array.ROWS):
         pins[f"WL{row}"] = found["array16"][1][f"WL{row}"]
@@ -108,9 +130,10 @@ def main(path):
 
     draw.write(layout, path)
     box = top.dbbox()
-    height = TOP - bottom
+    height = TOP + array.TOP_TIE + 0.15 - bottom
     print(f"col16: bounding box {box}, {box.width():.3f} x {box.height():.3f} um")
     print(f"col16: frame {W:.2f} x {height:.3f} um = {W * height:.1f} um2, {W * height / 16:.2f} um2 a bit")
+    print(f"col16: periphery {-bottom:.3f} um under the array's rows, {floor - bottom:.3f} um under its VSS rail")
     for net, boxes in pins.items():
         print(f"col16: pin {net}: " + ", ".join(f"{layer} {box}" for layer, box in boxes))
     print(f"col16: wrote {path}")
