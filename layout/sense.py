@@ -11,13 +11,14 @@ import draw  # noqa: E402
 import frame  # noqa: E402
 
 # Column frame: the left half is drawn once and mirrored about the middle, so every net of one
-# side has its image on the other. Metal2 tracks in each half: VSS on the edge, T1 and T3 beside the
-# bitline's track T2 (BL, X_BL), VDD in the middle; each half keeps its devices Act.b/2 inside.
+# side has its image on the other. Metal2 tracks in each half: VSS on the edge, T1 a quarter in,
+# T3 three quarters in (both Mn.b clear of the bitline's X_BL where they meet it), VDD in the
+# middle; each half keeps its devices Act.b/2 inside.
 WIDTH = frame.PITCH
 MIDDLE = WIDTH / 2
 X_BL = frame.X_BL
-T1 = draw.snap(X_BL / 2)
-T3 = draw.snap((X_BL + MIDDLE) / 2)
+T1 = draw.snap(MIDDLE / 4)
+T3 = draw.snap(3 * MIDDLE / 4)
 EDGE = draw.RULES["Act_b"] / 2
 RAIL = 0.30
 LINE = 0.20
@@ -126,10 +127,10 @@ SA = {
     "row_b": 5.83,     # input pair, lower row: x1 | I1 | t | dummy | t (0.75 wide), Gat.b over BN2's gate
     "t": 6.43,         # t bar between the rows, the dummies' gates on it
     "row_a": 7.03,     # input pair, upper row
-    "inp": 7.92,       # BL's pad on the pair's gate line
-    "sae": 8.35,       # tail bar with its two SAE stacks
-    "tail": 8.88,      # VSS | T | t | T | VSS (0.5 wide)
-    "top": 9.76,       # the tie's pSD 0.3 from the tail's gates (pSD.j)
+    "inp": 7.92,       # BL's pad on the pair's gate line, where BL ends
+    "sae": 8.40,       # tail bar with its two SAE stacks on T1, Gat.b over BL's pad
+    "tail": 8.80,      # VSS | T | t | T | VSS (0.5 wide)
+    "top": 9.68,       # the tie's pSD 0.3 from the tail's gates (pSD.j)
 }
 # the crossover's step, Gat.b clear of the gate line of N1 and P1 with a poly pad
 X_STEP = 1.585
@@ -211,8 +212,8 @@ def draw_sa_half(layout):
     draw.cut(cell, "Via1", X_BL, y["inp"])
     draw.rect(cell, "Metal2", X_BL - 0.1, y["inp"] - 0.145, X_BL + 0.1, y["top"])
 
-    # SAE to the tail: a stack on T3 at the tail bar's end
-    sae_stack(cell, T3, y["sae"], metal2_below=False)
+    # SAE to the tail: a stack on T1 at the tail bar's end, above x1's line
+    sae_stack(cell, T1, y["sae"], metal2_below=False)
 
     # Metal2: VSS on the edge, via at the top rail
     draw.rect(cell, "Metal2", -0.1, 0, 0.1, y["top"])
@@ -266,7 +267,7 @@ def draw_sa(layout):
     # SAE: the tail's gates down to a bar between the two stacks
     for gate in tail["gates"]:
         draw.rect(cell, "GatPoly", gate.left, y["sae"], gate.right, gate.bottom + 0.01)
-    hline(cell, "GatPoly", y["sae"], T3, mirror(T3), POLY)
+    hline(cell, "GatPoly", y["sae"], T1, mirror(T1), POLY)
     sae = hline(cell, "Metal3", y["sae"], 0, WIDTH, LINE)
     hline(cell, "Metal3", y["sae_low"], 0, WIDTH, LINE)
     for x in (0, WIDTH):

@@ -11,32 +11,31 @@ from sense import LINE, M1, POLY, RAIL, chain, gate_contact, hline, vline  # noq
 WIDTH = frame.PITCH
 MIDDLE = WIDTH / 2
 X_BL, X_BLB = frame.X_BL, frame.X_BLB
-# D on Metal4 up the column's middle, as far from BL as from BLB, to its stack here
+# D on Metal4 up the column's middle, as far from BL as from BLB, to a bar with a stack at each end
 X_D = MIDDLE
-# Metal2 tracks beside the middle: the WE stacks, and VDD split around D's stack
-X_SIDE = (draw.snap((X_BL + MIDDLE) / 2), draw.snap((X_BLB + MIDDLE) / 2))
-# WEB from the inverters up to the head device, on Metal2 outside BL
-X_WEB = draw.snap(X_BL / 2)
+# Metal2 tracks outside the bitlines, an eighth of the pitch in from each edge: the WE stacks and D's
+X_SIDE = (draw.snap(MIDDLE / 4), draw.snap(WIDTH - MIDDLE / 4))
+# WEB from the inverters up to the head device, on Metal1 outside BL
+X_WEB = 0.85
 
 # Rows, bottom to top (um, cell frame; VSS rail at the bottom, VDD rail at the top)
 WDRV = {
-    "we": 0.70,        # WE stacks on each stack's WE gate, the Metal3 line
+    "we": 0.70,        # WE stacks beside each stack's WE gate, the Metal3 line
     "stack": 1.46,     # NMOS: BL | WE | n1 | DB | VSS | D | n2 | WE | BLB (0.5 wide)
     "db": 1.93,        # DB's pad on the BL stack's data gate
     "we_jog": 2.10,    # WE in poly from the BL stack's WE gate to the inverter's
     "vss_jog": 2.20,   # the WE inverter's source to the VSS line on the edge
-    "n_inv": 2.60,     # NMOS: WEB | NW | VSS and DB | ND | VSS (0.15 wide)
-    "vdd_split": 3.06,  # VDD on Metal2 splits around D's stack; NWell edge
-    "p_inv": 3.52,     # PMOS: WEB | PW | VDD and DB | PD | VDD (0.3 wide)
-    "d": 3.95,         # D's stack from Metal4 to the data gate line
-    "vdd_join": 4.41,  # VDD back to the middle
-    "keep_a": 4.45,    # P1's gate to BLB
-    "keep_b": 4.80,    # P2's gate to BL
-    "keep": 5.20,      # PMOS keepers: BL | P1 | hd | P2 | BLB (0.15 wide)
-    "web": 5.79,       # WEB in poly to the head device's gate
-    "head": 6.08,      # PMOS head: hd | PH | VDD (0.3 wide)
-    "hd": 6.47,        # hd over the head row to its drain
-    "top": 7.03,
+    "n_inv": 2.60,     # NMOS: WEB | NW | VSS and VSS | ND | DB (0.15 wide)
+    "well": 3.06,      # NWell edge
+    "p_inv": 3.52,     # PMOS: WEB | PW | VDD and VDD | PD | DB (0.3 wide)
+    "d": 4.10,         # D's poly bar across, a stack at each end, Gat.b over PW's gate
+    "keep_a": 4.65,    # P1's gate to BLB
+    "keep_b": 5.05,    # P2's gate to BL
+    "keep": 5.45,      # PMOS keepers: BL | P1 | hd | P2 | BLB (0.15 wide)
+    "web": 6.04,       # WEB in poly to the head device's gate
+    "head": 6.33,      # PMOS head: hd | PH | VDD (0.3 wide)
+    "hd": 6.72,        # hd over the head row to its drain
+    "top": 7.28,
 }
 
 
@@ -45,7 +44,8 @@ def draw_wdrv(layout):
 
     The pull-down stacks share one strip under the bitlines, mirrored about the middle, each with its
     WE device on the bitline side and its data gate inside, so that a D edge meets the floating
-    bitlines only through an off device; D comes down the middle on Metal4. VSS rail at the bottom
+    bitlines only through an off device; D comes down the middle on Metal4 to a bar with a stack at
+    each end, outside BL and BLB alike. VSS rail at the bottom
     (on the sense amplifier's), VDD rail at the top (under the precharge's)."""
     cell = layout.create_cell("wdrv")
     y = WDRV
@@ -66,6 +66,7 @@ def draw_wdrv(layout):
     # WE: each stack's WE gate down to its own stack on the side track, joined by the Metal3 line
     for gate, x in ((we_l, X_SIDE[0]), (we_r, X_SIDE[1])):
         draw.rect(cell, "GatPoly", gate.left, y["we"], gate.right, gate.bottom + 0.01)
+        hline(cell, "GatPoly", y["we"], min(x, gate.left), max(x, gate.right), POLY)
         gate_contact(cell, x, y["we"])
         draw.around(cell, "Metal1", x, y["we"], 0.21, 0.43)
         draw.cut(cell, "Via1", x, y["we"])
@@ -82,69 +83,71 @@ def draw_wdrv(layout):
     p_d = chain(cell, d_gate.left - 0.34, y["p_inv"], [(0.3, 0.13)])
     assert abs(n_d["gates"][0].left - d_gate.left) < 1e-6 and abs(p_w["gates"][0].left - n_w["gates"][0].left) < 1e-6
     x_web_n, x_vss_w = n_w["contacts"]
-    x_db_n, x_vss_d = n_d["contacts"]
+    x_vss_d, x_db_n = n_d["contacts"]
     x_web_p, x_vdd_w = p_w["contacts"]
-    x_db_p, x_vdd_d = p_d["contacts"]
+    x_vdd_d, x_db_p = p_d["contacts"]
     for lower, upper in ((n_w, p_w), (n_d, p_d)):
         gate_n, gate_p = lower["gates"][0], upper["gates"][0]
         draw.rect(cell, "GatPoly", gate_p.left, gate_n.top - 0.01, gate_p.right, gate_p.bottom + 0.01)
     # D's gate line from the stack up through its inverter to D's pad
     draw.rect(cell, "GatPoly", d_gate.left, d_gate.top - 0.01, d_gate.right, n_d["gates"][0].bottom + 0.01)
-    draw.rect(cell, "GatPoly", d_gate.left, p_d["gates"][0].top - 0.01, d_gate.right, y["d"] + 0.15)
-    draw.rect(cell, "GatPoly", X_D - 0.15, y["d"] - 0.15, d_gate.right, y["d"] + 0.15)
+    draw.rect(cell, "GatPoly", d_gate.left, p_d["gates"][0].top - 0.01, d_gate.right, y["d"] + POLY / 2)
+    hline(cell, "GatPoly", y["d"], X_SIDE[0], X_SIDE[1], POLY)
     # WE to its inverter: from the BL stack's WE gate over in poly to the inverter's gate line
     gate = n_w["gates"][0]
     draw.rect(cell, "GatPoly", we_l.left, we_l.top - 0.01, we_l.right, y["we_jog"] + POLY / 2)
     hline(cell, "GatPoly", y["we_jog"], gate.left, we_l.right, POLY)
     draw.rect(cell, "GatPoly", gate.left, y["we_jog"], gate.right, gate.bottom + 0.01)
-    # DB: a pad beside the BL stack's data gate, Metal1 up to both inverter drains
+    # DB: a pad beside the BL stack's data gate, Metal1 under the inverters over to both their drains
     x_db_pad = draw.snap(db_gate.left + 0.15)
     draw.rect(cell, "GatPoly", db_gate.left, db_gate.top - 0.01, db_gate.right, y["db"])
     gate_contact(cell, x_db_pad, y["db"], "y")
-    draw.rect(cell, "Metal1", x_db_pad - 0.08, y["db"], x_db_n + 0.08, y["n_inv"])
-    draw.rect(cell, "Metal1", x_db_n - 0.08, y["n_inv"], x_db_p + 0.08, y["p_inv"])
-    # VSS: the D inverter's source to the right edge, the WE inverter's down to a strap to the left edge
-    hline(cell, "Metal1", y["n_inv"], x_vss_d - 0.08, WIDTH + 0.145, 0.21)
-    draw.cut(cell, "Via1", WIDTH, y["n_inv"])
+    hline(cell, "Metal1", y["db"], x_db_pad - 0.08, x_db_n + 0.08, M1)
+    draw.rect(cell, "Metal1", min(x_db_n, x_db_p) - 0.08, y["db"], max(x_db_n, x_db_p) + 0.08, y["p_inv"])
+    # VSS: both inverters' sources joined, down to a strap to the VSS line on the left edge
+    hline(cell, "Metal1", y["n_inv"], x_vss_w - 0.08, x_vss_d + 0.08, M1)
     vline(cell, "Metal1", x_vss_w, y["vss_jog"], y["n_inv"], draw.CONT)
     hline(cell, "Metal1", y["vss_jog"], -0.145, x_vss_w + 0.08, M1)
     draw.around(cell, "Metal1", 0, y["vss_jog"], 0.29, 0.21)
     draw.cut(cell, "Via1", 0, y["vss_jog"])
-    # WEB: both inverter drains, then on Metal2 up to the head device
+    # WEB: both inverter drains, then up outside BL to the head device
     draw.rect(cell, "Metal1", x_web_n - 0.08, y["n_inv"], x_web_p + 0.08, y["p_inv"])
-    draw.rect(cell, "Metal1", X_WEB - 0.105, y["p_inv"] - 0.145, x_web_p + 0.08, y["p_inv"] + 0.145)
-    draw.via(cell, "Via1", X_WEB, y["p_inv"])
-    # VDD: the PMOS inverters' sources to the split VDD lines
-    for x_contact, x_line in ((x_vdd_w, X_SIDE[0]), (x_vdd_d, X_SIDE[1])):
-        draw.rect(cell, "Metal1", min(x_contact, x_line) - 0.105, y["p_inv"] - 0.17, max(x_contact, x_line) + 0.105, y["p_inv"] + 0.17)
-        draw.via(cell, "Via1", x_line, y["p_inv"])
+    draw.rect(cell, "Metal1", x_web_p - 0.08, y["p_inv"] - 0.13, X_WEB + 0.08, y["p_inv"] + 0.13)
+    vline(cell, "Metal1", X_WEB, y["p_inv"], y["web"], M1)
+    # VDD: the PMOS inverters' sources joined to the middle line
+    hline(cell, "Metal1", y["p_inv"], x_vdd_w - 0.08, x_vdd_d + 0.08, M1)
+    draw.via(cell, "Via1", MIDDLE, y["p_inv"], "x")
 
-    # D: a stack from the pad in the middle up to Metal4
-    draw.cut(cell, "Cont", X_D, y["d"])
-    draw.around(cell, "Metal1", X_D, y["d"], 0.43, 0.21)
-    for name in ("Via1", "Via2", "Via3"):
-        draw.cut(cell, name, X_D, y["d"])
-    draw.rect(cell, "Metal2", X_D - 0.1, y["d"] - 0.575, X_D + 0.1, y["d"] + 0.145)
-    draw.around(cell, "Metal3", X_D, y["d"], draw.PAD["Metal3"], draw.PAD["Metal3"])
-    d_pad = draw.around(cell, "Metal4", X_D, y["d"], draw.PAD["Metal4"], draw.PAD["Metal4"])
+    # D: a stack at each end of its poly bar, Metal4 across between them
+    for x in X_SIDE:
+        gate_contact(cell, x, y["d"])
+        draw.around(cell, "Metal1", x, y["d"], 0.21, 0.43)
+        for name in ("Via1", "Via2", "Via3"):
+            draw.cut(cell, name, x, y["d"])
+        draw.rect(cell, "Metal2", x - 0.1, y["d"] - 0.575, x + 0.1, y["d"] + 0.145)
+        draw.around(cell, "Metal3", x, y["d"], draw.PAD["Metal3"], draw.PAD["Metal3"])
+    d_pad = draw.rect(cell, "Metal4", X_SIDE[0] - 0.19, y["d"] - 0.19, X_SIDE[1] + 0.19, y["d"] + 0.19)
 
     # keepers: BL | P1 | hd | P2 | BLB, P1's gate to BLB under the row, P2's to BL a track higher
     keep = chain(cell, MIDDLE - 0.72, y["keep"], [(0.15, 0.13), (0.15, 0.13)])
     x_bl_k, x_hd_k, x_blb_k = keep["contacts"]
     p1, p2 = keep["gates"]
     assert abs(x_hd_k - MIDDLE) < 1e-6
-    # BL's contact down to P2's gate strap, which ends on BL; BLB's over on Metal2
-    vline(cell, "Metal1", x_bl_k, y["keep_b"], y["keep"], draw.CONT)
-    draw.rect(cell, "Metal1", X_BL - 0.105, y["keep_b"] - M1 / 2, x_bl_k + 0.08, y["keep_b"] + 0.145)
-    draw.via(cell, "Via1", x_blb_k, y["keep"])
+    # each bitline's contact on its Metal2 line; P1's gate to BLB under the row, P2's to BL's contact a
+    # track higher
+    for x_contact in (x_bl_k, x_blb_k):
+        draw.via(cell, "Via1", x_contact, y["keep"])
     draw.around(cell, "Metal1", x_blb_k, y["keep"], 0.36, 0.25)
-    draw.rect(cell, "Metal2", x_blb_k - 0.1, y["keep"] - 0.145, X_BLB + 0.1, y["keep"] + 0.145)
-    for gate, level, x_line in ((p1, y["keep_a"], X_BLB), (p2, y["keep_b"], X_BL)):
-        x_pad = gate.center().x
-        draw.rect(cell, "GatPoly", gate.left, level, gate.right, gate.bottom + 0.01)
-        gate_contact(cell, x_pad, level, "x")
-        hline(cell, "Metal1", level, min(x_pad, x_line), max(x_pad, x_line), M1)
-        draw.via(cell, "Via1", x_line, level, "y")
+    vline(cell, "Metal1", x_bl_k, y["keep_b"], y["keep"], 0.21)
+    x_pad = p1.center().x
+    draw.rect(cell, "GatPoly", p1.left, y["keep_a"], p1.right, p1.bottom + 0.01)
+    gate_contact(cell, x_pad, y["keep_a"], "x")
+    hline(cell, "Metal1", y["keep_a"], x_pad, X_BLB, M1)
+    draw.via(cell, "Via1", X_BLB, y["keep_a"], "y")
+    x_pad = p2.center().x
+    draw.rect(cell, "GatPoly", p2.left, y["keep_b"], p2.right, p2.bottom + 0.01)
+    gate_contact(cell, x_pad, y["keep_b"], "x")
+    hline(cell, "Metal1", y["keep_b"], x_bl_k - 0.08, x_pad, M1)
 
     # head: hd | PH | VDD, its gate on WEB's poly line under the row, hd over the row from the keepers
     head = chain(cell, x_blb_k - 0.21, y["head"], [(0.3, 0.13)])
@@ -154,9 +157,7 @@ def draw_wdrv(layout):
     hline(cell, "GatPoly", y["web"], x_web_pad, ph.right, POLY)
     draw.rect(cell, "GatPoly", ph.left, y["web"], ph.right, ph.bottom + 0.01)
     gate_contact(cell, x_web_pad, y["web"], "y")
-    hline(cell, "Metal1", y["web"], X_WEB - 0.105, x_web_pad, M1)
-    draw.via(cell, "Via1", X_WEB, y["web"])
-    vline(cell, "Metal2", X_WEB, y["p_inv"], y["web"], LINE)
+    hline(cell, "Metal1", y["web"], X_WEB - 0.08, x_web_pad, M1)
     vline(cell, "Metal1", MIDDLE, y["keep"], y["hd"] + M1 / 2, draw.CONT)
     hline(cell, "Metal1", y["hd"], MIDDLE - 0.08, x_hd_h + 0.08, M1)
     vline(cell, "Metal1", x_hd_h, y["head"], y["hd"], draw.CONT)
@@ -167,8 +168,8 @@ def draw_wdrv(layout):
     vdd = draw.rect(cell, "Metal1", 0, top - RAIL, WIDTH, top)
     draw.tie(cell, MIDDLE, RAIL / 2, "p", length=WIDTH)
     draw.tie(cell, MIDDLE, top - RAIL / 2, "n", length=WIDTH, well=False)
-    draw.rect(cell, "NWell", -0.24, y["vdd_split"], WIDTH + 0.24, top + 0.24)
-    draw.rect(cell, "pSD", -0.18, y["vdd_split"], WIDTH + 0.18, top - RAIL - 0.03)
+    draw.rect(cell, "NWell", -0.24, y["well"], WIDTH + 0.24, top + 0.24)
+    draw.rect(cell, "pSD", -0.18, y["well"], WIDTH + 0.18, top - RAIL - 0.03)
 
     # Metal2: BL and BLB, VSS on the edges, VDD in the middle split around D's stack
     lines = {}
@@ -177,12 +178,7 @@ def draw_wdrv(layout):
     lines["VSS"] = [vline(cell, "Metal2", x, 0, top, LINE) for x in frame.X_VSS]
     for x in frame.X_VSS:
         draw.cut(cell, "Via1", x, RAIL / 2)
-    lines["VDD"] = [vline(cell, "Metal2", MIDDLE, 0, y["vdd_split"] + 0.1, LINE),
-                    vline(cell, "Metal2", MIDDLE, y["vdd_join"] - 0.1, top, LINE)]
-    for level in (y["vdd_split"], y["vdd_join"]):
-        hline(cell, "Metal2", level, X_SIDE[0] - 0.1, X_SIDE[1] + 0.1, LINE)
-    for x in X_SIDE:
-        vline(cell, "Metal2", x, y["vdd_split"] - 0.1, y["vdd_join"] + 0.1, LINE)
+    lines["VDD"] = [vline(cell, "Metal2", MIDDLE, 0, top, LINE)]
     draw.cut(cell, "Via1", MIDDLE, top - RAIL / 2)
 
     draw.label(cell, "Metal2", X_BL, top - 0.1, "BL")
@@ -192,7 +188,7 @@ def draw_wdrv(layout):
     draw.label(cell, "Metal1", MIDDLE + 0.5, top - RAIL / 2, "VDD")
     draw.label(cell, "Metal1", MIDDLE + 0.5, RAIL / 2, "VSS")
     draw.label(cell, "Metal1", x_db_n, y["n_inv"], "DB")
-    draw.label(cell, "Metal2", X_WEB, y["keep"], "WEB")
+    draw.label(cell, "Metal1", X_WEB, y["keep"], "WEB")
     draw.label(cell, "Metal1", MIDDLE, y["hd"], "hd")
     pins = {
         "BL": [("Metal2", b) for b in lines["BL"]],
