@@ -134,6 +134,9 @@ SA = {
 }
 # the crossover's step, Gat.b clear of the gate line of N1 and P1 with a poly pad
 X_STEP = 1.585
+# ln's gate line widened outward over the field between N2 and BN1 (um), to balance lp's Metal1
+# over ln's poly in the crossover and lp's pad beside the output NMOS
+BALANCE = 0.10
 
 
 def draw_sa_half(layout):
@@ -255,6 +258,10 @@ def draw_sa(layout):
     vline(cell, "Metal1", x_step, mid - M1 / 2, high)
     gate_contact(cell, x_step, high, "y")
     hline(cell, "GatPoly", high, gate_line.right, x_step, POLY)
+
+    # balance: ln's gate line wider over the field, from Gat.d over N2 up to where BN1's gate leaves it
+    draw.rect(cell, "GatPoly", mirror(gate_line.left), y["n"] + 0.3 + draw.RULES["Gat_d"],
+              mirror(gate_line.left) + BALANCE, y["bn"] - 0.15 - 0.18)
 
     # t: the bar between the pair's rows, the tail's drain down to it in the middle
     hline(cell, "Metal1", y["t"], at["x_t"] - 0.58 - draw.CONT / 2, mirror(at["x_t"] - 0.58) + draw.CONT / 2)
