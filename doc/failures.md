@@ -63,6 +63,10 @@ Each entry is a failure met while the macro was built, with its cause and the fi
 | The ramp deck's up threshold at ss_cold without mismatch, 15.84 mV, was the split of the sense after the one that set Q: Q crossed half supply at 41.904 ns, 1.09 ns after the setting sense's SAE half rise at 40.81 ns, and the deck took the first SAE rise after Q's crossing less 1 ns, the next sense at 42.064 ns, one 6 mV step higher (signoff sim of the ramp deck at commit 44b748f) | near the threshold at ss_cold Q follows its sense by more than the deck's 1 ns window | the bisection judges each trial's Q at a fixed time after its own sense: 7.55 mV up, -5.93 mV down and a trip point of 0.81 mV at ss_cold, where the ramp printed 15.84, -9.83 and 3.00 mV |
 | Against the ramp on the same 30 samples at tt, the bisection's threshold lay beyond the ramp's figure, on the side a ramp cannot give, by more than its own 0.54 mV resolution in 4 samples: up 22.59 against 21.49 mV (sample 12) and 42.02 against 39.52 mV (sample 24), down 7.03 against 8.49 mV (sample 13) and -4.31 against -3.53 mV (sample 1); two development versions of the bisection, 3 and 4 ns a trial, differed by up to 1.08 mV on the same samples | the sense amplifier remembers its previous senses across a phase. Sample 12 with the ramp's splits held still at each sense set Q at 21.57 mV, as the ramp did; in 0.5 mV steps 1.5 ns apart, each sense just above the last, Q was set at 21.96, cleared at 22.44 and set again at 23.47 mV; after a sense at -138 mV it held at 22.05 and was set at 22.59 mV (development decks on the sample's netlist) | none in the sense amplifier, whose memory moves a threshold by up to about 2.5 mV against the row's 100 mV. The bench keeps the decisive previous sense, which is the state a read meets in the macro, where the previous read's split is about 1 V and Q holds its decision; mean + 3 sigma came to 61.57 mV against the ramp's 65.21 mV at tt |
 | signoff marked the energy_margin row as an error in the CI run of commit b6572b2 ("out_of_reach of energy_margin: there is no file attempt 1: ...") | its out_of_reach entries described the attempts in words, where signoff takes each entry as the path of a record file | each attempt has its record in doc/energy_attempts/, and the row lists those files |
+| The first thin sense amplifier failed LVS with t, ln and lp as one net (signoff run --only drc,lvs on the blocks alone, scratch configuration) | the output NMOS row's gate, 0.18 um past its activ, met the lower input row's dummy gate, which is tied to t, 0.78 um above it | the input rows 1.07 um above the output NMOS row, Gat.b between the two gate ends |
+| The thin sense amplifier's reset PMOS gates came out as a net of their own (LVS: port SAE lacks 4 sg13_lv_pmos gates) | SAE reached them on a second Metal3 line under the PMOS rows that joined the tail's line nowhere | Metal3 on both column edges joins the two SAE lines, as in the 5.20 um column |
+| With the frame's bitlines moved from 0.90 to 1.20 um, the thin sense amplifier's tail stacks and the write driver's WE stacks and VDD split had no Metal2 track left between BL and VDD | a bitline at 1.20 um leaves 0.40 um to the VDD line in the middle, less than a 0.2 um line and two Mn.b spaces | the tail's SAE stacks, the WE stacks and D's two stacks moved to tracks 0.45 um in from the edges; VDD runs straight down the middle and D reaches its gate line from both ends of a poly bar |
+| The thin sense amplifier tripped at -2.43 mV without mismatch at tt (sense threshold deck on the extracted sa and srl alone, 15 fF on each bitline, development run) | lp's Metal1 over ln's poly in the crossover and lp's pad beside the output NMOS put 0.042 fF more on lp than on ln (1.406 against 1.364 fF) | ln's gate line 0.10 um wider over the field between N2 and BN1: 1.392 against 1.407 fF, trip -0.27 mV at tt, -0.81 mV at ff_hot and -0.27 mV at ss_cold in the same deck |
 
 ## Energy per access
 
