@@ -66,7 +66,7 @@ Each entry is a failure met while the macro was built, with its cause and the fi
 | The first thin sense amplifier failed LVS with t, ln and lp as one net (signoff run --only drc,lvs on the blocks alone, scratch configuration) | the output NMOS row's gate, 0.18 um past its activ, met the lower input row's dummy gate, which is tied to t, 0.78 um above it | the input rows 1.07 um above the output NMOS row, Gat.b between the two gate ends |
 | The thin sense amplifier's reset PMOS gates came out as a net of their own (LVS: port SAE lacks 4 sg13_lv_pmos gates) | SAE reached them on a second Metal3 line under the PMOS rows that joined the tail's line nowhere | Metal3 on both column edges joins the two SAE lines, as in the 5.20 um column |
 | With the frame's bitlines moved from 0.90 to 1.20 um, the thin sense amplifier's tail stacks and the write driver's WE stacks and VDD split had no Metal2 track left between BL and VDD | a bitline at 1.20 um leaves 0.40 um to the VDD line in the middle, less than a 0.2 um line and two Mn.b spaces | the tail's SAE stacks, the WE stacks and D's two stacks moved to tracks 0.45 um in from the edges; VDD runs straight down the middle and D reaches its gate line from both ends of a poly bar |
-| The thin sense amplifier tripped at -2.43 mV without mismatch at tt (sense threshold deck on the extracted sa and srl alone, 15 fF on each bitline, development run) | lp's Metal1 over ln's poly in the crossover and lp's pad beside the output NMOS put 0.042 fF more on lp than on ln (1.406 against 1.364 fF) | ln's gate line 0.10 um wider over the field between N2 and BN1: 1.392 against 1.407 fF, trip -0.27 mV at tt, -0.81 mV at ff_hot and -0.27 mV at ss_cold in the same deck |
+| The thin sense amplifier tripped at -2.43 mV without mismatch at tt (sense threshold deck on the extracted sa and srl alone, 15 fF on each bitline, development run) | lp's Metal1 over ln's poly in the crossover and lp's pad beside the output NMOS put 0.042 fF more on lp than on ln (1.406 against 1.364 fF) | ln's gate line 0.10 um wider over the field between N2 and BN1: 1.392 against 1.407 fF, trip -0.27 mV at tt, -0.81 mV at ff_hot and -0.27 mV at ss_cold in the same deck (signoff sim of it, commit 3d1b771) |
 
 ## Energy per access
 
