@@ -11,8 +11,6 @@ from layout import array, draw, frame, periphery, sense, wdrv  # noqa: E402
 W = frame.PITCH
 # top of the array's rows
 TOP = array.ROWS * array.HEIGHT
-# VDD from the output buffer's rail up to the latch's, on Metal2 where the latch has none
-X_LINK = 1.05
 
 # blocks from the array down: drawing function, instance in netlist/col16.spice, port nets
 BLOCKS = [
@@ -43,6 +41,22 @@ def top_edge(cell, name):
     """The top of a cell's shapes on one layer (None if it has none)."""
     box = cell.dbbox_per_layer(draw.layer(cell, name))
     return None if box.empty() else box.top
+
+
+def free_track(top, y1, y2):
+    """The x of a vertical Metal2 line from y1 to y2 farthest from the column's Metal2 there."""
+    band = db.Region(top.begin_shapes_rec_touching(draw.layer(top, "Metal2"),
+                                                    db.DBox(0, y1, W, y2).to_itype(top.layout().dbu)))
+    band.merge()
+    boxes = [box.to_dtype(top.layout().dbu) for box in (polygon.bbox() for polygon in band.each())]
+    best = None
+    for step in range(int(W / draw.GRID) + 1):
+        x = draw.snap(step * draw.GRID)
+        clear = min(max(box.left - x, x - box.right) for box in boxes) - frame.LINE / 2
+        if best is None or clear > best[1]:
+            best = (x, clear)
+    assert best[1] >= draw.RULES["Mn_b"], f"no Metal2 track from {y1} to {y2}"
+    return best[0]
 
 
 def main(path):
@@ -92,9 +106,10 @@ def main(path):
     # VDD: the buffer's rail up to the latch's, which the sense amplifier shares
     low = rails(found["dout"][1])[0][1].moved(db.DVector(0, bottom))
     high = rails(found["srl"][1])[1][1].moved(db.DVector(0, found["srl"][2]))
-    draw.rect(top, "Metal2", X_LINK - 0.1, low.bottom, X_LINK + 0.1, high.top)
+    x_link = free_track(top, low.bottom, high.top + draw.RULES["Mn_b"])
+    draw.rect(top, "Metal2", x_link - 0.1, low.bottom, x_link + 0.1, high.top)
     for box in (low, high):
-        draw.cut(top, "Via1", X_LINK, box.center().y)
+        draw.cut(top, "Via1", x_link, box.center().y)
     # D on Metal4 from the bottom edge up to the write driver's stack
     d_pad = at("wdrv", "D")
     d = draw.rect(top, "Metal4", d_pad.center().x - 0.1, bottom, d_pad.center().x + 0.1, d_pad.center().y)
