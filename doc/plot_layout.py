@@ -7,7 +7,7 @@ import klayout.lay as lay
 
 # Drawn layers shown, by the kit's names; wells, implants, markers and texts stay hidden (under 150 kB)
 SHOWN = {"Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4"}
-WIDTH_PX = 300
+WIDTH_PX = 240
 
 
 def main(gds, png):

@@ -68,18 +68,35 @@ after the P7 edge, which is why the clock may stop only after an idle P7 edge.
 
 ## Layout
 
-The column is 5.20 um wide and 40.53 um tall between its rail centres, 210.8 um2 or 13.2 um2 a bit;
-signoff reports its bounding box, with the well and rail overhang shared with a neighbour, as
-234.2 um2. The bitcell is 5.20 by 1.18 um (6.1 um2), drawn under the kit's ordinary logic rules,
-mirrored in pairs of rows that share their contacts, with substrate and well ties on every row edge.
-An end row under row 0, its wordline and one storage node held at VSS, shares row 0's BLB contact,
-so that BL and BLB each have one unshared contact at an end of the array and 17 access devices.
-BL and BLB run on Metal2 from the cells to the sense amplifier's input pair, which sits side by side
-with dummies at both ends; wordlines and the control lines cross on Metal3. The sense amplifier and
-the write driver's pull-down stacks are mirror images about the column's middle: the latch's two
-cross-coupling lines change tracks in a crossover in the middle, where ln passes under lp on a short
-poly line and lp carries as much poly over the field on its own gates; each write stack has its WE
-device on the bitline side and its data gate inside the bitlines.
+The column is drawn at the thin pitch of the whole macro: 3.60 um wide and 45.58 um tall from the
+output buffer's bottom edge to the tie row over the cells, 164.1 um2 or 10.3 um2 a bit; signoff
+reports its bounding box, with the well overhang shared with a neighbour, as 187.9 um2. The bitcell is
+3.60 by 1.10 um (3.96 um2), drawn under the kit's ordinary logic rules with no SRAM marker: its poly
+runs across the cell on two tracks, the access gate on one and the other inverter's gate on the
+other in each half, the right half the left's image through the cell's centre; BL, BLB, VDD and the
+cells' VSS run down on Metal2 and the wordline across on Metal3. Each access gate reaches its
+wordline through a stack on the column's edge, which is why the array's VSS lines run over its NMOS
+columns, 0.625 um in from the edges, and join the periphery's edge VSS lines at the VSS rail under
+the array (Design failures). Columns abut side by side at the pitch, unmirrored. Rows are mirrored
+in pairs that share their contacts, and an end row under row 0, its wordline and one storage node
+held at VSS, shares row 0's BL contact, so that BL and BLB each have one unshared contact at an end
+of the array and 17 access devices. Ties sit in a tie row over the array and under the VSS rail
+below the end row: `make rules` puts every N+ area within 9.96 um of a substrate tie (LU.b, 20 um).
+The periphery, precharge to output buffer, is 27.17 um under row 0, 25.07 um of it under the array's
+VSS rail. BL and BLB run on Metal2 from the cells to the sense amplifier's input pair, which sits side
+by side with dummies at both ends; wordlines and the control lines cross on Metal3. The sense
+amplifier and the write driver's pull-down stacks are mirror images about the column's middle, with
+the latch's cross-coupling lines in a crossover in the middle and each write stack's WE device on
+the bitline side ("Column periphery at the thin pitch" has it row by row).
+
+On the thin column (commit 744f481) the kit's DRC and LVS pass (`signoff run signoff/col16.toml
+--only drc,lvs`), and the column bench at tt splits the bitlines by 1183.6 mV with 0 read errors
+(`signoff sim signoff/col16.toml column --corner tt`). BL and BLB carry 12.40 and 12.33 fF of
+extracted wiring to all nets, against 9.16 and 9.13 fF on the 5.20 um column (commit 5d4b51e, the same
+sum over its extraction): the thin pitch puts the VSS and VDD lines 0.38 and 0.40 um from each
+bitline. With their junctions and the gates on them, the bitlines measure 18.2 and 18.1 fF against
+14.9 and 14.9 fF (a development AC deck at tt, 1.2 V, on both extractions). The rows of the Results
+below come from the 5.20 um column and have not been run on the thin one.
 
 ![The drawn column, cells at the top, then precharge, write driver, sense amplifier, latch and output buffer](doc/col16_layout.png)
 

@@ -323,12 +323,13 @@ draw current on every edge; that idle figure was not measured.
 
 ## Area
 
-The drawn column is 5.20 um wide and 40.53 um tall between its rail centres, 210.8 um2 or 13.2 um2 a
-bit; signoff reports its bounding box, with the well and rail overhang shared with a neighbour, as
-234.2 um2. The bitcell is 5.20 by 1.18 um (6.1 um2), drawn under the kit's ordinary logic rules; an
-end row under row 0, its wordline and one node held at VSS, gives BL and BLB the same end contacts.
-Sixteen column frames make an array of about 3,370 um2; the decoder, line drivers and sequencer are
-not drawn, so the macro's area is not known.
+The drawn column is 3.60 um wide and 45.58 um tall from the output buffer's bottom edge to the tie
+row over the cells, 164.1 um2 or 10.3 um2 a bit; signoff reports its bounding box, with the well
+overhang shared with a neighbour, as 187.9 um2. The bitcell is 3.60 by 1.10 um (3.96 um2), drawn under
+the kit's ordinary logic rules; an end row under row 0, its wordline and one node held at VSS, gives
+BL and BLB the same end contacts. Sixteen column frames make an array of about 2,630 um2 (commit
+744f481); the decoder, line drivers and sequencer are placed by the core's assembly, so the macro's
+area is not given here. The figures of this datasheet come from the 5.20 um column.
 
 ![The drawn column, cells at the top, then precharge, write driver, sense amplifier, latch and output buffer](col16_layout.png)
 

@@ -55,6 +55,9 @@ Each entry is a failure met while the macro was built, with its cause and the fi
 | The first crossover, ln down through the middle on Metal2 between the x1 and x2 lines, tripped at -9.0 mV at tt | ln coupled 0.33 fF to x1 and x2 against lp's 0.15 fF, and 0.166 against 0.134 fF to SAE over the poly line that joined the two SAE bars through the latch; taking the x couplings out of the extracted netlist moved the trip by +18 mV and taking the SAE couplings out by -15 mV (development runs), so SAE weighs about 450 mV/fF and x1 and x2 about 100 mV/fF | SAE reaches the reset bar from a second Metal3 line joined to the first on the column's edges, with no poly through the latch; both lines step through a middle track on the same path, ln in poly under lp in Metal1; the x1 and x2 lines moved 0.24 um out from the middle: x couplings 0.105 and 0.045 fF on both lines, SAE 0.119 and 0.117 fF |
 | The same-path crossover tripped at +9.0 mV at tt and +14.9 mV at ff_hot | ln's poly over the field coupled 0.034 fF more to VDD and 0.066 fF more to VSS than lp's Metal1 above it; a 0.1 fF capacitor from lp to VSS added to the extracted netlist brought the trip to 0, +2.9 and +3.0 mV at tt, ff_hot and ss_cold | lp carries poly over the field on its own gates (BN2's pad drawn down to 2.20 um, N1's gate 0.25 um wider between the rows): 0.0, 3.0 and 3.0 mV at tt, ff_hot and ss_cold (sense_systematic, signoff sim of the sa bench without mismatch) |
 | BL had 0.115 fF less wiring and 0.09 um2 less junction than BLB (extraction) | the 16 rows are mirrored in pairs, so BLB's contacts at rows 0 and 15 lie on the array's edges, each with one access device, while every BL contact is shared by two | an end row under row 0, its wordline and q at VSS, shares row 0's BLB contact: each line has eight shared contacts and one at an end, 17 access devices and 1.555 um2 of junction; wiring 9.16 against 9.13 fF |
+| The thin bitcell with VSS on the column's edges, where the frame first put it, did not fit 3.60 um (budget from the kit's rule values, layout/array.py) | the wordline's poly-to-Metal3 stack needs a Metal2 pad Mn_b (0.21 um) clear of an edge VSS line and the NMOS column's contacts M1_b clear of that pad, which moved each NMOS column 0.16 um inward, past the NW_c + NW_d (0.62 um) that the PMOS columns leave; the kit's arrangement, which the budget follows, has its wordline stacks on the cell's edges and VSS over the NMOS columns | the wordline stacks on the column's edges (0.21 um from the next column's), the array's VSS lines over its NMOS columns 0.625 um in from each edge, joined to the periphery's edge VSS lines by the VSS rail under the end row; the bitlines moved to 1.20 um from the edges |
+| The first thin array failed DRC (signoff run --only drc, scratch configuration of the array alone and of two abutted columns): M1.c1 at every bitline contact, V1.c1 at every wordline via, M1.d at the ground pads, pSD.b at the top tie row | the bitline contact's Metal1 had no endcap toward the edge nor above or below (a corner); the wordline via's pad had 0.01 um on three sides; the ground pad that two rows share was 0.061 um2; the top substrate ties' pSD lay 0.225 um from the PMOS pSD | the bitline contact capped 0.05 um toward the edge, the wordline contact 0.01 um farther out and the NMOS column 0.01 um farther in (NWell gap 0.625 um); the wordline pad capped over its via; the ground pad 0.43 um tall; the top substrate ties 0.125 um toward the edge |
+| The precharge redrawn at 3.60 um failed DRC (Gat.d, Cnt.f, contact bars, Cnt.g1 and pSD.e under its strip) | its two NWell ties under the VDD rail, placed for the 5.20 um column, lay under the strip's gates and merged with the sources' contacts | one NWell tie across the column under the rail, as in the output buffer; the strip raised so that its pSD keeps pSD_i over the gates and Cnt_g1 from the tie's contacts; PCH_B's stacks moved off the middle, between the VSS and bitline lines, so that the array's VDD line runs down the middle to the rail |
 | A D edge moved the floating bitlines of a column 44 to 55 mV apart (design review) | the data-gated device of each pull-down stack had its drain on the bitline, and D's strap and pad ran under BLB: BLB to D 0.220 fF, BL to D 0.027 fF, BL to DB 0.109 fF | the WE device on the bitline side of both stacks, off in a read; the stacks moved under their bitlines with the data gates inside them, so that neither D nor DB crosses a bitline: BLB to D 0.121 fF, BL to D 0.027 fF, BL to DB 0.014 fF, BLB to DB 0.054 fF; the pins table holds D through the CLK-high half of P(w) |
 | signoff refused the sense_systematic figure at tt, 0.0069 mV, as "not printed in mV" | the middle of the two thresholds, each on a 6 mV grid, lands near zero when the trip point does | the sa bench lists systematic_mv in as_printed |
 | The first cut of the sense threshold bisection, with the trial sense one 1.25 ns phase after the decisive one and the split moved over 50 ps once the decisive sense's SAE had fallen, stopped at the bracket's high end at tt: the split was 138.064 mV as the trial's clock rose, against the trial's 138 mV and the bench's 0.05 mV check (development run of the sa bench without mismatch) | SAE is low for only about 0.4 ns of a 1.25 ns phase; the bitlines settle through 1 kohm with a time constant of about 45 ps, and the falling SAE kicks both lines up by about 12 mV, so a 276 mV move needs some 0.4 ns to come within 0.05 mV. Read at SAE's half rise instead, the split is already moved by the sense amplifier's own kickback (137.93 mV for 138) | the trial sense's clock rises 1.5 ns after the decisive one's, each pulse the CLK-high half of the macro's 1.25 ns phase; each trial checks the split as its clock starts to rise and prints the split at SAE's half rise, as the ramp did |
