@@ -1,25 +1,28 @@
 # Bitcell and 16-row array
 #
-# Budget of the thin cell from the kit's rule values (sg13g2_tech_default.json), left half from the
-# column's edge to its middle; the right half is the cell's image through its centre.
+# Budget of the thin cell from the kit's rule values (sg13g2_tech_default.json): the left half from
+# the column's edge to its middle, the right half its image through the cell's centre.
 #
-#   across (x), 1.80 um a half                     | up (y), 1.10 um a row
-#   wordline stack on the edge: poly pad 0.30,     | edge contact 0.16/2 (shared with the next row)
-#     Cnt_a 0.16 + Cnt_d 0.07 + Gat_b 0.18 to the  | Cnt_f 0.11 + margin 0.03 to the first gate
-#     next column's gate end (Gat_c 0.18)   0.47   | gate Gat_a 0.13                         0.35
-#   Cnt_e 0.14 to the access device, NMOS column   | Cnt_f 0.11 + margin 0.01, contact 0.16,
-#     0.30 (Cnt_a + 2 Cnt_c), the pull-down        |   Cnt_f 0.11 + margin 0.01          0.75
-#     0.50 outward over it                  0.765  | gate Gat_a 0.13                         0.88
-#   NW_d 0.31 + NW_c 0.31 (pSD_j, pSD_i 0.30)      | Gat_d 0.07 to the PMOS contact pad, pad
-#     holding the gate contact of the far inverter |   Cnt_c 0.07 + Cnt_a/2 (shared)         1.10
-#     (Cnt_e 0.14 each side)                1.40   |
-#   PMOS column 0.15, its pads 0.30 (Cnt_c) toward | Metal1: edge pads 0.21 (V1_a + 2 V1_c), M1_b
-#     the middle, Act_b 0.21 to the far PMOS pad   |   0.18, two storage bars 0.16 with M1_b 0.18
-#     0.07 higher                           1.80   |   between them fill 0.285 to 0.815
+#   x (um)  across, left half                     | y (um)  up, one row
+#   0.085   wordline pad, poly 0.30 (Cnt_a +      | 0.08  edge contact Cnt_a/2, shared with the
+#           2 Cnt_d), Gat_b 0.18 from the next    |       mirrored row
+#           column's gate end (Gat_c 0.18)        | 0.22  access gate track (Cnt_f 0.11 + 0.03)
+#   0.315   its contact's edge; M1_b 0.18 to the  | 0.35  Gat_a 0.13
+#           bitline contact's endcap (M1_c1 0.05) | 0.47  node contact (Cnt_f 0.11 + 0.01), Cnt_a
+#   0.475   NMOS column, Cnt_e 0.14 + 0.02 from   | 0.75  inverter gate track (Cnt_f 0.11 + 0.01)
+#           it: access part 0.30 (Cnt_a + 2 x     | 0.88  Gat_a 0.13
+#           Cnt_c), pull-down 0.50 over its step  | 0.95  PMOS supply pad, Gat_d 0.07 over the gate
+#   0.775   NW_d 0.31 + NW_c 0.31 (pSD_j, pSD_i   | 1.10  pad Cnt_c 0.07 + Cnt_a/2 to the edge
+#           0.30); the far gate's contact between |
+#   1.400   PMOS column 0.15, pads 0.30 (Cnt_c)   | Metal1 up a row: edge pads 0.21 (V1_a +
+#           toward the middle                     |   2 V1_c), M1_b 0.18, q bar 0.16, 0.21,
+#   1.700   Act_b 0.21 to the far PMOS's pad,     |   qb bar 0.16, M1_b 0.18, edge pad: 1.10
+#           0.07 higher (0.20 across)             |
+#   1.800   middle                                |
 #
-# Metal2 (Mn_a 0.20, Mn_b 0.21): the wordline pad on the edge, VSS over the NMOS column, BL, VDD in
-# the middle. With VSS on the edge instead, the wordline's pad would need Mn_b clear of it and the
-# NMOS column M1_b clear of that pad, 0.16 um more on each side than the pitch has.
+# Metal2 (Mn_a 0.20, Mn_b 0.21): the wordline pad at 0.205, VSS over the NMOS column at 0.625, BL at
+# 1.20, VDD at 1.80. With VSS on the column's edge, the wordline's pad would need Mn_b clear of it and
+# the NMOS column M1_b clear of that pad, 0.16 um more on each side than the pitch has.
 
 import os
 import sys
