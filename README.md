@@ -95,8 +95,11 @@ On the thin column (commit 744f481) the kit's DRC and LVS pass (`signoff run sig
 extracted wiring to all nets, against 9.16 and 9.13 fF on the 5.20 um column (commit 5d4b51e, the same
 sum over its extraction): the thin pitch puts the VSS and VDD lines 0.38 and 0.40 um from each
 bitline. With their junctions and the gates on them, the bitlines measure 18.2 and 18.1 fF against
-14.9 and 14.9 fF (a development AC deck at tt, 1.2 V, on both extractions). The rows of the Results
-below come from the 5.20 um column and have not been run on the thin one.
+14.9 and 14.9 fF (a development AC deck at tt, 1.2 V, on both extractions). The access bench at tt
+on the thin column (`signoff sim signoff/gombit.toml access --corner tt`, commit cd3e01b) read in
+3.253 ns, 2.000 ns with the one-phase wordline, with a 20.9 mV wordline excursion, where the 5.20 um
+column gave 3.243 ns, 1.993 ns and 9.7 mV in the CI run below. The other rows of the Results below
+come from the 5.20 um column and have not been run on the thin one.
 
 ![The drawn column, cells at the top, then precharge, write driver, sense amplifier, latch and output buffer](doc/col16_layout.png)
 
