@@ -70,7 +70,7 @@ Each entry is a failure met while the macro was built, with its cause and the fi
 | The thin sense amplifier's reset PMOS gates came out as a net of their own (LVS: port SAE lacks 4 sg13_lv_pmos gates) | SAE reached them on a second Metal3 line under the PMOS rows that joined the tail's line nowhere | Metal3 on both column edges joins the two SAE lines, as in the 5.20 um column |
 | With the frame's bitlines moved from 0.90 to 1.20 um, the thin sense amplifier's tail stacks and the write driver's WE stacks and VDD split had no Metal2 track left between BL and VDD | a bitline at 1.20 um leaves 0.40 um to the VDD line in the middle, less than a 0.2 um line and two Mn.b spaces | the tail's SAE stacks, the WE stacks and D's two stacks moved to tracks 0.45 um in from the edges; VDD runs straight down the middle and D reaches its gate line from both ends of a poly bar |
 | The thin sense amplifier tripped at -2.43 mV without mismatch at tt (sense threshold deck on the extracted sa and srl alone, 15 fF on each bitline, development run) | lp's Metal1 over ln's poly in the crossover and lp's pad beside the output NMOS put 0.042 fF more on lp than on ln (1.406 against 1.364 fF) | ln's gate line 0.10 um wider over the field between N2 and BN1: 1.392 against 1.407 fF, trip -0.27 mV at tt, -0.81 mV at ff_hot and -0.27 mV at ss_cold in the same deck (signoff sim of it, commit 3d1b771) |
-| The thin column failed the kit's DRC in three places (Mn.b, `signoff run signoff/col16.toml --only drc,lvs`, commit 7c181b5) | the VDD link from the output buffer's rail to the latch's runs on Metal2 at x = 1.05 um, 0.10 um from the latch's Q and R lines at 1.35 um, which follow the sense amplifier's outputs | the link on the middle track (frame.X_VDD), clear of the latch and the output buffer: DRC and LVS pass on a copy of the assembly with it |
+| The thin column failed the kit's DRC in three places (Mn.b, `signoff run signoff/col16.toml --only drc,lvs`, commit 7c181b5) | the VDD link from the output buffer's rail to the latch's runs on Metal2 at x = 1.05 um, 0.10 um from the latch's Q and R lines at 1.35 um, which follow the sense amplifier's outputs | the assembly puts the link on a Metal2 track that neither the latch nor the output buffer uses (commit 744f481): DRC and LVS pass at commit 4df7ae8 |
 
 ## Energy per access
 

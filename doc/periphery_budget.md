@@ -68,17 +68,19 @@ and its bottom edge (`make layout` at commit 5d4b51e, rail positions printed by 
 
 ## On the drawn column
 
-Runs at commit 7c181b5, the thin column assembled by layout/col16.py from the thin array, pch, wdrv, sa,
-srl and dout (`make all`), extracted by signoff (Magic, capacitance only):
+Runs at commit 4df7ae8, the thin column assembled by layout/col16.py from the thin array, pch, wdrv,
+sa, srl and dout (`make all`), extracted by signoff (Magic, capacitance only):
 
 | run | corner | figure |
 |---|---|---|
-| `signoff run signoff/col16.toml --only drc,lvs` | | LVS passes; DRC fails Mn.b in three places (below) |
+| `signoff run signoff/col16.toml --only drc,lvs` | | DRC and LVS pass |
 | `signoff sim signoff/col16.toml column --corner tt` | tt | split 1183.6 mV (column_split, at least 150), 0 read errors (column_read) |
-| `signoff sim signoff/gombit.toml sa --corner tt` | tt | systematic_mv 0.807 (sense_systematic, at most 10); offset_mv mean + 3 sigma over 30 samples 45.97 mV (sense_offset, at most 100) |
-| `signoff sim signoff/gombit.toml sa --corner C --samples 0` | ss_cold, ff_hot, sf_cold, fs_hot | systematic_mv 0.809, 0.802, 0.540, 0.537 |
+| `signoff sim signoff/gombit.toml sa --corner tt` | tt | systematic_mv 0.268 (sense_systematic, at most 10); offset_mv mean + 3 sigma over 30 samples 46.17 mV (sense_offset, at most 100) |
+| `signoff sim signoff/gombit.toml sa --corner C --samples 0` | ss_cold, ff_hot, sf_cold, fs_hot | systematic_mv 0.539, 0.802, 0.270, 0.537 |
 
-The 30-sample offset was run at tt alone; the other corners' offsets were not run.
+The bisection resolves 0.54 mV, so these trip points are within a step or two of zero. The 30-sample
+offset was run at tt alone; the other corners' offsets were not run. The 5.20 um column gave 1.891
+(systematic) and 61.57 mV (offset) at tt in the CI run of commit b6572b2.
 
 Couplings of the extracted column (`signoff extract signoff/col16.toml col16`, fF) that the sense
 path's symmetry rests on (design review DR-24, DR-25):
@@ -86,7 +88,7 @@ path's symmetry rests on (design review DR-24, DR-25):
 | net | to x1 + x2 | to VDD | to VSS | node total |
 |---|---|---|---|---|
 | ln | 0.128 | 0.256 | 0.419 | 1.399 |
-| lp | 0.129 | 0.272 | 0.398 | 1.417 |
+| lp | 0.129 | 0.269 | 0.398 | 1.415 |
 
 | line | to D | to DB | to WE | to WEB | wiring total |
 |---|---|---|---|---|---|
@@ -97,8 +99,6 @@ A D edge in a read moves D and DB apart, so it reaches BL through 0.104 - 0.007 
 through 0.127 - 0.064 = 0.063 fF; the 5.20 um column after DR-25's fix had 0.013 and 0.067 fF. WEB
 stays high through a read.
 
-The DRC failure: the assembly's VDD link from the output buffer's rail to the latch's runs on Metal2 at
-x = 1.05 um, 0.10 um from the latch's Q and R lines at 1.35 um (Mn.b 0.21). On a copy of
-layout/col16.py with the link on the middle track (frame.X_VDD), where neither the latch nor the
-output buffer has Metal2, the column passes the kit's DRC and LVS (`signoff run --only drc,lvs` on a
-scratch configuration of that GDS).
+At commit 7c181b5 the column failed DRC in three places (Mn.b): the assembly's VDD link from the output
+buffer's rail to the latch's ran on Metal2 at x = 1.05 um, 0.10 um from the latch's Q and R lines at
+1.35 um. The assembly now puts the link on a free track (commit 744f481), and the runs above are on it.
