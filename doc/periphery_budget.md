@@ -46,7 +46,7 @@ pch and dout are redrawn at the pitch with the array; their rows already fit and
 | srl | 3.08 | 3.54 | the inputs come in on poly over the PMOS row |
 | dout | 3.33 (to the bottom edge) | 3.33, as today | |
 | blocks | 19.7 | 25.1 | |
-| with the precharge and the array's end row and ties, under row 0 | 21.65 | 27.17 | |
+| the whole periphery under row 0, with the array's end row and ties over the precharge | 21.65 | 27.17 | |
 
 The periphery comes to 27.17 um under row 0 in the assembled thin column (`make layout` at commit
 4df7ae8, as layout/col16.py prints it), under the 30 um the drawn macro allows (architecture, "Drawn
