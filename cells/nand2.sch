@@ -7,9 +7,10 @@ V {}
 S {}
 E {}
 T {Two-input NAND} -300 -240 0 0 0.5 0.5 {}
-T {parallel pull-ups 0.5u each: one lifts the wordline driver input (2.5u of gate) to end the wordline} -100 -112 0 0 0.3 0.3 {layer=11}
-T {series pull-downs 0.7u each,} 316 232 0 0 0.3 0.3 {layer=11}
-T {about one 0.35u device, for the launch} 316 256 0 0 0.3 0.3 {layer=11}
+T {parallel pull-ups 0.8u each (were 0.5u): one lifts the wordline driver input (5u of gate) to end the wordline within its window at ss_cold} -100 -112 0 0 0.3 0.3 {layer=11}
+T {series pull-downs 0.84u each (were 0.7u),} 316 232 0 0 0.3 0.3 {layer=11}
+T {for the launch into the wider wordline driver;} 316 256 0 0 0.3 0.3 {layer=11}
+T {the widest the row pitch takes beside the input pads} 316 280 0 0 0.3 0.3 {layer=11}
 N 150 130 150 110 {lab=Y}
 N 150 190 150 210 {lab=n1}
 N 150 160 180 160 {lab=VSS}
@@ -31,10 +32,10 @@ C {ipin.sym} -300 30 0 0 {name=p2 lab=B sim_pinnumber=2}
 C {opin.sym} -300 60 0 0 {name=p3 lab=Y sim_pinnumber=3}
 C {iopin.sym} -300 90 0 0 {name=p4 lab=VDD sim_pinnumber=4}
 C {iopin.sym} -300 120 0 0 {name=p5 lab=VSS sim_pinnumber=5}
-C {cells/sym/lvnmos.sym} 130 160 0 0 {name=NA model=sg13_lv_nmos spiceprefix=X w=0.7u l=0.13u ng=1 m=1 as=0 ad=0 ps=0 pd=0}
-C {cells/sym/lvnmos.sym} 130 320 0 0 {name=NB model=sg13_lv_nmos spiceprefix=X w=0.7u l=0.13u ng=1 m=1 as=0 ad=0 ps=0 pd=0}
-C {cells/sym/lvpmos.sym} 0 0 0 0 {name=PA model=sg13_lv_pmos spiceprefix=X w=0.5u l=0.13u ng=1 m=1 as=0 ad=0 ps=0 pd=0}
-C {cells/sym/lvpmos.sym} 260 0 0 0 {name=PB model=sg13_lv_pmos spiceprefix=X w=0.5u l=0.13u ng=1 m=1 as=0 ad=0 ps=0 pd=0}
+C {cells/sym/lvnmos.sym} 130 160 0 0 {name=NA model=sg13_lv_nmos spiceprefix=X w=0.84u l=0.13u ng=1 m=1 as=0 ad=0 ps=0 pd=0}
+C {cells/sym/lvnmos.sym} 130 320 0 0 {name=NB model=sg13_lv_nmos spiceprefix=X w=0.84u l=0.13u ng=1 m=1 as=0 ad=0 ps=0 pd=0}
+C {cells/sym/lvpmos.sym} 0 0 0 0 {name=PA model=sg13_lv_pmos spiceprefix=X w=0.8u l=0.13u ng=1 m=1 as=0 ad=0 ps=0 pd=0}
+C {cells/sym/lvpmos.sym} 260 0 0 0 {name=PB model=sg13_lv_pmos spiceprefix=X w=0.8u l=0.13u ng=1 m=1 as=0 ad=0 ps=0 pd=0}
 C {lab_pin.sym} 150 110 0 1 {name=l1 lab=Y}
 C {lab_pin.sym} 150 210 0 1 {name=l2 lab=n1}
 C {lab_pin.sym} 180 160 0 1 {name=l3 lab=VSS}

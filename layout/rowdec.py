@@ -24,7 +24,7 @@ if ROW < 1.075 or not 0.39 <= Y_WL <= ROW - 0.39:
     raise SystemExit(f"rowdec: drawn for a row pitch of at least 1.075 um and a wordline 0.39 um or more "
                      f"inside the row, not ROW = {ROW}, Y_WL = {Y_WL}")
 
-def columns(n2_width, p2_width, p1_width, jogs):
+def columns(n2_width, p2_width, p1_width, jogs, n1_width=0.7):
     """x of a block's columns (um; the block's right edge at x = 0), from the widest device of each
     strip: the strips' right edges, pads, jogs and Metal2 supply lines."""
     col = {"n2_right": -0.45}                                       # output inverter NMOS
@@ -48,11 +48,22 @@ def columns(n2_width, p2_width, p1_width, jogs):
     col["vdd1"] = col["p1_right"] - p1_width / 2
     col["vdd2"] = col["p2_right"] - 0.25
     col["vss2"] = col["n2_right"] - 0.15
-    col["slot0"] = col["n1_right"] - 1.22   # first Metal2 slot left of the NMOS stack's pads
+    # first Metal2 slot left of the NMOS stack's pads: an input pad's Metal1 cover M1.b from the
+    # stack's drain contacts beside it
+    col["slot0"] = col["n1_right"] - max(1.22, n1_width + 0.38)
     return {k: tuple(round(x, 4) for x in v) if isinstance(v, tuple) else round(v, 4) for k, v in col.items()}
 
 
-COL = columns(0.75, 1.25, 0.5, 2)
+# device widths as the schematics size them (um): the wordline driver and the predecoders' inverter
+# in two fingers each (width a finger), the row gate's NMOS stack and its two PMOS fingers (the
+# NAND3's PMOS the same), the NAND3's NMOS stack. The row gate's stack is as wide as the pl line's
+# pad beside it allows; the NAND3's reaches Gat.d and Cnt.e from the WLEN pad, its drain contacts
+# kept M1.b from the pad's cover
+WLDRV_N, WLDRV_P = 1.2, 1.3
+INV_N, INV_P = 0.4, 0.65
+NAND2_N, NAND_P = 0.84, 0.8
+NAND3_N, NAND3_D_INSET = 1.0, 0.25
+COL = columns(WLDRV_N, WLDRV_P, NAND_P, 2, NAND2_N)
 N2_RIGHT, X_OUT, P2_RIGHT = COL["n2_right"], COL["x_out"], COL["p2_right"]
 X_PAD2, P1_RIGHT, P1_WIDTH, N1_RIGHT = COL["x_pad2"], COL["p1_right"], COL["p1_width"], COL["n1_right"]
 X_VSS1, X_VDD1, X_VDD2, X_VSS2 = COL["vss1"], COL["vdd1"], COL["vdd2"], COL["vss2"]
@@ -84,12 +95,13 @@ A_SLOT = {"A0": 8, "A1": 7, "A2": 5, "A3": 0}
 # extent, source and drain contact heights and gate heights; gate heights of the first gate by input,
 # the input nearest the drain first
 NAND2 = {
-    "n1": {"w": 0.7, "lo": -0.15, "hi": 0.97, "S": [0.0], "D": [0.82], "G": {"A": 0.50, "B": 0.19}},
+    "n1": {"w": NAND2_N, "lo": -0.15, "hi": 0.97, "S": [0.0], "D": [0.82], "G": {"A": 0.50, "B": 0.19}},
     "p1": {"w": P1_WIDTH, "lo": -0.15, "hi": ROW + 0.15, "S": [0.0, ROW], "D": [ROW / 2], "G": {"A": ROW - 0.32, "B": 0.19}},
     "y1": [("n1", 0.82), ("m1jog", 0.82), ("m1jog", ROW / 2), ("pad2", ROW / 2)],
 }
 NAND3 = {
-    "n1": {"w": 0.8, "lo": -0.15, "hi": 1.58, "S": [0.0], "D": [1.43], "G": {"A": 1.11, "B": 0.65, "C": 0.19}},
+    "n1": {"w": NAND3_N, "lo": -0.15, "hi": 1.58, "S": [0.0], "D": [1.43], "D_inset": NAND3_D_INSET,
+           "G": {"A": 1.11, "B": 0.65, "C": 0.19}},
     "p1": {"w": P1_WIDTH, "lo": -0.15, "hi": 1.80, "S": [0.0, 1.10], "D": [0.55, 1.65], "G": {"A": 1.29, "B": 0.78, "C": 0.19}},
     "y1": [("n1", 1.43), ("m1jog", 1.43), ("m1jog", 1.65), ("pad2", 1.65), ("pad2", 0.55), ("p1", 0.55)],
 }
@@ -109,12 +121,12 @@ def inverter(wn, wp, fingers):
     return {"n2": {**strip, "w": wn}, "p2": {**strip, "w": wp}}
 
 
-# row gate + wordline driver (wldrv N 1.5u, P 2.5u in two fingers); high predecoder nand2 + inv (N 0.5u,
-# P 0.8u); low predecoder nand3 + inv; address buffer inv + inv (both N 0.3u, P 0.5u)
+# row gate + wordline driver; high predecoder nand2 + inv; low predecoder nand3 + inv, the inverters
+# in two fingers as the wordline driver; address buffer inv + inv (both N 0.3u, P 0.5u)
 KINDS = {
-    "dec": {**NAND2, **inverter(0.75, 1.25, 2), "out": ROW / 2},
-    "ph": {**NAND2, **inverter(0.5, 0.8, 1), "out": 0.55},
-    "pl": {**NAND3, **inverter(0.5, 0.8, 1), "out": 0.55},
+    "dec": {**NAND2, **inverter(WLDRV_N, WLDRV_P, 2), "out": ROW / 2},
+    "ph": {**NAND2, **inverter(INV_N, INV_P, 2), "out": ROW / 2},
+    "pl": {**NAND3, **inverter(INV_N, INV_P, 2), "out": ROW / 2},
     "abuf": {**INV1, **inverter(0.3, 0.5, 1), "out": 1.05, "af": 0.55},
 }
 # heights under row 0, from the top: a tie row, the predecoded lines' stacks from Metal4 down to
@@ -150,9 +162,11 @@ class Row:
         right = self.col[name + "_right"]
         return right - self.kind[name]["w"], right
 
-    def contacts(self, name, y, height=draw.CONT):
-        """A row of contacts across a strip at y, with its Metal1 cover; return the centre x's."""
+    def contacts(self, name, y, height=draw.CONT, inset=0.0):
+        """A row of contacts across a strip at y (clear of its left end by inset), with its Metal1
+        cover; return the centre x's."""
         x1, x2 = self.strip_x(name)
+        x1 += inset
         pitch = draw.CONT + draw.RULES["Cnt_b"]
         count = max(1, int((x2 - x1 - 2 * draw.RULES["Cnt_c"] + draw.RULES["Cnt_b"] + 1e-6) // pitch))
         first = (x1 + x2) / 2 - (count - 1) * pitch / 2
@@ -188,7 +202,7 @@ class Row:
             for y in spec["S"]:
                 self.contacts(name, y, 0.21)
                 self.via1(supply[name], y)
-            drains[name] = {y: self.contacts(name, y) for y in spec["D"]}
+            drains[name] = {y: self.contacts(name, y, inset=spec.get("D_inset", 0.0)) for y in spec["D"]}
         return drains
 
     def first_gate(self, pads, drains, vias=True):
@@ -268,7 +282,7 @@ def metal3(cell, x1, x2, y):
     return draw.rect(cell, "Metal3", x1, y - LINE / 2, x2, y + LINE / 2)
 
 
-def tie_row(cell, y, col=COL, n_widths=(0.7, 0.75)):
+def tie_row(cell, y, col=COL, n_widths=(NAND2_N, WLDRV_N)):
     """Substrate ties under both NMOS columns, an NWell tie across the PMOS columns, their vias to
     the supply lines, and a Metal3 strap joining the two VSS lines."""
     n1 = (col["n1_right"] - n_widths[0], col["n1_right"])
