@@ -55,15 +55,15 @@ def columns(n2_width, p2_width, p1_width, jogs, n1_width=0.7):
 
 
 # device widths as the schematics size them (um): the wordline driver and the predecoders' inverter
-# in two fingers each (width a finger), the row gate's NMOS stack and its two PMOS fingers (the
-# NAND3's PMOS the same), the NAND3's NMOS stack. The row gate's stack is as wide as the pl line's
-# pad beside it allows; the NAND3's reaches Gat.d and Cnt.e from the WLEN pad, its drain contacts
-# kept M1.b from the pad's cover
+# in two fingers each (width a finger), the row gate's NMOS stack and its two PMOS fingers, the
+# NAND3's NMOS stack and PMOS. The row gate's stack is as wide as the pl line's pad beside it
+# allows; the NAND3's reaches Gat.d and Cnt.e from the WLEN pad, its drain contacts kept M1.b from
+# the pad's cover
 WLDRV_N, WLDRV_P = 1.2, 1.3
 INV_N, INV_P = 0.4, 0.65
-NAND2_N, NAND_P = 0.84, 0.8
-NAND3_N, NAND3_D_INSET = 1.0, 0.25
-COL = columns(WLDRV_N, WLDRV_P, NAND_P, 2, NAND2_N)
+NAND2_N, NAND2_P = 0.84, 0.8
+NAND3_N, NAND3_P, NAND3_D_INSET = 1.0, 0.5, 0.25
+COL = columns(WLDRV_N, WLDRV_P, NAND2_P, 2, NAND2_N)
 N2_RIGHT, X_OUT, P2_RIGHT = COL["n2_right"], COL["x_out"], COL["p2_right"]
 X_PAD2, P1_RIGHT, P1_WIDTH, N1_RIGHT = COL["x_pad2"], COL["p1_right"], COL["p1_width"], COL["n1_right"]
 X_VSS1, X_VDD1, X_VDD2, X_VSS2 = COL["vss1"], COL["vdd1"], COL["vdd2"], COL["vss2"]
@@ -102,7 +102,7 @@ NAND2 = {
 NAND3 = {
     "n1": {"w": NAND3_N, "lo": -0.15, "hi": 1.58, "S": [0.0], "D": [1.43], "D_inset": NAND3_D_INSET,
            "G": {"A": 1.11, "B": 0.65, "C": 0.19}},
-    "p1": {"w": P1_WIDTH, "lo": -0.15, "hi": 1.80, "S": [0.0, 1.10], "D": [0.55, 1.65], "G": {"A": 1.29, "B": 0.78, "C": 0.19}},
+    "p1": {"w": NAND3_P, "lo": -0.15, "hi": 1.80, "S": [0.0, 1.10], "D": [0.55, 1.65], "G": {"A": 1.29, "B": 0.78, "C": 0.19}},
     "y1": [("n1", 1.43), ("m1jog", 1.43), ("m1jog", 1.65), ("pad2", 1.65), ("pad2", 0.55), ("p1", 0.55)],
 }
 INV1 = {
