@@ -7,7 +7,7 @@ V {}
 S {}
 E {}
 T {Three-input NAND} -300 -240 0 0 0.5 0.5 {}
-T {parallel pull-ups 0.5u each: WLEN falling ends the wordline through this edge; wider ones took 7 ps off it at ss_cold for 2.3 fJ an access on the WLEN line} -100 -112 0 0 0.3 0.3 {layer=11}
+T {parallel pull-ups 0.8u each (were 0.5u): WLEN falling ends the wordline through this edge, into the two-finger inverter} -100 -112 0 0 0.3 0.3 {layer=11}
 T {series pull-downs 1.0u each (were 0.8u),} 420 312 0 0 0.3 0.3 {layer=11}
 T {for the launch into the wider inverter: the stack is the launch's slowest gate} 420 336 0 0 0.3 0.3 {layer=11}
 N 280 130 280 110 {lab=Y}
@@ -43,9 +43,9 @@ C {iopin.sym} -300 150 0 0 {name=p6 lab=VSS sim_pinnumber=6}
 C {cells/sym/lvnmos.sym} 260 160 0 0 {name=NA model=sg13_lv_nmos spiceprefix=X w=1.0u l=0.13u ng=1 m=1 as=0 ad=0 ps=0 pd=0}
 C {cells/sym/lvnmos.sym} 260 320 0 0 {name=NB model=sg13_lv_nmos spiceprefix=X w=1.0u l=0.13u ng=1 m=1 as=0 ad=0 ps=0 pd=0}
 C {cells/sym/lvnmos.sym} 260 480 0 0 {name=NC model=sg13_lv_nmos spiceprefix=X w=1.0u l=0.13u ng=1 m=1 as=0 ad=0 ps=0 pd=0}
-C {cells/sym/lvpmos.sym} 0 0 0 0 {name=PA model=sg13_lv_pmos spiceprefix=X w=0.5u l=0.13u ng=1 m=1 as=0 ad=0 ps=0 pd=0}
-C {cells/sym/lvpmos.sym} 260 0 0 0 {name=PB model=sg13_lv_pmos spiceprefix=X w=0.5u l=0.13u ng=1 m=1 as=0 ad=0 ps=0 pd=0}
-C {cells/sym/lvpmos.sym} 520 0 0 0 {name=PC model=sg13_lv_pmos spiceprefix=X w=0.5u l=0.13u ng=1 m=1 as=0 ad=0 ps=0 pd=0}
+C {cells/sym/lvpmos.sym} 0 0 0 0 {name=PA model=sg13_lv_pmos spiceprefix=X w=0.8u l=0.13u ng=1 m=1 as=0 ad=0 ps=0 pd=0}
+C {cells/sym/lvpmos.sym} 260 0 0 0 {name=PB model=sg13_lv_pmos spiceprefix=X w=0.8u l=0.13u ng=1 m=1 as=0 ad=0 ps=0 pd=0}
+C {cells/sym/lvpmos.sym} 520 0 0 0 {name=PC model=sg13_lv_pmos spiceprefix=X w=0.8u l=0.13u ng=1 m=1 as=0 ad=0 ps=0 pd=0}
 C {lab_pin.sym} 280 110 0 1 {name=l1 lab=Y}
 C {lab_pin.sym} 280 210 0 1 {name=l2 lab=n1}
 C {lab_pin.sym} 310 160 0 1 {name=l3 lab=VSS}
