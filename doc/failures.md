@@ -91,7 +91,7 @@ of reach with these attempts (signoff/gombit.toml) and stays on signoff/pending.
 | The first drawn row periphery's extraction put about 11 to 17 fF of wire on each predecoded line, and WLEN to the wordline's launch took 282 ps against 217 ps on the schematic (`signoff sim` at tt of a scratch deck outside the repository: the extracted row periphery and line drivers of commit 3fd833f, row 15 selected, each wordline loaded with 16 columns' access devices and 60 um of Metal3) | the predecoded lines ran 0.41 um apart on Metal2 past the row gates and up on Metal4 from predecoders under the address buffers' bus, so each line's two neighbours made most of its load | the pl lines 0.82 um apart, the low predecoder moved next to row 0 and each line straight up on Metal4 over the bus to its own slot: 4.8 to 9.0 fF, launch 244 ps, end 270 ps (the same deck on commit fd15644) |
 | After that move, LVS found the four ph lines one net in the extraction, though the kit's DRC passed | their Via2/Via3 stacks stood side by side 0.41 um apart, 0.22 um between cuts, and Magic's reading of the GDS closes gaps of that size between vias into one contact | the ph lines' stacks staggered 0.93 um in height: both blocks match their schematics again |
 | Drawing the core found that the macro's schematic core (netlist/gombit_core.spice) fed the row decoder's WLEN input from the core's WLEN pin, the sequencer's output, and not from the WLEN line driver, which drove only a 3 fF estimate: `xrow A0 A1 A2 A3 wlen` names the pin, since SPICE names are not case-sensitive (the same slip as the first row of this table). Every macro figure up to commit ebb116c was taken so; the column bench and the SDC's budget (flow/gombit_ctrl.sdc, doc/cell_timing.md) had the driver in the path | a net name that differs from a port only in case | the decoder takes `wlen_line`, the driver's output, and the drawn core wires it so. With the driver in the path the access bench at ss_cold (signoff sim, schematic core with the extracted column, commit a229e95 and this change) read in 3.695 ns (3.692 before) and 2.452 ns with the one-phase wordline (2.453), CLK to WLEN fell from 0.778 to 0.686 ns (the sequencer's output now drives one driver instead of four NAND3), but the wordline's fall came 91 ps later (1.177 against 1.086 ns from the P2 edge) and the one-phase write's wordline was still at 313 mV when its window closed 1.5 ns after the P1 edge (access_wl_glitch, 100 mV; 39 mV before) |
-| With the WLEN line driver in the decoder's path, the one-phase write of row 15 (frame 4 of the access bench) left its wordline at 313 mV when the window closed 1.5 ns after the P1 edge at ss_cold (access_wl_glitch 312.7 mV, limit 100 mV; signoff sim of the access bench at ss_cold, commit af504ad, schematic core with the extracted column); it crossed 0.1 V 70 ps later | the fall is four decoder stages after the sequencer and the line driver (budget below, from a scratch deck at ss_cold): the sequencer ends a one-phase window 187 ps later than a two-phase one (WLEN's half fall 748 against 561 ps after the CLK node's edge: x rising passes the NAND2 of x and wide_b before the AOI and the NOR3, where y falling passes only those two), the driver adds 155 ps, and the four stages took 454 ps to the wordline's half fall and 111 ps more to 0.1 V. The slowest were the row NAND2's 0.5u pull-up charging 4u of wordline driver gate (118 ps) and the driver's 1.5u pull-down into about 52 fF (172 ps to half, then the tail). The window closes 1.385 ns after the CLK node's edge (the clock's kit buffer takes 115 ps), and the wordline was below 0.1 V only 1.468 ns after it | the falling path widened, and each device of the launch with it so that the rise is no later: wordline driver N 2.4u, P 2.6u in two fingers (were 1.5u and 2.5u), row and high predecoder NAND2 N 0.84u, P 0.8u (0.7u, 0.5u), WLEN's NAND3 N 1.0u, P 0.8u (0.8u, 0.5u), predecoder inverter N 0.8u, P 1.3u in two fingers (0.5u, 0.8u in one). The four stages now take 367 ps to the half fall and 78 ps more to 0.1 V, the launch from WLEN to the wordline's half rise 631 against 637 ps (budget below). Access bench, signoff sim, schematic core with the extracted column, commit e038771 (the sizes of the last commit): at ss_cold access_wl_glitch 4.38 mV, the two-phase wordline's fall 1.095 against 1.177 ns after the P2 edge, its rise 1.321 against 1.328 ns after the P0 edge, read access 3.6953 against 3.6949 ns, one-phase read 2.4516 against 2.4522 ns, split at SAE 1077 mV in both; at tt glitch 6.35 mV, read access 3.2433 ns, one-phase read 1.9936 ns, wordline fall 0.675 ns; at ff_hot (commit 053dacd, the same sizes) glitch 9.53 mV, read access 3.0296 ns, one-phase read 1.7780 ns, wordline fall 0.484 ns; no wrong bit at any of the three. Energy bench at tt (signoff sim, same commit): 2.8553 against 2.8409 pJ an access (commit af504ad), the array's share 1.2600 against 1.2457 pJ, 14 fJ more, from the wider gates on the WLEN line (4 NAND3 inputs) and the predecoded lines (4 row gates each) that switch in every access. Not met: the read access at ss_cold is 0.4 ps slower, with SAE's time (366.0 ps after the P2 edge) and the split at SAE unchanged, which the wordline's earlier rise does not explain (not traced), and the energy rose by 14 fJ, not a few: the NAND3 with 0.5u pull-ups, the larger of the WLEN line's two added loads, ended the wordline 13 to 29 ps later in the scratch deck and left the drawn decoder's one-phase wordline at 232 mV at the window's end. The row periphery is redrawn at these sizes: 11.75 um wide (10.95 before), the NAND3's stack as wide as the WLEN pad beside it allows, with its drain contacts set in from that side; the kit's DRC is clean and LVS matches for the row periphery and the line drivers (`signoff run` of a scratch analog configuration, groups drc and lvs). With its extraction (`signoff extract`) in place of the schematic decoder in the scratch deck, the fall to 0.1 V came 36 ps later (the pl lines carry 5 to 9 fF of wire) and the one-phase write's wordline stood at 93 mV at the window's end, in a deck that reads 93 mV (at 313 mV) and 31 mV (at 4 mV) higher than the access bench; the drawn core, whose WLEN line runs over the array to the decoder, was not simulated |
+| With the WLEN line driver in the decoder's path, the one-phase write of row 15 (frame 4 of the access bench) left its wordline at 313 mV when the window closed 1.5 ns after the P1 edge at ss_cold (access_wl_glitch 312.7 mV, limit 100 mV; signoff sim of the access bench at ss_cold, commit af504ad, schematic core with the extracted column); it crossed 0.1 V 70 ps later | the fall is four decoder stages after the sequencer and the line driver (budget below, from a scratch deck at ss_cold): the sequencer ends a one-phase window 187 ps later than a two-phase one (WLEN's half fall 748 against 561 ps after the CLK node's edge: x rising passes the NAND2 of x and wide_b before the AOI and the NOR3, where y falling passes only those two), the driver adds 155 ps, and the four stages took 454 ps to the wordline's half fall and 111 ps more to 0.1 V. The slowest were the row NAND2's 0.5u pull-up charging 4u of wordline driver gate (118 ps) and the driver's 1.5u pull-down into about 52 fF (172 ps to half, then the tail). The window closes 1.385 ns after the CLK node's edge (the clock's kit buffer takes 115 ps), and the wordline was below 0.1 V only 1.468 ns after it | the falling path widened, and each device of the launch with it so that the rise is no later: wordline driver N 2.4u, P 2.6u in two fingers (were 1.5u and 2.5u), row and high predecoder NAND2 N 0.84u, P 0.8u (0.7u, 0.5u), WLEN's NAND3 N 1.0u, P 0.8u (0.8u, 0.5u), predecoder inverter N 0.8u, P 1.3u in two fingers (0.5u, 0.8u in one). The four stages now take 367 ps to the half fall and 78 ps more to 0.1 V, the launch from WLEN to the wordline's half rise 631 against 637 ps (budget below). Access bench, signoff sim, schematic core with the extracted column, commit e038771 (the sizes of the last commit): at ss_cold access_wl_glitch 4.38 mV, the two-phase wordline's fall 1.095 against 1.177 ns after the P2 edge, its rise 1.321 against 1.328 ns after the P0 edge, read access 3.6953 against 3.6949 ns, one-phase read 2.4516 against 2.4522 ns, split at SAE 1077 mV in both; at tt glitch 6.35 mV, read access 3.2433 ns, one-phase read 1.9936 ns, wordline fall 0.675 ns; at ff_hot (commit 053dacd, the same sizes) glitch 9.53 mV, read access 3.0296 ns, one-phase read 1.7780 ns, wordline fall 0.484 ns; no wrong bit at any of the three. Energy bench at tt (signoff sim, same commit): 2.8553 against 2.8409 pJ an access (commit af504ad), the array's share 1.2600 against 1.2457 pJ, 14 fJ more, from the wider gates on the WLEN line (4 NAND3 inputs) and the predecoded lines (4 row gates each) that switch in every access. Not met: the read access at ss_cold is 0.4 ps slower, with SAE's time (366.0 ps after the P2 edge) and the split at SAE unchanged; the wordline's rise does not set it (the run with the extracted decoder below, whose wordline rises 36 ps later, reads in 3.6949 ns), and the cause was not traced; and the energy rose by 14 fJ, not a few: the NAND3 with 0.5u pull-ups, the larger of the WLEN line's two added loads, ended the wordline 13 to 29 ps later in the scratch deck and left the drawn decoder's one-phase wordline at 232 mV at the window's end. The row periphery is redrawn at these sizes: 11.75 um wide (10.95 before), the NAND3's stack as wide as the WLEN pad beside it allows, with its drain contacts set in from that side; the kit's DRC is clean and LVS matches for the row periphery and the line drivers (`signoff run` of a scratch analog configuration, groups drc and lvs). With its extraction in place of the schematic decoder (`signoff sim` of the access bench at ss_cold on a scratch copy of the macro's configuration that lists rowdec as a drawn cell, commit 053dacd): access_wl_glitch 27.5 mV, read access 3.6949 ns, one-phase read 2.4518 ns, no wrong bit, the wordline's rise 1.357 ns and its fall 1.121 ns after their edges; the pl lines carry 5 to 9 fF of wire. The drawn core, whose WLEN line runs over the array to the decoder, was not simulated |
 
 ### The wordline's fall at ss_cold
 
