@@ -10,7 +10,7 @@ CONFIG := signoff/gombit.toml
 BENCH ?= access
 CORNER ?= tt
 
-.PHONY: all venv decks decks-check layout rules test signoff sim crossings cell-timing readme clean
+.PHONY: all venv decks decks-check layout rules test signoff sim crossings cell-timing readme area clean
 
 all: netlists ctrl flow model decks-check layout build/netlist/col16_full.spice build/netlist/gombit_core_full.spice
 
@@ -64,7 +64,7 @@ signoff: all
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 # One bench at one corner while designing, after building only what that bench reads
-SIM_COLUMN := netlists layout build/netlist/col16_full.spice
+SIM_COLUMN := netlists layout build/netlist/col16_full.spice build/netlist/gombit_core_full.spice
 SIM_NEEDS_func := $(SIM_COLUMN) ctrl decks-check
 SIM_NEEDS_func_inverse := $(SIM_NEEDS_func)
 SIM_NEEDS_droop := $(SIM_NEEDS_func)
@@ -74,6 +74,7 @@ SIM_NEEDS_energy := $(SIM_NEEDS_access)
 SIM_NEEDS_standby := $(SIM_NEEDS_access)
 SIM_NEEDS_model := $(SIM_COLUMN) ctrl flow model
 SIM_NEEDS_column := $(SIM_COLUMN) ctrl
+SIM_NEEDS_core := $(SIM_COLUMN) ctrl decks-check
 SIM_NEEDS_sa := $(SIM_COLUMN)
 SIM_NEEDS_dnm := $(SIM_COLUMN) venv
 SIM_NEEDS_snm := netlists venv
@@ -105,9 +106,9 @@ build/netlist/gombit_core_full.spice: netlist/gombit_core.spice netlist/rowdec.s
 		$(COLUMN_LEAVES) $(ROWDEC_LEAVES) build/netlist/drv.spice
 	cat $^ > $@
 
-# The project's own LU.b and wide-metal measurement on the drawn column
-rules: build/layout/col16.gds | venv
-	$(PYTHON) -m layout.rules $< --top col16
+# The project's own LU.b and wide-metal measurement on the drawn core
+rules: build/layout/gombit_core.gds | venv
+	$(PYTHON) -m layout.rules $< --top gombit_core
 
 # Each block's shortest bench at the crossings outside the five corners (outside CI)
 crossings: all
@@ -127,6 +128,14 @@ doc/rowdec_layout.png: build/layout/rowdec.gds doc/plot_layout.py | venv
 	$(PYTHON) doc/plot_layout.py $< $@
 doc/drivers_layout.png: build/layout/drivers.gds doc/plot_layout.py | venv
 	$(PYTHON) doc/plot_layout.py $< $@
+
+# The core's layout plot, its blocks named, with a scale bar
+doc/core_layout.png: build/layout/gombit_core.gds doc/plot_core.py | venv
+	$(PYTHON) doc/plot_core.py $< $@
+
+# The README's area table, measured from the drawn core's GDS
+area: build/layout/gombit_core.gds | venv
+	$(PYTHON) scripts/area.py $< --readme README.md
 
 # The README's tables, from the logs of a signoff run of both configurations
 SIGNOFF_RUNS ?= build/signoff

@@ -28,9 +28,10 @@ RAIL_SHARE = 0.1
 # microvolts below 0 V
 MISSING = -100
 
-# The column is drawn, so its inner nets carry the extracted netlist's flat names (x1/n becomes
-# x1_n); the macro decks reach them through gombit_core, where signoff does not rewrite probes.
-COLUMN_EXTRACTED = True
+# The core is drawn, and every macro bench runs its extraction: the inner nets of the columns carry
+# the extracted netlist's flat names (xcol3/xcell5/q becomes xcol3_xcell5_q), which the decks name
+# themselves, since signoff does not rewrite probes that reach into a cell through a loop.
+CORE_EXTRACTED = True
 
 # The gate-level benches take the OpenROAD flow's routed netlist, typed out as kit-cell SPICE with
 # its wire capacitance (mk/flow.mk), clock buffers and repair buffers included.
@@ -38,7 +39,15 @@ ROOT = Path(__file__).absolute().parents[1]
 SEQUENCERS = {
     "cosim": ("netlist/ctrl_cosim.spice", "gombit_ctrl_cosim"),
     "gate": ("build/flow/gombit_ctrl.spice", "gombit_ctrl"),
+    # the synthesized netlist without wires, for a configuration of kind analog, which extracts the
+    # kit's cells: their extraction in the routed netlist stopped ngspice's transient operating point
+    # at ss_cold and tt on an inner node of a kit cell (doc/failures.md); the column bench takes the same
+    "synth": ("build/ctrl/gombit_ctrl.spice", "gombit_ctrl"),
 }
+# the sequencers in kit cells, which start from their reset state
+GATE_LEVEL = ("gate", "synth")
+# the solver of the routed sequencer's decks, set after signoff's own options
+SOLVER = ".option sparse"
 CELL_SPICE = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 # ngspice's transient operating point alone: no Newton, gmin or source stepping, 100 ps steps for
 # 10 ns, supplies on from the start
@@ -120,12 +129,13 @@ def width_pins(width):
 
 
 def cell_node(column, row, side):
-    joint = "_" if COLUMN_EXTRACTED else "."
-    return f"xcore.xcol{column}.xcell{row}{joint}{side}"
+    joint = "_" if CORE_EXTRACTED else "."
+    return f"xcore.xcol{column}{joint}xcell{row}_{side}"
 
 
 def latch_node(column, side):
-    return f"xcore.xcol{column}.{side}"
+    joint = "_" if CORE_EXTRACTED else "."
+    return f"xcore.xcol{column}{joint}{side}"
 
 
 def step_wave(levels, times):
@@ -319,11 +329,18 @@ def deck(plan):
         # small, cause unrecorded"); the trapezoidal rule runs it through, at the same tolerances and
         # in fewer steps. These benches count bits; the timed and energy benches keep gear.
         lines += [".option method=trap", ""]
-    if plan.sequencer == "gate":
+    if plan.sequencer in GATE_LEVEL:
         # The kit's latches leave stack nodes between off transistors; at -40 C their leakage is too
         # small for an operating point (KLU fails, Sparse took 14 minutes of source stepping). A
         # 1 Tohm shunt on every node, 1 pA at 1 V and about 10 nA over the macro, gives them a path.
         lines += [".option rshunt=1e12", ""]
+    if plan.sequencer == "gate":
+        # On the drawn core's flat extraction KLU took about 25 Newton iterations a time point in the
+        # routed sequencer's decks: the access bench at tt ran out of its 30 minutes where the
+        # schematic core took 398 s, and the same netlist in another line order failed its
+        # operating point. Sparse 1.3 runs them at the same tolerances (doc/failures.md); the
+        # co-simulated decks keep KLU, which runs them as fast as before.
+        lines += [SOLVER, ""]
 
     # supply
     if plan.droop:
@@ -360,7 +377,7 @@ def deck(plan):
     lines += ["* sequencer and core",
               f"xctrl {' '.join(CTRL_NODES)} {subckt}",
               f"xcore pch_b wlen sae we a0 a1 a2 a3 {data_pins} {out_pins} vdd 0 gombit_core", ""]
-    if plan.sequencer == "gate":
+    if plan.sequencer in GATE_LEVEL:
         # Start the operating point where reset holds the sequencer: RST_N is low through it and every
         # flip-flop output sits at its reset value. Left free, KLU's operating point at ss_cold
         # depended on the order of the netlist's lines, and failed for some orders (doc/failures.md).
@@ -700,7 +717,7 @@ def core_plan():
     # column 15 reads 0 against 15 cells holding 1 and column 14 reads 1 against 15 cells holding 0.
     start = [0xAAAA] * WORDS
     start[15] = 0x5555
-    plan = Plan("core", "bitline split at the far column's sense amplifier, one-phase read", "gate",
+    plan = Plan("core", "bitline split at the far column's sense amplifier, one-phase read", "synth",
                 [Access("r", 15, width=1, label="read 1ph")], start, tstep="0.2n", latches=0xAAAA)
     plan.extra_saves = [f"v(xcore.{line}{column})" for column in (14, 15) for line in ("bl", "blb")]
     start_time = plan.p0(1)

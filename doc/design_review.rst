@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit existed (DR-1 to DR-12), a second reading of the plan
 against the specification added R2-1 and R2-2, and the first landing was reviewed by its netlists,
 decks and short simulations of one column or one block (DR-13 to DR-23), and the landing of the
-drawn column, the timed model and the flow by the same means (DR-24 to DR-36). Each finding below names the bench, test or run that covers it, and
+drawn column, the timed model and the flow by the same means (DR-24 to DR-36), and the plan of the drawn macro by one reader who built the column's GDS and synthesized the sequencer (DR-37 to DR-41). Each finding below names the bench, test or run that covers it, and
 its status is the state of the project in this commit.
 "Later work" means the part that would show it is not built yet, and it stands on the pending list
 (signoff/pending).
@@ -314,9 +314,11 @@ its status is the state of the project in this commit.
    * - DR-35
      - The bitcell is 5.20 by 1.18 um, twice the kit's and 1.6 times what logic rules allow
      - medium
-     - a thin cell with the same devices, and the column redrawn at its pitch
-     - the drawn macro's DRC, LVS and area
-     - open: the drawn macro is later work
+     - a thin cell with the same devices under the kit's logic rules, 3.60 by 1.10 um (3.96 um2),
+       and the column and the core redrawn at its pitch
+     - signoff/col16.toml and signoff/core.toml (DRC and LVS of the column and the core);
+       scripts/area.py on the core's GDS (the README's area table)
+     - built
    * - DR-36
      - A read swings its bitline fully (1.19 V at tt even with the one-phase wordline), 27% of the
        array's energy
@@ -324,3 +326,39 @@ its status is the state of the project in this commit.
      - none in the phase-timed modes; the replica-bitline self-timed mode takes it
      - the energy bench's split
      - open: the self-timed mode is later work
+   * - DR-37
+     - Taking col16 out of signoff/gombit.toml stops the dnm, model and offset rows
+     - high
+     - col16 stays a drawn cell there, the thin column that the core places, beside the drawn core
+     - the dnm, sa and model rows at every corner in the CI run
+     - built
+   * - DR-38
+     - The Sparse solver would double every macro bench
+     - medium
+     - the operating point defined at its source (reset held, flip-flops started); KLU kept for the
+       co-simulated decks. On the drawn core's flat extraction KLU took about 25 Newton iterations a
+       time point in the routed sequencer's decks, and failed the operating point in another line
+       order, so those four decks alone set Sparse (Design failures)
+     - the gate-level benches at every corner in the CI run; tests/test_make_decks.py (which decks
+       set Sparse and start the flip-flops)
+     - built
+   * - DR-39
+     - The drawn macro adds CI time with no budget
+     - medium
+     - the droop and clock-stop benches judge the cell nodes; the macro decks' node checks are
+       loops; the core's own row is a two-frame read
+     - the README's CI wall and CPU time
+     - open: the README gives the time of the CI run; it is over the plan's 35 minutes
+   * - DR-40
+     - The periphery does not fit the thin pitch as drawn, and the area budget rests on it
+     - medium
+     - the column's periphery budgeted row by row and folded within the pitch (27.17 um under the
+       array, under 30 um); the core's area measured from its GDS
+     - doc/periphery_budget.md; the README's area table
+     - built for the core; the sequencer's placed block is later work
+   * - DR-41
+     - The sequencer's bench view cannot be the LVS schematic of the macro
+     - medium
+     - a plain kit-cell netlist of the sequencer in the macro's schematic
+     - the macro configuration's LVS
+     - open: the whole macro with its sequencer is later work

@@ -284,6 +284,8 @@ def periphery_run(simulator, vdd):
                       [decks.Access("r", FAR_ROW), decks.Access("w", FAR_ROW, 0x5555)], start, tstep="0.2n")
     lines = macro_deck(simulator, plan, core_include=str(simulator.folder / "core_loads.spice"), core_name="gombit_core_loads")
     lines = lines[:next(i for i, line in enumerate(lines) if line.startswith("* starting contents"))]
+    # the column loads are schematic: KLU, as the configuration sets it, runs them
+    lines = [line for line in lines if line != decks.SOLVER]
     read, write = plan.p0(1), plan.p0(2)
     lead = decks.ns(0.4e-9)
     lines += ["* far wordline, SAE, precharge and WE lines",

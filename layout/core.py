@@ -17,6 +17,8 @@ import klayout.db as db
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import draw  # noqa: E402
 import frame  # noqa: E402
+import drivers  # noqa: E402
+import rowdec  # noqa: E402
 
 TEXT_LAYERS = ("Metal1.text", "Metal2.text", "Metal3.text", "Metal4.text")
 PITCH, ROW, ROWS, COLUMNS, Y_WL, LINE = frame.PITCH, frame.ROW, frame.ROWS, frame.COLUMNS, frame.Y_WL, frame.LINE
@@ -30,8 +32,13 @@ GAP = round(-(JOG_FIRST - JOG_PITCH * (len(JOGS) - 1)) + 0.5, 3)
 SHARED = {"PCH_B": "pchb_line", "WE": "we_line", "SAE": "sae_line", "VDD": "VDD", "VSS": "VSS",
           **{f"WL{row}": f"wl{row}" for row in range(ROWS)}}
 COLUMN_PORTS = {"BL": "bl{c}", "BLB": "blb{c}", "D": "D{c}", "Q": "Q{c}"}
-# supply straps on Metal3 over and under the blocks
+# supply straps on Metal3 over the blocks, 0.6 wide, and the Metal2 lines that feed them: in each
+# column the array's VSS lines over its NMOS and its VDD line, in the row periphery (its frame) its
+# two VDD and two VSS lines, of which the drivers share the inner two
 STRAP = 0.6
+COLUMN_SUPPLY = {"VSS": frame.X_VSS_CELL, "VDD": (frame.X_VDD,)}
+ROW_SUPPLY = {"VSS": (rowdec.X_VSS1, rowdec.X_VSS2), "VDD": (rowdec.X_VDD1, rowdec.X_VDD2)}
+SHARED_LINES = ((drivers.COL["vdd2"], rowdec.X_VDD2), (drivers.COL["vss2"], rowdec.X_VSS2))
 
 
 def load(layout, path, name):
@@ -53,8 +60,8 @@ def load(layout, path, name):
         while not shapes.at_end():
             shape = shapes.shape()
             if shape.is_text():
-                point = shapes.dtrans() * shape.dtext.trans.disp
-                labels.append((shape.text_string, text_layer.split(".")[0], point.x, point.y))
+                text = shape.dtext.transformed(shapes.dtrans())
+                labels.append((shape.text_string, text_layer.split(".")[0], text.x, text.y))
             shapes.next()
         for child in [cell.cell_index(), *cell.called_cells()]:
             layout.cell(child).shapes(index).clear()
@@ -90,7 +97,7 @@ def main(path, blocks):
     top = layout.create_cell("gombit_core")
     column, column_labels = load(layout, blocks["col16"], "col16")
     rowdec, row_labels = load(layout, blocks["rowdec"], "rowdec")
-    drivers, driver_labels = load(layout, blocks["drivers"], "drivers")
+    drivers_cell, driver_labels = load(layout, blocks["drivers"], "drivers")
 
     # place: columns from x = 0, the row periphery GAP to their left, the drivers under it
     for c in range(COLUMNS):
@@ -98,11 +105,12 @@ def main(path, blocks):
     row_x = -GAP
     top.insert(db.DCellInstArray(rowdec.cell_index(), db.DTrans(db.DVector(row_x, 0))))
     row_box = rowdec.dbbox().moved(db.DVector(row_x, 0))
-    drivers_box = drivers.dbbox()
-    drivers_at = db.DVector(row_x, row_box.bottom - draw.RULES["M1_b"] - 0.5 - drivers_box.top)
-    top.insert(db.DCellInstArray(drivers.cell_index(), db.DTrans(drivers_at)))
+    drivers_box = drivers_cell.dbbox()
+    drivers_at = db.DVector(row_x, row_box.bottom - 1.0 - drivers_box.top)
+    top.insert(db.DCellInstArray(drivers_cell.cell_index(), db.DTrans(drivers_at)))
     drivers_box = drivers_box.moved(drivers_at)
     column_box = column.dbbox()
+    address_pins = []
 
     # wordlines: Metal3 across the channel from the row periphery to column 0
     for row in range(ROWS):
@@ -125,7 +133,7 @@ def main(path, blocks):
             # WLEN to the row periphery's input on its left edge: up the channel, over the top on
             # Metal4, down its left side
             _, _, y_in = pin(row_labels, "WLEN")
-            y_over = max(row_box.top, column_box.top) + 1.0
+            y_over = max(row_box.top, column_box.top) + 0.6 + 2 * (STRAP + 0.6)
             x_left = row_box.left - 0.6
             draw.rect(top, "Metal2", x - LINE / 2, y_out, x + LINE / 2, y_over)
             draw.via(top, "Via2", x, y_out, cap="y")
@@ -136,15 +144,55 @@ def main(path, blocks):
             draw.stack(top, x_left, y_in, "Metal3", "Metal4")
             draw.rect(top, "Metal3", x_left, y_in - LINE / 2, row_box.left + 0.2, y_in + LINE / 2)
 
+    # supplies: the drivers' inner VDD and VSS lines on up into the row periphery's, jogging across the gap;
+    # VSS and VDD straps on Metal3 over the blocks, fed by every column's and the row periphery's lines
+    top_edge = max(row_box.top, column_box.top)
+    y_bridge = (drivers_box.top + row_box.bottom) / 2
+    for below, above in SHARED_LINES:
+        x1, x2 = row_x + below, row_x + above
+        draw.rect(top, "Metal2", x1 - LINE / 2, drivers_box.top - 0.1, x1 + LINE / 2, y_bridge + LINE / 2)
+        draw.rect(top, "Metal2", min(x1, x2) - LINE / 2, y_bridge - LINE / 2, max(x1, x2) + LINE / 2, y_bridge + LINE / 2)
+        draw.rect(top, "Metal2", x2 - LINE / 2, y_bridge - LINE / 2, x2 + LINE / 2, row_box.bottom + 0.1)
+    straps = {}
+    y_strap = top_edge + 0.6
+    left = row_box.left
+    right = COLUMNS * PITCH
+    for net in ("VSS", "VDD"):
+        straps[net] = draw.rect(top, "Metal3", left, y_strap - STRAP / 2, right, y_strap + STRAP / 2)
+        feeds = [row_x + x for x in ROW_SUPPLY[net]]
+        feeds += [c * PITCH + x for c in range(COLUMNS) for x in COLUMN_SUPPLY[net]]
+        for x in feeds:
+            draw.rect(top, "Metal2", x - LINE / 2, top_edge - 0.3, x + LINE / 2, y_strap)
+            draw.via(top, "Via2", x, y_strap, cap="x")
+        y_strap += STRAP + 0.6
+
+    # address bits: A0 to A2 on down the left of the drivers on Metal2, A3 over them on Metal4, so
+    # that every address pin ends on the core's bottom edge
+    bottom = drivers_box.bottom
+    for text, metal, x, y in row_labels:
+        if re.fullmatch(r"A\d", text):
+            x += row_x
+            if drivers_box.left - 0.5 < x:
+                draw.stack(top, x, row_box.bottom + 0.2, "Metal2", "Metal4")
+                draw.rect(top, "Metal4", x - LINE / 2, bottom, x + LINE / 2, row_box.bottom + 0.2)
+                address_pins.append(("Metal4", x, bottom + 0.2, text))
+            else:
+                draw.rect(top, "Metal2", x - LINE / 2, bottom, x + LINE / 2, row_box.bottom + 0.1)
+                address_pins.append(("Metal2", x, bottom + 0.2, text))
+
     # labels: the columns' nets, the row periphery's address pins and inner nets, the drivers' inputs
     for c in range(COLUMNS):
         for text, metal, x, y in column_labels:
             net = column_net(text, c)
             if net:
                 draw.label(top, metal, x + c * PITCH, y, net)
+    for metal, x, y, text in address_pins:
+        draw.label(top, metal, x, y, text)
+    for net, box in straps.items():
+        draw.label(top, "Metal3", box.left + 0.5, box.center().y, net)
     for text, metal, x, y in row_labels:
         if re.fullmatch(r"A\d", text):
-            draw.label(top, metal, x + row_x, y, text)
+            continue
         elif text == "WLEN":
             draw.label(top, metal, x + row_x, y, "wlen_line")
         elif not (text in ("VDD", "VSS") or re.fullmatch(r"WL\d+", text)):

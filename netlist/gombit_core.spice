@@ -1,7 +1,6 @@
-* Gombit core: array, periphery, line drivers and wire loads
-* The sequencer's four outputs enter through the line drivers. The drawn column carries its own
-* wires (bitlines, wordlines and control lines across its width); the predecoder feed is the one
-* estimate left. Wire resistance (under 60 ohm on any line) is left out.
+* Gombit core: array, periphery and line drivers
+* The sequencer's four outputs enter through the line drivers. The core is drawn (layout/core.py),
+* and every bench that places it simulates its extraction, which carries the wires' capacitance.
 
 .subckt gombit_core PCH_B WLEN SAE WE A0 A1 A2 A3
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
@@ -15,9 +14,6 @@ xdwlen WLEN wlen_line VDD VSS drv
 xdsae SAE sae_line VDD VSS drv
 xdsae2 SAE sae_line VDD VSS drv
 xdwe WE we_line VDD VSS drv
-
-* predecoder feed
-cwlen wlen_line VSS 3f
 
 * decoder
 xrow A0 A1 A2 A3 wlen_line

@@ -120,7 +120,8 @@ def table(areas, refs):
     ]
     lines = ["| block | um | um2 | um2 a bit |", "|---|---|---|---|"]
     for name, size, area, per_bit in rows:
-        lines.append(f"| {name} | {size} | {'' if area is None else f'{area:.1f}'} | {per_bit} |")
+        shown = "" if area is None else f"{area:.2f}" if area < 10 else f"{area:.1f}"
+        lines.append(f"| {name} | {size} | {shown} | {per_bit} |")
     return "\n".join(lines)
 
 

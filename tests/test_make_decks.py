@@ -54,14 +54,18 @@ def test_gate_level_decks_start_the_flip_flops_and_cosim_decks_do_not(monkeypatc
     monkeypatch.setattr(decks, "CELL_SPICE", "cells.spice")
     monkeypatch.setenv("PDK_ROOT", str(CASES))
     monkeypatch.setitem(decks.SEQUENCERS, "gate", ("routed.spice", "gombit_ctrl"))
+    monkeypatch.setitem(decks.SEQUENCERS, "synth", ("routed.spice", "gombit_ctrl"))
     for plan in decks.plans():
         text = decks.deck(plan)
         started = "* sequencer flip-flops at their reset values" in text
-        assert started == (plan.sequencer == "gate"), plan.name
-        # the transient operating point comes before the run, in the gate-level decks only
+        assert started == (plan.sequencer in decks.GATE_LEVEL), plan.name
+        # the transient operating point comes before the run, and Sparse solves, in the routed
+        # sequencer's decks only
         control = text[text.index(".control"):].splitlines()
         assert (control[1] == decks.OPERATING_POINT and control[2] == "run") == (plan.sequencer == "gate"), plan.name
         assert control.count("run") == 1
+        assert (decks.SOLVER in text.splitlines()) == (plan.sequencer == "gate"), plan.name
+    assert {plan.name: plan.sequencer for plan in decks.plans()}["core"] == "synth"
 
 
 def test_energy_split_adds_up_to_the_whole_and_counts_each_charge_once(monkeypatch):

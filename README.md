@@ -103,6 +103,49 @@ come from the 5.20 um column and have not been run on the thin one.
 
 ![The drawn column, cells at the top, then precharge, write driver, sense amplifier, latch and output buffer](doc/col16_layout.png)
 
+### The drawn core
+
+gombit_core is drawn by one script, layout/core.py, from its blocks' GDS: 16 thin columns side by
+side at 3.60 um (column 15 farthest from the decoder), the row periphery on the near side of column
+0 (layout/rowdec.py: address buffers, predecoders and 16 row gates and wordline drivers, each row's
+gate and driver turned to fit the 1.10 um row pitch), and the five line drivers under it
+(layout/drivers.py: PCH_B, WLEN, WE and two on SAE). The script draws the few straight wires
+between them: each wordline across a 3.35 um channel on Metal3, the PCH_B, WE and SAE lines from
+their drivers up Metal2 jogs in that channel to where they enter column 0, the WLEN line up the
+channel and over the top on Metal4 to the decoder's input, the address inputs down to the bottom
+edge, and VSS and VDD straps on Metal3 over the blocks, fed by every column's and the decoder's
+supply lines. It takes the blocks' labels off and puts them back in the top cell under the core's
+net names (a column's inner net n becomes xcolN_n, as the extraction names the schematic's xcolN/n),
+each shared net once. The core passes the kit's DRC and LVS against netlist/gombit_core.spice
+(signoff/core.toml), and signoff/gombit.toml lists it as a drawn cell, so that every macro bench
+(func, func_inverse, access, droop, clockstop, energy, standby and the model's whole read)
+simulates its extraction; col16 stays a drawn cell there for the benches that place one column
+(dnm, sa and the model's blocks). Drawing it found a case slip in the core's schematic, whose
+decoder took the WLEN pin instead of the WLEN driver's output, and a wordline fall that then missed
+its window at ss_cold, mended by wider decoder gates (Design failures).
+
+Area, measured from the GDS by scripts/area.py (`make area`; the cell is the column pitch by the
+row pitch of the wordline labels, the blocks their bounding boxes):
+
+<!-- area table: typed out by scripts/area.py from the drawn core's GDS -->
+| block | um | um2 | um2 a bit |
+|---|---|---|---|
+| bit cell | 3.60 x 1.10 | 3.96 |  |
+| column (16 cells and their periphery) | 3.60 x 46.06 | 165.8 |  |
+| row periphery and line drivers |  | 536.4 |  |
+| core | 73.23 x 52.61 | 3852.6 | 15.05 |
+| kit's 64x64 SRAM macro (LEF size) |  |  | 12.33 |
+| latch register file in kit cells (256 dlhq_1, 80 mux4_1, 70% utilization) |  |  | 61.07 |
+<!-- end of area table -->
+
+The plan allows the whole macro 5,000 um2, of which the sequencer's placed block is to take under
+900 um2; the core leaves about 1,150 um2 for it. Beside the cells, the thin columns' periphery
+(27.2 um under the array) and the decoder strip (11.75 um wide, 40.9 um tall) take most of the
+core. The kit's macro spreads its periphery over 4,096 bits; a register file of kit latches for 256
+bits would be four times the core.
+
+![The drawn core: the array of 16 columns, their periphery below, the row decoder and wordline drivers on the left and the line drivers under them, with a 10 um scale bar](doc/core_layout.png)
+
 ## Results
 
 All figures below come from one run of `.ci/run` on a clean clone of commit b6572b2 (the commits
