@@ -136,6 +136,7 @@ doc/core_layout.png: build/layout/gombit_core.gds doc/plot_core.py | venv
 # The README's area table, measured from the drawn core's GDS
 area: build/layout/gombit_core.gds | venv
 	$(PYTHON) scripts/area.py $< --readme README.md
+	$(PYTHON) scripts/area.py $< --readme doc/datasheet.md
 
 # The README's tables, from the logs of a signoff run of both configurations
 SIGNOFF_RUNS ?= build/signoff

@@ -10,80 +10,80 @@ rsupply supply vdd 1
 * control section sets
 vcm cm 0 {vdd-0.15}
 vinp inp_src cm pwl(0n -0.069
-+ 1.2n -0.069 1.25n -0.069 2.75n -0.069 2.8n -0.069
-+ 5.2n -0.069 5.25n -0.069 6.75n -0.069 6.8n -0.069
-+ 9.2n -0.069 9.25n -0.069 10.75n -0.069 10.8n -0.069
-+ 13.2n -0.069 13.25n -0.069 14.75n -0.069 14.8n -0.069
-+ 17.2n -0.069 17.25n -0.069 18.75n -0.069 18.8n -0.069
-+ 21.2n -0.069 21.25n -0.069 22.75n -0.069 22.8n -0.069
-+ 25.2n -0.069 25.25n -0.069 26.75n -0.069 26.8n -0.069
-+ 29.2n -0.069 29.25n -0.069 30.75n -0.069 30.8n -0.069
-+ 33.2n -0.069 33.25n -0.069 34.75n -0.069 34.8n -0.069
-+ 37.2n -0.069 37.25n -0.069 38.75n -0.069 38.8n -0.069
-+ 41.2n -0.069 41.25n -0.069 42.75n -0.069 42.8n 0.069
-+ 45.2n 0.069 45.25n 0.069 46.75n 0.069 46.8n 0.069
-+ 49.2n 0.069 49.25n 0.069 50.75n 0.069 50.8n 0.069
-+ 53.2n 0.069 53.25n 0.069 54.75n 0.069 54.8n 0.069
-+ 57.2n 0.069 57.25n 0.069 58.75n 0.069 58.8n 0.069
-+ 61.2n 0.069 61.25n 0.069 62.75n 0.069 62.8n 0.069
-+ 65.2n 0.069 65.25n 0.069 66.75n 0.069 66.8n 0.069
-+ 69.2n 0.069 69.25n 0.069 70.75n 0.069 70.8n 0.069
-+ 73.2n 0.069 73.25n 0.069 74.75n 0.069 74.8n 0.069
-+ 77.2n 0.069 77.25n 0.069 78.75n 0.069 78.8n 0.069
-+ 81.2n 0.069 81.25n 0.069 82.75n 0.069 82.8n 0.069
-+ 85.2n 0.069 85.25n 0.069 86.75n 0.069 86.8n 0.069)
++ 1.2n -0.069 1.25n -0.069 3n -0.069 3.05n -0.069
++ 5.45n -0.069 5.5n -0.069 7.25n -0.069 7.3n -0.069
++ 9.7n -0.069 9.75n -0.069 11.5n -0.069 11.55n -0.069
++ 13.95n -0.069 14n -0.069 15.75n -0.069 15.8n -0.069
++ 18.2n -0.069 18.25n -0.069 20n -0.069 20.05n -0.069
++ 22.45n -0.069 22.5n -0.069 24.25n -0.069 24.3n -0.069
++ 26.7n -0.069 26.75n -0.069 28.5n -0.069 28.55n -0.069
++ 30.95n -0.069 31n -0.069 32.75n -0.069 32.8n -0.069
++ 35.2n -0.069 35.25n -0.069 37n -0.069 37.05n -0.069
++ 39.45n -0.069 39.5n -0.069 41.25n -0.069 41.3n -0.069
++ 43.7n -0.069 43.75n -0.069 45.5n -0.069 45.55n 0.069
++ 47.95n 0.069 48n 0.069 49.75n 0.069 49.8n 0.069
++ 52.2n 0.069 52.25n 0.069 54n 0.069 54.05n 0.069
++ 56.45n 0.069 56.5n 0.069 58.25n 0.069 58.3n 0.069
++ 60.7n 0.069 60.75n 0.069 62.5n 0.069 62.55n 0.069
++ 64.95n 0.069 65n 0.069 66.75n 0.069 66.8n 0.069
++ 69.2n 0.069 69.25n 0.069 71n 0.069 71.05n 0.069
++ 73.45n 0.069 73.5n 0.069 75.25n 0.069 75.3n 0.069
++ 77.7n 0.069 77.75n 0.069 79.5n 0.069 79.55n 0.069
++ 81.95n 0.069 82n 0.069 83.75n 0.069 83.8n 0.069
++ 86.2n 0.069 86.25n 0.069 88n 0.069 88.05n 0.069
++ 90.45n 0.069 90.5n 0.069 92.25n 0.069 92.3n 0.069)
 rinp inp_src bl 1k
 vinn inn_src cm pwl(0n 0.069
-+ 1.2n 0.069 1.25n 0.069 2.75n 0.069 2.8n 0.069
-+ 5.2n 0.069 5.25n 0.069 6.75n 0.069 6.8n 0.069
-+ 9.2n 0.069 9.25n 0.069 10.75n 0.069 10.8n 0.069
-+ 13.2n 0.069 13.25n 0.069 14.75n 0.069 14.8n 0.069
-+ 17.2n 0.069 17.25n 0.069 18.75n 0.069 18.8n 0.069
-+ 21.2n 0.069 21.25n 0.069 22.75n 0.069 22.8n 0.069
-+ 25.2n 0.069 25.25n 0.069 26.75n 0.069 26.8n 0.069
-+ 29.2n 0.069 29.25n 0.069 30.75n 0.069 30.8n 0.069
-+ 33.2n 0.069 33.25n 0.069 34.75n 0.069 34.8n 0.069
-+ 37.2n 0.069 37.25n 0.069 38.75n 0.069 38.8n 0.069
-+ 41.2n 0.069 41.25n 0.069 42.75n 0.069 42.8n -0.069
-+ 45.2n -0.069 45.25n -0.069 46.75n -0.069 46.8n -0.069
-+ 49.2n -0.069 49.25n -0.069 50.75n -0.069 50.8n -0.069
-+ 53.2n -0.069 53.25n -0.069 54.75n -0.069 54.8n -0.069
-+ 57.2n -0.069 57.25n -0.069 58.75n -0.069 58.8n -0.069
-+ 61.2n -0.069 61.25n -0.069 62.75n -0.069 62.8n -0.069
-+ 65.2n -0.069 65.25n -0.069 66.75n -0.069 66.8n -0.069
-+ 69.2n -0.069 69.25n -0.069 70.75n -0.069 70.8n -0.069
-+ 73.2n -0.069 73.25n -0.069 74.75n -0.069 74.8n -0.069
-+ 77.2n -0.069 77.25n -0.069 78.75n -0.069 78.8n -0.069
-+ 81.2n -0.069 81.25n -0.069 82.75n -0.069 82.8n -0.069
-+ 85.2n -0.069 85.25n -0.069 86.75n -0.069 86.8n -0.069)
++ 1.2n 0.069 1.25n 0.069 3n 0.069 3.05n 0.069
++ 5.45n 0.069 5.5n 0.069 7.25n 0.069 7.3n 0.069
++ 9.7n 0.069 9.75n 0.069 11.5n 0.069 11.55n 0.069
++ 13.95n 0.069 14n 0.069 15.75n 0.069 15.8n 0.069
++ 18.2n 0.069 18.25n 0.069 20n 0.069 20.05n 0.069
++ 22.45n 0.069 22.5n 0.069 24.25n 0.069 24.3n 0.069
++ 26.7n 0.069 26.75n 0.069 28.5n 0.069 28.55n 0.069
++ 30.95n 0.069 31n 0.069 32.75n 0.069 32.8n 0.069
++ 35.2n 0.069 35.25n 0.069 37n 0.069 37.05n 0.069
++ 39.45n 0.069 39.5n 0.069 41.25n 0.069 41.3n 0.069
++ 43.7n 0.069 43.75n 0.069 45.5n 0.069 45.55n -0.069
++ 47.95n -0.069 48n -0.069 49.75n -0.069 49.8n -0.069
++ 52.2n -0.069 52.25n -0.069 54n -0.069 54.05n -0.069
++ 56.45n -0.069 56.5n -0.069 58.25n -0.069 58.3n -0.069
++ 60.7n -0.069 60.75n -0.069 62.5n -0.069 62.55n -0.069
++ 64.95n -0.069 65n -0.069 66.75n -0.069 66.8n -0.069
++ 69.2n -0.069 69.25n -0.069 71n -0.069 71.05n -0.069
++ 73.45n -0.069 73.5n -0.069 75.25n -0.069 75.3n -0.069
++ 77.7n -0.069 77.75n -0.069 79.5n -0.069 79.55n -0.069
++ 81.95n -0.069 82n -0.069 83.75n -0.069 83.8n -0.069
++ 86.2n -0.069 86.25n -0.069 88n -0.069 88.05n -0.069
++ 90.45n -0.069 90.5n -0.069 92.25n -0.069 92.3n -0.069)
 rinn inn_src blb 1k
 
-* the sense clock: a decisive and a trial pulse each trial, 1.5 ns apart, each the CLK-high half of
+* the sense clock: a decisive and a trial pulse each trial, 1.75 ns apart, each the CLK-high half of
 * the macro's 1.25 ns phase with 50 ps edges; the next trial's decisive pulse 2.5 ns after
 * the trial pulse, so that Q has settled
 vclk clk_src 0 pwl(0 0
-+ 0.2n 0 0.25n {vdd} 0.825n {vdd} 0.875n 0 1.7n 0 1.75n {vdd} 2.325n {vdd} 2.375n 0
-+ 4.2n 0 4.25n {vdd} 4.825n {vdd} 4.875n 0 5.7n 0 5.75n {vdd} 6.325n {vdd} 6.375n 0
-+ 8.2n 0 8.25n {vdd} 8.825n {vdd} 8.875n 0 9.7n 0 9.75n {vdd} 10.325n {vdd} 10.375n 0
-+ 12.2n 0 12.25n {vdd} 12.825n {vdd} 12.875n 0 13.7n 0 13.75n {vdd} 14.325n {vdd} 14.375n 0
-+ 16.2n 0 16.25n {vdd} 16.825n {vdd} 16.875n 0 17.7n 0 17.75n {vdd} 18.325n {vdd} 18.375n 0
-+ 20.2n 0 20.25n {vdd} 20.825n {vdd} 20.875n 0 21.7n 0 21.75n {vdd} 22.325n {vdd} 22.375n 0
-+ 24.2n 0 24.25n {vdd} 24.825n {vdd} 24.875n 0 25.7n 0 25.75n {vdd} 26.325n {vdd} 26.375n 0
-+ 28.2n 0 28.25n {vdd} 28.825n {vdd} 28.875n 0 29.7n 0 29.75n {vdd} 30.325n {vdd} 30.375n 0
-+ 32.2n 0 32.25n {vdd} 32.825n {vdd} 32.875n 0 33.7n 0 33.75n {vdd} 34.325n {vdd} 34.375n 0
-+ 36.2n 0 36.25n {vdd} 36.825n {vdd} 36.875n 0 37.7n 0 37.75n {vdd} 38.325n {vdd} 38.375n 0
-+ 40.2n 0 40.25n {vdd} 40.825n {vdd} 40.875n 0 41.7n 0 41.75n {vdd} 42.325n {vdd} 42.375n 0
-+ 44.2n 0 44.25n {vdd} 44.825n {vdd} 44.875n 0 45.7n 0 45.75n {vdd} 46.325n {vdd} 46.375n 0
-+ 48.2n 0 48.25n {vdd} 48.825n {vdd} 48.875n 0 49.7n 0 49.75n {vdd} 50.325n {vdd} 50.375n 0
-+ 52.2n 0 52.25n {vdd} 52.825n {vdd} 52.875n 0 53.7n 0 53.75n {vdd} 54.325n {vdd} 54.375n 0
-+ 56.2n 0 56.25n {vdd} 56.825n {vdd} 56.875n 0 57.7n 0 57.75n {vdd} 58.325n {vdd} 58.375n 0
-+ 60.2n 0 60.25n {vdd} 60.825n {vdd} 60.875n 0 61.7n 0 61.75n {vdd} 62.325n {vdd} 62.375n 0
-+ 64.2n 0 64.25n {vdd} 64.825n {vdd} 64.875n 0 65.7n 0 65.75n {vdd} 66.325n {vdd} 66.375n 0
-+ 68.2n 0 68.25n {vdd} 68.825n {vdd} 68.875n 0 69.7n 0 69.75n {vdd} 70.325n {vdd} 70.375n 0
-+ 72.2n 0 72.25n {vdd} 72.825n {vdd} 72.875n 0 73.7n 0 73.75n {vdd} 74.325n {vdd} 74.375n 0
-+ 76.2n 0 76.25n {vdd} 76.825n {vdd} 76.875n 0 77.7n 0 77.75n {vdd} 78.325n {vdd} 78.375n 0
-+ 80.2n 0 80.25n {vdd} 80.825n {vdd} 80.875n 0 81.7n 0 81.75n {vdd} 82.325n {vdd} 82.375n 0
-+ 84.2n 0 84.25n {vdd} 84.825n {vdd} 84.875n 0 85.7n 0 85.75n {vdd} 86.325n {vdd} 86.375n 0)
++ 0.2n 0 0.25n {vdd} 0.825n {vdd} 0.875n 0 1.95n 0 2n {vdd} 2.575n {vdd} 2.625n 0
++ 4.45n 0 4.5n {vdd} 5.075n {vdd} 5.125n 0 6.2n 0 6.25n {vdd} 6.825n {vdd} 6.875n 0
++ 8.7n 0 8.75n {vdd} 9.325n {vdd} 9.375n 0 10.45n 0 10.5n {vdd} 11.075n {vdd} 11.125n 0
++ 12.95n 0 13n {vdd} 13.575n {vdd} 13.625n 0 14.7n 0 14.75n {vdd} 15.325n {vdd} 15.375n 0
++ 17.2n 0 17.25n {vdd} 17.825n {vdd} 17.875n 0 18.95n 0 19n {vdd} 19.575n {vdd} 19.625n 0
++ 21.45n 0 21.5n {vdd} 22.075n {vdd} 22.125n 0 23.2n 0 23.25n {vdd} 23.825n {vdd} 23.875n 0
++ 25.7n 0 25.75n {vdd} 26.325n {vdd} 26.375n 0 27.45n 0 27.5n {vdd} 28.075n {vdd} 28.125n 0
++ 29.95n 0 30n {vdd} 30.575n {vdd} 30.625n 0 31.7n 0 31.75n {vdd} 32.325n {vdd} 32.375n 0
++ 34.2n 0 34.25n {vdd} 34.825n {vdd} 34.875n 0 35.95n 0 36n {vdd} 36.575n {vdd} 36.625n 0
++ 38.45n 0 38.5n {vdd} 39.075n {vdd} 39.125n 0 40.2n 0 40.25n {vdd} 40.825n {vdd} 40.875n 0
++ 42.7n 0 42.75n {vdd} 43.325n {vdd} 43.375n 0 44.45n 0 44.5n {vdd} 45.075n {vdd} 45.125n 0
++ 46.95n 0 47n {vdd} 47.575n {vdd} 47.625n 0 48.7n 0 48.75n {vdd} 49.325n {vdd} 49.375n 0
++ 51.2n 0 51.25n {vdd} 51.825n {vdd} 51.875n 0 52.95n 0 53n {vdd} 53.575n {vdd} 53.625n 0
++ 55.45n 0 55.5n {vdd} 56.075n {vdd} 56.125n 0 57.2n 0 57.25n {vdd} 57.825n {vdd} 57.875n 0
++ 59.7n 0 59.75n {vdd} 60.325n {vdd} 60.375n 0 61.45n 0 61.5n {vdd} 62.075n {vdd} 62.125n 0
++ 63.95n 0 64n {vdd} 64.575n {vdd} 64.625n 0 65.7n 0 65.75n {vdd} 66.325n {vdd} 66.375n 0
++ 68.2n 0 68.25n {vdd} 68.825n {vdd} 68.875n 0 69.95n 0 70n {vdd} 70.575n {vdd} 70.625n 0
++ 72.45n 0 72.5n {vdd} 73.075n {vdd} 73.125n 0 74.2n 0 74.25n {vdd} 74.825n {vdd} 74.875n 0
++ 76.7n 0 76.75n {vdd} 77.325n {vdd} 77.375n 0 78.45n 0 78.5n {vdd} 79.075n {vdd} 79.125n 0
++ 80.95n 0 81n {vdd} 81.575n {vdd} 81.625n 0 82.7n 0 82.75n {vdd} 83.325n {vdd} 83.375n 0
++ 85.2n 0 85.25n {vdd} 85.825n {vdd} 85.875n 0 86.95n 0 87n {vdd} 87.575n {vdd} 87.625n 0
++ 89.45n 0 89.5n {vdd} 90.075n {vdd} 90.125n 0 91.2n 0 91.25n {vdd} 91.825n {vdd} 91.875n 0)
 rclk clk_src clk 100
 
 * sense enable: the CLK-high half of each 1.25 ns phase, through the two line drivers in parallel
@@ -119,7 +119,7 @@ xload qload q vdd 0 sg13g2_inv_1
 
 .control
 * bisection on the split in mV over +-138 mV, 9 halvings after the bracket's two ends
-* (0.54 mV), 22 trials of 4 ns in one 88.2 ns transient from one operating
+* (0.54 mV), 22 trials of 4.25 ns in one 93.7 ns transient from one operating
 * point; the transient pauses after each trial while the next trial's split is set. A figure is
 * printed only if every trial sensed in its cycle, the latch started from the decisive sense's
 * level, the bitlines settled at the trial's split and Q ended at a rail
@@ -150,15 +150,15 @@ repeat 11
     let nv = pv * sign
     alter @vinp[pwl] = pv
     alter @vinn[pwl] = nv
-    let t_dec = 0.2e-9 + trial * 4.0e-9
-    let t_settled = t_dec + 1.5e-9
-    let t_before = t_dec + 1.45e-9
-    let t_after = t_dec + 3.95e-9
-    let t_pause = t_dec + 3.96e-9
+    let t_dec = 0.2e-9 + trial * 4.25e-9
+    let t_settled = t_dec + 1.75e-9
+    let t_before = t_dec + 1.7e-9
+    let t_after = t_dec + 4.2e-9
+    let t_pause = t_dec + 4.21e-9
     delete all
     stop when time > $&t_pause
     if trial eq 0
-      tran 0.1n 88.2n 0 0.1n
+      tran 0.1n 93.7n 0 0.1n
       set run_plot = $curplot
     else
       setplot $run_plot
@@ -258,15 +258,15 @@ repeat 11
     let nv = pv * sign
     alter @vinp[pwl] = pv
     alter @vinn[pwl] = nv
-    let t_dec = 0.2e-9 + trial * 4.0e-9
-    let t_settled = t_dec + 1.5e-9
-    let t_before = t_dec + 1.45e-9
-    let t_after = t_dec + 3.95e-9
-    let t_pause = t_dec + 3.96e-9
+    let t_dec = 0.2e-9 + trial * 4.25e-9
+    let t_settled = t_dec + 1.75e-9
+    let t_before = t_dec + 1.7e-9
+    let t_after = t_dec + 4.2e-9
+    let t_pause = t_dec + 4.21e-9
     delete all
     stop when time > $&t_pause
     if trial eq 0
-      tran 0.1n 88.2n 0 0.1n
+      tran 0.1n 93.7n 0 0.1n
       set run_plot = $curplot
     else
       setplot $run_plot

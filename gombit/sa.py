@@ -28,24 +28,25 @@ SETTLE_MV = 0.05
 MISSING = -1e9
 
 # one trial (ns from its decisive sense's clock edge): the split moves to the trial's value once the
-# decisive sense's SAE has fallen, the trial sense's clock rises 1.5 ns after the decisive one's, the
+# decisive sense's SAE has fallen, the trial sense's clock rises 1.75 ns after the decisive one's, the
 # split moves back once the trial's SAE has fallen, and Q is read 2.45 ns after the trial sense's clock
 # edge, just before the next trial's decisive sense. SAE is high for the CLK-high half of the macro's
-# 1.25 ns phase; the decisive and trial senses stand 0.25 ns further apart than one phase, since the
-# bitlines settle through 1 kohm with a time constant of about 45 ps and a move of up to 276 mV needs
-# some 0.4 ns after SAE has fallen to come within SETTLE_MV. At ss_cold a decision within a millivolt
-# of the threshold ends late in the SAE pulse and Q reaches its rail about 1.7 ns after the clock edge.
+# 1.25 ns phase; the decisive and trial senses stand 0.5 ns further apart than one phase, since a move
+# of up to 276 mV must come within SETTLE_MV before the trial sense: on the thin column (about 18 fF a
+# bitline through 1 kohm) 0.45 ns of settling left three of 30 samples 0.05 to 0.06 mV short at
+# ss_cold, and the cycle now gives 0.7 ns. At ss_cold a decision within a millivolt of the threshold
+# ends late in the SAE pulse and Q reaches its rail about 1.7 ns after the clock edge.
 CLOCK_START_NS = 0.2
 HIGH_NS = 0.575
 EDGE_NS = 0.05
-CYCLE_NS = 1.5
-TRIAL_NS = 4.0
+CYCLE_NS = 1.75
+TRIAL_NS = 4.25
 MOVE_NS = 1.0
 MOVE_EDGE_NS = 0.05
-BACK_NS = 2.55
-BEFORE_NS = 1.45
-AFTER_NS = 3.95
-PAUSE_NS = 3.96
+BACK_NS = 2.8
+BEFORE_NS = 1.7
+AFTER_NS = 4.2
+PAUSE_NS = 4.21
 STEP_NS = 0.1
 
 

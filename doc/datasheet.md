@@ -327,11 +327,28 @@ The drawn column is 3.60 um wide and 45.58 um tall from the output buffer's bott
 row over the cells, 164.1 um2 or 10.3 um2 a bit; signoff reports its bounding box, with the well
 overhang shared with a neighbour, as 187.9 um2. The bitcell is 3.60 by 1.10 um (3.96 um2), drawn under
 the kit's ordinary logic rules; an end row under row 0, its wordline and one node held at VSS, gives
-BL and BLB the same end contacts. Sixteen column frames make an array of about 2,630 um2 (commit
-744f481); the decoder, line drivers and sequencer are placed by the core's assembly, so the macro's
-area is not given here. The figures of this datasheet come from the 5.20 um column.
+BL and BLB the same end contacts.
+
+The core (gombit_core: the 16 columns, the row decoder with its wordline drivers, and the five line
+drivers) is drawn too and passes the kit's DRC and LVS (signoff/core.toml). Measured from its GDS
+(scripts/area.py, `make area`):
+
+<!-- area table: typed out by scripts/area.py from the drawn core's GDS -->
+| block | um | um2 | um2 a bit |
+|---|---|---|---|
+| bit cell | 3.60 x 1.10 | 3.96 |  |
+| column (16 cells and their periphery) | 3.60 x 46.06 | 165.8 |  |
+| row periphery and line drivers |  | 536.4 |  |
+| core | 73.23 x 52.61 | 3852.6 | 15.05 |
+| kit's 64x64 SRAM macro (LEF size) |  |  | 12.33 |
+| latch register file in kit cells (256 dlhq_1, 80 mux4_1, 70% utilization) |  |  | 61.07 |
+<!-- end of area table -->
+
+The sequencer's placed block comes with the whole macro, so the macro's area is not given here.
 
 ![The drawn column, cells at the top, then precharge, write driver, sense amplifier, latch and output buffer](col16_layout.png)
+
+![The drawn core: the array of 16 columns, their periphery below, the row decoder and wordline drivers on the left and the line drivers under them, with a 10 um scale bar](core_layout.png)
 
 ## Cell sizing
 
