@@ -237,3 +237,16 @@ def label(cell, metal, x, y, text):
 def write(layout, path):
     os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
     layout.write(path)
+
+
+def finish(layout, top, cell, path, labels):
+    """Label a block's ports in cell (text layer by metal), write the layout, and print its box and ports."""
+    for metal, x, y, text in labels:
+        label(cell, metal, x, y, text)
+    write(layout, path)
+    box = top.dbbox()
+    name = top.name
+    print(f"{name}: bounding box {box}, {box.width():.3f} x {box.height():.3f} um")
+    for metal, x, y, text in labels:
+        print(f"{name}: port {text}: {metal} at ({x:.3f}, {y:.3f})")
+    print(f"{name}: wrote {path}")

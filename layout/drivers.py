@@ -83,14 +83,7 @@ def main(path):
     labels.append(("Metal2", COL["vdd2"], len(ROWS) * ROW / 2, "VDD"))
     labels.append(("Metal2", COL["vss2"], len(ROWS) * ROW / 2, "VSS"))
 
-    for layer, x, y, text in labels:
-        draw.label(top, layer, x, y, text)
-    draw.write(layout, path)
-    box = top.dbbox()
-    print(f"drivers: bounding box {box}, {box.width():.3f} x {box.height():.3f} um")
-    for layer, x, y, text in labels:
-        print(f"drivers: port {text}: {layer} at ({x:.3f}, {y:.3f})")
-    print(f"drivers: wrote {path}")
+    draw.finish(layout, top, top, path, labels)
 
 
 if __name__ == "__main__":

@@ -419,14 +419,7 @@ def main(path):
     labels.append(("Metal2", X_VDD2, ROWS * ROW / 2, "VDD"))
     labels.append(("Metal2", X_VSS2, ROWS * ROW / 2, "VSS"))
 
-    for layer, x, y, text in labels:
-        draw.label(c, layer, x, y, text)
-    draw.write(layout, path)
-    box = top.dbbox()
-    print(f"rowdec: bounding box {box}, {box.width():.3f} x {box.height():.3f} um")
-    for layer, x, y, text in labels:
-        print(f"rowdec: port {text}: {layer} at ({x:.3f}, {y:.3f})")
-    print(f"rowdec: wrote {path}")
+    draw.finish(layout, top, c, path, labels)
 
 
 if __name__ == "__main__":
