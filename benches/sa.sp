@@ -158,7 +158,7 @@ repeat 11
     delete all
     stop when time > $&t_pause
     if trial eq 0
-      tran 0.1n 93.7n 0 0.1n
+      tran 0.05n 93.7n 0 0.05n
       set run_plot = $curplot
     else
       setplot $run_plot
@@ -266,7 +266,7 @@ repeat 11
     delete all
     stop when time > $&t_pause
     if trial eq 0
-      tran 0.1n 93.7n 0 0.1n
+      tran 0.05n 93.7n 0 0.05n
       set run_plot = $curplot
     else
       setplot $run_plot

@@ -32,10 +32,10 @@ PROBE_UA, PROBE_NS = 2.0, 2.0
 CYCLE_NS = 8.0
 # critical pulse widths (ns) with the bisection's bracket (uA) and steps
 PULSE_WIDTHS = ((0.5, 400.0, 11), (3.0, 200.0, 12), (20.0, 200.0, 10))
-# The sense amplifier bench's offset on the drawn column, mean + 3 sigma over its 30 fixed-seed
-# samples, at each corner (signoff sim of the sa bench's bisection at commit 7bd042f). The model
-# bench does not rerun those 30 samples.
-SENSE_OFFSET_MV = {"tt": 61.57, "ss_cold": 56.93, "ff_hot": 77.57, "sf_cold": 52.49, "fs_hot": 64.98}
+# The sense amplifier bench's offset on the drawn thin column, mean + 3 sigma over its 30 fixed-seed
+# samples, at each corner (signoff sim of the sa bench's bisection with its 0.05 ns largest step, on
+# the column of commit 3361de3). The model bench does not rerun those 30 samples.
+SENSE_OFFSET_MV = {"tt": 45.73, "ss_cold": 42.86, "ff_hot": 57.06, "sf_cold": 39.51, "fs_hot": 47.59}
 NGSPICE_ERROR = dnm.NGSPICE_ERROR
 PWL_WARNING = re.compile(r"non-increasing PWL", re.I)
 PARAMETER_LINE = re.compile(r"^gombit_model parameter (\w+): (\S+)$", re.M)

@@ -47,7 +47,9 @@ BACK_NS = 2.8
 BEFORE_NS = 1.7
 AFTER_NS = 4.2
 PAUSE_NS = 4.21
-STEP_NS = 0.1
+# the transient's largest step: at 0.1 ns one mismatch sample at ff_hot stopped on a timestep too
+# small in a near-threshold decision (doc/failures.md)
+STEP_NS = 0.05
 
 
 def column():

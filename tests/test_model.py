@@ -207,8 +207,8 @@ def test_pwl_warning_is_an_error():
 
 
 def test_sense_offset_per_corner():
-    assert model.sense_offset_mv("ss_cold") == pytest.approx(56.93)
-    assert model.sense_offset_mv("ff_hot") == pytest.approx(77.57)
+    assert model.sense_offset_mv("ss_cold") == pytest.approx(42.86)
+    assert model.sense_offset_mv("ff_hot") == pytest.approx(57.06)
     with pytest.raises(model.ModelError):
         model.sense_offset_mv("nokit_corner")
 

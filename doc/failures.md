@@ -132,3 +132,4 @@ wordline driver rise to half 158 and 154; CLK to the wordline's half rise 1327 a
 | On the drawn core's flat extraction the gate-level decks of signoff/gombit.toml slowed about tenfold: the access bench at tt ran out of its 30 minutes (398 s on the schematic core with the extracted column in the CI run of b6572b2) and the core bench ran out of 15 minutes in its operating point. A development copy of the access deck cut to 2 ns took 18,305 Newton iterations over 617 time points under KLU (the same deck of commit b6572b2: 235 over 83) | not the thin column: the same deck with the schematic core and the thin column's extraction ran at the old speed (63 ns in 4.5 minutes). With KLU, the flat netlist of about 2,600 devices and 8,500 capacitors in Magic's line order needed about 25 iterations a time point, and the same netlist with its lines sorted by column failed its transient operating point outright (timestep too small at a data pin): KLU's dependence on line order, as in design review DR-31 | the routed sequencer's decks (access, energy, standby and the model's whole read) set Sparse 1.3 after signoff's options, at the same tolerances: the cut access deck then ran its transient at about 7 ns a minute against KLU's 1 to 2, and `signoff sim` of the access bench took 546 s at tt and 515 s at ss_cold with the core's extraction (commit cc7937c; 3.232 and 3.683 ns, every access row met). The co-simulated decks keep KLU, under which the function bench at tt took 13 min 41 s on the extracted core (825 s before), and the model's periphery run, whose column loads are schematic, keeps KLU too |
 | In signoff/core.toml (kind analog, which extracts the kit's cells too) the core bench with the routed sequencer stopped in its transient operating point, "timestep too small" at an inner node of a kit cell (xctrl.xn07.net2), and the old access deck with the kit cells extracted took 5,900 iterations in its operating point against 203 | the extracted kit cells in the routed netlist under the transient operating point | the core bench takes the synthesized sequencer without wires and ngspice's own operating point, as the column bench of signoff/col16.toml does: 120 s a corner, split 684.6 mV at ss_cold |
 | The sense offset bench at ss_cold on the thin column gave no figure for three of its 30 samples: before a trial sense the split stood 0.052 mV from the trial's value, where the bisection asks 0.05 (`signoff sim` of the sa bench at ss_cold, commit cc7937c) | a move of up to 276 mV through the bench's 1 kohm sources into the thin column's larger bitlines (about 18 against 15 fF) had 0.45 ns to settle before the trial's clock | the trial sense comes 1.75 ns after the decisive one instead of 1.5, which gives the move 0.7 ns; the check's 0.05 mV stays |
+| With the longer trial, one of the 30 offset samples at ff_hot (sample 15) stopped on "timestep too small" (1.25e-22 s at 91.7 ns, node vdd) in the last trial, a decision 0.5 mV from its threshold (`signoff sim` of the sa bench at ff_hot, commit 3361de3) | the transient's largest step of 0.1 ns let the integrator run into the near-metastable decision with a step it could not shrink out of | the largest step is 0.05 ns: the same sample then gave 17.80 mV in 21 s against 20 s (a development rerun of its deck) |
