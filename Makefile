@@ -144,6 +144,7 @@ MODEL_FIGURES := t_read_ns t_read_tran_ns access_err_pct t_pw_q_ns t_pw_q_tran_n
 readme:
 	python3 scripts/results_table.py signoff/gombit.toml $(SIGNOFF_RUNS)/gombit/spec/values.csv --readme README.md
 	python3 scripts/results_table.py signoff/col16.toml $(SIGNOFF_RUNS)/col16/spec/values.csv --readme README.md
+	python3 scripts/results_table.py signoff/core.toml $(SIGNOFF_RUNS)/core/spec/values.csv --readme README.md
 	python3 scripts/bench_figures.py $(SIGNOFF_RUNS)/gombit/spec energy e_access_pj e_seq_pj e_clock_tree_pj e_clock_pins_pj e_clock_wire_pj e_array_pj --readme README.md
 	python3 scripts/bench_figures.py $(SIGNOFF_RUNS)/gombit/spec standby i_standby_ua --readme README.md
 	python3 scripts/bench_figures.py $(SIGNOFF_RUNS)/gombit/spec access t_clk_wlen_ns t_clk_wl_ns t_clk_sae_ns t_clk_wl_fall_ns split_wlw2_mv split_wlw1_mv --readme README.md
@@ -152,6 +153,7 @@ readme:
 	python3 scripts/bench_figures.py $(SIGNOFF_RUNS)/gombit/spec func func_inverse access droop energy standby clockstop model --seconds --readme README.md
 	python3 scripts/results_table.py signoff/gombit.toml $(SIGNOFF_RUNS)/gombit/spec/values.csv --readme doc/datasheet.md
 	python3 scripts/results_table.py signoff/col16.toml $(SIGNOFF_RUNS)/col16/spec/values.csv --readme doc/datasheet.md
+	python3 scripts/results_table.py signoff/core.toml $(SIGNOFF_RUNS)/core/spec/values.csv --readme doc/datasheet.md
 	python3 scripts/bench_figures.py $(SIGNOFF_RUNS)/gombit/spec access t_clk_wlen_ns t_clk_wl_ns t_clk_sae_ns t_clk_wl_fall_ns split_wlw2_mv split_wlw1_mv --readme doc/datasheet.md
 	python3 scripts/bench_figures.py $(SIGNOFF_RUNS)/gombit/spec model $(MODEL_FIGURES) --readme doc/datasheet.md
 	python3 scripts/bench_figures.py $(SIGNOFF_RUNS)/gombit/spec energy e_access_pj e_seq_pj e_clock_tree_pj e_clock_pins_pj e_clock_wire_pj e_array_pj --readme doc/datasheet.md

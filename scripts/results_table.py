@@ -47,19 +47,27 @@ def read_config(config):
     return rows, corners, {bench["name"]: drawn_cells(bench, drawn) for bench in benches}
 
 
+def instantiated(text, names):
+    """The names among `names` that an instance line of a SPICE text places."""
+    return {name for name in names if re.search(rf"(?im)^x\S*\s.*\s{re.escape(name)}\s*$", text)}
+
+
 def drawn_cells(bench, drawn):
-    """Drawn cells that a bench simulates: named in its cell list, or in its deck or a file the deck
-    includes, one level down."""
+    """Drawn cells that a bench simulates: named in its cell list, or placed by its deck, or, where
+    the deck places none, by a file the deck includes, one level down; a drawn cell that the deck
+    places hides the drawn cells inside it, as signoff simulates its extraction whole."""
     cells = bench.get("cell", [])
     found = {name for name in ([cells] if isinstance(cells, str) else cells) if name in drawn}
     deck = Path(bench.get("deck", ""))
     if bench.get("deck") and deck.is_file():
-        texts = [deck.read_text()]
-        for match in re.finditer(r"^\.include\s+(\S+)", texts[0], re.M | re.I):
-            included = Path(match.group(1))
-            if included.is_file():
-                texts.append(included.read_text())
-        found |= {name for name in drawn for text in texts if re.search(rf"\b{re.escape(name)}\b", text)}
+        text = deck.read_text()
+        placed = instantiated(text, drawn)
+        if not placed:
+            for match in re.finditer(r"^\.include\s+(\S+)", text, re.M | re.I):
+                included = Path(match.group(1))
+                if included.is_file():
+                    placed |= instantiated(included.read_text(), drawn)
+        found |= placed
     return found
 
 

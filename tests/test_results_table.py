@@ -148,6 +148,10 @@ def test_drawn_cells(tmp_path, monkeypatch):
     assert results_table.drawn_cells({"deck": "cell.sp"}, drawn) == set()
     assert results_table.drawn_cells({"command": "x", "cell": ["col16", "wldrv"]}, drawn) == {"col16"}
     assert results_table.drawn_cells({"command": "x", "cell": "wldrv"}, drawn) == set()
+    # a deck that places a drawn core is on the core's extraction, not on the column's it includes
+    (tmp_path / "drawn.sp").write_text("title\n.include core.spice\nxcore a core\n.end\n")
+    assert results_table.drawn_cells({"deck": "drawn.sp"}, {"col16", "core"}) == {"core"}
+    assert results_table.drawn_cells({"deck": "macro.sp"}, {"col16", "core"}) == {"core"}
     assert results_table.source({"figure": "func.bit_errors"}, {"schematic"}, {"col16"}) == \
         "extracted col16, rest schematic"
     assert results_table.source({"figure": "snm.read_snm_mv"}, {"schematic"}, set()) == "schematic"

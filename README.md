@@ -208,6 +208,11 @@ The macro (signoff/gombit.toml):
 | flow_hold_fast | ≥ 0 ns | 0.0699 |  |  |  |  | met | routed sequencer |
 <!-- end of results table -->
 
+The core (signoff/core.toml):
+
+<!-- results of signoff/core.toml: typed out by scripts/results_table.py -->
+<!-- end of results table -->
+
 The column (signoff/col16.toml):
 
 <!-- results of signoff/col16.toml: typed out by scripts/results_table.py -->

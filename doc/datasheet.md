@@ -185,6 +185,12 @@ the extracted netlist.
 | column_read | ≤ 0 errors | 0 | 0 | 0 | 0 | 0 | met | layout |
 <!-- end of results table -->
 
+The drawn core on its own (signoff/core.toml): the bitline split at the far columns' sense
+amplifiers in a one-phase read through the core's ports, and the same read's output word.
+
+<!-- results of signoff/core.toml: typed out by scripts/results_table.py -->
+<!-- end of results table -->
+
 ![Read access and critical pulse at each corner](read_access_corners.png)
 
 ## The timed model
