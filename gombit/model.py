@@ -22,11 +22,13 @@ SEQUENCER_NETLIST = "build/flow/gombit_ctrl.spice"
 PHASE = decks.PHASE
 FAR_ROW = 15
 # SAE fires this long after the wordline's 50% rise in the column block's reads, one read of each
-# polarity at each delay. The first four span the sense amplifier's range at every corner and give
-# its delay table; with the fifth they give the split table, whose last point lies past the
-# two-phase read's sense at every corner.
+# polarity at each delay. The sense delays span the sense amplifier's range at every corner and give
+# its delay table; the split delays give the split table, with a point at 0.5 ns, since on the drawn
+# core the one-phase read senses 0.45 to 0.5 ns after the wordline at sf_cold and ss_cold, where a
+# line from 0.3 to 0.8 ns fell 16% short of the saturating split (doc/failures.md). Past 0.8 ns, where
+# the two-phase read senses, the split is within 2% of its end value and the model holds it there.
 SENSE_DELAYS_NS = (0.08, 0.15, 0.3, 0.8)
-SPLIT_DELAYS_NS = SENSE_DELAYS_NS + (2.0,)
+SPLIT_DELAYS_NS = (0.08, 0.15, 0.3, 0.5, 0.8)
 SLOPE_FROM_V, SLOPE_TO_V = 0.05, 0.25
 PROBE_UA, PROBE_NS = 2.0, 2.0
 CYCLE_NS = 8.0
@@ -270,22 +272,35 @@ def spice_number(word):
     return float(match[1]) * scale.get(match[2] or "", 1.0)
 
 
-def periphery_run(simulator, vdd):
-    """Sequencer, line drivers and decoder into 16 column loads: a read of the far row, then a write."""
+def periphery_plan():
+    start = [0xAAAA] * decks.WORDS
+    start[FAR_ROW] = 0x5555
+    return decks.Plan("model_periphery", "model block: sequencer, line drivers and decoder", "gate",
+                      [decks.Access("r", FAR_ROW), decks.Access("w", FAR_ROW, 0x5555)], start, tstep="0.2n")
+
+
+def periphery_deck(simulator, vdd, plan):
+    """The periphery run's circuit: the drawn core's extraction where the run's netlist holds it, its
+    decoder, line drivers and wires as every macro bench has them and its cells started as the plan
+    has them; else the schematic core with 16 column loads."""
+    if re.search(r"(?im)^\s*\.subckt\s+gombit_core\s", simulator.netlist_text):
+        lines = macro_deck(simulator, plan)
+        return lines[:next(i for i, line in enumerate(lines) if line.startswith(".save"))]
     load, _ = column_load(simulator.netlist_text, vdd)
     core = (ROOT / "netlist" / "gombit_core.spice").read_text()
     core = re.sub(r"(?im)^(\.subckt\s+)gombit_core\b", r"\1gombit_core_loads", core)
     core = re.sub(r"(?im)^(xcol\d+\s.*\s)col16\s*$", r"\1column_load", core)
     (simulator.folder / "core_loads.spice").write_text(load + "\n" + core)
-
-    start = [0xAAAA] * decks.WORDS
-    start[FAR_ROW] = 0x5555
-    plan = decks.Plan("model_periphery", "model block: sequencer, line drivers and decoder", "gate",
-                      [decks.Access("r", FAR_ROW), decks.Access("w", FAR_ROW, 0x5555)], start, tstep="0.2n")
     lines = macro_deck(simulator, plan, core_include=str(simulator.folder / "core_loads.spice"), core_name="gombit_core_loads")
     lines = lines[:next(i for i, line in enumerate(lines) if line.startswith("* starting contents"))]
     # the column loads are schematic: KLU, as the configuration sets it, runs them
-    lines = [line for line in lines if line != decks.SOLVER]
+    return [line for line in lines if line != decks.SOLVER]
+
+
+def periphery_run(simulator, vdd):
+    """Sequencer, line drivers and decoder into the columns: a read of the far row, then a write."""
+    plan = periphery_plan()
+    lines = periphery_deck(simulator, vdd, plan)
     read, write = plan.p0(1), plan.p0(2)
     lead = decks.ns(0.4e-9)
     lines += ["* far wordline, SAE, precharge and WE lines",

@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+from benches import make_decks as decks
 from gombit import model
 
 CASES = Path(__file__).parent / "cases" / "model"
@@ -266,6 +267,18 @@ def test_read_deck_takes_the_drawn_core_from_the_netlist(tmp_path):
     # the periphery run keeps its core of column loads
     loads = model.macro_deck(simulator, model.read_plan(), core_include="loads.spice", core_name="gombit_core_loads")
     assert '.include "loads.spice"' in loads or any(line.endswith('loads.spice"') for line in loads)
+
+
+def test_periphery_deck_takes_the_drawn_core_with_its_cells_started(tmp_path):
+    (tmp_path / "header.spice").write_text("* tt\n")
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(".subckt col16 BL BLB VDD VSS\n.ends\n.subckt gombit_core PCH_B WLEN\n.ends\n")
+    simulator = model.Simulator(tmp_path, tmp_path / "header.spice", netlist)
+    lines = model.periphery_deck(simulator, 1.2, model.periphery_plan())
+    assert not any("core_loads" in line or "gombit_core.spice" in line for line in lines)
+    assert any(line.startswith("xcore ") and line.endswith(" gombit_core") for line in lines)
+    assert any(line.startswith(".ic v(xcore.xcol15_xcell15_q)") for line in lines)
+    assert decks.SOLVER in lines and not any(line.startswith(".save") for line in lines)
 
 
 def test_read_deck_splits_by_polarity():

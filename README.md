@@ -95,11 +95,8 @@ On the thin column (commit 744f481) the kit's DRC and LVS pass (`signoff run sig
 extracted wiring to all nets, against 9.16 and 9.13 fF on the 5.20 um column (commit 5d4b51e, the same
 sum over its extraction): the thin pitch puts the VSS and VDD lines 0.38 and 0.40 um from each
 bitline. With their junctions and the gates on them, the bitlines measure 18.2 and 18.1 fF against
-14.9 and 14.9 fF (a development AC deck at tt, 1.2 V, on both extractions). The access bench at tt
-on the thin column (`signoff sim signoff/gombit.toml access --corner tt`, commit cd3e01b) read in
-3.253 ns, 2.000 ns with the one-phase wordline, with a 20.9 mV wordline excursion, where the 5.20 um
-column gave 3.243 ns, 1.993 ns and 9.7 mV in the CI run below. The other rows of the Results below
-come from the 5.20 um column and have not been run on the thin one.
+14.9 and 14.9 fF (a development AC deck at tt, 1.2 V, on both extractions). The Results below come
+from the drawn core, whose 16 columns are this thin column.
 
 ![The drawn column, cells at the top, then precharge, write driver, sense amplifier, latch and output buffer](doc/col16_layout.png)
 
@@ -223,7 +220,7 @@ The column (signoff/col16.toml):
 <!-- end of results table -->
 
 Energy per access at tt, in pJ (energy bench: a read to start, then eight accesses alternating read
-and write with every Q turning over, the flow's routed sequencer, extracted column). e_access_pj is
+and write with every Q turning over, the flow's routed sequencer, extracted core). e_access_pj is
 the whole: VDD, and the charge the sequencer's CLK pins and the routed clock wiring draw from the
 clock driver. e_seq_pj is the sequencer's cells, e_clock_tree_pj the clock tree's cells (none: the
 flow leaves CLK unbuffered, so the figure is only the solver's residue), e_clock_pins_pj the CLK
@@ -285,7 +282,7 @@ the column's extraction, with the line drivers and the load inverter as schemati
 is found by a bisection on the split in one transient: 11 trials each way, the two ends of a
 -138 to +138 mV bracket and then nine halvings (0.54 mV), each trial a decisive sense that leaves
 the latch in the state a rising (Q = 0) or falling (Q = 1) split meets, then the trial sense
-1.5 ns later. A run whose bracket does not hold, or whose bitlines or Q do not settle, prints no
+1.75 ns later. A run whose bracket does not hold, or whose bitlines or Q do not settle, prints no
 figure. sense_offset is the worse threshold, mean + 3 sigma over 30 fixed-seed samples;
 sense_systematic is the middle of the two thresholds without mismatch. gombit/sa.py types out the
 deck, and tests/test_sa.py runs its bisection on a behavioural comparator of known thresholds.

@@ -133,3 +133,4 @@ wordline driver rise to half 158 and 154; CLK to the wordline's half rise 1327 a
 | In signoff/core.toml (kind analog, which extracts the kit's cells too) the core bench with the routed sequencer stopped in its transient operating point, "timestep too small" at an inner node of a kit cell (xctrl.xn07.net2), and the old access deck with the kit cells extracted took 5,900 iterations in its operating point against 203 | the extracted kit cells in the routed netlist under the transient operating point | the core bench takes the synthesized sequencer without wires and ngspice's own operating point, as the column bench of signoff/col16.toml does: 120 s a corner, split 684.6 mV at ss_cold |
 | The sense offset bench at ss_cold on the thin column gave no figure for three of its 30 samples: before a trial sense the split stood 0.052 mV from the trial's value, where the bisection asks 0.05 (`signoff sim` of the sa bench at ss_cold, commit cc7937c) | a move of up to 276 mV through the bench's 1 kohm sources into the thin column's larger bitlines (about 18 against 15 fF) had 0.45 ns to settle before the trial's clock | the trial sense comes 1.75 ns after the decisive one instead of 1.5, which gives the move 0.7 ns; the check's 0.05 mV stays |
 | With the longer trial, one of the 30 offset samples at ff_hot (sample 15) stopped on "timestep too small" (1.25e-22 s at 91.7 ns, node vdd) in the last trial, a decision 0.5 mV from its threshold (`signoff sim` of the sa bench at ff_hot, commit 3361de3) | the transient's largest step of 0.1 ns let the integrator run into the near-metastable decision with a step it could not shrink out of | the largest step is 0.05 ns: the same sample then gave 17.80 mV in 21 s against 20 s (a development rerun of its deck) |
+| The CI run of commit 4fbfcf9 missed model_split_1ph at ss_cold: the model's one-phase split at SAE was 27.73% over the transistor read's (577.0 against 451.7 mV; limit 15%) | the model took its wordline and SAE times from a periphery run on the schematic decoder and line drivers with 16 column loads, while the transistor read ran on the drawn core's extraction, whose wordline rose 40 ps later and whose SAE fired 30 ps sooner at ss_cold (1.329 against 1.289 ns from the P0 edge; 0.355 against 0.385 ns from the P1 edge), 70 ps less time for the one-phase split. With the periphery run on the drawn core, sf_cold then came to 15.62% (793.6 against 940.5 mV): the one-phase read senses 0.50 ns after its wordline there, between the split table's points at 0.3 and 0.8 ns, and the line between them falls short of the saturating split | the periphery run simulates the drawn core's extraction where the run's netlist holds it, and the split table takes its points at 0.08, 0.15, 0.3, 0.5 and 0.8 ns (2.0 ns before, past the two-phase read's sense, where the split is within 2% of its 0.8 ns value): model_split_1ph 0.44 / 6.27 / 0.09 / 1.25 / 0.96% at tt / ss_cold / ff_hot / sf_cold / fs_hot, every model row met (`signoff sim` of the model bench, commit 4fbfcf9 with this change) |
