@@ -145,22 +145,25 @@ bits would be four times the core.
 
 ## Results
 
-All figures below come from one run of `.ci/run` on a clean clone of commit b6572b2 (the commits
-after it type out these tables, the datasheet's tables and plots, give the energy row's attempts
-their record files, and change no circuit, bench or limit): `signoff run` on signoff/gombit.toml
-and signoff/col16.toml, which ran every bench at every corner the specification names. The tables
-are typed out of signoff's spec/values.csv by scripts/results_table.py. "verdict" is met or unmet
-over every corner that ran, and "from" says what the row ran on: "extracted col16, rest schematic"
-is the drawn column's extraction in every column the bench simulates, with the decoder, line
-drivers, sequencer and cell benches' leaves as schematics (the sequencer is the flow's routed
-netlist in the access, energy, standby and model benches, and co-simulated RTL in the others).
-read_snm and write_margin run on the schematic cell, as the specification asks. read_snm and
-sense_offset give the judged side of mean and 3 sigma over 30 fixed-seed mismatch samples.
+All figures below come from one run of `.ci/run` on a clean clone of commit faccbe3 (the commit
+after it types out these tables and changes no circuit, bench or limit): `signoff run` on
+signoff/gombit.toml, signoff/core.toml and signoff/col16.toml, which ran every bench at every corner
+the specification names. The tables are typed out of signoff's spec/values.csv by
+scripts/results_table.py. "verdict" is met or unmet over every corner that ran, and "from" says what
+the row ran on: "extracted gombit_core, rest schematic" is the drawn core's extraction (its 16
+columns, row decoder, line drivers and the wires between them) with the sequencer as the flow's
+routed netlist in kit cells (access, energy, standby, the model's whole read) or co-simulated RTL
+(function, droop, clock stop), and the kit's buffers on the pins; "extracted col16, rest schematic"
+is the drawn column's extraction in the benches that place one column (sa, dnm, the model's blocks),
+with their leaves as schematics. read_snm and write_margin run on the schematic cell, as the
+specification asks. read_snm and sense_offset give the judged side of mean and 3 sigma over 30
+fixed-seed mismatch samples. Rows that moved by more than 5% from the CI run of commit b6572b2, on
+the 5.20 um column with a schematic decoder, are explained in doc/failures.md.
 
-In that run signoff/col16.toml ended SIGNOFF PASS and signoff/gombit.toml SIGNOFF OPEN: every row
-was met but the project's energy margin (energy_margin, 2.851 against 2.55 pJ, unmet and listed in
-signoff/pending), which signoff also marked as an error, since its out_of_reach entries then named
-the attempts in words rather than their record files (doc/energy_attempts/, since that run).
+In that run signoff/col16.toml and signoff/core.toml ended SIGNOFF PASS and signoff/gombit.toml
+SIGNOFF OPEN: every row was met but the project's energy margin (energy_margin, 2.980 against
+2.55 pJ), which is out of reach after its recorded attempts and listed in signoff/pending; the
+specification's 3 pJ row holds at 2.980 pJ.
 
 The macro (signoff/gombit.toml):
 
@@ -238,9 +241,11 @@ drivers):
 | energy.e_array_pj | 1.247 |
 <!-- end of figures -->
 
-The 3 pJ row holds. The project's 2.55 pJ margin is unmet (2.851 pJ) after the five attempts recorded
-in doc/failures.md and doc/energy_attempts/; the row carries them as out of reach and stays on
-signoff/pending. Standby current at ff_hot, 1.32 V, 85 C, clock stopped after an idle frame, with
+The 3 pJ row holds, at 2.980 pJ against 2.851 pJ on the 5.20 um column: the thin column's bitlines
+carry about 20% more capacitance (18.2 against 14.9 fF with their junctions), and the decoder's
+wider gates and the WLEN driver, now in the decoder's path, add about 14 fJ (Design failures). The
+project's 2.55 pJ margin is unmet after the five attempts recorded in doc/failures.md and
+doc/energy_attempts/; the row carries them as out of reach and stays on signoff/pending. Standby current at ff_hot, 1.32 V, 85 C, clock stopped after an idle frame, with
 every cell, latch and bitline at a rail, in uA:
 
 <!-- figures of standby: typed out by scripts/bench_figures.py -->

@@ -134,3 +134,21 @@ wordline driver rise to half 158 and 154; CLK to the wordline's half rise 1327 a
 | The sense offset bench at ss_cold on the thin column gave no figure for three of its 30 samples: before a trial sense the split stood 0.052 mV from the trial's value, where the bisection asks 0.05 (`signoff sim` of the sa bench at ss_cold, commit cc7937c) | a move of up to 276 mV through the bench's 1 kohm sources into the thin column's larger bitlines (about 18 against 15 fF) had 0.45 ns to settle before the trial's clock | the trial sense comes 1.75 ns after the decisive one instead of 1.5, which gives the move 0.7 ns; the check's 0.05 mV stays |
 | With the longer trial, one of the 30 offset samples at ff_hot (sample 15) stopped on "timestep too small" (1.25e-22 s at 91.7 ns, node vdd) in the last trial, a decision 0.5 mV from its threshold (`signoff sim` of the sa bench at ff_hot, commit 3361de3) | the transient's largest step of 0.1 ns let the integrator run into the near-metastable decision with a step it could not shrink out of | the largest step is 0.05 ns: the same sample then gave 17.80 mV in 21 s against 20 s (a development rerun of its deck) |
 | The CI run of commit 4fbfcf9 missed model_split_1ph at ss_cold: the model's one-phase split at SAE was 27.73% over the transistor read's (577.0 against 451.7 mV; limit 15%) | the model took its wordline and SAE times from a periphery run on the schematic decoder and line drivers with 16 column loads, while the transistor read ran on the drawn core's extraction, whose wordline rose 40 ps later and whose SAE fired 30 ps sooner at ss_cold (1.329 against 1.289 ns from the P0 edge; 0.355 against 0.385 ns from the P1 edge), 70 ps less time for the one-phase split. With the periphery run on the drawn core, sf_cold then came to 15.62% (793.6 against 940.5 mV): the one-phase read senses 0.50 ns after its wordline there, between the split table's points at 0.3 and 0.8 ns, and the line between them falls short of the saturating split | the periphery run simulates the drawn core's extraction where the run's netlist holds it, and the split table takes its points at 0.08, 0.15, 0.3, 0.5 and 0.8 ns (2.0 ns before, past the two-phase read's sense, where the split is within 2% of its 0.8 ns value): model_split_1ph 0.44 / 6.27 / 0.09 / 1.25 / 0.96% at tt / ss_cold / ff_hot / sf_cold / fs_hot, every model row met (`signoff sim` of the model bench, commit 4fbfcf9 with this change) |
+
+## Rows that moved by more than 5% on the drawn core
+
+Figures of the CI runs of commit b6572b2 (5.20 um column, schematic decoder and line drivers, the
+decoder fed from the WLEN pin) and of the drawn core (the CI runs of commits 4fbfcf9 and faccbe3,
+which differ only in the model's rows), worst corner or the corner named. None is a failure: each
+row holds, and this says why it moved.
+
+| row | before | drawn core | why |
+|---|---|---|---|
+| column_split, ss_cold / sf_cold / fs_hot | 532.9 / 979.8 / 1022 mV | 460.4 / 918.7 / 968.7 mV | the thin column's bitlines carry about 20% more capacitance (18.2 against 14.9 fF with junctions and gates), so the same cell current splits them less by SAE |
+| sense_offset, mean + 3 sigma | 61.6 to 77.6 mV | 39.5 to 57.1 mV | the thin sense amplifier's systematic trip is 0.27 to 0.80 mV against 0.81 to 2.97 mV, and its input pair is drawn as four 0.75 um fingers a side with dummies |
+| sense_systematic | 0.81 to 2.97 mV | 0.27 to 0.80 mV | as above: the crossover's balance on the thin pitch (doc/periphery_budget.md) |
+| access_wl_glitch | 8.1 to 38.6 mV (38.6 at ss_cold) | 12.7 to 22.7 mV (13.0 at ss_cold) | at ss_cold the wider decoder gates end the wordline's fall sooner; elsewhere the extracted decoder's wordlines and the thin array couple more into a row outside its window (all under 23 mV against 100) |
+| access_we_glitch | 13.5 to 18.6 mV | 15.5 to 23.6 mV | the WE line now runs on the extracted core's wiring, across the thin columns |
+| standby at ff_hot | 1.405 uA | 1.480 uA (+5.3%) | the decoder's wider gates (wordline drivers 2.4/2.6 um against 1.5/2.5 um, 16 of them) and the drawn row periphery leak more |
+| latchup_distance | 3.19 um | 9.955 um | ties sit in tie rows at the array's edges instead of in every cell (design review DR-35); LU.b allows 20 um |
+| model_pw_q, model_pw_q_1ph, model_split_1ph | under 1% (split 13.5% at sf_cold) | see the README | the model's blocks now take the drawn core's periphery and the split table's 0.5 ns point (the row above the table) |
