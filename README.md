@@ -473,9 +473,9 @@ other targets:
 
 | target | what it does |
 |---|---|
-| `make all` | netlists, sequencer views, the routed sequencer, the column's GDS, and a check that the committed decks match their writers (benches/make_decks.py, gombit/sa.py) |
+| `make all` | netlists, sequencer views, the routed sequencer, the GDS of the column, the row periphery, the line drivers and the core, the core's LVS schematic, and a check that the committed decks match their writers (benches/make_decks.py, gombit/sa.py) |
 | `make decks` | types out the macro decks and the sense threshold deck into benches/ again after a change to a writer |
-| `make rules` | the project's own LU.b and wide-metal measurement on the drawn column (the rules bench of signoff/gombit.toml runs it) |
+| `make rules` | the project's own LU.b and wide-metal measurement on the drawn core (the rules bench of signoff/gombit.toml runs it) |
 | `make signoff` | `signoff run` on every configuration, as CI does |
 | `make crossings` | each block's shortest bench at the crossings outside the five corners (outside CI); see doc/crossings.md |
 | `make flow` | the sequencer through the stock OpenROAD flow into build/flow, and its routed netlist as kit-cell SPICE |
@@ -485,7 +485,8 @@ other targets:
 | `make sizing` | the cell sizing sweep of read SNM, critical pulse, write margin and read current (outside CI, about 11 minutes on two cores); see doc/sizing.md |
 | `make plots SIGNOFF_RUNS=...` | the datasheet's plots, from their own runs and from a signoff run's output (outside CI) |
 | `make readme SIGNOFF_RUNS=...` | the README's and the datasheet's tables, from a signoff run's output |
-| `make doc/col16_layout.png` | the layout plot above |
+| `make doc/col16_layout.png`, `make doc/core_layout.png` | the layout plots above |
+| `make area` | the area table of the README and the datasheet, measured from the core's GDS by scripts/area.py |
 
 `.ci/run` does all of this on a fresh clone: it builds, runs `make test`, runs `signoff run` on the
 configurations in signoff/ side by side, types out each results table, and prints signoff/pending,
@@ -500,10 +501,10 @@ its wall time and its CPU time.
 | rtl/ | the sequencer gombit_ctrl |
 | model/ | the timed model gombit_model, its read bench, logic bench, reset test, record bench, the record's runner and the logic bench's parameters (typical.params, from a model bench run at tt) |
 | flow/ | the OpenROAD flow's configuration, SDC and scripts, and flow/run.sh that runs it and prints its figures |
-| layout/ | the column's KLayout script (col16.py with its block modules) and the rule script (rules.py) |
-| scripts/ | sequencer synthesis and its SPICE writer, the flow's figures, the sense clock gate's timing check, the seeded netlist shuffle, the results and figure tables, the crossings, the sizing sweep and the datasheet plots |
-| benches/ | the decks; make_decks.py types out the macro decks beside it (func, func_inverse, access, droop, energy, standby, clockstop), and gombit/sa.py the sense threshold deck sa.sp |
+| layout/ | the KLayout scripts: the frame the blocks share (frame.py), the column (col16.py with its block modules), the row periphery (rowdec.py), the line drivers (drivers.py), the core that places them (core.py), and the rule script (rules.py) |
+| scripts/ | sequencer synthesis and its SPICE writer, the flow's figures, the sense clock gate's timing check, the seeded netlist shuffle, the results and figure tables, the crossings, the sizing sweep, the datasheet plots and the area table |
+| benches/ | the decks; make_decks.py types out the macro decks beside it (func, func_inverse, access, droop, energy, standby, clockstop, core), and gombit/sa.py the sense threshold deck sa.sp |
 | gombit/ | SNM extraction, critical-pulse bisection, the sense threshold bisection's deck writer, and the model bench that measures the model's parameters and checks it against a transistor read |
 | tests/ | pytest tests; tests/cases holds the project's own inputs, tests/faults the planted faults |
-| signoff/ | the two configurations, the locked limits copy and the pending list |
-| doc/ | the datasheet and its plots, design review table, design failures, crossings record, sizing sweep, model record and the sense clock gate's timing record |
+| signoff/ | the three configurations (gombit, core, col16), the locked limits copy and the pending list |
+| doc/ | the datasheet and its plots, the layout plots and their scripts, design review table, design failures, the column periphery's budget, crossings record, sizing sweep, model record and the sense clock gate's timing record |
