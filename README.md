@@ -8,9 +8,11 @@ cell is sized against read static noise margin, against the critical amplitude o
 pulse that drains its high node (the dynamic noise margin of "Static and Dynamic Stability Criteria
 of 6T SRAM Bit Cell", sections II and III), and against a supply droop.
 
-Every block exists as transistors, and the bit column is drawn: a KLayout script draws its 16
-cells, precharge, write driver, sense amplifier, latch and output buffer, the kit's DRC and LVS pass
-on it, and its extraction takes the schematic's place in all 16 columns of every macro bench. A
+Every block exists as transistors, and the core is drawn: KLayout scripts draw a 3.96 um2 bitcell,
+the bit column at its pitch (16 cells, precharge, write driver, sense amplifier, latch and output
+buffer), the row decoder with its wordline drivers and the line drivers, and place them as
+gombit_core; the kit's DRC and LVS pass on the column and on the core, and the core's extraction
+takes the schematic's place in every macro bench. A
 real-number, timed SystemVerilog model of the macro takes its parameters from block runs at each
 corner and is checked against a transistor read; the sequencer has its own Icarus bench around the
 model and a reset test, and goes through the kit's stock OpenROAD flow, whose routed netlist the
