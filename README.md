@@ -148,7 +148,7 @@ bits would be four times the core.
 ## Results
 
 All figures below come from one run of `.ci/run` on a clean clone of commit faccbe3 (the commits
-after it change only the README, the datasheet and their tables): `signoff run` on
+after it change only documents and their tables): `signoff run` on
 signoff/gombit.toml, signoff/core.toml and signoff/col16.toml, which ran every bench at every corner
 the specification names. The tables are typed out of signoff's spec/values.csv by
 scripts/results_table.py. "verdict" is met or unmet over every corner that ran, and "from" says what
