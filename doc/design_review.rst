@@ -348,7 +348,8 @@ its status is the state of the project in this commit.
      - the droop and clock-stop benches judge the cell nodes; the macro decks' node checks are
        loops; the core's own row is a two-frame read
      - the README's CI wall and CPU time
-     - open: the README gives the time of the CI run; it is over the plan's 35 minutes
+     - open: the CI run of commit faccbe3 took 50 min 18 s and 19,363 CPU-seconds, over the plan's 35
+       minutes and 14,900 CPU-seconds (the README's bench run times)
    * - DR-40
      - The periphery does not fit the thin pitch as drawn, and the area budget rests on it
      - medium

@@ -172,33 +172,33 @@ The macro (signoff/gombit.toml):
 <!-- results of signoff/gombit.toml: typed out by scripts/results_table.py -->
 | row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | verdict | from |
 |---|---|---|---|---|---|---|---|---|
-| func_decode | ≤ 0 rows | 0 | 0 | 0 | 0 | 0 | met | extracted col16, rest schematic |
-| func_inverse | ≤ 0 bits | 0 | 0 | 0 | 0 | 0 | met | extracted col16, rest schematic |
-| func_inverse_decode | ≤ 0 rows | 0 | 0 | 0 | 0 | 0 | met | extracted col16, rest schematic |
-| access_data | ≤ 0 bits | 0 | 0 | 0 | 0 | 0 | met | extracted col16, rest schematic |
-| access_wl_glitch | ≤ 100 mV | 9.733 | 38.55 | 14.61 | 9.83 | 8.076 | met | extracted col16, rest schematic |
-| access_we_glitch | ≤ 100 mV | 16.44 | 15.18 | 18.58 | 15.21 | 13.51 | met | extracted col16, rest schematic |
-| sense_offset, mean + 3 sigma | ≤ 100 mV | 61.57 | 56.93 | 77.57 | 52.49 | 64.98 | met | extracted col16, rest schematic |
-| sense_systematic | ≤ 10 mV | 1.891 | 0.8109 | 2.965 | 1.081 | 1.886 | met | extracted col16, rest schematic |
-| clock_stop_hold | ≤ 0 bits |  |  | 0 |  |  | met | extracted col16, rest schematic |
-| energy_margin | ≤ 2.55 pJ | 2.851 |  |  |  |  | **unmet** | extracted col16, rest schematic |
-| model_pw_q | ≤ 10 % | 0.3 | 0.04109 | 0.2079 | 0.9837 | 0.3811 | met | model, blocks on extracted col16, rest schematic |
-| model_pw_q_1ph | ≤ 10 % | 0.1805 | 0.9465 | 0.3192 | 0.7866 | 0.2047 | met | model, blocks on extracted col16, rest schematic |
-| model_split_1ph | ≤ 15 % | 2.397 | 9.885 | 0.2033 | 13.48 | 10.79 | met | model, blocks on extracted col16, rest schematic |
-| model_read_access | ≤ 4 ns | 3.241 | 3.693 | 3.028 | 3.417 | 3.475 | met | model, blocks on extracted col16, rest schematic |
+| func_decode | ≤ 0 rows | 0 | 0 | 0 | 0 | 0 | met | extracted gombit_core, rest schematic |
+| func_inverse | ≤ 0 bits | 0 | 0 | 0 | 0 | 0 | met | extracted gombit_core, rest schematic |
+| func_inverse_decode | ≤ 0 rows | 0 | 0 | 0 | 0 | 0 | met | extracted gombit_core, rest schematic |
+| access_data | ≤ 0 bits | 0 | 0 | 0 | 0 | 0 | met | extracted gombit_core, rest schematic |
+| access_wl_glitch | ≤ 100 mV | 16.14 | 12.98 | 22.73 | 14.97 | 12.72 | met | extracted gombit_core, rest schematic |
+| access_we_glitch | ≤ 100 mV | 18.26 | 15.65 | 23.58 | 18.35 | 15.49 | met | extracted gombit_core, rest schematic |
+| sense_offset, mean + 3 sigma | ≤ 100 mV | 45.73 | 42.86 | 57.06 | 39.51 | 47.59 | met | extracted col16, rest schematic |
+| sense_systematic | ≤ 10 mV | 0.2681 | 0.5389 | 0.8027 | 0.27 | 0.5368 | met | extracted col16, rest schematic |
+| clock_stop_hold | ≤ 0 bits |  |  | 0 |  |  | met | extracted gombit_core, rest schematic |
+| energy_margin | ≤ 2.55 pJ | 2.98 |  |  |  |  | **unmet** | extracted gombit_core, rest schematic |
+| model_pw_q | ≤ 10 % | 1.59 | 1.712 | 0.8614 | 2.016 | 1.775 | met | model, blocks on extracted col16, gombit_core, rest schematic |
+| model_pw_q_1ph | ≤ 10 % | 1.346 | 1.949 | 1.576 | 2.374 | 1.852 | met | model, blocks on extracted col16, gombit_core, rest schematic |
+| model_split_1ph | ≤ 15 % | 0.4352 | 6.268 | 0.08505 | 1.251 | 0.964 | met | model, blocks on extracted col16, gombit_core, rest schematic |
+| model_read_access | ≤ 4 ns | 3.22 | 3.664 | 3.011 | 3.39 | 3.452 | met | model, blocks on extracted col16, gombit_core, rest schematic |
 | latchup_ties | ≤ 0 pieces | 0 |  |  |  |  | met | configured |
-| latchup_distance | ≤ 20 um | 3.19 |  |  |  |  | met | configured |
+| latchup_distance | ≤ 20 um | 9.955 |  |  |  |  | met | configured |
 | wide_metal_space | ≤ 0 places | 0 |  |  |  |  | met | configured |
-| func_tt | ≤ 0 bits | 0 |  |  |  |  | met | extracted col16, rest schematic |
-| func | ≤ 0 bits | 0 | 0 | 0 | 0 | 0 | met | extracted col16, rest schematic |
-| read_access | ≤ 4 ns | 3.243 | 3.692 | 3.029 | 3.426 | 3.479 | met | extracted col16, rest schematic |
-| droop_hold | ≤ 0 bits | 0 | 0 | 0 | 0 | 0 | met | extracted col16, rest schematic |
-| dnm_pulse | ≥ 8 uA | 38.28 | 23.29 | 53.52 | 33.2 | 23.49 | met | extracted col16, rest schematic |
+| func_tt | ≤ 0 bits | 0 |  |  |  |  | met | extracted gombit_core, rest schematic |
+| func | ≤ 0 bits | 0 | 0 | 0 | 0 | 0 | met | extracted gombit_core, rest schematic |
+| read_access | ≤ 4 ns | 3.232 | 3.683 | 3.015 | 3.408 | 3.469 | met | extracted gombit_core, rest schematic |
+| droop_hold | ≤ 0 bits | 0 | 0 | 0 | 0 | 0 | met | extracted gombit_core, rest schematic |
+| dnm_pulse | ≥ 8 uA | 38.28 | 23.39 | 53.52 | 33.25 | 23.49 | met | extracted col16, rest schematic |
 | read_snm, mean - 3 sigma | ≥ 30 mV | 213.3 | 214.7 | 190 | 225 | 173.1 | met | schematic |
-| standby | ≤ 2 uA |  |  | 1.405 |  |  | met | extracted col16, rest schematic |
-| energy | ≤ 3 pJ | 2.851 |  |  |  |  | met | extracted col16, rest schematic |
-| model_agreement | ≤ 10 % | 0.06937 | 0.04036 | 0.03829 | 0.2662 | 0.1101 | met | model, blocks on extracted col16, rest schematic |
-| read_access_1ph (stretch) | ≤ 2.5 ns | 1.993 | 2.453 | 1.778 | 2.175 | 2.228 | met, stretch | extracted col16, rest schematic |
+| standby | ≤ 2 uA |  |  | 1.48 |  |  | met | extracted gombit_core, rest schematic |
+| energy | ≤ 3 pJ | 2.98 |  |  |  |  | met | extracted gombit_core, rest schematic |
+| model_agreement | ≤ 10 % | 0.3605 | 0.5264 | 0.1492 | 0.5375 | 0.4987 | met | model, blocks on extracted col16, gombit_core, rest schematic |
+| read_access_1ph (stretch) | ≤ 2.5 ns | 1.981 | 2.438 | 1.77 | 2.161 | 2.22 | met, stretch | extracted gombit_core, rest schematic |
 | write_margin (stretch) | ≥ 200 mV | 388.6 | 285.6 | 493.7 | 249.6 | 402.6 | met, stretch | schematic |
 | logic_bench | ≤ 0 checks | 0 |  |  |  |  | met | RTL |
 | logic_reset | ≤ 0 outputs | 0 |  |  |  |  | met | RTL |
@@ -213,6 +213,10 @@ The macro (signoff/gombit.toml):
 The core (signoff/core.toml):
 
 <!-- results of signoff/core.toml: typed out by scripts/results_table.py -->
+| row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | verdict | from |
+|---|---|---|---|---|---|---|---|---|
+| core_split | ≥ 150 mV | 1192 | 684.6 | 1307 | 985.1 | 1029 | met | layout |
+| core_read | ≤ 0 bits | 0 | 0 | 0 | 0 | 0 | met | layout |
 <!-- end of results table -->
 
 The column (signoff/col16.toml):
@@ -220,7 +224,7 @@ The column (signoff/col16.toml):
 <!-- results of signoff/col16.toml: typed out by scripts/results_table.py -->
 | row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | verdict | from |
 |---|---|---|---|---|---|---|---|---|
-| column_split | ≥ 150 mV | 1182 | 532.9 | 1289 | 979.8 | 1022 | met | layout |
+| column_split | ≥ 150 mV | 1184 | 460.4 | 1293 | 918.7 | 968.7 | met | layout |
 | column_read | ≤ 0 errors | 0 | 0 | 0 | 0 | 0 | met | layout |
 <!-- end of results table -->
 
@@ -235,12 +239,12 @@ drivers):
 <!-- figures of energy: typed out by scripts/bench_figures.py -->
 | figure | tt |
 |---|---|
-| energy.e_access_pj | 2.851 |
-| energy.e_seq_pj | 1.382 |
+| energy.e_access_pj | 2.98 |
+| energy.e_seq_pj | 1.375 |
 | energy.e_clock_tree_pj | 1.44e-08 |
-| energy.e_clock_pins_pj | 0.1663 |
+| energy.e_clock_pins_pj | 0.1661 |
 | energy.e_clock_wire_pj | 0.05665 |
-| energy.e_array_pj | 1.247 |
+| energy.e_array_pj | 1.382 |
 <!-- end of figures -->
 
 The 3 pJ row holds, at 2.980 pJ against 2.851 pJ on the 5.20 um column: the thin column's bitlines
@@ -253,7 +257,7 @@ every cell, latch and bitline at a rail, in uA:
 <!-- figures of standby: typed out by scripts/bench_figures.py -->
 | figure | ff_hot |
 |---|---|
-| standby.i_standby_ua | 1.405 |
+| standby.i_standby_ua | 1.48 |
 <!-- end of figures -->
 
 The access bench's steps, in ns from the CLK edge (t_clk_wl_ns at the far column; t_clk_wl_fall_ns
@@ -263,12 +267,12 @@ the two far columns, in mV, for the two-phase and the one-phase read:
 <!-- figures of access: typed out by scripts/bench_figures.py -->
 | figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| access.t_clk_wlen_ns | 0.5033 | 0.7783 | 0.3562 | 0.598 | 0.6509 |
-| access.t_clk_wl_ns | 0.8126 | 1.294 | 0.5597 | 1.007 | 1.054 |
-| access.t_clk_sae_ns | 0.2355 | 0.3661 | 0.17 | 0.2955 | 0.3059 |
-| access.t_clk_wl_fall_ns | 0.6724 | 1.086 | 0.4843 | 0.8567 | 0.8629 |
-| access.split_wlw2_mv | 1185 | 1077 | 1292 | 1073 | 1065 |
-| access.split_wlw1_mv | 1192 | 554.4 | 1309 | 1025 | 1025 |
+| access.t_clk_wlen_ns | 0.443 | 0.6865 | 0.3137 | 0.5333 | 0.5655 |
+| access.t_clk_wl_ns | 0.8219 | 1.329 | 0.5743 | 1.036 | 1.076 |
+| access.t_clk_sae_ns | 0.2259 | 0.355 | 0.1599 | 0.2839 | 0.2938 |
+| access.t_clk_wl_fall_ns | 0.6794 | 1.11 | 0.4805 | 0.8643 | 0.8755 |
+| access.split_wlw2_mv | 1189 | 1075 | 1300 | 1072 | 1070 |
+| access.split_wlw1_mv | 1188 | 455 | 1305 | 939.6 | 976.6 |
 <!-- end of figures -->
 
 The co-simulated sequencer of the function bench gives CLK to WLEN in ns (compare t_clk_wlen_ns
@@ -277,7 +281,7 @@ above):
 <!-- figures of func: typed out by scripts/bench_figures.py -->
 | figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| func.t_clk_wlen_ns | 0.5222 | 0.7685 | 0.3771 | 0.6027 | 0.666 |
+| func.t_clk_wlen_ns | 0.4648 | 0.6796 | 0.3333 | 0.5399 | 0.5803 |
 <!-- end of figures -->
 
 ### Sense path on the drawn column
@@ -352,31 +356,31 @@ looked into:
 <!-- figures of model: typed out by scripts/bench_figures.py -->
 | figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| model.t_read_ns | 3.241 | 3.693 | 3.028 | 3.417 | 3.475 |
-| model.t_read_tran_ns | 3.243 | 3.692 | 3.029 | 3.426 | 3.479 |
-| model.access_err_pct | 0.06937 | 0.04036 | 0.03829 | 0.2662 | 0.1101 |
-| model.t_pw_q_ns | 0.741 | 1.193 | 0.528 | 0.917 | 0.975 |
-| model.t_pw_q_tran_ns | 0.7432 | 1.192 | 0.5291 | 0.9261 | 0.9787 |
-| model.pw_q_err_pct | 0.3 | 0.04109 | 0.2079 | 0.9837 | 0.3811 |
-| model.t_pw_q_1ph_ns | 0.741 | 1.192 | 0.528 | 0.917 | 0.975 |
-| model.t_pw_q_1ph_tran_ns | 0.7423 | 1.203 | 0.5263 | 0.9243 | 0.977 |
-| model.pw_q_1ph_err_pct | 0.1805 | 0.9465 | 0.3192 | 0.7866 | 0.2047 |
-| model.split_1ph_mv | 1163 | 591.1 | 1311 | 888.1 | 915.9 |
-| model.split_1ph_tran_mv | 1191 | 538 | 1308 | 1026 | 1027 |
-| model.split_1ph_itc_mv | 1200 | 834.9 | 1320 | 1080 | 1080 |
-| model.split_1ph_err_pct | 2.397 | 9.885 | 0.2033 | 13.48 | 10.79 |
-| model.t_wl_rise_ns | 0.8073 | 1.304 | 0.5665 | 0.9999 | 1.055 |
-| model.t_sae_ns | 0.2432 | 0.3759 | 0.1757 | 0.3034 | 0.3156 |
-| model.offset_mv | 61.57 | 56.93 | 77.57 | 52.49 | 64.98 |
-| model.i_cell_ua | 60.54 | 39.06 | 74.61 | 44.89 | 43 |
-| model.c_bl_ff | 14.92 | 15.04 | 14.81 | 14.99 | 14.98 |
-| model.split0_mv | 173.2 | 38.49 | 383.7 | 80.59 | 107.2 |
-| model.split1_mv | 502.9 | 188.5 | 811.8 | 286.1 | 329.3 |
-| model.sa_delay0_ns | 0.2108 | 0.3489 | 0.154 | 0.2655 | 0.2819 |
-| model.t_q_rise_ns | 0.2909 | 0.4814 | 0.1989 | 0.3581 | 0.3818 |
-| model.t_q_fall_ns | 0.1908 | 0.3119 | 0.1352 | 0.2484 | 0.2399 |
-| model.crit0_ua | 39.65 | 26.95 | 54.69 | 34.77 | 25.2 |
-| model.crit1_ua | 38.28 | 23.29 | 53.52 | 33.2 | 23.49 |
+| model.t_read_ns | 3.22 | 3.664 | 3.011 | 3.39 | 3.452 |
+| model.t_read_tran_ns | 3.232 | 3.683 | 3.015 | 3.408 | 3.469 |
+| model.access_err_pct | 0.3605 | 0.5264 | 0.1492 | 0.5375 | 0.4987 |
+| model.t_pw_q_ns | 0.72 | 1.164 | 0.511 | 0.89 | 0.952 |
+| model.t_pw_q_tran_ns | 0.7316 | 1.184 | 0.5154 | 0.9083 | 0.9692 |
+| model.pw_q_err_pct | 1.59 | 1.712 | 0.8614 | 2.016 | 1.775 |
+| model.t_pw_q_1ph_ns | 0.72 | 1.164 | 0.511 | 0.89 | 0.951 |
+| model.t_pw_q_1ph_tran_ns | 0.7298 | 1.187 | 0.5192 | 0.9116 | 0.9689 |
+| model.pw_q_1ph_err_pct | 1.346 | 1.949 | 1.576 | 2.374 | 1.852 |
+| model.split_1ph_mv | 1183 | 480.1 | 1306 | 952.2 | 965.7 |
+| model.split_1ph_tran_mv | 1188 | 451.7 | 1305 | 940.5 | 975.1 |
+| model.split_1ph_itc_mv | 1200 | 624.9 | 1320 | 1080 | 1080 |
+| model.split_1ph_err_pct | 0.4352 | 6.268 | 0.08505 | 1.251 | 0.964 |
+| model.t_wl_rise_ns | 0.8219 | 1.329 | 0.5743 | 1.036 | 1.076 |
+| model.t_sae_ns | 0.2259 | 0.355 | 0.1599 | 0.2839 | 0.2938 |
+| model.offset_mv | 45.73 | 42.86 | 57.06 | 39.51 | 47.59 |
+| model.i_cell_ua | 71.08 | 41.48 | 98.8 | 46.78 | 52.61 |
+| model.c_bl_ff | 18.2 | 18.31 | 18.08 | 18.27 | 18.26 |
+| model.split0_mv | 199.4 | 63.3 | 378.3 | 94.16 | 117.9 |
+| model.split1_mv | 477.8 | 217.2 | 742.1 | 271.7 | 331.1 |
+| model.sa_delay0_ns | 0.2167 | 0.3535 | 0.1581 | 0.2709 | 0.2924 |
+| model.t_q_rise_ns | 0.2834 | 0.4702 | 0.1946 | 0.3471 | 0.3722 |
+| model.t_q_fall_ns | 0.1945 | 0.3204 | 0.1372 | 0.2537 | 0.2448 |
+| model.crit0_ua | 40.23 | 28.52 | 55.27 | 35.55 | 25.98 |
+| model.crit1_ua | 38.28 | 23.39 | 53.52 | 33.25 | 23.49 |
 | model.crit2_ua | 38.09 | 23.05 | 53.32 | 33.01 | 23.24 |
 <!-- end of figures -->
 
@@ -397,43 +401,38 @@ record (doc/model_record.md) and the cell sizing sweep (doc/sizing.md) ran outsi
 
 Wall time of each run in the same CI run, up to eight ngspice runs at a time on eight cores,
 from its deck's writing to its log's last line (`make readme` types this out). Each bench's time-out
-(`minutes` in signoff/gombit.toml) is at least three times its run alone: each half of the function
-bench, the longest, took 687 s alone at tt (`signoff sim` of the func bench at commit 4e8fe6e, a
-development run) against 45 minutes, and its CI runs took 1.0 to 1.25 times that.
+(`minutes` in signoff/gombit.toml) is at least twice its longest CI run: the function bench's half
+on the drawn core took 13 min 41 s alone at tt with the extraction (`signoff sim` at commit cc7937c)
+against 45 minutes, the access bench 546 s at tt and the energy bench 486 s against 30 minutes.
 
 <!-- figures of times: typed out by scripts/bench_figures.py -->
 | bench | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| func | 825 s | 839 s | 851 s | 821 s | 786 s |
-| func_inverse | 818 s | 797 s | 783 s | 759 s | 707 s |
-| access | 398 s | 353 s | 442 s | 387 s | 356 s |
-| droop | 83 s | 93 s | 78 s | 82 s | 94 s |
-| energy | 350 s |  |  |  |  |
-| standby |  |  | 121 s |  |  |
-| clockstop |  |  | 147 s |  |  |
-| model | 322 s | 280 s | 346 s | 309 s | 275 s |
+| func | 1029 s | 1001 s | 1043 s | 1025 s | 962 s |
+| func_inverse | 846 s | 829 s | 828 s | 796 s | 727 s |
+| access | 662 s | 597 s | 693 s | 493 s | 469 s |
+| droop | 101 s | 105 s | 83 s | 84 s | 103 s |
+| energy | 435 s |  |  |  |  |
+| standby |  |  | 150 s |  |  |
+| clockstop |  |  | 163 s |  |  |
+| model | 384 s | 354 s | 400 s | 380 s | 357 s |
 <!-- end of figures -->
 
-The sa bench's 155 runs (30 samples and one without mismatch at each corner) took 2,164 s in all,
-8 to 20 s each; the dnm bench 117 s, the snm bench 45 s over its 150 runs. The configurations ran
-side by side: signoff/col16.toml ended after 2 minutes, and signoff/gombit.toml spent 1,977 s on its
-rows, with about 7.5 runs at a time, and 495 s on its two planted faults after them, the model
-bench's fault rerunning the model bench at all five corners.
+The configurations ran side by side: signoff/col16.toml and signoff/core.toml ended within a few
+minutes (the core's rows, five two-frame reads, took 258 s), and signoff/gombit.toml spent the rest on its rows and then on its two planted faults, the
+model bench's fault rerunning the model bench at all five corners.
 
-That CI run took 42 min 2 s of wall time on eight cores (2,521 s by `.ci/run`'s own count) and
-16,306 s of CPU time in all (16,211 s user and 96 s system, from `/usr/bin/time -v`), or 4.5
-CPU-hours. It misses both aims, 30 minutes and 3 CPU-hours, and uses more CPU than the CI run of
-commit a04ec46 (14,712 s): judging the cell nodes took the droop bench from 2,067 to 429 s and the
-clock-stop bench from 473 to 147 s, but the offset bench now simulates the drawn column (2,164 s
-against about 1,050 s on the schematic sense amplifier, after its bisection halved the ramp's
-cost), the model bench reads three frames on the routed sequencer (1,532 against 950 s, and its
-fault as much again), and the function bench's two halves took 7,985 s against 6,897 s, each half
-paying its own operating point and netlist set-up. The function bench's longest run halved (851
-against 1,443 s), but it is still half of the CPU time, and eight cores cannot finish 16,306 s of
-runs in 30 minutes. On two cores the same work would need at least 8,153 s, 136 minutes, more than
-the 120 that CI is given. A second clean-clone run, of commit 27ae061, gave the same figures in
-43 min 38 s and 16,916 s of CPU time; its signoff run listed energy_margin as an unmet row out of
-reach, no longer as an error.
+That CI run took 50 min 18 s of wall time on eight cores (3,018 s by `.ci/run`'s own count) and
+19,363 s of CPU time (19,246 s user and 117 s system, from `.ci/run`'s `times`), or 5.4 CPU-hours.
+It misses the plan's budget for the drawn macro, about 35 minutes and 14,900 CPU-seconds, and the
+30-minute and 3-CPU-hour aims, and uses more than the CI run of commit b6572b2 (42 min, 16,306 s):
+the function bench's runs on the core's extraction take 1,000 s at each corner against 825 s, the
+routed sequencer's decks run under Sparse on the flat extraction (access 469 to 693 s against 353
+to 442 s), the model bench simulates the drawn core in its periphery run, and the offset bench's
+trials are 6% longer with half the largest step. On two cores the same work would need at least
+9,682 s, 161 minutes, more than the 120 that CI is given. The first CI run of the drawn core
+(commit 4fbfcf9) took 3,223 s and 20,641 s of CPU time and missed model_split_1ph, as doc/failures.md
+says.
 
 Where a macro frame's time goes, from ngspice's `rusage all` on the function bench's deck at tt
 (CI run of commit 7aa579d) cut to two and to three frames and run alone: one 10 ns frame takes 19.0 s,

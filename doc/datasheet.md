@@ -107,12 +107,12 @@ smallest bitline split at SAE of the two far columns, in mV):
 <!-- figures of access: typed out by scripts/bench_figures.py -->
 | figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| access.t_clk_wlen_ns | 0.5033 | 0.7783 | 0.3562 | 0.598 | 0.6509 |
-| access.t_clk_wl_ns | 0.8126 | 1.294 | 0.5597 | 1.007 | 1.054 |
-| access.t_clk_sae_ns | 0.2355 | 0.3661 | 0.17 | 0.2955 | 0.3059 |
-| access.t_clk_wl_fall_ns | 0.6724 | 1.086 | 0.4843 | 0.8567 | 0.8629 |
-| access.split_wlw2_mv | 1185 | 1077 | 1292 | 1073 | 1065 |
-| access.split_wlw1_mv | 1192 | 554.4 | 1309 | 1025 | 1025 |
+| access.t_clk_wlen_ns | 0.443 | 0.6865 | 0.3137 | 0.5333 | 0.5655 |
+| access.t_clk_wl_ns | 0.8219 | 1.329 | 0.5743 | 1.036 | 1.076 |
+| access.t_clk_sae_ns | 0.2259 | 0.355 | 0.1599 | 0.2839 | 0.2938 |
+| access.t_clk_wl_fall_ns | 0.6794 | 1.11 | 0.4805 | 0.8643 | 0.8755 |
+| access.split_wlw2_mv | 1189 | 1075 | 1300 | 1072 | 1070 |
+| access.split_wlw1_mv | 1188 | 455 | 1305 | 939.6 | 976.6 |
 <!-- end of figures -->
 
 ![A read of the far row at tt: CLK, the far wordline, SAE, the far column's bitlines and Q](read_waveform.png)
@@ -134,6 +134,200 @@ mismatch samples. The logic, flow and rule rows run once, at the typical corner'
 table. Every row is met except the project's energy margin (2.980 against 2.55 pJ), which is out of
 reach after the attempts recorded in doc/failures.md and stays on the pending list; the
 specification's 3 pJ row holds.
+
+<!-- results of signoff/gombit.toml: typed out by scripts/results_table.py -->
+| row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | verdict | from |
+|---|---|---|---|---|---|---|---|---|
+| func_decode | ≤ 0 rows | 0 | 0 | 0 | 0 | 0 | met | extracted gombit_core, rest schematic |
+| func_inverse | ≤ 0 bits | 0 | 0 | 0 | 0 | 0 | met | extracted gombit_core, rest schematic |
+| func_inverse_decode | ≤ 0 rows | 0 | 0 | 0 | 0 | 0 | met | extracted gombit_core, rest schematic |
+| access_data | ≤ 0 bits | 0 | 0 | 0 | 0 | 0 | met | extracted gombit_core, rest schematic |
+| access_wl_glitch | ≤ 100 mV | 16.14 | 12.98 | 22.73 | 14.97 | 12.72 | met | extracted gombit_core, rest schematic |
+| access_we_glitch | ≤ 100 mV | 18.26 | 15.65 | 23.58 | 18.35 | 15.49 | met | extracted gombit_core, rest schematic |
+| sense_offset, mean + 3 sigma | ≤ 100 mV | 45.73 | 42.86 | 57.06 | 39.51 | 47.59 | met | extracted col16, rest schematic |
+| sense_systematic | ≤ 10 mV | 0.2681 | 0.5389 | 0.8027 | 0.27 | 0.5368 | met | extracted col16, rest schematic |
+| clock_stop_hold | ≤ 0 bits |  |  | 0 |  |  | met | extracted gombit_core, rest schematic |
+| energy_margin | ≤ 2.55 pJ | 2.98 |  |  |  |  | **unmet** | extracted gombit_core, rest schematic |
+| model_pw_q | ≤ 10 % | 1.59 | 1.712 | 0.8614 | 2.016 | 1.775 | met | model, blocks on extracted col16, gombit_core, rest schematic |
+| model_pw_q_1ph | ≤ 10 % | 1.346 | 1.949 | 1.576 | 2.374 | 1.852 | met | model, blocks on extracted col16, gombit_core, rest schematic |
+| model_split_1ph | ≤ 15 % | 0.4352 | 6.268 | 0.08505 | 1.251 | 0.964 | met | model, blocks on extracted col16, gombit_core, rest schematic |
+| model_read_access | ≤ 4 ns | 3.22 | 3.664 | 3.011 | 3.39 | 3.452 | met | model, blocks on extracted col16, gombit_core, rest schematic |
+| latchup_ties | ≤ 0 pieces | 0 |  |  |  |  | met | configured |
+| latchup_distance | ≤ 20 um | 9.955 |  |  |  |  | met | configured |
+| wide_metal_space | ≤ 0 places | 0 |  |  |  |  | met | configured |
+| func_tt | ≤ 0 bits | 0 |  |  |  |  | met | extracted gombit_core, rest schematic |
+| func | ≤ 0 bits | 0 | 0 | 0 | 0 | 0 | met | extracted gombit_core, rest schematic |
+| read_access | ≤ 4 ns | 3.232 | 3.683 | 3.015 | 3.408 | 3.469 | met | extracted gombit_core, rest schematic |
+| droop_hold | ≤ 0 bits | 0 | 0 | 0 | 0 | 0 | met | extracted gombit_core, rest schematic |
+| dnm_pulse | ≥ 8 uA | 38.28 | 23.39 | 53.52 | 33.25 | 23.49 | met | extracted col16, rest schematic |
+| read_snm, mean - 3 sigma | ≥ 30 mV | 213.3 | 214.7 | 190 | 225 | 173.1 | met | schematic |
+| standby | ≤ 2 uA |  |  | 1.48 |  |  | met | extracted gombit_core, rest schematic |
+| energy | ≤ 3 pJ | 2.98 |  |  |  |  | met | extracted gombit_core, rest schematic |
+| model_agreement | ≤ 10 % | 0.3605 | 0.5264 | 0.1492 | 0.5375 | 0.4987 | met | model, blocks on extracted col16, gombit_core, rest schematic |
+| read_access_1ph (stretch) | ≤ 2.5 ns | 1.981 | 2.438 | 1.77 | 2.161 | 2.22 | met, stretch | extracted gombit_core, rest schematic |
+| write_margin (stretch) | ≥ 200 mV | 388.6 | 285.6 | 493.7 | 249.6 | 402.6 | met, stretch | schematic |
+| logic_bench | ≤ 0 checks | 0 |  |  |  |  | met | RTL |
+| logic_reset | ≤ 0 outputs | 0 |  |  |  |  | met | RTL |
+| flow_drc | ≤ 0 violations | 0 |  |  |  |  | met | routed sequencer |
+| flow_antenna | ≤ 0 violations | 0 |  |  |  |  | met | routed sequencer |
+| flow_setup_slow | ≥ 0 ns | 0.0278 |  |  |  |  | met | routed sequencer |
+| flow_hold_slow | ≥ 0 ns | 0.1619 |  |  |  |  | met | routed sequencer |
+| flow_setup_fast | ≥ 0 ns | 0.3582 |  |  |  |  | met | routed sequencer |
+| flow_hold_fast | ≥ 0 ns | 0.0699 |  |  |  |  | met | routed sequencer |
+<!-- end of results table -->
+
+The drawn column on its own (signoff/col16.toml): the bitline split at SAE and a write-read check on
+the extracted netlist.
+
+<!-- results of signoff/col16.toml: typed out by scripts/results_table.py -->
+| row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | verdict | from |
+|---|---|---|---|---|---|---|---|---|
+| column_split | ≥ 150 mV | 1184 | 460.4 | 1293 | 918.7 | 968.7 | met | layout |
+| column_read | ≤ 0 errors | 0 | 0 | 0 | 0 | 0 | met | layout |
+<!-- end of results table -->
+
+The drawn core on its own (signoff/core.toml): the bitline split at the far columns' sense
+amplifiers in a one-phase read through the core's ports, and the same read's output word.
+
+<!-- results of signoff/core.toml: typed out by scripts/results_table.py -->
+| row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | verdict | from |
+|---|---|---|---|---|---|---|---|---|
+| core_split | ≥ 150 mV | 1192 | 684.6 | 1307 | 985.1 | 1029 | met | layout |
+| core_read | ≤ 0 bits | 0 | 0 | 0 | 0 | 0 | met | layout |
+<!-- end of results table -->
+
+![Read access and critical pulse at each corner](read_access_corners.png)
+
+## The timed model
+
+model/gombit_model.sv is a real-number, timed SystemVerilog model of the macro around the
+sequencer's own RTL. The far wordline rises t_wl_rise after the P0 edge. While it is up and
+precharge is off, the bitline split follows the column's measured split against the time since the
+wordline's 50% rise: five (time, split) pairs, linear between them, from zero at the rise and held
+after the last pair. SAE reaches the far sense amplifier t_sae after its edge. The sense amplifier
+resolves after a delay interpolated in split from a four-point table if the split exceeds its
+offset (otherwise its output is X), and Q moves t_q_rise or t_q_fall later.
+
+The model also holds the cell's margins. A read of a row whose read SNM is below the
+specification's 30 mV, or a write below its 200 mV of write margin, leaves the row and Q unknown.
+A current pulse that drains a cell's high node flips the cell when its charge reaches the critical
+charge at its width, interpolated linearly between the critical pulses measured at 0.5, 3 and 20 ns;
+below 0.5 ns the charge is held and above 20 ns the current. At these widths the cell flips on
+current more than on charge: the critical current at 0.5 ns lies 4% (tt) and 16% (ss_cold) above
+the 3 ns one.
+
+Every parameter is a required plusarg. A missing or unreadable one stops the model with an error
+that names it, and the model prints each value it runs with ("gombit_model parameter NAME: VALUE").
+The parameters are:
+
+| parameter | meaning |
+|---|---|
+| vdd, phase_ns | supply in V, and the clock phase (the clock-stop limit is two phases) |
+| t_wl_rise_ns, t_wl_fall_ns | P0 edge to the far wordline's 50% rise; P(w) edge to its 50% fall |
+| t_sae_ns, t_pch_ns, t_we_ns | CLK edge to SAE, precharge and WE at the far column |
+| offset_mv | sense amplifier offset the split must exceed |
+| split_tN_ns, splitN_mv (N = 0 to 4) | the column's split table |
+| sa_splitN_mv, sa_delayN_ns (N = 0 to 3) | sense delay against split |
+| t_q_rise_ns, t_q_fall_ns | sense amplifier output to Q, through the SR latch and output buffer |
+| snm_mv, wm_mv | read SNM and write margin of the cell |
+| crit_widthN_ns, critN_ua (N = 0 to 2) | critical draining pulse at three widths |
+
+The model bench (gombit/model.py) measures every parameter at the corner from block runs on the
+same netlists that signoff simulates. The routed sequencer, line drivers and decoder drive the
+load of 16 columns (each column's precharge, write driver, sense amplifier, one cell on the far row,
+and the drawn column's wire capacitance on each line) and give the clock-to-line steps. The drawn
+column alone gives the split and sense tables from ten reads, one of each polarity with SAE 0.08,
+0.15, 0.3, 0.8 and 2.0 ns after the wordline's 50% rise, the wordline staying up through the sense
+as in the macro, and the latch and output delays; it also measures the bitline capacitance and cell
+current, which the bench prints but the model no longer uses. The cell benches give read SNM, write
+margin and the critical pulse at the three widths. The offset is the sense amplifier bench's figure
+on the drawn column at the corner (mean + 3 sigma over its 30 samples, from `signoff sim` of the sa
+bench's bisection at commit 7bd042f), typed into the model bench, since the bench does not run
+those samples again.
+
+The bench writes the parameters to model.params in its run folder, runs the model's read bench with
+them, and fails if the values the model printed differ from those it passed. It then compares the
+model with a transistor read of the whole macro in three frames (after reset, a two-phase read of
+the far row, a one-phase read of row 14, which turns Q over again). Its rows compare the whole read
+(model_agreement), the time from the CLK edge that ends the wordline window to Q for both reads
+(model_pw_q and model_pw_q_1ph, 10%), and the one-phase split at SAE (model_split_1ph, 15%). The
+time after the wordline window is the part of the read that the two views do not share, since the
+first 2.5 ns of the two-phase read are clock phases that both count alike.
+
+The bench took 238 s alone at tt: 38 s for the periphery block, 8 s for the column, 78 s for the
+cell margins (17, 24 and 36 s for the critical pulse at 0.5, 3 and 20 ns) and 112 s for the
+transistor read. The one-phase read's frame costs 23 s of that read (ngspice's rusage on the same
+deck cut to two frames and run alone: 105.5 s against 82.7 s, 995 against 690 accepted time
+points, 5,037 against 3,448 iterations).
+
+The table below gives the bench's figures from the CI run of commit b6572b2, blocks on the schematic
+cells, the routed sequencer and the drawn column's extraction, in ns, mV, uA and percent.
+split_1ph_itc_mv is the split that I x t / C from the measured current and capacitance would give
+at the one-phase sense. The model bench's t_sae_ns (0.2432 ns at tt) is 8 ps longer than the access
+bench's t_clk_sae_ns (0.2355 ns) for the same step, because its periphery block loads each line with
+one column's leaves as schematics and that column's extracted line capacitance lumped to ground,
+where the access bench simulates all 16 extracted columns.
+
+<!-- figures of model: typed out by scripts/bench_figures.py -->
+| figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| model.t_read_ns | 3.22 | 3.664 | 3.011 | 3.39 | 3.452 |
+| model.t_read_tran_ns | 3.232 | 3.683 | 3.015 | 3.408 | 3.469 |
+| model.access_err_pct | 0.3605 | 0.5264 | 0.1492 | 0.5375 | 0.4987 |
+| model.t_pw_q_ns | 0.72 | 1.164 | 0.511 | 0.89 | 0.952 |
+| model.t_pw_q_tran_ns | 0.7316 | 1.184 | 0.5154 | 0.9083 | 0.9692 |
+| model.pw_q_err_pct | 1.59 | 1.712 | 0.8614 | 2.016 | 1.775 |
+| model.t_pw_q_1ph_ns | 0.72 | 1.164 | 0.511 | 0.89 | 0.951 |
+| model.t_pw_q_1ph_tran_ns | 0.7298 | 1.187 | 0.5192 | 0.9116 | 0.9689 |
+| model.pw_q_1ph_err_pct | 1.346 | 1.949 | 1.576 | 2.374 | 1.852 |
+| model.split_1ph_mv | 1183 | 480.1 | 1306 | 952.2 | 965.7 |
+| model.split_1ph_tran_mv | 1188 | 451.7 | 1305 | 940.5 | 975.1 |
+| model.split_1ph_itc_mv | 1200 | 624.9 | 1320 | 1080 | 1080 |
+| model.split_1ph_err_pct | 0.4352 | 6.268 | 0.08505 | 1.251 | 0.964 |
+| model.t_wl_rise_ns | 0.8219 | 1.329 | 0.5743 | 1.036 | 1.076 |
+| model.t_sae_ns | 0.2259 | 0.355 | 0.1599 | 0.2839 | 0.2938 |
+| model.offset_mv | 45.73 | 42.86 | 57.06 | 39.51 | 47.59 |
+| model.i_cell_ua | 71.08 | 41.48 | 98.8 | 46.78 | 52.61 |
+| model.c_bl_ff | 18.2 | 18.31 | 18.08 | 18.27 | 18.26 |
+| model.split0_mv | 199.4 | 63.3 | 378.3 | 94.16 | 117.9 |
+| model.split1_mv | 477.8 | 217.2 | 742.1 | 271.7 | 331.1 |
+| model.sa_delay0_ns | 0.2167 | 0.3535 | 0.1581 | 0.2709 | 0.2924 |
+| model.t_q_rise_ns | 0.2834 | 0.4702 | 0.1946 | 0.3471 | 0.3722 |
+| model.t_q_fall_ns | 0.1945 | 0.3204 | 0.1372 | 0.2537 | 0.2448 |
+| model.crit0_ua | 40.23 | 28.52 | 55.27 | 35.55 | 25.98 |
+| model.crit1_ua | 38.28 | 23.39 | 53.52 | 33.25 | 23.49 |
+| model.crit2_ua | 38.09 | 23.05 | 53.32 | 33.01 | 23.24 |
+<!-- end of figures -->
+
+## Energy and standby
+
+Energy per access at tt, reads and writes alternating with every Q turning over, two-phase
+wordline, in pJ, on the routed sequencer. e_access_pj is the whole: the VDD charge, and the charge
+the sequencer's CLK pins and the routed clock wiring draw from the clock driver. The split gives the
+sequencer's cells, the clock tree's cells (none: the flow leaves CLK unbuffered, so the figure is
+only the solver's residue), the CLK pins, the clock wiring, and the array with its periphery
+(columns, decoder and line drivers). The specification's 3 pJ row holds; the project's 2.55 pJ
+margin is **unmet** (doc/energy_attempts/ records its five attempts).
+
+<!-- figures of energy: typed out by scripts/bench_figures.py -->
+| figure | tt |
+|---|---|
+| energy.e_access_pj | 2.98 |
+| energy.e_seq_pj | 1.375 |
+| energy.e_clock_tree_pj | 1.44e-08 |
+| energy.e_clock_pins_pj | 0.1661 |
+| energy.e_clock_wire_pj | 0.05665 |
+| energy.e_array_pj | 1.382 |
+<!-- end of figures -->
+
+Standby current at ff_hot (1.32 V, 85 C), clock stopped after an idle frame, every cell, latch and
+bitline at a rail, in uA:
+
+<!-- figures of standby: typed out by scripts/bench_figures.py -->
+| figure | ff_hot |
+|---|---|
+| standby.i_standby_ua | 1.48 |
+<!-- end of figures -->
 
 With the clock running and no access, the sequencer's two free-running flip-flops and clock gate
 draw current on every edge; that idle figure was not measured.
