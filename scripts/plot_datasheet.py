@@ -187,7 +187,11 @@ def plot_read(out_png, access_run, run, commit):
         raise PlotError(f"{access_run / 'run.sp'}: first line '{first}' names no corner")
     sweep.ngspice(folder, read_deck(text))
     table = read_table(folder / "read.txt", [vector for vector, _ in READ_TRACES])
-    column = "extracted column" if "extracted by Magic" in (folder / "cells.spice").read_text() else "schematic column"
+    cells = (folder / "cells.spice").read_text()
+    if "gombit_core, extracted by Magic" in cells:
+        column = "extracted core"
+    else:
+        column = "extracted column" if "extracted by Magic" in cells else "schematic column"
 
     plt, figure, panels = _figure(rows=3)
     time_ns = table[:, 0] * 1e9
