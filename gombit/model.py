@@ -191,6 +191,8 @@ class Simulator:
         self.netlist_text = self.netlist.read_text(errors="replace")
         if not re.search(r"(?im)^\s*\.subckt\s+col16\s", self.netlist_text):
             raise ModelError(f"{self.netlist} holds no col16")
+        # the drawn core's extraction, which the run's netlist holds where the bench lists the core
+        self.drawn_core = bool(re.search(r"(?im)^\s*\.subckt\s+gombit_core\s", self.netlist_text))
 
     def includes(self):
         return [f'.include "{self.header}"', f'.include "{self.netlist}"', f'.include "{self.stdcells}"']
@@ -220,7 +222,7 @@ def macro_deck(simulator, plan, core_include=None, core_name=None):
     out = [lines[0], *simulator.includes()]
     # the drawn core's extraction, where the run's netlist holds it, takes the place of the core's
     # schematic levels (the periphery run keeps its own core of column loads)
-    drawn_core = re.search(r"(?im)^\s*\.subckt\s+gombit_core\s", simulator.netlist_text) and not core_include
+    drawn_core = simulator.drawn_core and not core_include
     for line in lines[1:]:
         match = re.match(r"\.include (\S+)$", line)
         if match:
@@ -283,7 +285,7 @@ def periphery_deck(simulator, vdd, plan):
     """The periphery run's circuit: the drawn core's extraction where the run's netlist holds it, its
     decoder, line drivers and wires as every macro bench has them and its cells started as the plan
     has them; else the schematic core with 16 column loads."""
-    if re.search(r"(?im)^\s*\.subckt\s+gombit_core\s", simulator.netlist_text):
+    if simulator.drawn_core:
         lines = macro_deck(simulator, plan)
         return lines[:next(i for i, line in enumerate(lines) if line.startswith(".save"))]
     load, _ = column_load(simulator.netlist_text, vdd)

@@ -111,6 +111,9 @@ def main(path, blocks):
     drivers_box = drivers_box.moved(drivers_at)
     column_box = column.dbbox()
     address_pins = []
+    # tracks over the blocks, 0.6 apart: the VSS and VDD straps, then WLEN's way to the row periphery
+    top_edge = max(row_box.top, column_box.top)
+    tracks = [top_edge + 0.6 + index * (STRAP + 0.6) for index in range(3)]
 
     # wordlines: Metal3 across the channel from the row periphery to column 0
     for row in range(ROWS):
@@ -133,7 +136,7 @@ def main(path, blocks):
             # WLEN to the row periphery's input on its left edge: up the channel, over the top on
             # Metal4, down its left side
             _, _, y_in = pin(row_labels, "WLEN")
-            y_over = max(row_box.top, column_box.top) + 0.6 + 2 * (STRAP + 0.6)
+            y_over = tracks[2]
             x_left = row_box.left - 0.6
             draw.rect(top, "Metal2", x - LINE / 2, y_out, x + LINE / 2, y_over)
             draw.via(top, "Via2", x, y_out, cap="y")
@@ -146,7 +149,6 @@ def main(path, blocks):
 
     # supplies: the drivers' inner VDD and VSS lines on up into the row periphery's, jogging across the gap;
     # VSS and VDD straps on Metal3 over the blocks, fed by every column's and the row periphery's lines
-    top_edge = max(row_box.top, column_box.top)
     y_bridge = (drivers_box.top + row_box.bottom) / 2
     for below, above in SHARED_LINES:
         x1, x2 = row_x + below, row_x + above
@@ -154,17 +156,15 @@ def main(path, blocks):
         draw.rect(top, "Metal2", min(x1, x2) - LINE / 2, y_bridge - LINE / 2, max(x1, x2) + LINE / 2, y_bridge + LINE / 2)
         draw.rect(top, "Metal2", x2 - LINE / 2, y_bridge - LINE / 2, x2 + LINE / 2, row_box.bottom + 0.1)
     straps = {}
-    y_strap = top_edge + 0.6
     left = row_box.left
     right = COLUMNS * PITCH
-    for net in ("VSS", "VDD"):
+    for net, y_strap in zip(("VSS", "VDD"), tracks):
         straps[net] = draw.rect(top, "Metal3", left, y_strap - STRAP / 2, right, y_strap + STRAP / 2)
         feeds = [row_x + x for x in ROW_SUPPLY[net]]
         feeds += [c * PITCH + x for c in range(COLUMNS) for x in COLUMN_SUPPLY[net]]
         for x in feeds:
             draw.rect(top, "Metal2", x - LINE / 2, top_edge - 0.3, x + LINE / 2, y_strap)
             draw.via(top, "Via2", x, y_strap, cap="x")
-        y_strap += STRAP + 0.6
 
     # address bits: A0 to A2 on down the left of the drivers on Metal2, A3 over them on Metal4, so
     # that every address pin ends on the core's bottom edge
