@@ -123,7 +123,7 @@ simulates its extraction; col16 stays a drawn cell there for the benches that pl
 decoder took the WLEN pin instead of the WLEN driver's output, and a wordline fall that then missed
 its window at ss_cold, mended by wider decoder gates (Design failures).
 
-Area, measured from the GDS by scripts/area.py (`make area`; the cell is the column pitch by the
+Area, measured from the GDS of commit faccbe3 by scripts/area.py (`make area`; the cell is the column pitch by the
 row pitch of the wordline labels, the blocks their bounding boxes):
 
 <!-- area table: typed out by scripts/area.py from the drawn core's GDS -->

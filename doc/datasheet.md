@@ -342,7 +342,7 @@ BL and BLB the same end contacts.
 
 The core (gombit_core: the 16 columns, the row decoder with its wordline drivers, and the five line
 drivers) is drawn too and passes the kit's DRC and LVS (signoff/core.toml). Measured from its GDS
-(scripts/area.py, `make area`):
+(scripts/area.py, `make area`, on the GDS of commit faccbe3):
 
 <!-- area table: typed out by scripts/area.py from the drawn core's GDS -->
 | block | um | um2 | um2 a bit |
