@@ -39,20 +39,23 @@ gate-level benches simulate. The user guide is doc/datasheet.md.
 |---|---|---|
 | CLK | in | 800 MHz phase clock; each rising edge opens a phase. It may stop, for any time, only after a P7 edge that sampled CEN low, and start again with the edge that opens P0; a clock stopped anywhere else leaves the bitlines floating and can lose data |
 | RST_N | in | asynchronous reset, active low; the first CLK edge after release opens P0 |
-| CEN | in | access request, active high, sampled at the edge that opens P7 of the frame before the access |
-| WEN | in | 1 for a write, 0 for a read, sampled with CEN |
-| WLW[1:0] | in | wordline width in phases: 1, 2 or 3; 0 acts as 2 |
+| CEN | in | access request, active high; loaded about two flip-flop delays after the edge that opens P7 of the frame before the access, so stable from before that edge until the falling CLK edge in P7 |
+| WEN | in | 1 for a write, 0 for a read; loaded with CEN and held as CEN is |
+| WLW[1:0] | in | wordline width in phases: 1, 2 or 3; 0 acts as 2; loaded with CEN and held as CEN is |
 | A[3:0] | in | row address |
 | D[15:0] | in | write data; held through the CLK-high half of P(w) in a read and through P(w) in a write |
 | Q[15:0] | out | read data, held until the next read's sense |
 | VDD, VSS | supply | one supply for array, periphery and sequencer |
 
-A must be stable from before the P7 edge to the end of the wordline window, and may change in
-phases P(w+1) to P6. In a read, D must be stable from before the P7 edge through the CLK-high half
-of P(w), in which SAE senses, and may change from the falling CLK edge in P(w) to P6: an edge on D
-reaches the floating bitlines of its column through the write driver's wiring. In a write, D is held
-as A is, since the far wordline and WE can still be up after the falling edge in P(w). Back-to-back accesses
-meet both at 100 MHz.
+CEN, WEN and WLW must be stable from before the P7 edge until the falling CLK edge in P7, since the
+request registers load them about two flip-flop delays after that edge; logic that changes CEN on
+that same edge through an ordinary flip-flop loses an access or adds one. A must be stable from
+before the P7 edge to the end of the wordline window, and may change in phases P(w+1) to P6. In a
+read, D must be stable from before the P7 edge through the CLK-high half of P(w), in which SAE
+senses, and may change from the falling CLK edge in P(w) to P6: an edge on D reaches the floating
+bitlines of its column through the write driver's wiring. In a write, D is held as A is, since the
+far wordline and WE can still be up after the falling edge in P(w). Back-to-back accesses meet both
+at 100 MHz.
 
 ## Access timing
 
@@ -159,8 +162,11 @@ routed netlist in kit cells (access, energy, standby, the model's whole read) or
 is the drawn column's extraction in the benches that place one column (sa, dnm, the model's blocks),
 with their leaves as schematics. read_snm and write_margin run on the schematic cell, as the
 specification asks. read_snm and sense_offset give the judged side of mean and 3 sigma over 30
-fixed-seed mismatch samples. Rows that moved by more than 5% from the CI run of commit b6572b2, on
-the 5.20 um column with a schematic decoder, are explained in doc/failures.md.
+fixed-seed mismatch samples. The snm bench holds the bitlines only through the on precharge devices,
+and the forced low node pulls its bitline well below VDD, so its read SNM lies above that of the
+usual condition with both bitlines held at VDD, most at fs_hot. Rows that moved by more than 5%
+from the CI run of commit b6572b2, on the 5.20 um column with a schematic decoder, are explained in
+doc/failures.md.
 
 In that run signoff/col16.toml and signoff/core.toml ended SIGNOFF PASS and signoff/gombit.toml
 SIGNOFF OPEN: every row was met but the project's energy margin (energy_margin, 2.980 against

@@ -36,9 +36,9 @@ stopped the read there altogether (doc/failures.md), so a clock whose high half 
 |---|---|---|
 | CLK | in | 800 MHz phase clock; each rising edge opens a phase |
 | RST_N | in | asynchronous reset, active low; the first CLK edge after release opens P0 |
-| CEN | in | access request, active high, sampled at the edge that opens P7 of the frame before the access |
-| WEN | in | 1 for a write, 0 for a read, sampled with CEN |
-| WLW[1:0] | in | wordline width in phases: 1, 2 or 3; 0 acts as 2; sampled with CEN |
+| CEN | in | access request, active high; loaded about two flip-flop delays after the edge that opens P7 of the frame before the access, so stable from before that edge until the falling CLK edge in P7 |
+| WEN | in | 1 for a write, 0 for a read; loaded with CEN and held as CEN is |
+| WLW[1:0] | in | wordline width in phases: 1, 2 or 3; 0 acts as 2; loaded with CEN and held as CEN is |
 | A[3:0] | in | row address |
 | D[15:0] | in | write data; held through the CLK-high half of P(w) in a read and through P(w) in a write |
 | Q[15:0] | out | read data, held until the next read's sense |
@@ -50,7 +50,14 @@ holds the bitlines at VDD.
 
 ### Input window
 
-A must be stable from before the P7 edge that samples CEN to the end of the wordline and write
+CEN, WEN and WLW are not taken at the P7 edge itself. The request registers are clocked by the
+sequencer's half-frame flip-flop, which follows CLK through two flip-flop delays, so they load about
+two flip-flop delays after the P7 edge. These three pins must be stable from before the P7 edge
+until the falling CLK edge in P7; that window covers the load at all five corners. Logic that
+changes CEN on that same CLK edge through an ordinary flip-flop breaks the hold, and the macro loses
+an access or starts one that was not asked for.
+
+A must be stable from before the P7 edge of the request to the end of the wordline and write
 window, the edge that opens P(w), where w is the wordline width, and may change in phases P(w+1) to
 P6. In a read, D must be stable from before the P7 edge through the CLK-high half of P(w), in which
 SAE senses, and may change from the falling CLK edge in P(w) to P6. In a write, D is held as A is,
@@ -82,14 +89,22 @@ The cell holds its data through a drop of the supply while another row is read. 
 drops VDD by 150 mV for 2 ns: the source falls in 100 ps, stays 150 mV down for 1.9 ns and rises in
 100 ps, and it feeds the macro through 1 ohm, so the macro's own current adds to the drop. The drop
 starts at the P0 edge of a read of row 9, and the inputs' drivers sit on the same drooping supply.
-The read's Q is compared with the stored word, and every cell node of all 16 rows must then be within
-10% of its rail in P7 of the same frame (row droop_hold).
+Every cell node of all 16 rows must then be within 10% of its rail in P7 of the same frame (row
+droop_hold). The bench also compares the read's Q with the stored word, but its sequencer is the
+co-simulated RTL, whose delays do not follow VDD, so that comparison does not show what a read
+during a droop returns.
+
+With the sequencer's kit cells on the drooping supply, as on a chip, a read that overlaps the droop
+fails at ss_cold, sf_cold and fs_hot: the lowered supply slows the sequencer's flip-flops and the
+decode of the sense clock gate's enable until the enable reaches the gate after its latch has
+closed, so SAE is lost or fires late, and Q keeps the previous word or takes a wrong one. The stored
+data holds, and a read after the droop is right. No bench in CI runs this case.
 
 ## Access timing
 
 Times are counted from the CLK edge that opens P0, where the wordline is launched. The request is
-sampled one phase earlier, so the read access from the sampling edge is 1.25 ns longer than the
-figures below.
+loaded in P7, one phase earlier (Input window), so the read access from the P7 edge is 1.25 ns
+longer than the figures below.
 
 | WLW | wordline enable | SAE (reads) | WE (writes) | precharge off |
 |---|---|---|---|---|
@@ -130,10 +145,12 @@ netlist (access, energy, standby, model) or as co-simulated RTL (function, droop
 pulse, the model's blocks). "schematic" marks the rows on the schematic cell, as the specification
 asks. "model" rows come from the timed model, with its parameters from block runs on the netlists
 named. read_snm and sense_offset give the judged side of mean and 3 sigma over 30 fixed-seed
-mismatch samples. The logic, flow and rule rows run once, at the typical corner's place in the
-table. Every row is met except the project's energy margin (2.980 against 2.55 pJ), which is out of
-reach after the attempts recorded in doc/failures.md and stays on the pending list; the
-specification's 3 pJ row holds.
+mismatch samples. The snm bench holds the bitlines only through the on precharge devices, and the
+forced low node pulls its bitline well below VDD, so its read SNM lies above that of the usual
+condition with both bitlines held at VDD, most at fs_hot. The logic, flow and rule rows run once,
+at the typical corner's place in the table. Every row is met except the project's energy margin
+(2.980 against 2.55 pJ), which is out of reach after the attempts recorded in doc/failures.md and
+stays on the pending list; the specification's 3 pJ row holds.
 
 <!-- results of signoff/gombit.toml: typed out by scripts/results_table.py -->
 | row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | verdict | from |
@@ -368,7 +385,9 @@ The cell has a 0.5 um pull-down, a 0.3 um access device and a 0.15 um pull-up, a
 sweep (`make sizing`, recorded in doc/sizing.md, run of 2026-12-26 on schematic cells with the
 drawn column's bitline and wordline wires) measured read SNM and the critical pulse at fs_hot, and
 the write margin and read current at sf_cold, for 45 cells: pull-down 0.4 to 0.6 um, access 0.2 to
-0.4 um and pull-up 0.15 to 0.3 um.
+0.4 um and pull-up 0.15 to 0.3 um. The snm bench holds the bitlines only through the precharge
+devices, which the forced node pulls well below VDD, so the read SNM below lies above that with both
+bitlines held at VDD, most at fs_hot.
 
 | cell (PD / AX / PU, um) | read SNM, mean - 3 sigma | critical pulse | write margin | read current |
 |---|---|---|---|---|
