@@ -39,7 +39,7 @@ gate-level benches simulate. The user guide is doc/datasheet.md.
 |---|---|---|
 | CLK | in | 800 MHz phase clock; each rising edge opens a phase. It may stop, for any time, only after a P7 edge that sampled CEN low, and start again with the edge that opens P0; a clock stopped anywhere else leaves the bitlines floating and can lose data |
 | RST_N | in | asynchronous reset, active low; the first CLK edge after release opens P0 |
-| CEN | in | access request, active high; loaded about two flip-flop delays after the edge that opens P7 of the frame before the access, so stable from before that edge until the falling CLK edge in P7 |
+| CEN | in | access request, active high; stable from before the edge that opens P7 of the frame before the access until the falling CLK edge in P7 (below) |
 | WEN | in | 1 for a write, 0 for a read; loaded with CEN and held as CEN is |
 | WLW[1:0] | in | wordline width in phases: 1, 2 or 3; 0 acts as 2; loaded with CEN and held as CEN is |
 | A[3:0] | in | row address |

@@ -36,7 +36,7 @@ stopped the read there altogether (doc/failures.md), so a clock whose high half 
 |---|---|---|
 | CLK | in | 800 MHz phase clock; each rising edge opens a phase |
 | RST_N | in | asynchronous reset, active low; the first CLK edge after release opens P0 |
-| CEN | in | access request, active high; loaded about two flip-flop delays after the edge that opens P7 of the frame before the access, so stable from before that edge until the falling CLK edge in P7 |
+| CEN | in | access request, active high; stable from before the edge that opens P7 of the frame before the access until the falling CLK edge in P7 (Input window) |
 | WEN | in | 1 for a write, 0 for a read; loaded with CEN and held as CEN is |
 | WLW[1:0] | in | wordline width in phases: 1, 2 or 3; 0 acts as 2; loaded with CEN and held as CEN is |
 | A[3:0] | in | row address |
@@ -51,11 +51,11 @@ holds the bitlines at VDD.
 ### Input window
 
 CEN, WEN and WLW are not taken at the P7 edge itself. The request registers are clocked by the
-sequencer's half-frame flip-flop, which follows CLK through two flip-flop delays, so they load about
-two flip-flop delays after the P7 edge. These three pins must be stable from before the P7 edge
-until the falling CLK edge in P7; that window covers the load at all five corners. Logic that
-changes CEN on that same CLK edge through an ordinary flip-flop breaks the hold, and the macro loses
-an access or starts one that was not asked for.
+sequencer's half-frame flip-flop, so they load about two flip-flop delays after the P7 edge. These
+three pins must be stable from before the P7 edge until the falling CLK edge in P7; that window
+covers the load at all five corners. Logic that changes CEN on that same CLK edge through an
+ordinary flip-flop breaks the hold, and the macro loses an access or starts one that was not asked
+for.
 
 A must be stable from before the P7 edge of the request to the end of the wordline and write
 window, the edge that opens P(w), where w is the wordline width, and may change in phases P(w+1) to
